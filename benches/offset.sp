@@ -1,0 +1,24 @@
+Coepac offset: clamp offset of the electrode against the command, one mismatch sample, channel held ready
+.include ready.inc
+.include ../cells/tia.spice
+.include ../cells/diffamp.spice
+.include ../cells/summer.spice
+.include ../cells/cmdamp.spice
+.include ../cells/coepac.spice
+
+.param vdd=3.3 vddd=1.2
+.param code=0 vref_level=1.4 reset_open=1
+
+Vcmd vcmd_source 0 {vref_level}
+Celectrode in 0 10p
+Itest 0 in dc 0
+
+.control
+optran 0 0 0 100n 400u 0
+op
+let clamp_offset_mv = (v(in) - v(vcmd)) * 1e3
+let imon_offset_mv = (v(imon) - v(vref)) * 1e3
+let idd_ua = -(i(Vdda) + i(Vddd)) * 1e6
+print clamp_offset_mv imon_offset_mv idd_ua
+.endc
+.end

@@ -1,0 +1,45 @@
+`timescale 1ns / 1ps
+
+// behavioural channel: bias_ok follows bias_en after the bias start-up time,
+// and the electrode settles a fixed time after the reset switch opens
+module channel_model #(
+    parameter realtime BIAS_START = 4us,
+    parameter realtime SETTLE_TIME = 55us
+) (
+    input  logic       bias_en,
+    input  logic       reset_n,
+    input  logic       park_n,
+    input  logic [8:0] code_out,
+    input  logic       supply_dip,
+    output logic       bias_ok,
+    output logic       settled
+);
+
+    realtime opened_at;
+
+    initial begin
+        bias_ok = 1'b0;
+        settled = 1'b0;
+        opened_at = 0;
+    end
+
+    always @(bias_en or supply_dip) begin
+        if (!bias_en || supply_dip)
+            bias_ok = 1'b0;
+        else
+            bias_ok <= #(BIAS_START) bias_en && !supply_dip;
+    end
+
+    always @(reset_n or park_n) begin
+        settled = 1'b0;
+        if (reset_n && park_n)
+            opened_at = $realtime;
+    end
+
+    always @(posedge reset_n) begin
+        #(SETTLE_TIME);
+        if (reset_n && park_n && $realtime - opened_at >= SETTLE_TIME)
+            settled = 1'b1;
+    end
+
+endmodule

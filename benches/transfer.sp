@@ -1,0 +1,79 @@
+Coepac transfer: transimpedance, full-scale error and active current, whole channel with the sequencer
+.include channel.inc
+.include ../cells/tia.spice
+.include ../cells/diffamp.spice
+.include ../cells/summer.spice
+.include ../cells/cmdamp.spice
+.include ../cells/coepac.spice
+
+.param vdd=3.3 vddd=1.2
+.param code=0 vref_level=1.4
+
+* pd released at 5 us
+Vpd pd 0 pwl(0 {vddd} 5u {vddd} 5.005u 0)
+
+* vcmd at the low end of its range, then at the high end from 550 us
+Vcmd vcmd_source 0 pwl(0 {vref_level-0.2} 550u {vref_level-0.2} 550.1u {vref_level+0.2})
+
+* electrode: 10 pF and the test current, 100 us levels after wake-up.
+* the readings wait 250 us after vcmd moves, because the electrode capacitance
+* draws current while clamp follows the 20 us command filter
+Celectrode in 0 10p
+Itest 0 in pwl(0 0 150u 0
++ 150.1u 2n 250u 2n 250.1u -2n 350u -2n 350.1u 20n 450u 20n 450.1u -20n 550u -20n
++ 550.1u 0 800u 0
++ 800.1u 2n 900u 2n 900.1u -2n 1000u -2n 1000.1u 20n 1100u 20n 1100.1u -20n 1200u -20n)
+
+.option method=gear reltol=1e-4
+.save imon xdut.clamp vcmd vref ready xdut.xdiffamp.negative i(Vdda) i(Vddd)
+.tran 0.2u 1200u
+
+.control
+run
+meas tran idd_total avg i(Vdda) from=110u to=150u
+meas tran iddd_total avg i(Vddd) from=110u to=150u
+let idd_ua = -(idd_total + iddd_total) * 1e6
+print idd_ua
+
+meas tran ready_at when v(ready)=0.6 rise=1
+meas tran clamp_low avg v(xdut.clamp) from=110u to=150u
+meas tran vcmd_low avg v(vcmd) from=110u to=150u
+meas tran clamp_high avg v(xdut.clamp) from=760u to=800u
+meas tran vcmd_high avg v(vcmd) from=760u to=800u
+let clamp_error_mv = max(abs(clamp_low - vcmd_low), abs(clamp_high - vcmd_high)) * 1e3
+print clamp_error_mv
+
+* readings, last 40 us of each level
+meas tran low_p2 avg v(imon) from=210u to=250u
+meas tran low_m2 avg v(imon) from=310u to=350u
+meas tran low_p20 avg v(imon) from=410u to=450u
+meas tran low_m20 avg v(imon) from=510u to=550u
+meas tran high_p2 avg v(imon) from=860u to=900u
+meas tran high_m2 avg v(imon) from=960u to=1000u
+meas tran high_p20 avg v(imon) from=1060u to=1100u
+meas tran high_m20 avg v(imon) from=1160u to=1200u
+
+let slope_low = (low_p2 - low_m2) / 4n
+let slope_high = (high_p2 - high_m2) / 4n
+let transimpedance_mohm = (slope_low + slope_high) / 2e6
+print transimpedance_mohm
+
+let middle_low = (low_p2 + low_m2) / 2
+let middle_high = (high_p2 + high_m2) / 2
+let error_low_p = (low_p20 - middle_low - slope_low * 20n) / (slope_low * 20n)
+let error_low_m = (low_m20 - middle_low + slope_low * 20n) / (slope_low * 20n)
+let error_high_p = (high_p20 - middle_high - slope_high * 20n) / (slope_high * 20n)
+let error_high_m = (high_m20 - middle_high + slope_high * 20n) / (slope_high * 20n)
+let fullscale_error_pct = 100 * max(max(abs(error_low_p), abs(error_low_m)), max(abs(error_high_p), abs(error_high_m)))
+print fullscale_error_pct
+
+* current that A2 sources at +20 nA: mDAC, own feedback leg, estimated from node voltages
+meas tran vref_p20_low avg v(vref) from=410u to=450u
+meas tran neg_p20_low avg v(xdut.xdiffamp.negative) from=410u to=450u
+meas tran vref_p20_high avg v(vref) from=1060u to=1100u
+meas tran neg_p20_high avg v(xdut.xdiffamp.negative) from=1060u to=1100u
+let a2_load_low_ua = ((low_p20 - vref_p20_low) / 50k + (low_p20 - neg_p20_low) / 200k) * 1e6
+let a2_load_high_ua = ((high_p20 - vref_p20_high) / 50k + (high_p20 - neg_p20_high) / 200k) * 1e6
+print a2_load_low_ua a2_load_high_ua
+.endc
+.end

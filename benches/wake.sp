@@ -1,0 +1,29 @@
+Coepac wake: power-down release to within 1 % of the final output, 10 nA in, vcmd at both ends of its range
+.include channel.inc
+.include ../cells/tia.spice
+.include ../cells/diffamp.spice
+.include ../cells/summer.spice
+.include ../cells/cmdamp.spice
+.include ../cells/coepac.spice
+
+.param vdd=3.3 vddd=1.2
+.param code=0 vref_level=1.4
+
+* two wake-ups: vcmd at the low end of its range, then powered down, moved to the high end and woken again
+Vpd pd 0 pwl(0 {vddd} 5u {vddd} 5.005u 0 200u 0 200.005u {vddd} 260u {vddd} 260.005u 0)
+Vcmd vcmd_source 0 pwl(0 {vref_level-0.2} 230u {vref_level-0.2} 230.1u {vref_level+0.2})
+
+* electrode: 10 pF with 10 nA flowing in throughout
+Celectrode in 0 10p
+Itest 0 in 10n
+
+.save imon vref pd
+.tran 0.1u 460u
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata wake.txt v(imon) v(vref) v(pd)
+.endc
+.end

@@ -1,0 +1,102 @@
+.subckt bias bias_en bias_en_n bias_ok ib1 ib2 ib3 ib4 ib5 vdda vss
+
+* beta multiplier core
+* unit nmos, long for supply rejection
+XMN1 nb nb vss vss sg13_hv_nmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* eight units against the unit diode
+XMN2 pb nb nr vss sg13_hv_nmos w=32u l=8u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
+* long 1:1 pmos mirror
+XMP1 nb pb vdda vdda sg13_hv_pmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* same as XMP1
+XMP2 pb pb vdda vdda sg13_hv_pmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* degeneration
+* about 155 kohm in four segments, sets 1 uA at typical
+XR1 nr nr1 vss rppd w=0.5u l=66u
+* same as XR1
+XR2 nr1 nr2 vss rppd w=0.5u l=66u
+* same as XR1
+XR3 nr2 nr3 vss rppd w=0.5u l=66u
+* same as XR1
+XR4 nr3 vss vss rppd w=0.5u l=66u
+
+* output mirrors
+* unit copy of XMN1, 1 uA into each amplifier
+XMO1 ib1 nb vss vss sg13_hv_nmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* unit copy of XMN1
+XMO2 ib2 nb vss vss sg13_hv_nmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* unit copy of XMN1
+XMO3 ib3 nb vss vss sg13_hv_nmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* unit copy of XMN1
+XMO4 ib4 nb vss vss sg13_hv_nmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* unit copy of XMN1
+XMO5 ib5 nb vss vss sg13_hv_nmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* start-up detector
+* copy of the core current into det
+XMPD det pb vdda vdda sg13_hv_pmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* eighth-current sink, so det rises only when the core runs
+XMND det nb vss vss sg13_hv_nmos w=0.5u l=8u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* 1.5 pF sets the bias_ok delay after the core starts
+XCD det vss cap_cmim w=31.6u l=31.6u
+
+* start-up leg
+* st = bias_en and not det, low threshold on det
+* weak series pmos
+XMSA stm bias_en_n vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* weak series pmos
+XMSB st det stm vdda sg13_hv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* rated length, full rail on gate
+XMSC st bias_en_n vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* rated length, strong against the series pmos
+XMSD st det vss vss sg13_hv_nmos w=1u l=0.6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* pulls pb down while det is low, a kick of about 60 uA for 0.1 us
+XMST pb st vss vss sg13_hv_nmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* bias_ok buffer
+* high threshold on det: strong pmos, weak nmos
+XMK1 okn det vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* weak nmos over two diodes, so det must also clear about three thresholds
+XMK2 okn det okd1 vss sg13_hv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* threshold diode
+XMK5 okd1 okd1 okd2 vss sg13_hv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* threshold diode
+XMK6 okd2 okd2 vss vss sg13_hv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* shorts the diodes once bias_ok is high, so okn settles at vss
+XMK7 okd1 bias_ok vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* output inverter, rated lengths
+XMK3 bias_ok okn vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* output inverter, rated lengths
+XMK4 bias_ok okn vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* power-down pulls
+* pb to vdda, rated length
+XMQ1 pb bias_en vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* nb to vss, rated length
+XMQ2 nb bias_en_n vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* det to vss, rated length
+XMQ3 det bias_en_n vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* ib1 to vdda, rated length
+XMQ4 ib1 bias_en vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* same as XMQ4
+XMQ5 ib2 bias_en vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* same as XMQ4
+XMQ6 ib3 bias_en vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* same as XMQ4
+XMQ7 ib4 bias_en vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* same as XMQ4
+XMQ8 ib5 bias_en vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* wire loads, larger on the lines that leave the block
+Xcw_nb nb vss cparasitic c=5f
+Xcw_pb pb vss cparasitic c=3f
+Xcw_nr nr vss cparasitic c=2f
+Xcw_det det vss cparasitic c=2f
+Xcw_st st vss cparasitic c=2f
+Xcw_ok bias_ok vss cparasitic c=10f
+Xcw_ib1 ib1 vss cparasitic c=20f
+Xcw_ib2 ib2 vss cparasitic c=20f
+Xcw_ib3 ib3 vss cparasitic c=20f
+Xcw_ib4 ib4 vss cparasitic c=20f
+Xcw_ib5 ib5 vss cparasitic c=20f
+.ends

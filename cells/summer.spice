@@ -1,0 +1,34 @@
+.subckt summer sum cmd clamp vref ib vdda vss
+
+* A3
+Xa3 vref sum clamp ib vdda vss opamp
+
+* feedback resistor
+* rsf 50 kohm as two 100 kohm mdac units in parallel
+Xfeedback_a clamp feedback_a vss rhigh w=0.5u l=30.78u
+* second half of rsf
+Xfeedback_b clamp feedback_b vss rhigh w=0.5u l=30.78u
+* replica of the bit 8 switch, so rsf keeps the ratio to every mdac branch
+Xreplica_a feedback_a vdda sum vss sg13_hv_nmos w=8u l=0.6u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+* replica for the second half
+Xreplica_b feedback_b vdda sum vss sg13_hv_nmos w=8u l=0.6u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+
+* command resistor
+* r_c 100 kohm, one mdac unit
+Xcommand cmd command vss rhigh w=0.5u l=30.78u
+* replica of the bit 8 switch, so the command gain is exactly one half
+Xreplica_c command vdda sum vss sg13_hv_nmos w=8u l=0.6u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+
+* output limiter
+* diodes across rsf keep the limiter inside A3's passive feedback, so it cannot destabilize A3.
+* their knee is soft (about 80 mV per decade), so the size trades leakage at 0.5 V against the bound.
+* about 10 nA at 0.5 V and 1 uA at 0.7 V, body on its source
+Xlimit_high sum sum clamp clamp sg13_hv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* mirror image for the negative side
+Xlimit_low clamp clamp sum sum sg13_hv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* wire loads
+Xcw_sum sum vss cparasitic c=5f
+Xcw_clamp clamp vss cparasitic c=10f
+
+.ends

@@ -1,0 +1,87 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|unable to open input file|"
+                   r"no such vector|could not find a valid modelname", re.I | re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def environment_paths():
+    """The kit header, the leaf cells and the work folder that signoff hands a command bench."""
+    try:
+        return Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as missing:
+        raise SimulationError(f"{missing.args[0]} is not set; run this through signoff") from None
+
+
+def assemble(path, params=None, root=None):
+    """A bench deck as one text: its own includes read in, $ROOT resolved, and params appended so that they win."""
+    path = Path(path)
+    root = Path(root or Path.cwd())
+    header, netlist, folder = environment_paths()
+    body = _expanded(path, root, folder)
+    lines = [f"* {path.name} at {os.environ.get('SIGNOFF_CORNER', 'unknown corner')}",
+             f'.include "{header}"', f'.include "{netlist}"', *body]
+    cut = next(index for index, line in enumerate(lines) if line.strip().lower().startswith(".control"))
+    extra = [f".param {name}={value}" for name, value in (params or {}).items()]
+    return "\n".join(lines[:cut] + extra + lines[cut:]) + "\n"
+
+
+def _expanded(path, root, folder):
+    text = path.read_text()
+    text = re.sub(r'sim_args\s*=\s*\["\$ROOT/([^"]+)"\]', lambda match: f'sim_args=["{_linked(root / match[1], folder)}"]', text)
+    text = text.replace("$ROOT", str(root))
+    lines = text.split("\n")
+    if not lines[0].startswith("."):
+        lines = lines[1:]
+    out = []
+    for line in lines:
+        match = re.match(r"\s*\.include\s+(\S+)", line, re.I)
+        if match:
+            out += _expanded(path.parent / match[1].strip("\"'"), root, folder)
+        elif line.strip().lower() != ".end":
+            out.append(line)
+    return out
+
+
+def _linked(target, folder):
+    # ngspice lowers the case of a path in sim_args, so the simulator is linked here under a plain name
+    if not target.exists():
+        raise SimulationError(f"{target} is missing; run make rtl first")
+    place = folder / target.name.lower()
+    place.unlink(missing_ok=True)
+    place.symlink_to(target.resolve())
+    return f"./{place.name}"
+
+
+def run(text, name, minutes=40):
+    """Run a deck in the work folder; return its log, or raise on any simulator error."""
+    _, _, folder = environment_paths()
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    log = folder / f"{name}.log"
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{deck.name} ran past {minutes} minutes") from None
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or (bad := ERROR.search(done.stdout + done.stderr)):
+        reason = bad[0].strip() if done.returncode == 0 else f"exit status {done.returncode}"
+        raise SimulationError(f"{deck.name}: {reason}; see {log}")
+    return done.stdout
+
+
+def measured(log, name):
+    """A value that the deck printed as 'name = number'."""
+    match = re.search(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)", log)
+    if not match:
+        raise SimulationError(f"the deck printed no {name}")
+    try:
+        return float(match[1])
+    except ValueError:
+        raise SimulationError(f"{name} = {match[1]} is no number") from None

@@ -1,0 +1,86 @@
+Design notes
+============
+
+Each entry is a failure met while the channel was designed, with its cause and the fix that stands in the
+sources. Figures name the run that showed them, and all of them come from schematic simulations.
+
+A1 oscillated with the reset switch closed
+------------------------------------------
+With the reset switch closed A1 is a follower that drives the 10 pF electrode through the switch. A switch of
+0.5 um (about 8 kohm) put a pole near 2 MHz and the 117 uS second stage another near 7 MHz, so A1 rang at about
+2.5 MHz. The switch was widened to 3 um NMOS and 6 um PMOS (about 1.3 kohm), the second stage raised to 32 uA,
+and the Miller zero resistor raised to 21 kohm. The ringing also caused a 0.28 V jump at tia_out when the reset
+opened, which went away with it (tia core bench at typical).
+
+Mirror flicker noise in A1
+--------------------------
+A 2 um by 2 um NMOS mirror added about 1.8 pA each to the input noise, 3.8 pA in all. The mirror was widened to
+40 um and given a 16 kohm rppd resistor in each source, which brought the core to 2.9 pA (tia core bench at
+typical).
+
+Reset charge injection
+----------------------
+With equal NMOS and PMOS widths the NMOS turned off first on the rst edge and left 17 mV on tia_out. Doubling the
+PMOS width balanced the overlap charge and gave 12 mV.
+
+A2 phase margin
+---------------
+The 100 kohm node at A2's inputs, with the gate capacitance of the 320 um pair, made a pole near 1 MHz and left
+38 degrees. A 1 pF capacitor across the feedback leg and another across the vref leg cancel it and keep the bridge
+balanced (57 degrees at typical).
+
+Active output limiter
+---------------------
+A sensing limiter on clamp raised A3's feedback factor above one and oscillated. Two PMOS diodes across RSf
+replaced it. Their knee is soft, so a bound near vref +- 0.55 V would leak more than the summer can allow at
+code 511. The diodes are sized for about 8 nA at 0.5 V, and the limiter holds clamp within +0.66 and -0.80 V
+of vref at typical (summer bench).
+
+Bias supply sensitivity and bias_ok timing
+------------------------------------------
+The first bias core moved 4 %/V with vdda, so with vdda ramped the currents settled only at the end of the ramp.
+Mirrors of 8 um halved this. bias_ok then rose at a vdda of 1.1 V because the detector node follows the ramp, so
+two threshold diodes were put under the bias_ok inverter, and an NMOS shorts them once bias_ok is high to stop a
+5 uA crossbar current. At fast_hot with vdda ramped, bias_ok still rises 0.9 us before the currents are within
+2 %, and the sequencer's 8-cycle wait on bias_ok covers it.
+
+Level shifter rest state
+------------------------
+With vddd collapsing while the input was high, both input devices turned off and the shifter stuck with both
+outputs low and 36 uA of crossbar current. An NMOS on n2 driven by n1 completes the flip to the rest state.
+The rest pull-up stalled at slow_cold through body effect until each stacked PMOS got its own well, and a
+24 fF capacitor from vdda to n1 keeps y low while vdda ramps with vddd absent.
+
+Sequencer counted twice as fast in the channel
+----------------------------------------------
+In the channel benches the sequencer left the park switches open after 8 cycles instead of 16 and raised ready
+after 35 instead of 64. The bridge into d_cosim had separate low and high thresholds, so a clock edge that the
+analog solver resolved finely passed through the unknown state, and Verilog counts 0 to x and x to 1 as two
+rising edges. The bridge now has one threshold at half of vddd (transfer bench at typical, ready at 87.5 us).
+
+Command filter kicked at bias start
+-----------------------------------
+When bias_en rose, the command buffer's input pair (320 um by 4 um) moved its tail node and kicked the 100 pF
+filter capacitor through its gate capacitance by about 90 mV. The filter then recovered with its own 20 us, which
+drove about 45 nA through a 10 pF electrode and kept imon off its final value well past 100 us. A switch now holds
+the filter capacitor at vcmd until the park switches open, 16 cycles after the bias starts.
+
+Operating point of the channel
+------------------------------
+Newton iteration does not converge for the whole channel (the level shifters are latches and the TIA input is a
+high-impedance node), and ngspice's fallback transient of 10 us stopped in a state with tia_out at vdda. The
+small-signal and DC benches therefore reach their operating point by a 400 us transient (optran) and print the
+transimpedance and supply current beside their figure.
+
+Co-simulation across a reset
+----------------------------
+After alterparam and reset, the d_cosim sequencer produced no output edges in the second run, so a deck with the
+sequencer cannot run twice. The compensation bench is a command that runs its deck once to measure the
+transimpedance and once more with the code set, and the wake bench wakes the channel twice within one run.
+
+Input offset current from gmin
+------------------------------
+In the transient benches imon sat 6.8 mV below vref with no input current, as if 0.27 nA left the electrode
+node, while the operating point showed none. The current entering the Rf string at tia_out did not come out at
+`in`: ngspice's default gmin of 1e-12 S from each of the string's internal nodes to ground, at 1.2 V, leaked
+about 0.5 nA along the way. The benches run with gmin at 1e-15 S, which leaves 0.03 mV.

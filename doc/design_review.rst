@@ -1,0 +1,118 @@
+Design review
+=============
+
+The channel plan was reviewed before design work by reviewers who had no part in it, working concrete cases
+through the plan by hand. A second review of the plan followed. The table keeps each finding that held, with the
+fix in the design and the run that covers it. A run named here is a bench of signoff/coepac.toml, on the
+schematic, unless it says otherwise.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering run
+   * - R1
+     - A DC or AC analysis gives the sequencer no clock edge, so a small-signal deck would see a powered-down
+       channel with zero transimpedance and a meaningless noise figure.
+     - high
+     - The noise, bandwidth, linearity, offset and stability benches drive the level-shifter inputs from bench
+       sources at the ready-state levels through 1 kohm (benches/ready.inc), and print the DC transimpedance and
+       the supply current beside their figure.
+     - noise, bandwidth, stability (transimpedance_mohm_dc, idd_ua)
+   * - R2
+     - At +20 nA and slow_cold, imon sits 0.66 V above vref and A2 must source about 17 uA into the mDAC, its
+       own feedback and the ADC load, more than a class A stage sized for 50 kohm gives.
+     - high
+     - A2 has its own output stage (opamp_out) standing at 40 uA.
+     - transfer at every corner, with vcmd at both ends, prints a2_load_low_ua and a2_load_high_ua (estimated
+       from node voltages)
+   * - R3
+     - The rhigh units carry about 0.8 pF along Rf. With every body on clamp the TIA peaks, with every body on
+       tia_out slow_cold falls under 10 kHz.
+     - high
+     - Bodies of the in-side 60 % of the units on clamp, of the out-side 40 % on tia_out.
+     - bandwidth at every corner prints peaking_db; stability prints A1's margin with 10 pF and the compensation
+       loop's peak gain
+   * - R4
+     - The noise budget left out A4's resistors, its noise gain and the flicker noise of A3 and A4.
+     - medium
+     - A4 with 20 and 40 kohm rppd behind a buffered 200 kohm and 100 pF command filter; flicker corners near
+       1 kHz in the general-purpose amplifier.
+     - noise prints the integrated contribution of each block (noise_*_pa)
+   * - R5
+     - An ungated start-up leg injects into an NMOS line held at vss for the whole power-down.
+     - high
+     - The start-up leg and its detector are gated by bias_en and draw nothing in power-down.
+     - powerdown at 70 C prints bias_own_na; startup toggles the enable after 60 us of power-down; the planted
+       fault startup_leg_ungated must fail powerdown_current
+   * - R6
+     - The sequencer never sees vdda, so with vdda late it would release the reset and apply the code before any
+       amplifier runs.
+     - medium
+     - bias_ok from the start-up detector, shifted to vddd; the wake waits for 8 cycles of it and its loss runs
+       the power-down order.
+     - sequencer bench (bias_ok lost while ready, then recovered); the wake variants with vdda ramped late and
+       dipped are not built yet and are listed in signoff/pending
+   * - R7
+     - Codes beyond alpha = 1 drive the electrode toward a rail.
+     - medium
+     - The summer's diode limiter bounds clamp (within +0.66 and -0.80 V of vref at typical); the overload
+       detector is a later block.
+     - not built yet: the code 511 and alpha 0.95 runs are listed in signoff/pending
+   * - R8
+     - The plan put a whole run at 40 CPU minutes without a measured figure.
+     - low
+     - The compensation bench's CPU time is measured, and the whole run's time is recorded in the README.
+     - README, Run time
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covering run
+   * - 1
+     - With the command filter capacitor across A4's feedback, it discharges in power-down and the electrode
+       moves about 47 mV when the park switches open, so wake-up takes about 130 us at any holding potential but
+       vref.
+     - high
+     - The filter (200 kohm and 100 pF) sits ahead of a buffer, whose gate is its only load, so it rests at vcmd.
+       A switch holds it at vcmd until the park switches open, because the buffer's gate capacitance kicked it by
+       90 mV when the bias started.
+     - wake with 10 pF, 10 nA and two wake-ups in one run, vcmd at vref - 0.2 V and vref + 0.2 V
+   * - 2
+     - The noise and bandwidth rows could close on the schematic while the drawn wiring adds capacitance between
+       in and tia_out.
+     - high
+     - Both rows stay pending until they pass on the extracted tia core at every corner.
+     - not built yet: listed in signoff/pending
+   * - 3
+     - The channel loads vcmd through A4's input resistor, and returns the mDAC's unused current (10 uA at code 0
+       and 20 nA) into the shared vref.
+     - medium
+     - vcmd now sees only the filter capacitor and the buffer's gate. The vref load is still there.
+     - transfer prints clamp_error_mv (clamp against vcmd at both ends); the vref load is listed in
+       signoff/pending
+   * - 4
+     - A 20 us filter across A4's 40 kohm needs 500 pF in every channel.
+     - medium
+     - 200 kohm and 100 pF ahead of the buffer.
+     - noise (command contribution), wake
+   * - 5
+     - No run reproduces the damping limit alpha_max = 1 - 2 sqrt(tau_z/tau_a).
+     - medium
+     - A run that raises the code until the response is underdamped is not built yet.
+     - not built yet: listed in signoff/pending
