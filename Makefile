@@ -2,7 +2,7 @@ PYTHON ?= python3
 SEQUENCER_VVP = build/sequencer/sequencer.vvp
 SEQUENCER_TB_VVP = build/sequencer/sequencer_tb.vvp
 
-.PHONY: all rtl sequencer test signoff typical clean
+.PHONY: all rtl sequencer test typical supply-events overload clean
 
 all: rtl
 
@@ -21,6 +21,15 @@ sequencer: $(SEQUENCER_TB_VVP)
 
 typical: rtl
 	signoff sim signoff/coepac.toml transfer --corner typical
+
+# recorded runs of the review findings R6 and R7; failures are recorded too
+supply-events: rtl
+	-signoff sim signoff/coepac.toml vdda_late --corner typical
+	-signoff sim signoff/coepac.toml vdda_late --corner slow_cold
+
+overload: rtl
+	-signoff sim signoff/coepac.toml overload_code_511 --corner fast_hot
+	-signoff sim signoff/coepac.toml overload_alpha_95 --corner fast_hot
 
 test: rtl
 	$(PYTHON) -m pytest -q tests

@@ -1,15 +1,13 @@
 * whole channel with the sequencer in d_cosim
-* the bench gives the parameters code and vref_level, the sources Vpd (pd) and Vcmd (vcmd_source),
-* and the load on in
+* the bench gives the parameters code and vref_level, the supplies Vdda and Vddd, the sources
+* Vpd (pd) and Vcmd (vcmd_source), and the load on in
 
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer/sequencer.vvp"]
 * one threshold, so that a slow edge never passes through an unknown state (Verilog counts 0 to x as a posedge)
 .model to_logic adc_bridge in_low={0.5*vddd} in_high={0.5*vddd}
 .model to_analog dac_bridge out_low=0 out_high={vddd} t_rise=5n t_fall=5n
 
-* supplies and references through their source resistance
-Vdda vdda 0 {vdd}
-Vddd vddd 0 {vddd}
+* references through their source resistance
 Vref vref_source 0 {vref_level}
 Rref vref_source vref 10
 Rcmd vcmd_source vcmd 1k

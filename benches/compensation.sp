@@ -9,6 +9,9 @@ Coepac compensation: one run of the compensation bench (the command coepac.compe
 .param vdd=3.3 vddd=1.2
 .param code=0 vref_level=1.4 itest=5n tstep=1 tstop=220u
 
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vddd}
+
 * pd released at 5 us
 Vpd pd 0 pwl(0 {vddd} 5u {vddd} 5.005u 0)
 
@@ -23,7 +26,7 @@ Rmembrane membrane vref 10g
 * test current for the transimpedance: +itest from 120 us, -itest from 170 us
 Itest 0 in pwl(0 0 120u 0 120.1u {itest} 170u {itest} 170.1u {-itest})
 
-.save imon membrane vcmd ready
+.save imon membrane vcmd ready xdut.clamp
 .tran 0.5u {tstop}
 
 .control
@@ -31,6 +34,6 @@ set wr_singlescale
 set wr_vecnames
 run
 meas tran ready_at when v(ready)=0.6 rise=1
-wrdata compensation.txt v(imon) v(membrane) v(vcmd)
+wrdata compensation.txt v(imon) v(membrane) v(vcmd) v(xdut.clamp)
 .endc
 .end

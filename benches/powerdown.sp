@@ -9,6 +9,9 @@ Coepac powerdown: supply current 80 us after pd rises, whole channel with the se
 .param vdd=3.3 vddd=1.2
 .param code=143 vref_level=1.4
 
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vddd}
+
 * pd released at 5 us and raised again at 100 us, once the channel is ready
 Vpd pd 0 pwl(0 {vddd} 5u {vddd} 5.005u 0 100u 0 100.005u {vddd})
 

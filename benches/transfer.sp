@@ -9,6 +9,9 @@ Coepac transfer: transimpedance, full-scale error and active current, whole chan
 .param vdd=3.3 vddd=1.2
 .param code=0 vref_level=1.4
 
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vddd}
+
 * pd released at 5 us
 Vpd pd 0 pwl(0 {vddd} 5u {vddd} 5.005u 0)
 

@@ -9,6 +9,9 @@ Coepac wake: power-down release to within 1 % of the final output, 10 nA in, vcm
 .param vdd=3.3 vddd=1.2
 .param code=0 vref_level=1.4
 
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vddd}
+
 * two wake-ups: vcmd at the low end of its range, then powered down, moved to the high end and woken again
 Vpd pd 0 pwl(0 {vddd} 5u {vddd} 5.005u 0 200u 0 200.005u {vddd} 260u {vddd} 260.005u 0)
 Vcmd vcmd_source 0 pwl(0 {vref_level-0.2} 230u {vref_level-0.2} 230.1u {vref_level+0.2})

@@ -32,8 +32,9 @@ Xm7 out ib vdda vdda sg13_hv_pmos w=128u l=1u ng=32 ad=24.32p as=25.52p pd=140.2
 * miller compensation
 * 21 kohm puts the zero near the second pole with 10 pf hung on the output in reset
 Xrz x nz vss rppd w=1u l=80u
-* 2.4 pf, unity gain near 7 mhz with the pair
-Xcc nz out cap_cmim w=40u l=40u
+* 4.5 pf, unity gain near 4 mhz with the pair. the reset loop, with the 10 pf electrode
+* behind the closed switch, needs the lower crossover more than the tia loop needs speed
+Xcc nz out cap_cmim w=55u l=55u
 
 * wire loads
 Xcw_x x vss cparasitic c=2f

@@ -1,306 +1,159 @@
 .subckt rf_array a b bn_a bn_b
 
 * in-side units, bodies follow clamp
-* 1/150 of 25.0 Mohm, contacts included
+* each unit is 1/150 of 25.0 Mohm at 27 C, contacts included. the bodies of the in-side 60 %
+* follow clamp and those of the out-side 40 % the output, so that the string's own capacitance
+* neither peaks the response nor adds to Cf
 Xr1 a n1 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr2 n1 n2 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr3 n2 n3 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr4 n3 n4 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr5 n4 n5 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr6 n5 n6 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr7 n6 n7 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr8 n7 n8 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr9 n8 n9 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr10 n9 n10 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr11 n10 n11 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr12 n11 n12 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr13 n12 n13 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr14 n13 n14 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr15 n14 n15 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr16 n15 n16 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr17 n16 n17 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr18 n17 n18 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr19 n18 n19 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr20 n19 n20 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr21 n20 n21 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr22 n21 n22 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr23 n22 n23 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr24 n23 n24 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr25 n24 n25 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr26 n25 n26 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr27 n26 n27 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr28 n27 n28 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr29 n28 n29 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr30 n29 n30 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr31 n30 n31 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr32 n31 n32 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr33 n32 n33 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr34 n33 n34 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr35 n34 n35 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr36 n35 n36 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr37 n36 n37 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr38 n37 n38 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr39 n38 n39 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr40 n39 n40 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr41 n40 n41 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr42 n41 n42 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr43 n42 n43 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr44 n43 n44 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr45 n44 n45 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr46 n45 n46 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr47 n46 n47 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr48 n47 n48 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr49 n48 n49 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr50 n49 n50 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr51 n50 n51 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr52 n51 n52 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr53 n52 n53 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr54 n53 n54 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr55 n54 n55 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr56 n55 n56 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr57 n56 n57 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr58 n57 n58 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr59 n58 n59 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr60 n59 n60 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr61 n60 n61 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr62 n61 n62 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr63 n62 n63 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr64 n63 n64 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr65 n64 n65 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr66 n65 n66 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr67 n66 n67 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr68 n67 n68 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr69 n68 n69 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr70 n69 n70 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr71 n70 n71 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr72 n71 n72 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr73 n72 n73 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr74 n73 n74 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr75 n74 n75 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr76 n75 n76 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr77 n76 n77 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr78 n77 n78 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr79 n78 n79 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr80 n79 n80 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr81 n80 n81 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr82 n81 n82 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr83 n82 n83 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr84 n83 n84 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr85 n84 n85 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr86 n85 n86 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr87 n86 n87 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr88 n87 n88 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr89 n88 n89 bn_a rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr90 n89 n90 bn_a rhigh w=0.5u l=51.37u
 
 * out-side units, bodies follow the output
-* 1/150 of 25.0 Mohm, contacts included
 Xr91 n90 n91 bn_b rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr92 n91 n92 bn_b rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr93 n92 n93 bn_b rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr94 n93 n94 bn_b rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr95 n94 n95 bn_b rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr96 n95 n96 bn_b rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr97 n96 n97 bn_b rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr98 n97 n98 bn_b rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr99 n98 n99 bn_b rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr100 n99 n100 bn_b rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr101 n100 n101 bn_b rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr102 n101 n102 bn_b rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr103 n102 n103 bn_b rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr104 n103 n104 bn_b rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr105 n104 n105 bn_b rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr106 n105 n106 bn_b rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr107 n106 n107 bn_b rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr108 n107 n108 bn_b rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr109 n108 n109 bn_b rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr110 n109 n110 bn_b rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr111 n110 n111 bn_b rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr112 n111 n112 bn_b rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr113 n112 n113 bn_b rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr114 n113 n114 bn_b rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr115 n114 n115 bn_b rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr116 n115 n116 bn_b rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr117 n116 n117 bn_b rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr118 n117 n118 bn_b rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr119 n118 n119 bn_b rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr120 n119 n120 bn_b rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr121 n120 n121 bn_b rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr122 n121 n122 bn_b rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr123 n122 n123 bn_b rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr124 n123 n124 bn_b rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr125 n124 n125 bn_b rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr126 n125 n126 bn_b rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr127 n126 n127 bn_b rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr128 n127 n128 bn_b rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr129 n128 n129 bn_b rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr130 n129 n130 bn_b rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr131 n130 n131 bn_b rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr132 n131 n132 bn_b rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr133 n132 n133 bn_b rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr134 n133 n134 bn_b rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr135 n134 n135 bn_b rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr136 n135 n136 bn_b rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr137 n136 n137 bn_b rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr138 n137 n138 bn_b rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr139 n138 n139 bn_b rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr140 n139 n140 bn_b rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr141 n140 n141 bn_b rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr142 n141 n142 bn_b rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr143 n142 n143 bn_b rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr144 n143 n144 bn_b rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr145 n144 n145 bn_b rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr146 n145 n146 bn_b rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr147 n146 n147 bn_b rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr148 n147 n148 bn_b rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr149 n148 n149 bn_b rhigh w=0.5u l=51.37u
-* 1/150 of 25.0 Mohm, contacts included
 Xr150 n149 b bn_b rhigh w=0.5u l=51.37u
 .ends

@@ -1,3 +1,4 @@
+import argparse
 import sys
 
 import numpy as np
@@ -19,25 +20,44 @@ def transimpedance(folder):
     return (plus - minus) / (2 * TEST_CURRENT)
 
 
-def main():
+def clamp_excursion(folder):
+    """Largest clamp - vcmd after the step, and where it ends, in mV."""
+    table = post.read_table(folder / "compensation.txt", "time")
+    time, away = table["time"], table["v(xdut.clamp)"] - table["v(vcmd)"]
+    after = time >= 200e-6
+    return np.abs(away[after]).max() * 1e3, measure.average(time, away, time[-1] - 20e-6, time[-1]) * 1e3
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(prog="python3 -m coepac.compensation")
+    choice = parser.add_mutually_exclusive_group()
+    choice.add_argument("--alpha", type=float, default=FRACTION, help="compensated fraction of the 10 Mohm access")
+    choice.add_argument("--code", type=int, help="a fixed code, for the overload runs")
+    options = parser.parse_args(arguments)
     _, _, folder = deck.environment_paths()
 
     deck.run(deck.assemble(DECK, {"code": 0, "itest": "5n", "tstep": 1, "tstop": "220u"}), "compensation_z")
     impedance = transimpedance(folder)
-    code = int(np.floor(512 * FRACTION * ACCESS_OHM / impedance + 0.5))
+    code = options.code if options.code is not None else int(np.floor(512 * options.alpha * ACCESS_OHM / impedance + 0.5))
     if not 0 < code < 512:
         raise deck.SimulationError(f"a transimpedance of {impedance / 1e6:.3g} Mohm gives code {code}")
 
     deck.run(deck.assemble(DECK, {"code": code, "itest": 0, "tstep": "200u", "tstop": "1700u"}), "compensation_step")
     print(f"transimpedance_mohm = {impedance / 1e6:.6g}")
-    print(f"code_70 = {code}")
-    for name, value in post.compensation(folder / "compensation.txt").items():
-        print(f"{name} = {value:.6g}")
+    print(f"code = {code}")
+    print(f"alpha = {code / 512 * impedance / ACCESS_OHM:.4g}")
+    if options.code is None and options.alpha == FRACTION:
+        for name, value in post.compensation(folder / "compensation.txt").items():
+            print(f"{name} = {value:.6g}")
+    else:
+        peak, end = clamp_excursion(folder)
+        print(f"clamp_peak_mv = {peak:.6g}")
+        print(f"clamp_end_mv = {end:.6g}")
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (deck.SimulationError, ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

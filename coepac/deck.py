@@ -3,8 +3,9 @@ import re
 import subprocess
 from pathlib import Path
 
-ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|unable to open input file|"
-                   r"no such vector|could not find a valid modelname", re.I | re.M)
+ERROR = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|no such command|"
+                   r"is not a valid|undefined parameter|unable to open|too (few|many) parameters|no such vector|"
+                   r"could not find", re.I | re.M)
 
 
 class SimulationError(RuntimeError):
@@ -69,11 +70,14 @@ def run(text, name, minutes=40):
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=minutes * 60)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{deck.name} ran past {minutes} minutes") from None
-    log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or (bad := ERROR.search(done.stdout + done.stderr)):
-        reason = bad[0].strip() if done.returncode == 0 else f"exit status {done.returncode}"
-        raise SimulationError(f"{deck.name}: {reason}; see {log}")
-    return done.stdout
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    if found := ERROR.search(text):
+        line = text[text.rfind("\n", 0, found.start()) + 1:].split("\n", 1)[0].strip()
+        raise SimulationError(f"{deck.name}: {line}; see {log}")
+    if done.returncode:
+        raise SimulationError(f"{deck.name}: ngspice exited with {done.returncode}; see {log}")
+    return text
 
 
 def measured(log, name):

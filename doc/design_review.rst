@@ -103,9 +103,9 @@ Second review
      - The channel loads vcmd through A4's input resistor, and returns the mDAC's unused current (10 uA at code 0
        and 20 nA) into the shared vref.
      - medium
-     - vcmd now sees only the filter capacitor and the buffer's gate. The vref load is still there.
-     - transfer prints clamp_error_mv (clamp against vcmd at both ends); the vref load is listed in
-       signoff/pending
+     - vcmd now sees only the filter capacitor and the buffer's gate. The vref port is rated for 15 uA per
+       channel and a source resistance below 67 ohm divided by the number of channels (README, Ports).
+     - transfer prints clamp_error_mv (clamp against vcmd at both ends) and drives vref through 10 ohm
    * - 4
      - A 20 us filter across A4's 40 kohm needs 500 pF in every channel.
      - medium

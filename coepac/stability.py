@@ -1,0 +1,351 @@
+import os
+import re
+import sys
+from pathlib import Path
+
+from coepac import deck, loopgain
+from coepac.loopgain import LoopError
+
+PARENTS = ["tia", "diffamp", "summer", "cmdamp", "coepac"]
+VREF = 1.4
+OP_TOLERANCE = 0.05
+SWEEP = "dec 25 1 100meg"
+TRANSIENT_OP = "optran 0 0 0 100n 400u 0"
+TAG = "probe"
+NGSPICE_MINUTES = 30
+
+# loop: parent cell, instance, pin
+LOOPS = {
+    "tia": ("tia", "Xa1", "out"),
+    "diffamp": ("diffamp", "Xa2", "out"),
+    "summer": ("summer", "Xa3", "out"),
+    "cmdamp": ("cmdamp", "Xa4", "out"),
+    "buffer": ("cmdamp", "Xbuffer", "out"),
+    "compensation": ("coepac", "Xdiffamp", "imon"),
+}
+
+# run: loop, set-up
+RUNS = {
+    "tia": ("tia", "ready"),
+    "tia_cell": ("tia", "cell"),
+    "tia_reset": ("tia", "reset"),
+    "diffamp": ("diffamp", "ready"),
+    "summer_0": ("summer", "ready"),
+    "summer_511": ("summer", "full_scale_cell"),
+    "cmdamp": ("cmdamp", "ready"),
+    "buffer": ("buffer", "ready"),
+    "compensation": ("compensation", "cell"),
+}
+
+ELECTRODE = ["Celectrode in 0 10p"]
+
+
+def cell(series):
+    return [f"Rseries in cell {series:.6g}", "Cmembrane cell vref 100p", "Rmembrane cell vref 10g"]
+
+
+OP_PROBES = {
+    "in": "v(in)",
+    "clamp": "v(xdut.clamp)",
+    "tia_out": "v(xdut.tia_out)",
+    "imon": "v(imon)",
+    "vref": "v(vref)",
+    "vcmd": "v(vcmd)",
+}
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+class Bench:
+    def __init__(self, root, header, netlist, folder, corner):
+        self.root, self.header, self.netlist, self.folder, self.corner = root, header, netlist, folder, corner
+        for path in (header, netlist):
+            if not path.is_file():
+                raise BenchError(f"{path} is missing")
+        folder.mkdir(parents=True, exist_ok=True)
+        self.cells = {name: self._read(root / "cells" / f"{name}.spice") for name in PARENTS}
+        self.ready = root / "benches" / "ready.inc"
+        self.paths = self._instance_paths(self._read(self.ready))
+        self.code_70 = None
+        self.transimpedance_ohm = None
+        self.start = None
+
+    @staticmethod
+    def _read(path):
+        if not path.is_file():
+            raise BenchError(f"{path} is missing")
+        return path.read_text()
+
+    def _instance_paths(self, ready):
+        top = _instance_of(ready, "coepac", "benches/ready.inc")
+        paths = {"coepac": top.lower()}
+        for name in PARENTS[:-1]:
+            paths[name] = f"{top}.{_instance_of(self.cells['coepac'], name, 'cells/coepac.spice')}".lower()
+        return paths
+
+    # decks
+
+    def deck(self, title, setup, probe=None, load=(), control=()):
+        code, reset_open, electrode = self.setup(setup)
+        lines = [f"Coepac stability: {title} at {self.corner}",
+                 f'.include "{self.header}"',
+                 f'.include "{self.netlist}"']
+        for name in PARENTS:
+            if probe and probe[0] == name:
+                lines.append(probe[1])
+            else:
+                lines.append(f'.include "{self.root / "cells" / f"{name}.spice"}"')
+        lines += [f'.include "{self.ready}"',
+                  f".param code={code} vref_level={VREF} reset_open={reset_open}",
+                  "Vcmd vcmd_source 0 {vref_level}",
+                  *electrode, *load]
+        lines += self.nodeset(setup)
+        lines += [".option keepopinfo", ".control", TRANSIENT_OP, *control, ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+    def nodeset(self, setup):
+        """Start of the transient op: the main nets, then every net of the first ready state once it is known."""
+        # the latches and the high-impedance input need a start near the ready state, or the transient op stalls
+        if self.start is None:
+            return [f".nodeset v(in)={VREF} v(xdut.clamp)={VREF} v(xdut.tia_out)={VREF} v(imon)={VREF} "
+                    f"v(xdut.sum)={VREF} v(xdut.cmd)={VREF}"]
+        # the start-up kick of the amplifiers charges the membrane, which then needs milliseconds to settle,
+        # so the cell set-up begins at the settled ready state with the membrane at the input's voltage
+        lines = [".nodeset"] + [f"+ v({net})={volts:.6g}" for net, volts in self.start.items()]
+        if setup.endswith("cell"):
+            lines.append(f"+ v(cell)={self.start['in']:.6g}")
+        return lines
+
+    def setup(self, name):
+        if name == "ready":
+            return 0, 1, ELECTRODE
+        if name == "reset":
+            return 0, 0, ELECTRODE
+        if self.transimpedance_ohm is None:
+            raise BenchError("the cell set-ups need the transimpedance run first")
+        if name == "cell":
+            return self.code_70, 1, cell(10e6)
+        # full scale compensates 70 % of a larger cell: a bare electrode would make the compensation loop
+        # positive feedback above unity, so the channel would have no ready state to linearize
+        if name == "full_scale_cell":
+            return 511, 1, cell(self.transimpedance_ohm * 511 / 512 / 0.7)
+        raise BenchError(f"unknown set-up {name}")
+
+    def simulate(self, name, text):
+        try:
+            return deck.run(text, name, NGSPICE_MINUTES)
+        except deck.SimulationError as error:
+            raise BenchError(str(error)) from None
+
+    # operating point
+
+    @staticmethod
+    def op_vectors():
+        lines = [f"let op_{name} = {probe}" for name, probe in OP_PROBES.items()]
+        lines.append("let op_idd = -(i(vdda) + i(vddd))")
+        return lines, " ".join(f"op_{name}" for name in [*OP_PROBES, "idd"])
+
+    @staticmethod
+    def read_op(text, log):
+        values = {}
+        for name, value in re.findall(r"(?m)^op_(\w+) = (\S+)\s*$", text):
+            try:
+                values[name] = float(value)
+            except ValueError:
+                raise BenchError(f"{log}: cannot read op_{name} = {value}") from None
+        missing = [name for name in [*OP_PROBES, "idd"] if name not in values]
+        if missing:
+            raise BenchError(f"{log}: no operating point value for {', '.join(missing)}")
+        return values
+
+    @staticmethod
+    def check_op(values, where):
+        off = []
+        for name in ("in", "clamp", "tia_out"):
+            if abs(values[name] - values["vcmd"]) > OP_TOLERANCE:
+                off.append(f"{name} {values[name]:.4f} V against vcmd {values['vcmd']:.4f} V")
+        if abs(values["imon"] - values["vref"]) > OP_TOLERANCE:
+            off.append(f"imon {values['imon']:.4f} V against vref {values['vref']:.4f} V")
+        if off:
+            raise BenchError(f"{where}: the operating point is not the ready state: {'; '.join(off)}")
+
+    # transimpedance
+
+    def transimpedance(self):
+        data = "transimpedance.txt"
+        lets, names = self.op_vectors()
+        control = ["dc Itest -2n 2n 4n", *lets, "set wr_singlescale", "set wr_vecnames", f"wrdata {data} {names}"]
+        self.simulate("transimpedance", self.deck("transimpedance", "ready", load=["Itest 0 in 0"], control=control))
+        _, current, vectors = loopgain.read_wrdata(self.folder / data)
+        if len(current) != 2:
+            raise BenchError(f"{self.folder / data}: {len(current)} sweep points, expected 2")
+        values = {name: loopgain.vector(vectors, f"op_{name}", data) for name in [*OP_PROBES, "idd"]}
+
+        # the two points sit 50 mV either side of the ready state, so their mean is checked
+        middle = {name: (points[0].real + points[1].real) / 2 for name, points in values.items()}
+        self.check_op(middle, "transimpedance run")
+        slope = (values["imon"][1].real - values["imon"][0].real) / (current[1] - current[0])
+        if slope <= 0:
+            raise BenchError(f"transimpedance run: imon does not rise with the input current ({slope:.4g} ohm)")
+        self.transimpedance_ohm = slope
+        self.code_70 = round(512 * 0.7 * 10e6 / slope)
+        return slope / 1e6
+
+    # loops
+
+    def probe(self, loop, voltage_ac, current_ac):
+        parent, instance, port = LOOPS[loop]
+        text = self.cells[parent]
+        child = _subckt_of(text, instance, f"cells/{parent}.spice")
+        ports = loopgain.subckt_ports(self._library(), child)
+        if port not in ports:
+            raise BenchError(f"{child} has no pin {port}")
+        return parent, loopgain.break_pin(text, instance, ports.index(port) + 1, TAG, voltage_ac, current_ac)
+
+    def _library(self):
+        return self.netlist.read_text() + "\n" + "\n".join(self.cells.values())
+
+    def loop_run(self, run, injection):
+        loop, setup = RUNS[run]
+        parent = LOOPS[loop][0]
+        path = self.paths[parent]
+        name = f"{run}_{injection}"
+        data = f"{name}.txt"
+        probe = self.probe(loop, *((1, 0) if injection == "voltage" else (0, 1)))
+        lets, names = self.op_vectors()
+        control = [f"ac {SWEEP}",
+                   f"let return_voltage = v({path}.{TAG}_return)",
+                   f"let drive_voltage = v({path}.{TAG}_drive)",
+                   # ngspice counts a source's current from its + node, through it, to its - node
+                   f"let return_current = -i(v.{path}.v{TAG}_inject)",
+                   f"let drive_current = i(v.{path}.v{TAG}_sense)",
+                   "set wr_singlescale", "set wr_vecnames",
+                   f"wrdata {data} return_voltage drive_voltage return_current drive_current",
+                   "setplot op1", "set filetype=ascii", f"write {name}_op.raw", *lets, f"print {names}"]
+        log = self.simulate(name, self.deck(f"{run}, {injection} injection", setup, probe, control=control))
+        op = self.read_op(log, self.folder / f"{name}.log")
+        self.check_op(op, name)
+        if self.start is None and setup == "ready":
+            self.start = read_node_voltages(self.folder / f"{name}_op.raw")
+        _, frequency, vectors = loopgain.read_wrdata(self.folder / data)
+        return frequency, vectors, op
+
+    def loop(self, run):
+        frequency, voltage, op = self.loop_run(run, "voltage")
+        check, current, _ = self.loop_run(run, "current")
+        if len(check) != len(frequency) or any(abs(a / b - 1) > 1e-6 for a, b in zip(check, frequency)):
+            raise BenchError(f"{run}: the two injection runs have different frequencies")
+        where = str(self.folder / f"{run}_voltage.txt")
+        tv = loopgain.voltage_ratio(loopgain.vector(voltage, "return_voltage", where),
+                                    loopgain.vector(voltage, "drive_voltage", where))
+        where = str(self.folder / f"{run}_current.txt")
+        ti = loopgain.current_ratio(loopgain.vector(current, "return_current", where),
+                                    loopgain.vector(current, "drive_current", where))
+        return frequency, loopgain.loop_gain(tv, ti), op
+
+
+def read_node_voltages(path):
+    """Node voltages of an ASCII raw file of one point, leaving out device-internal and probe nets."""
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    text = path.read_text()
+    if "\nValues:" not in text or "\nVariables:" not in text:
+        raise BenchError(f"{path}: not an ASCII raw file")
+    head, values = text.split("\nValues:", 1)
+    variables = re.findall(r"(?m)^\s+(\d+)\s+(\S+)\s+(\w+)\s*$", head.split("\nVariables:", 1)[1])
+    numbers = values.split()[1:]
+    if not variables or len(numbers) != len(variables):
+        raise BenchError(f"{path}: {len(variables)} variables and {len(numbers)} values")
+    nets = {}
+    for (_, name, kind), number in zip(variables, numbers):
+        net = re.fullmatch(r"v\((.+)\)", name)
+        if kind != "voltage" or not net or "#" in name or net[1].split(".")[-1].startswith(f"{TAG}_"):
+            continue
+        try:
+            nets[net[1]] = float(number)
+        except ValueError:
+            raise BenchError(f"{path}: cannot read the value {number} of {name}") from None
+    if "in" not in nets:
+        raise BenchError(f"{path}: no voltage of in")
+    return nets
+
+
+def _instance_of(text, subckt, where):
+    names = [line.split()[0] for line in text.split("\n")
+             if line[:1].lower() == "x" and _subckt_name(line) == subckt.lower()]
+    if len(names) != 1:
+        raise BenchError(f"{where} holds {len(names)} instances of {subckt}, expected one")
+    return names[0]
+
+
+def _subckt_of(text, instance, where):
+    for line in text.split("\n"):
+        if line.split() and line.split()[0].lower() == instance.lower():
+            return _subckt_name(line)
+    raise BenchError(f"{where} has no instance {instance}")
+
+
+def _subckt_name(line):
+    return loopgain.instance_nodes(line)[1].lower()
+
+
+def environment():
+    wanted = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"]
+    missing = [name for name in wanted if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set")
+    return [os.environ[name] for name in wanted]
+
+
+def main():
+    header, netlist, folder, corner = environment()
+    bench = Bench(Path.cwd(), Path(header).resolve(), Path(netlist).resolve(), Path(folder).resolve(), corner)
+
+    figures = {"transimpedance_mohm_dc": bench.transimpedance()}
+    margins, peaks, summary = {}, {}, []
+    for run in RUNS:
+        frequency, gain, op = bench.loop(run)
+        if run == "tia":
+            figures["idd_ua"] = op["idd"] * 1e6
+        peaks[run] = loopgain.peak_gain(gain)
+        if run == "compensation" and peaks[run] < 1:
+            margins[run] = 999
+            summary.append(f"{run}: peak |T| {peaks[run]:.4g}, no crossing")
+            continue
+        try:
+            crossing, phase = loopgain.crossover(frequency, gain)
+        except LoopError as error:
+            raise BenchError(f"{run}: {error}") from None
+        margins[run] = 180 + phase
+        summary.append(f"{run}: peak |T| {peaks[run]:.4g}, crossover {crossing:.4g} Hz, margin {margins[run]:.2f} deg")
+    (bench.folder / "stability.txt").write_text("\n".join(summary) + "\n")
+
+    figures |= {
+        "pm_tia_deg": margins["tia"],
+        "pm_tia_cell_deg": margins["tia_cell"],
+        "pm_tia_reset_deg": margins["tia_reset"],
+        "pm_diffamp_deg": margins["diffamp"],
+        "pm_summer_deg": min(margins["summer_0"], margins["summer_511"]),
+        "pm_cmdamp_deg": margins["cmdamp"],
+        "pm_buffer_deg": margins["buffer"],
+        "comp_loop_peak_gain": peaks["compensation"],
+        "comp_loop_pm_deg": margins["compensation"],
+    }
+    figures["phase_margin_deg"] = min(value for name, value in figures.items() if name.startswith("pm_"))
+    figures["code_70"] = bench.code_70
+    return figures
+
+
+if __name__ == "__main__":
+    try:
+        results = main()
+    except (BenchError, LoopError, OSError) as error:
+        print(f"stability: {error}", file=sys.stderr)
+        sys.exit(1)
+    order = ["pm_tia_deg", "pm_tia_cell_deg", "pm_tia_reset_deg", "pm_diffamp_deg", "pm_summer_deg", "pm_cmdamp_deg",
+             "pm_buffer_deg", "comp_loop_peak_gain", "comp_loop_pm_deg", "phase_margin_deg", "transimpedance_mohm_dc",
+             "idd_ua", "code_70"]
+    for name in order:
+        print(f"{name} = {results[name]:.6g}")

@@ -83,7 +83,7 @@ The tests (pytest, then `signoff run` whole on signoff/coepac.toml, every bench 
 | in | analog | clamp +- 1 mV | electrode node |
 | imon | analog out | vref +- 0.7 V | current monitor, vref + Rf I_in, vref in power-down; drives a 10 pF ADC load |
 | vcmd | analog in | vref +- 0.2 V | command potential, loaded only by a 200 kohm filter into a buffer's gate |
-| vref | analog in | 1.4 V | bath potential; note that the mDAC returns up to 10 uA of each channel's unused current into it |
+| vref | analog in | 1.4 V | bath potential, shared by all wells. Each channel sinks or sources up to 15 uA through it (the mDAC's unused branches at imon = vref +- 0.7 V, and A2's reference leg), so its source resistance must stay below 67 ohm divided by the number of channels to keep the bath within 1 mV |
 | bias_en, reset_n, park_n | 1.2 V logic in | | from the sequencer; all low in power-down |
 | code0 to code8 | 1.2 V logic in | | gated compensation code from the sequencer |
 | bias_ok | 1.2 V logic out | | high while the bias runs |
