@@ -2,7 +2,7 @@ PYTHON ?= python3
 SEQUENCER_VVP = build/sequencer/sequencer.vvp
 SEQUENCER_TB_VVP = build/sequencer/sequencer_tb.vvp
 
-.PHONY: all rtl sequencer test typical supply-events overload clean
+.PHONY: all rtl sequencer test typical supply-events overload damping clean
 
 all: rtl
 
@@ -30,6 +30,12 @@ supply-events: rtl
 overload: rtl
 	-signoff sim signoff/coepac.toml overload_code_511 --corner fast_hot
 	-signoff sim signoff/coepac.toml overload_alpha_95 --corner fast_hot
+
+# the damping limit at typical: overshoot appears once alpha passes alpha_max
+damping: rtl
+	-signoff sim signoff/coepac.toml damping_alpha_80 --corner typical
+	-signoff sim signoff/coepac.toml damping_alpha_85 --corner typical
+	-signoff sim signoff/coepac.toml damping_alpha_90 --corner typical
 
 test: rtl
 	$(PYTHON) -m pytest -q tests

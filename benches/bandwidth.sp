@@ -14,7 +14,7 @@ Celectrode in 0 10p
 Itest 0 in dc 0 ac 1
 
 .control
-optran 0 0 0 100n 400u 0
+optran 0 0 0 100n 400u 20u
 op
 let idd_ua = -(i(Vdda) + i(Vddd)) * 1e6
 print idd_ua

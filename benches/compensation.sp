@@ -9,8 +9,10 @@ Coepac compensation: one run of the compensation bench (the command coepac.compe
 .param vdd=3.3 vddd=1.2
 .param code=0 vref_level=1.4 itest=5n tstep=1 tstop=220u
 
-Vdda vdda 0 {vdd}
-Vddd vddd 0 {vddd}
+* supplies ramped up from zero: the run starts with no operating point (uic), because the
+* latches and the high-impedance input make ngspice's own operating point fail at some corners
+Vdda vdda 0 pwl(0 0 2u {vdd})
+Vddd vddd 0 pwl(0 0 2u {vddd})
 
 * pd released at 5 us
 Vpd pd 0 pwl(0 {vddd} 5u {vddd} 5.005u 0)
@@ -27,7 +29,7 @@ Rmembrane membrane vref 10g
 Itest 0 in pwl(0 0 120u 0 120.1u {itest} 170u {itest} 170.1u {-itest})
 
 .save imon membrane vcmd ready xdut.clamp
-.tran 0.5u {tstop}
+.tran 0.5u {tstop} uic
 
 .control
 set wr_singlescale

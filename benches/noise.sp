@@ -16,7 +16,7 @@ Itest 0 in dc 0 ac 1
 .control
 set wr_singlescale
 set wr_vecnames
-optran 0 0 0 100n 400u 0
+optran 0 0 0 100n 400u 20u
 op
 print v(in) v(xdut.clamp) v(xdut.tia_out) v(imon)
 let idd_ua = -(i(Vdda) + i(Vddd)) * 1e6

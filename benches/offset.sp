@@ -14,7 +14,7 @@ Celectrode in 0 10p
 Itest 0 in dc 0
 
 .control
-optran 0 0 0 100n 400u 0
+optran 0 0 0 100n 400u 20u
 op
 let clamp_offset_mv = (v(in) - v(vcmd)) * 1e3
 let imon_offset_mv = (v(imon) - v(vref)) * 1e3

@@ -9,8 +9,10 @@ Coepac powerdown: supply current 80 us after pd rises, whole channel with the se
 .param vdd=3.3 vddd=1.2
 .param code=143 vref_level=1.4
 
-Vdda vdda 0 {vdd}
-Vddd vddd 0 {vddd}
+* supplies ramped up from zero: the run starts with no operating point (uic), because the
+* latches and the high-impedance input make ngspice's own operating point fail at some corners
+Vdda vdda 0 pwl(0 0 2u {vdd})
+Vddd vddd 0 pwl(0 0 2u {vddd})
 
 * pd released at 5 us and raised again at 100 us, once the channel is ready
 Vpd pd 0 pwl(0 {vddd} 5u {vddd} 5.005u 0 100u 0 100.005u {vddd})
@@ -32,7 +34,7 @@ Xload5 ib5 ib5 vdda_bias vdda_bias sg13_hv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8
 Cok_alone bias_ok_alone 0 20f
 
 .save ready i(Vdda) i(Vddd) i(Vdda_bias)
-.tran 0.2u 190u
+.tran 0.2u 190u uic
 
 .control
 run

@@ -9,8 +9,10 @@ Coepac transfer: transimpedance, full-scale error and active current, whole chan
 .param vdd=3.3 vddd=1.2
 .param code=0 vref_level=1.4
 
-Vdda vdda 0 {vdd}
-Vddd vddd 0 {vddd}
+* supplies ramped up from zero: the run starts with no operating point (uic), because the
+* latches and the high-impedance input make ngspice's own operating point fail at some corners
+Vdda vdda 0 pwl(0 0 2u {vdd})
+Vddd vddd 0 pwl(0 0 2u {vddd})
 
 * pd released at 5 us
 Vpd pd 0 pwl(0 {vddd} 5u {vddd} 5.005u 0)
@@ -29,7 +31,7 @@ Itest 0 in pwl(0 0 150u 0
 
 .option method=gear reltol=1e-4
 .save imon xdut.clamp vcmd vref ready xdut.xdiffamp.negative i(Vdda) i(Vddd)
-.tran 0.2u 1200u
+.tran 0.2u 1200u uic
 
 .control
 run

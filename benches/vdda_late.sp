@@ -11,7 +11,7 @@ Coepac vdda late and dipped: the sequencer's wait on bias_ok, with vdda ramped 2
 
 * vddd from the start, vdda ramped from 200 us to 220 us, dipped to 2.0 V from 450 us to 460 us
 Vdda vdda 0 pwl(0 0 200u 0 220u {vdd} 450u {vdd} 451u 2.0 460u 2.0 461u {vdd})
-Vddd vddd 0 {vddd}
+Vddd vddd 0 pwl(0 0 2u {vddd})
 
 * pd released at 5 us, long before vdda arrives
 Vpd pd 0 pwl(0 {vddd} 5u {vddd} 5.005u 0)
@@ -23,7 +23,7 @@ Cmembrane membrane vref 100p
 Rmembrane membrane vref 10g
 
 .save in vcmd ready bias_ok xdut.clamp
-.tran 0.5u 750u
+.tran 0.5u 750u uic
 
 .control
 run

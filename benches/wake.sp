@@ -9,8 +9,10 @@ Coepac wake: power-down release to within 1 % of the final output, 10 nA in, vcm
 .param vdd=3.3 vddd=1.2
 .param code=0 vref_level=1.4
 
-Vdda vdda 0 {vdd}
-Vddd vddd 0 {vddd}
+* supplies ramped up from zero: the run starts with no operating point (uic), because the
+* latches and the high-impedance input make ngspice's own operating point fail at some corners
+Vdda vdda 0 pwl(0 0 2u {vdd})
+Vddd vddd 0 pwl(0 0 2u {vddd})
 
 * two wake-ups: vcmd at the low end of its range, then powered down, moved to the high end and woken again
 Vpd pd 0 pwl(0 {vddd} 5u {vddd} 5.005u 0 200u 0 200.005u {vddd} 260u {vddd} 260.005u 0)
@@ -20,13 +22,17 @@ Vcmd vcmd_source 0 pwl(0 {vref_level-0.2} 230u {vref_level-0.2} 230.1u {vref_lev
 Celectrode in 0 10p
 Itest 0 in 10n
 
-.save imon vref pd
-.tran 0.1u 460u
+.save imon vref pd in vcmd
+.tran 0.1u 460u uic
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
 wrdata wake.txt v(imon) v(vref) v(pd)
+* how far the electrode leaves its holding potential while the bias starts behind closed park switches
+let electrode_mv = abs(v(in) - v(vcmd)) * 1e3
+meas tran wake_excursion_low_mv max electrode_mv from=4u to=100u
+meas tran wake_excursion_high_mv max electrode_mv from=255u to=360u
 .endc
 .end

@@ -22,15 +22,25 @@ XR4 nr3 vss vss rppd w=0.5u l=66u
 
 * output mirrors
 * unit copy of XMN1, 1 uA into each amplifier
-XMO1 ib1 nb vss vss sg13_hv_nmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMO1 ib1 nbo vss vss sg13_hv_nmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * unit copy of XMN1
-XMO2 ib2 nb vss vss sg13_hv_nmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMO2 ib2 nbo vss vss sg13_hv_nmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * unit copy of XMN1
-XMO3 ib3 nb vss vss sg13_hv_nmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMO3 ib3 nbo vss vss sg13_hv_nmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * unit copy of XMN1
-XMO4 ib4 nb vss vss sg13_hv_nmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMO4 ib4 nbo vss vss sg13_hv_nmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * unit copy of XMN1
-XMO5 ib5 nb vss vss sg13_hv_nmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMO5 ib5 nbo vss vss sg13_hv_nmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* soft start
+* the core overshoots about fourteen times on start-up, which surged every amplifier and moved the
+* electrode by up to 1 V behind the closed park switches. about 330 kohm and 0.6 pF ahead of the
+* output mirrors let the lines rise without overshoot, within 5 us at every corner
+Xsoft_a nb soft_a vss rhigh w=0.5u l=50u
+* same as Xsoft_a
+Xsoft_b soft_a nbo vss rhigh w=0.5u l=50u
+* 0.6 pF with the output mirrors' own gates
+Xsoft_cap nbo vss cap_cmim w=20u l=20u
 
 * start-up detector
 * copy of the core current into det
@@ -74,6 +84,8 @@ XMK4 bias_ok okn vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.
 XMQ1 pb bias_en vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * nb to vss, rated length
 XMQ2 nb bias_en_n vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* output mirror gates to vss, rated length
+XMQ9 nbo bias_en_n vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * det to vss, rated length
 XMQ3 det bias_en_n vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * ib1 to vdda, rated length
@@ -88,7 +100,8 @@ XMQ7 ib4 bias_en vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=
 XMQ8 ib5 bias_en vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * wire loads, larger on the lines that leave the block
-Xcw_nb nb vss cparasitic c=5f
+Xcw_nb nb vss cparasitic c=2f
+Xcw_nbo nbo vss cparasitic c=5f
 Xcw_pb pb vss cparasitic c=3f
 Xcw_nr nr vss cparasitic c=2f
 Xcw_det det vss cparasitic c=2f

@@ -1,4 +1,4 @@
-.subckt cmdamp vcmd vref cmd ib ib_buf park park_n vdda vss
+.subckt cmdamp vcmd vref cmd ib ib_buf en_n park park_n vdda vss
 
 * command filter
 * 200 kohm as two mdac units in series, high so that the capacitor stays at 100 pF
@@ -16,10 +16,10 @@ Xhold_n vcmd park filtered vss sg13_hv_nmos w=1u l=0.6u ng=1 ad=0.34p as=0.34p p
 Xhold_p vcmd park_n filtered vdda sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * buffer
-Xbuffer filtered buffered buffered ib_buf vdda vss opamp
+Xbuffer filtered buffered buffered ib_buf en_n vdda vss opamp
 
 * A4, gain -2 about vref
-Xa4 vref negative cmd ib vdda vss opamp
+Xa4 vref negative cmd ib en_n vdda vss opamp
 * 20 kohm input, the unit of the gain network
 Xinput buffered negative vss rppd w=1u l=77.11u
 * 40 kohm feedback as two units in series

@@ -1,7 +1,7 @@
-.subckt diffamp clamp tia_out vref imon ib vdda vss
+.subckt diffamp clamp tia_out vref imon ib en_n vdda vss
 
 * A2
-Xa2 positive negative imon ib vdda vss opamp_out
+Xa2 positive negative imon ib en_n vdda vss opamp_out
 
 * gain network
 * four equal 200 kohm legs of four 50 kohm units each, so that gain and common-mode rejection rest on matching alone

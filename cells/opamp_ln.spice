@@ -1,4 +1,4 @@
-.subckt opamp_ln inp inn out ib vdda vss
+.subckt opamp_ln inp inn out ib en_n vdda vss
 
 * bias
 * 1 uA diode, moderate inversion for headroom
@@ -35,6 +35,11 @@ Xrz x nz vss rppd w=1u l=80u
 * 4.5 pf, unity gain near 4 mhz with the pair. the reset loop, with the 10 pf electrode
 * behind the closed switch, needs the lower crossover more than the tia loop needs speed
 Xcc nz out cap_cmim w=55u l=55u
+
+* power-down hold
+* holds the second-stage gate at vss while the bias is off; left floating it keeps the charge of the
+* last active state, and the output device then fights the park switches and loads vcmd
+Xhold x en_n vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * wire loads
 Xcw_x x vss cparasitic c=2f

@@ -1,4 +1,4 @@
-.subckt opamp_out inp inn out ib vdda vss
+.subckt opamp_out inp inn out ib en_n vdda vss
 
 * bias
 * 1 uA reference diode, unit of every pmos mirror
@@ -29,6 +29,11 @@ Xsource out ib vdda vdda sg13_hv_pmos w=80u l=4u ng=40 ad=15.2p as=15.8p pd=95.2
 Xzero stage1 miller vss rppd w=1u l=29u
 * 10 pF sets about 1.2 MHz of gain-bandwidth with the 10 pF sampling capacitor on imon
 Xmiller miller out cap_cmim w=81.6u l=81.6u
+
+* power-down hold
+* holds the second-stage gate at vss while the bias is off; left floating it keeps the charge of the
+* last active state, and the output device then fights the park switches and loads vcmd
+Xhold stage1 en_n vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * wire loads
 Xcw_tail tail vss cparasitic c=5f

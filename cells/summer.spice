@@ -1,7 +1,7 @@
-.subckt summer sum cmd clamp vref ib vdda vss
+.subckt summer sum cmd clamp vref ib en_n vdda vss
 
 * A3
-Xa3 vref sum clamp ib vdda vss opamp
+Xa3 vref sum clamp ib en_n vdda vss opamp
 
 * feedback resistor
 * rsf 50 kohm as two 100 kohm mdac units in parallel

@@ -1,7 +1,7 @@
-.subckt tia in clamp out ib rst rst_n vdda vss
+.subckt tia in clamp out ib en_n rst rst_n vdda vss
 
 * amplifier
-Xa1 clamp in out ib vdda vss opamp_ln
+Xa1 clamp in out ib en_n vdda vss opamp_ln
 
 * feedback
 Xrf in out clamp out rf_array

@@ -9,6 +9,7 @@ DECK = "benches/compensation.sp"
 ACCESS_OHM = 10e6
 FRACTION = 0.7
 TEST_CURRENT = 5e-9
+STEP_US = 1700
 
 
 def transimpedance(folder):
@@ -24,7 +25,7 @@ def clamp_excursion(folder):
     """Largest clamp - vcmd after the step, and where it ends, in mV."""
     table = post.read_table(folder / "compensation.txt", "time")
     time, away = table["time"], table["v(xdut.clamp)"] - table["v(vcmd)"]
-    after = time >= 200e-6
+    after = time >= STEP_US * 1e-6
     return np.abs(away[after]).max() * 1e3, measure.average(time, away, time[-1] - 20e-6, time[-1]) * 1e3
 
 
@@ -42,17 +43,24 @@ def main(arguments):
     if not 0 < code < 512:
         raise deck.SimulationError(f"a transimpedance of {impedance / 1e6:.3g} Mohm gives code {code}")
 
-    deck.run(deck.assemble(DECK, {"code": code, "itest": 0, "tstep": "200u", "tstop": "1700u"}), "compensation_step")
+    # the wake-up disturbs the test cell's membrane, which settles with the compensated time constant,
+    # so the step waits 1.6 ms after ready for the membrane to start from rest
+    deck.run(deck.assemble(DECK, {"code": code, "itest": 0, "tstep": f"{STEP_US}u", "tstop": f"{STEP_US + 1500}u"}), "compensation_step")
     print(f"transimpedance_mohm = {impedance / 1e6:.6g}")
     print(f"code = {code}")
     print(f"alpha = {code / 512 * impedance / ACCESS_OHM:.4g}")
-    if options.code is None and options.alpha == FRACTION:
-        for name, value in post.compensation(folder / "compensation.txt").items():
-            print(f"{name} = {value:.6g}")
-    else:
-        peak, end = clamp_excursion(folder)
-        print(f"clamp_peak_mv = {peak:.6g}")
-        print(f"clamp_end_mv = {end:.6g}")
+    peak, end = clamp_excursion(folder)
+    print(f"clamp_peak_mv = {peak:.6g}")
+    print(f"clamp_end_mv = {end:.6g}")
+    try:
+        figures = post.compensation(folder / "compensation.txt")
+    except ValueError:
+        # an overloaded channel may never settle; only the row's own run must give these figures
+        if options.code is None and options.alpha == FRACTION:
+            raise
+        figures = {}
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":

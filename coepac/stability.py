@@ -10,7 +10,7 @@ PARENTS = ["tia", "diffamp", "summer", "cmdamp", "coepac"]
 VREF = 1.4
 OP_TOLERANCE = 0.05
 SWEEP = "dec 25 1 100meg"
-TRANSIENT_OP = "optran 0 0 0 100n 400u 0"
+TRANSIENT_OP = "optran 0 0 0 100n 400u 20u"
 TAG = "probe"
 NGSPICE_MINUTES = 30
 

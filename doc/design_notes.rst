@@ -83,4 +83,32 @@ Input offset current from gmin
 In the transient benches imon sat 6.8 mV below vref with no input current, as if 0.27 nA left the electrode
 node, while the operating point showed none. The current entering the Rf string at tia_out did not come out at
 `in`: ngspice's default gmin of 1e-12 S from each of the string's internal nodes to ground, at 1.2 V, leaked
-about 0.5 nA along the way. The benches run with gmin at 1e-15 S, which leaves 0.03 mV.
+about 0.5 nA along the way. With gmin at 1e-15 S the offset fell to 0.03 mV, but the wake bench at slow_cold then
+stopped at its first time point with 'timestep too small', so the benches run with gmin at 1e-14 S. Scaled from the leak above, that leaves
+about 5 pA at the input, or 0.1 mV at imon.
+
+Apparent overshoot at slow_cold
+-------------------------------
+The first full run gave 8.8 % of overshoot at slow_cold with the command step 110 us after ready. The membrane
+was then still 4.8 mV off and rising, because the wake-up had disturbed it, so the step started from a moving
+baseline and its end overshot the line drawn from it. The step now comes 1.6 ms after ready, when the membrane has
+settled, and the disturbance itself is measured by the wake bench (wake_excursion_low_mv and
+wake_excursion_high_mv).
+
+Floating second-stage gates in power-down
+-----------------------------------------
+With the bias off, the gate of each amplifier's output NMOS was left floating and kept its charge (from the last
+active state, or from the Miller capacitor when the supply came up). The output devices then conducted against
+the park switches, so at slow_cold in power-down the electrode sat 0.19 V below vcmd, vcmd itself sagged by
+70 mV through its 1 kohm source, and the first wake-up moved the electrode by 0.78 V (wake bench,
+wake_excursion_low_mv). Every amplifier now has an en_n input and an NMOS that holds that gate at vss while the
+bias is off, so in power-down the outputs are undriven and the park switches hold them at vcmd and vref.
+
+Bias overshoot at start-up
+--------------------------
+Once the floating gates were held, the first wake-up at slow_cold still moved the electrode by 1.09 V
+(wake_excursion_low_mv). The beta-multiplier core overshoots on start-up, and the amplifiers' bias lines, which
+followed it directly, drew about fourteen times their current for a fraction of a microsecond. Every amplifier
+surged, A3 drove clamp and A1 drove the electrode against the closed park switches, and the park switches drove
+vcmd back through its source. About 330 kohm of rhigh and 0.6 pF now sit between the core and the output mirrors,
+so the bias lines rise without overshoot and settle within 5 us at every corner (startup bench).

@@ -58,14 +58,15 @@ First review
      - medium
      - bias_ok from the start-up detector, shifted to vddd; the wake waits for 8 cycles of it and its loss runs
        the power-down order.
-     - sequencer bench (bias_ok lost while ready, then recovered); the wake variants with vdda ramped late and
-       dipped are not built yet and are listed in signoff/pending
+     - sequencer bench (bias_ok lost while ready, then recovered); make supply-events (Recorded runs, Supply events): ready
+       waits for vdda, but a dip to 2.0 V is not seen by bias_ok, which is listed in signoff/pending
    * - R7
      - Codes beyond alpha = 1 drive the electrode toward a rail.
      - medium
      - The summer's diode limiter bounds clamp (within +0.66 and -0.80 V of vref at typical); the overload
        detector is a later block.
-     - not built yet: the code 511 and alpha 0.95 runs are listed in signoff/pending
+     - make overload at fast_hot (Recorded runs, Codes beyond the damping limit): at code 511 clamp stays 690 mV off vcmd until the code is
+       removed; the overload detector is listed in signoff/pending
    * - R8
      - The plan put a whole run at 40 CPU minutes without a measured figure.
      - low
@@ -114,5 +115,6 @@ Second review
    * - 5
      - No run reproduces the damping limit alpha_max = 1 - 2 sqrt(tau_z/tau_a).
      - medium
-     - A run that raises the code until the response is underdamped is not built yet.
-     - not built yet: listed in signoff/pending
+     - make damping raises alpha through 0.80, 0.85 and 0.90 and records the overshoot beside the formula.
+     - make damping at typical (Recorded runs, Damping limit): underdamped between 0.85 and 0.90, formula 0.88;
+       the other corners are listed in signoff/pending
