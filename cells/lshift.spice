@@ -17,9 +17,9 @@ XMP1 n1 n2 vdda vdda sg13_hv_pmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u 
 XMP2 n2 n1 vdda vdda sg13_hv_pmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * rest-state pull-up
-* With vddd absent both inputs are off and n1 floats, so this small pull-up sets
-* the latch to y low. Three diodes starve it to a few nA while a is high. Each
-* device sits in its own well to avoid body effect, which would stall it at ss.
+* with vddd absent both inputs are off and n1 floats, so this small pull-up sets
+* the latch to y low. three diodes starve it to a few nA while a is high, and each
+* device sits in its own well, because body effect would stall it at ss
 XMW1 w1 w1 vdda vdda sg13_hv_pmos w=0.3u l=4u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 * diode, same as XMW1
 XMW2 w2 w2 w1 w1 sg13_hv_pmos w=0.3u l=4u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u

@@ -10,7 +10,10 @@ PARENTS = ["tia", "diffamp", "summer", "cmdamp", "coepac"]
 VREF = 1.4
 OP_TOLERANCE = 0.05
 SWEEP = "dec 25 1 100meg"
-TRANSIENT_OP = "optran 0 0 0 100n 400u 20u"
+# from zero with the supplies ramped until the ready state is known, then from that state with no ramp,
+# because a ramp would undo the start and leave the test cell's 100 pF far from rest
+TRANSIENT_OP_RAMPED = "optran 0 0 0 100n 400u 20u"
+TRANSIENT_OP_FROM_START = "optran 0 0 0 100n 400u 0"
 TAG = "probe"
 NGSPICE_MINUTES = 30
 
@@ -102,7 +105,8 @@ class Bench:
                   "Vcmd vcmd_source 0 {vref_level}",
                   *electrode, *load]
         lines += self.nodeset(setup)
-        lines += [".option keepopinfo", ".control", TRANSIENT_OP, *control, ".endc", ".end"]
+        lines += [".option keepopinfo", ".control", TRANSIENT_OP_RAMPED if self.start is None else TRANSIENT_OP_FROM_START,
+                  *control, ".endc", ".end"]
         return "\n".join(lines) + "\n"
 
     def nodeset(self, setup):
@@ -174,19 +178,17 @@ class Bench:
     # transimpedance
 
     def transimpedance(self):
-        data = "transimpedance.txt"
+        # small-signal at 1 Hz about the one operating point, because a DC sweep repeats the transient
+        # operating point at each step and can land the two steps in different states
         lets, names = self.op_vectors()
-        control = ["dc Itest -2n 2n 4n", *lets, "set wr_singlescale", "set wr_vecnames", f"wrdata {data} {names}"]
-        self.simulate("transimpedance", self.deck("transimpedance", "ready", load=["Itest 0 in 0"], control=control))
-        _, current, vectors = loopgain.read_wrdata(self.folder / data)
-        if len(current) != 2:
-            raise BenchError(f"{self.folder / data}: {len(current)} sweep points, expected 2")
-        values = {name: loopgain.vector(vectors, f"op_{name}", data) for name in [*OP_PROBES, "idd"]}
-
-        # the two points sit 50 mV either side of the ready state, so their mean is checked
-        middle = {name: (points[0].real + points[1].real) / 2 for name, points in values.items()}
-        self.check_op(middle, "transimpedance run")
-        slope = (values["imon"][1].real - values["imon"][0].real) / (current[1] - current[0])
+        control = ["ac lin 1 1 1", "let z_dc = real(v(imon))", "print z_dc", "setplot op1", *lets, f"print {names}"]
+        log = self.simulate("transimpedance", self.deck("transimpedance", "ready", load=["Itest 0 in dc 0 ac 1"], control=control))
+        self.check_op(self.read_op(log, self.folder / "transimpedance.log"), "transimpedance run")
+        found = re.search(r"(?m)^z_dc = (\S+)\s*$", log)
+        try:
+            slope = float(found[1])
+        except (TypeError, ValueError):
+            raise BenchError(f"{self.folder / 'transimpedance.log'}: no z_dc printed") from None
         if slope <= 0:
             raise BenchError(f"transimpedance run: imon does not rise with the input current ({slope:.4g} ohm)")
         self.transimpedance_ohm = slope

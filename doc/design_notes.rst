@@ -112,3 +112,11 @@ followed it directly, drew about fourteen times their current for a fraction of 
 surged, A3 drove clamp and A1 drove the electrode against the closed park switches, and the park switches drove
 vcmd back through its source. About 330 kohm of rhigh and 0.6 pF now sit between the core and the output mirrors,
 so the bias lines rise without overshoot and settle within 5 us at every corner (startup bench).
+
+Stability transimpedance step
+-----------------------------
+Once the small-signal benches reached their operating point by a transient with the supplies ramped up, the
+stability bench's two-point DC sweep of the input current gave -347 Mohm at typical: each sweep point repeated the
+transient operating point and the two points settled in different states. The bench now takes the transimpedance
+from an AC run at 1 Hz about one operating point. Its later decks start from the settled ready state with no
+ramp, because a ramp would undo that start and leave the test cell's 100 pF far from rest.

@@ -2,7 +2,8 @@ Recorded runs
 =============
 
 These runs sit outside CI because no row of the specification reads them. They are run by make targets, and
-their results are kept here, failures too. Every figure is from the schematic.
+their results are kept here, failures too. Every figure is from the schematic. All of them were made before the
+amplifiers' power-down holds and the bias soft start were added (Design notes), and none has been repeated since.
 
 Supply events (make supply-events)
 ----------------------------------
@@ -90,6 +91,5 @@ includes the drawn-to-be Rf's schematic parasitics. That gives alpha_max = 0.88.
      - 146 us
      - 2.9 %
 
-The response turns underdamped between alpha 0.85 and 0.90, which brackets the formula's 0.88. These three runs
-were made before the power-down holds and the bias soft start were added, neither of which acts while the channel
-is ready, and they have not been repeated since. The other corners have not been run.
+The response turns underdamped between alpha 0.85 and 0.90, which brackets the formula's 0.88. Neither later
+change acts while the channel is ready. The other corners have not been run.

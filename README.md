@@ -27,27 +27,44 @@ testbenches are plain ngspice decks in `benches/`.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) in ngspice, with junction areas and
-estimated wire loads, at the corner named. The transient benches run the whole channel with the sequencer in
-d_cosim under Icarus. Each figure names the bench that made it, run as
-`signoff sim signoff/coepac.toml BENCH --corner CORNER`.
+Every figure below comes from the schematic in ngspice (no block is drawn yet), with junction areas and
+estimated wire loads. The transient benches run the whole channel from a supply ramp with the sequencer in d_cosim
+under Icarus. Unless the last column says otherwise, the figures were printed by `signoff run
+signoff/coepac.toml` in the clean-clone CI run of commit 4ef5d4c on 2026-12-20; the bench that made each one is
+named, and `signoff sim signoff/coepac.toml BENCH --corner CORNER` repeats it.
 
 | row | limit | typical | slow_cold | fast_hot | bench | source |
 |---|---|---|---|---|---|---|
-| transimpedance | 23.75 to 26.25 Mohm | 25.05 | | | transfer | schematic |
-| full-scale error at +-20 nA | at most 1 % | 0.0012 | | | transfer | schematic |
-| active supply current | at most 230 uA | 194.2 | | | transfer | schematic |
-| input noise, 10 Hz to 10 kHz, 10 pF (.noise estimate) | at most 8 pA (stretch 5) | 4.23 | | | noise | schematic |
-| -3 dB bandwidth | at least 10 kHz | 44.0 | | | bandwidth | schematic |
-| membrane time constant, code for 70 % | at most 400 us | | | | compensation | schematic |
-| membrane overshoot | at most 5 % | | | | compensation | schematic |
-| wake-up to 1 %, 10 nA | at most 100 us | 42.7 | | | wake | schematic |
-| power-down current at 70 C | at most 2 uA | 0.010 | | | powerdown | schematic |
-| worst phase margin | at least 45 deg | | | | stability | schematic |
-| bias start-up to 2 % | at most 10 us | 1.42 | | | startup | schematic |
+| transimpedance | 23.75 to 26.25 Mohm | 25.00 | (33.22) | (16.98) | transfer | schematic |
+| full-scale error at +-20 nA, vcmd at both ends | at most 1 % | 0.0017 | 0.070 | 0.0018 | transfer | schematic |
+| active supply current, vdda and vddd | at most 230 uA | 194.2 | (160.7) | (246.9) | transfer | schematic |
+| input noise, 10 Hz to 10 kHz, 10 pF (.noise estimate) | at most 8 pA (stretch 5) | 4.25 | 3.93 | 4.85 | noise | schematic |
+| -3 dB bandwidth | at least 10 kHz | 44.7 | 30.1 | 69.7 | bandwidth | schematic |
+| membrane time constant, code for 70 % | at most 400 us | 324.7 | 333.0 | 314.7 | compensation | schematic |
+| membrane overshoot | at most 5 % | 0 | 0 | 0 | compensation | schematic |
+| wake-up to 1 %, 10 nA, vcmd at both ends | at most 100 us | 45.4 | 57.4 | 44.6 | wake | schematic |
+| power-down current at 70 C | at most 2 uA | 0.010 | 0.0017 | 0.054 | powerdown | schematic |
+| worst phase margin | at least 45 deg | 57.5 | 60.9 | 53.7 | stability, by signoff sim at each corner after the change in Design notes, Stability transimpedance step | schematic |
+| bias start-up to 2 % | at most 10 us | 3.68 | 4.94 | 1.85 | startup | schematic |
+| nonlinearity over +-20 nA (stretch) | at most 0.2 % FS | 0.035 | 0.076 | 0.013 | linearity | schematic |
+| clamp offset, mean +- 3 sigma, 10 samples (reported) | none | -3.2 to +2.7 mV | | | offset | schematic |
 | model against transistors | at most 10 % | not built | | | model | model |
+| sequencer bench failures and unknown outputs | 0 and 0 | 0 and 0 | | | sequencer | Icarus (RTL) |
 
-The rows not yet met and the parts not yet built are listed in `signoff/pending`, which CI prints.
+Figures in parentheses are printed beside rows that the specification sets at typical only. Other figures
+that the benches print:
+
+| figure | typical | slow_cold | fast_hot | bench |
+|---|---|---|---|---|
+| peaking | 0.21 dB | 0 dB | 1.13 dB | bandwidth |
+| clamp against vcmd at both ends of its range | 0.19 mV | 0.30 mV | 0.25 mV | transfer |
+| A2 load at +20 nA (estimated from node voltages) | 13.0 uA | 17.1 uA | 9.0 uA | transfer |
+| electrode excursion while the bias starts | 112 mV | 138 mV | 132 mV | wake |
+| bias block's own power-down current at 70 C | 0.011 nA | 0.0034 nA | 0.065 nA | powerdown |
+
+The rows not yet met and the parts not yet built are listed in `signoff/pending`, which CI prints, and the runs
+kept outside CI (supply events, codes beyond the damping limit, the damping limit itself) are in the reference
+manual's Recorded runs.
 
 ## Running
 
@@ -93,4 +110,7 @@ The sequencer's own ports are clk (1 MHz), rst_n, pd, code[8:0] and ready, as in
 
 ## Run time
 
-Recorded from the last CI run on an 8-core machine: not yet recorded.
+The clean-clone CI run of commit 4ef5d4c took 17 minutes on 8 cores: 15 minutes for the specification rows at
+three corners and 2 minutes for the planted faults. The compensation bench is the longest single run, about
+13 minutes of wall time for its two decks at each corner (806 s at typical, 780 s at slow_cold) with the other
+benches sharing the cores; the transfer bench takes about 5 minutes and the wake bench under 3.
