@@ -17,7 +17,7 @@ Celectrode in 0 10p
 Itest 0 in pwl(0 -20n 50u -20n 50.1u -15n 100u -15n 100.1u -10n 150u -10n 150.1u -5n 200u -5n 200.1u 0
 + 250u 0 250.1u 5n 300u 5n 300.1u 10n 350u 10n 350.1u 15n 400u 15n 400.1u 20n 450u 20n)
 
-.save imon
+.save imon i(Vdda) i(Vddd)
 .tran 0.2u 450u
 
 .control
@@ -39,6 +39,9 @@ let offset = mean(y) - slope * mean(x)
 let residual = y - (offset + slope * x)
 let error_pct_fs = 100 * vecmax(abs(residual)) / (slope * 20n)
 let transimpedance_mohm = slope / 1e6
-print transimpedance_mohm error_pct_fs
+meas tran idda avg i(Vdda) from=230u to=250u
+meas tran iddd avg i(Vddd) from=230u to=250u
+let idd_ua = -(idda + iddd) * 1e6
+print transimpedance_mohm error_pct_fs idd_ua
 .endc
 .end

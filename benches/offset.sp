@@ -11,7 +11,7 @@ Coepac offset: clamp offset of the electrode against the command, one mismatch s
 
 Vcmd vcmd_source 0 {vref_level}
 Celectrode in 0 10p
-Itest 0 in dc 0
+Itest 0 in dc 0 ac 1
 
 .control
 optran 0 0 0 100n 400u 20u
@@ -20,5 +20,8 @@ let clamp_offset_mv = (v(in) - v(vcmd)) * 1e3
 let imon_offset_mv = (v(imon) - v(vref)) * 1e3
 let idd_ua = -(i(Vdda) + i(Vddd)) * 1e6
 print clamp_offset_mv imon_offset_mv idd_ua
+ac lin 1 1 1
+let transimpedance_mohm_dc = real(v(imon)) / 1e6
+print transimpedance_mohm_dc
 .endc
 .end
