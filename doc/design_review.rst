@@ -25,7 +25,7 @@ First review
      - The noise, bandwidth, linearity, offset and stability benches drive the level-shifter inputs from bench
        sources at the ready-state levels through 1 kohm (benches/ready.inc), and print the DC transimpedance and
        the supply current beside their figure.
-     - noise, bandwidth, stability (transimpedance_mohm_dc, idd_ua)
+     - noise, bandwidth, linearity, offset and stability print the transimpedance and idd_ua at every corner
    * - R2
      - At +20 nA and slow_cold, imon sits 0.66 V above vref and A2 must source about 17 uA into the mDAC, its
        own feedback and the ADC load, more than a class A stage sized for 50 kohm gives.

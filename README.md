@@ -29,8 +29,8 @@ testbenches are plain ngspice decks in `benches/`.
 
 Every figure below comes from the schematic in ngspice (no block is drawn yet), with junction areas and
 estimated wire loads. The transient benches run the whole channel from a supply ramp with the sequencer in d_cosim
-under Icarus. Unless the last column says otherwise, the figures were printed by `signoff run
-signoff/coepac.toml` in the clean-clone CI run of commit 4ef5d4c on 2026-12-20; the bench that made each one is
+under Icarus. The figures were printed by `signoff run
+signoff/coepac.toml` in the clean-clone CI run of commit 5ae06ae on 2026-12-20; the bench that made each one is
 named, and `signoff sim signoff/coepac.toml BENCH --corner CORNER` repeats it.
 
 | row | limit | typical | slow_cold | fast_hot | bench | source |
@@ -44,7 +44,7 @@ named, and `signoff sim signoff/coepac.toml BENCH --corner CORNER` repeats it.
 | membrane overshoot | at most 5 % | 0 | 0 | 0 | compensation | schematic |
 | wake-up to 1 %, 10 nA, vcmd at both ends | at most 100 us | 45.4 | 57.4 | 44.6 | wake | schematic |
 | power-down current at 70 C | at most 2 uA | 0.010 | 0.0017 | 0.054 | powerdown | schematic |
-| worst phase margin | at least 45 deg | 57.5 | 60.9 | 53.7 | stability, by signoff sim at each corner after the change in Design notes, Stability transimpedance step | schematic |
+| worst phase margin | at least 45 deg | 57.5 | 60.9 | 53.7 | stability | schematic |
 | bias start-up to 2 % | at most 10 us | 3.68 | 4.94 | 1.85 | startup | schematic |
 | nonlinearity over +-20 nA (stretch) | at most 0.2 % FS | 0.035 | 0.076 | 0.013 | linearity | schematic |
 | clamp offset, mean +- 3 sigma, 10 samples (reported) | none | -3.2 to +2.7 mV | | | offset | schematic |
@@ -110,7 +110,8 @@ The sequencer's own ports are clk (1 MHz), rst_n, pd, code[8:0] and ready, as in
 
 ## Run time
 
-The clean-clone CI run of commit 4ef5d4c took 17 minutes on 8 cores: 15 minutes for the specification rows at
-three corners and 2 minutes for the planted faults. The compensation bench is the longest single run, about
-13 minutes of wall time for its two decks at each corner (806 s at typical, 780 s at slow_cold) with the other
-benches sharing the cores; the transfer bench takes about 5 minutes and the wake bench under 3.
+The clean-clone CI run of commit 5ae06ae took 19 minutes (1157 s) on 8 cores: 18 minutes for the specification
+rows at three corners and under 2 minutes for the planted faults. The compensation bench is the longest single
+run, about 13 minutes of wall time for its two decks at each corner (806 s at typical and 780 s at slow_cold in
+the run of commit 4ef5d4c) with the other benches sharing the cores; the transfer bench takes about 5 minutes
+and the wake bench under 3.
