@@ -23,8 +23,9 @@ def transimpedance(folder):
 
 def clamp_excursion(folder):
     """Largest clamp - vcmd after the step, and where it ends, in mV."""
-    table = post.read_table(folder / "compensation.txt", "time")
-    time, away = table["time"], table["v(xdut.clamp)"] - table["v(vcmd)"]
+    path = folder / "compensation.txt"
+    table = post.read_table(path, "time")
+    time, away = table["time"], post.column(table, "v(xdut.clamp)", path) - post.column(table, "v(vcmd)", path)
     after = time >= STEP_US * 1e-6
     return np.abs(away[after]).max() * 1e3, measure.average(time, away, time[-1] - 20e-6, time[-1]) * 1e3
 

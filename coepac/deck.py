@@ -79,13 +79,3 @@ def run(text, name, minutes=40):
         raise SimulationError(f"{deck.name}: ngspice exited with {done.returncode}; see {log}")
     return text
 
-
-def measured(log, name):
-    """A value that the deck printed as 'name = number'."""
-    match = re.search(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)", log)
-    if not match:
-        raise SimulationError(f"the deck printed no {name}")
-    try:
-        return float(match[1])
-    except ValueError:
-        raise SimulationError(f"{name} = {match[1]} is no number") from None

@@ -293,17 +293,9 @@ def _subckt_name(line):
     return loopgain.instance_nodes(line)[1].lower()
 
 
-def environment():
-    wanted = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"]
-    missing = [name for name in wanted if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"{', '.join(missing)} not set")
-    return [os.environ[name] for name in wanted]
-
-
 def main():
-    header, netlist, folder, corner = environment()
-    bench = Bench(Path.cwd(), Path(header).resolve(), Path(netlist).resolve(), Path(folder).resolve(), corner)
+    header, netlist, folder = (path.resolve() for path in deck.environment_paths())
+    bench = Bench(Path.cwd(), header, netlist, folder, os.environ.get("SIGNOFF_CORNER", "unknown corner"))
 
     figures = {"transimpedance_mohm_dc": bench.transimpedance()}
     margins, peaks, summary = {}, {}, []
@@ -343,7 +335,7 @@ def main():
 if __name__ == "__main__":
     try:
         results = main()
-    except (BenchError, LoopError, OSError) as error:
+    except (BenchError, LoopError, deck.SimulationError, OSError) as error:
         print(f"stability: {error}", file=sys.stderr)
         sys.exit(1)
     order = ["pm_tia_deg", "pm_tia_cell_deg", "pm_tia_reset_deg", "pm_diffamp_deg", "pm_summer_deg", "pm_cmdamp_deg",
