@@ -40,12 +40,4 @@ Xcc nz out cap_cmim w=55u l=55u
 * holds the second-stage gate at vss while the bias is off; left floating it keeps the charge of the
 * last active state, and the output device then fights the park switches and loads vcmd
 Xhold x en_n vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-
-* wire loads
-Xcw_x x vss cparasitic c=2f
-Xcw_d2 d2 vss cparasitic c=2f
-Xcw_ib ib vss cparasitic c=5f
-Xcw_out out vss cparasitic c=2f
-* pair n-well to substrate, estimate
-Xcw_tail tail vss cparasitic c=200f
 .ends

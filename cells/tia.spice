@@ -14,8 +14,4 @@ Xcf in out cap_cmim w=12.85u l=12.85u
 Xsn in rst out vss sg13_hv_nmos w=3u l=0.6u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 * twice the n width, so its overlap charge cancels that of xsn on a shared edge
 Xsp in rst_n out vdda sg13_hv_pmos w=6u l=0.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-
-* wire loads
-Xcw_in in vss cparasitic c=3f
-Xcw_out out vss cparasitic c=10f
 .ends
