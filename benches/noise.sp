@@ -21,6 +21,8 @@ op
 print v(in) v(xdut.clamp) v(xdut.tia_out) v(imon)
 let idd_ua = -(i(Vdda) + i(Vddd)) * 1e6
 print idd_ua
+* KLU, which the other analyses use, has no transposed solve, so the noise analysis runs on Sparse
+option sparse
 noise v(imon) Itest dec 20 10 10k 1
 setplot noise1
 let transimpedance_mohm_dc = onoise_spectrum[0] / inoise_spectrum[0] / 1e6

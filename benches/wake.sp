@@ -34,5 +34,10 @@ wrdata wake.txt v(imon) v(vref) v(pd)
 let electrode_mv = abs(v(in) - v(vcmd)) * 1e3
 meas tran wake_excursion_low_mv max electrode_mv from=4u to=100u
 meas tran wake_excursion_high_mv max electrode_mv from=255u to=360u
+let wake_excursion_mv = wake_excursion_low_mv
+if wake_excursion_high_mv > wake_excursion_mv
+  let wake_excursion_mv = wake_excursion_high_mv
+end
+print wake_excursion_mv
 .endc
 .end

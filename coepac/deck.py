@@ -25,7 +25,7 @@ def assemble(path, params=None, root=None):
     path = Path(path)
     root = Path(root or Path.cwd())
     header, netlist, folder = environment_paths()
-    body = _expanded(path, root, folder)
+    body = _expanded(path, root, folder, subckt_names(netlist.read_text()))
     lines = [f"* {path.name} at {os.environ.get('SIGNOFF_CORNER', 'unknown corner')}",
              f'.include "{header}"', f'.include "{netlist}"', *body]
     cut = next(index for index, line in enumerate(lines) if line.strip().lower().startswith(".control"))
@@ -33,8 +33,16 @@ def assemble(path, params=None, root=None):
     return "\n".join(lines[:cut] + extra + lines[cut:]) + "\n"
 
 
-def _expanded(path, root, folder):
+def subckt_names(text):
+    """Names of the subcircuits that a netlist defines, in lower case."""
+    return {match.lower() for match in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
+
+
+def _expanded(path, root, folder, supplied=frozenset()):
     text = path.read_text()
+    # a cell that signoff supplies (its schematic, or the extraction of a drawn one) must not be read twice
+    if supplied and path.parent.name == "cells" and subckt_names(text) and subckt_names(text) <= supplied:
+        return []
     text = re.sub(r'sim_args\s*=\s*\["\$ROOT/([^"]+)"\]', lambda match: f'sim_args=["{_linked(root / match[1], folder)}"]', text)
     text = text.replace("$ROOT", str(root))
     lines = text.split("\n")
@@ -44,7 +52,7 @@ def _expanded(path, root, folder):
     for line in lines:
         match = re.match(r"\s*\.include\s+(\S+)", line, re.I)
         if match:
-            out += _expanded(path.parent / match[1].strip("\"'"), root, folder)
+            out += _expanded(path.parent / match[1].strip("\"'"), root, folder, supplied)
         elif line.strip().lower() != ".end":
             out.append(line)
     return out

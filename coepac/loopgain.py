@@ -53,31 +53,69 @@ def break_pin(text, instance, pin, tag="probe", voltage_ac=0, current_ac=0):
     ITAG_inject feeds TAG_drive, and the 0 V source VTAG_sense joins TAG_drive to the original net, so that
     the current into the loop's forward side is read directly.
     """
+    return break_terminals(text, [(instance, pin)], tag, voltage_ac, current_ac)
+
+
+def break_terminals(text, terminals, tag="probe", voltage_ac=0, current_ac=0):
+    """break_pin for several (instance, pin) terminals of one net, all moved together to TAG_return."""
     physical, lines = _logical_lines(text)
-    found = [entry for entry in lines if entry[0].split() and entry[0].split()[0].lower() == instance.lower()]
-    if not found:
-        raise LoopError(f"instance {instance} not found")
-    if len(found) > 1:
-        raise LoopError(f"instance {instance} appears {len(found)} times")
-    line, start, stop = found[0]
-    nodes, _ = instance_nodes(line)
-    if not 1 <= pin <= len(nodes):
-        raise LoopError(f"instance {instance} has {len(nodes)} pins, so it has no pin {pin}")
-    net = nodes[pin - 1]
+    if not terminals:
+        raise LoopError("no terminal to break")
+    moved, net = {}, None
+    for instance, pin in terminals:
+        found = [entry for entry in lines if entry[0].split() and entry[0].split()[0].lower() == instance.lower()]
+        if not found:
+            raise LoopError(f"instance {instance} not found")
+        if len(found) > 1:
+            raise LoopError(f"instance {instance} appears {len(found)} times")
+        line, start, stop = found[0]
+        nodes, _ = instance_nodes(line)
+        if not 1 <= pin <= len(nodes):
+            raise LoopError(f"instance {instance} has {len(nodes)} pins, so it has no pin {pin}")
+        if net is not None and nodes[pin - 1] != net:
+            raise LoopError(f"terminals on two nets, {net} and {nodes[pin - 1]}")
+        net = nodes[pin - 1]
+        words = moved.get(start, (line.split(), stop))[0]
+        words[pin] = f"{tag}_return"
+        moved[start] = (words, stop)
     used = {word.lower() for entry in lines for word in entry[0].split()}
     for name in (f"{tag}_return", f"{tag}_drive", f"v{tag}_inject", f"i{tag}_inject", f"v{tag}_sense"):
         if name.lower() in used:
             raise LoopError(f"the name {name} is already used in the subcircuit")
 
-    words = line.split()
-    words[pin] = f"{tag}_return"
-    probe = [
-        " ".join(words),
-        f"V{tag}_inject {tag}_drive {tag}_return dc 0 ac {voltage_ac}",
-        f"I{tag}_inject 0 {tag}_drive dc 0 ac {current_ac}",
-        f"V{tag}_sense {tag}_drive {net} dc 0",
-    ]
-    return "\n".join(physical[:start] + probe + physical[stop:])
+    out, index = [], 0
+    for start in sorted(moved):
+        words, stop = moved[start]
+        out += physical[index:start] + [" ".join(words)]
+        index = stop
+    out += [f"V{tag}_inject {tag}_drive {tag}_return dc 0 ac {voltage_ac}",
+            f"I{tag}_inject 0 {tag}_drive dc 0 ac {current_ac}",
+            f"V{tag}_sense {tag}_drive {net} dc 0"]
+    # the probe lines follow the last moved line, inside the subcircuit
+    return "\n".join(out + physical[index:])
+
+
+def driver_terminals(text, net, switch_gates=(), far_nets=()):
+    """The terminals of a flat subcircuit that drive `net` as an amplifier's output.
+
+    These are the drains and sources on `net` of every MOS whose gate is not one of switch_gates, and the
+    capacitor (cap_cmim) terminals on `net` whose other plate is on none of far_nets, so that a Miller
+    capacitor goes with its amplifier while a feedback capacitor stays with the load.
+    """
+    _, lines = _logical_lines(text)
+    found = []
+    for line, _, _ in lines:
+        words = line.split()
+        if not words or words[0][:1].lower() != "x":
+            continue
+        nodes, model = instance_nodes(line)
+        if "mos" in model.lower() and len(nodes) == 4 and nodes[1] not in switch_gates:
+            found += [(words[0], pin) for pin in (1, 3) if nodes[pin - 1] == net]
+        elif model.lower() == "cap_cmim" and len(nodes) == 2 and net in nodes and not set(nodes) & set(far_nets):
+            found.append((words[0], nodes.index(net) + 1))
+    if not found:
+        raise LoopError(f"no amplifier terminal on the net {net}")
+    return found
 
 
 # wrdata

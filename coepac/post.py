@@ -149,10 +149,11 @@ def compensation(path):
     }
 
 
+# the drawn core's extraction is flat, so there its rf and a1 parts fall into tia with the reset switch
 NOISE_GROUPS = (
     ("rf", "xdut.xtia.xrf."),
     ("a1", "xdut.xtia.xa1."),
-    ("reset", "xdut.xtia."),
+    ("tia", "xdut.xtia."),
     ("a2", "xdut.xdiffamp."),
     ("summer", "xdut.xsummer."),
     ("command", "xdut.xcmdamp."),

@@ -12,8 +12,8 @@ OP_TOLERANCE = 0.05
 SWEEP = "dec 25 1 100meg"
 # from zero with the supplies ramped until the ready state is known, then from that state with no ramp,
 # because a ramp would undo the start and leave the test cell's 100 pF far from rest
-TRANSIENT_OP_RAMPED = "optran 0 0 0 100n 400u 20u"
-TRANSIENT_OP_FROM_START = "optran 0 0 0 100n 400u 0"
+TRANSIENT_OP_RAMPED = "optran 0 0 0 1u 400u 20u"
+TRANSIENT_OP_FROM_START = "optran 0 0 0 1u 400u 0"
 TAG = "probe"
 NGSPICE_MINUTES = 30
 
@@ -39,6 +39,10 @@ RUNS = {
     "buffer": ("buffer", "ready"),
     "compensation": ("compensation", "cell"),
 }
+
+# in a flat extracted parent the loop breaks at its amplifier's output devices on this net, leaving the
+# switches gated by these nets and the capacitors to these far nets on the load side
+FLAT_BREAK = {"tia": ("out", ("rst", "rst_n"), ("in",))}
 
 ELECTRODE = ["Celectrode in 0 10p"]
 
@@ -68,7 +72,10 @@ class Bench:
             if not path.is_file():
                 raise BenchError(f"{path} is missing")
         folder.mkdir(parents=True, exist_ok=True)
-        self.cells = {name: self._read(root / "cells" / f"{name}.spice") for name in PARENTS}
+        library = netlist.read_text()
+        # a parent that signoff supplies (a drawn cell's extraction) is probed in the netlist's own text
+        self.supplied = {name: _subckt_block(library, name) for name in PARENTS if _subckt_block(library, name)}
+        self.cells = {name: self.supplied.get(name) or self._read(root / "cells" / f"{name}.spice") for name in PARENTS}
         self.ready = root / "benches" / "ready.inc"
         self.paths = self._instance_paths(self._read(self.ready))
         self.code_70 = None
@@ -92,10 +99,16 @@ class Bench:
 
     def deck(self, title, setup, probe=None, load=(), control=()):
         code, reset_open, electrode = self.setup(setup)
+        netlist = self.netlist
+        if probe and probe[0] in self.supplied:
+            netlist = self.folder / f"netlist_{probe[0]}_{TAG}.spice"
+            netlist.write_text(self.netlist.read_text().replace(self.supplied[probe[0]], probe[1]))
         lines = [f"Coepac stability: {title} at {self.corner}",
                  f'.include "{self.header}"',
-                 f'.include "{self.netlist}"']
+                 f'.include "{netlist}"']
         for name in PARENTS:
+            if name in self.supplied:
+                continue
             if probe and probe[0] == name:
                 lines.append(probe[1])
             else:
@@ -200,6 +213,9 @@ class Bench:
     def probe(self, loop, voltage_ac, current_ac):
         parent, instance, port = LOOPS[loop]
         text = self.cells[parent]
+        if parent in self.supplied and parent in FLAT_BREAK and not _has_instance(text, instance):
+            terminals = loopgain.driver_terminals(text, *FLAT_BREAK[parent])
+            return parent, loopgain.break_terminals(text, terminals, TAG, voltage_ac, current_ac)
         child = _subckt_of(text, instance, f"cells/{parent}.spice")
         ports = loopgain.subckt_ports(self._library(), child)
         if port not in ports:
@@ -230,7 +246,10 @@ class Bench:
         op = self.read_op(log, self.folder / f"{name}.log")
         self.check_op(op, name)
         if self.start is None and setup == "ready":
-            self.start = read_node_voltages(self.folder / f"{name}_op.raw")
+            # KLU refuses a nodeset on a net that only resistors touch, and such a net needs none
+            passive = resistor_nets(self._library() + "\n" + self._read(self.ready), "xdut", "coepac")
+            voltages = read_node_voltages(self.folder / f"{name}_op.raw")
+            self.start = {net: volts for net, volts in voltages.items() if net not in passive}
         _, frequency, vectors = loopgain.read_wrdata(self.folder / data)
         return frequency, vectors, op
 
@@ -272,6 +291,63 @@ def read_node_voltages(path):
     if "in" not in nets:
         raise BenchError(f"{path}: no voltage of in")
     return nets
+
+
+RESISTORS = {"rhigh", "rppd", "rsil"}
+
+
+def resistor_nets(library, instance, subckt):
+    """Full names of the nets inside `instance` (a `subckt`) and below it that only resistor terminals touch."""
+    blocks, current = {}, None
+    for line in library.replace("\n+", " ").split("\n"):
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and len(words) >= 2:
+            current = words[1].lower()
+            blocks[current] = ([word.lower() for word in words[2:] if "=" not in word], [])
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current and words[0][:1].isalpha() and not words[0].startswith("."):
+            if words[0][:1].lower() == "x":
+                nodes, model = loopgain.instance_nodes(line)
+            else:
+                nodes, model = words[1:3], words[0][:1].lower()
+            blocks[current][1].append((words[0].lower(), [node.lower() for node in nodes], model.lower()))
+    found = set()
+
+    def walk(path, name):
+        ports, elements = blocks[name]
+        only = {}
+        for _, nodes, model in elements:
+            for position, net in enumerate(nodes):
+                # a resistor's third terminal is its body, the well under it
+                only[net] = only.get(net, True) and model in RESISTORS and position < 2
+        found.update(f"{path}.{net}" for net, alone in only.items() if alone and net not in ports)
+        for element, _, model in elements:
+            if model in blocks:
+                walk(f"{path}.{element}", model)
+
+    if subckt.lower() in blocks:
+        walk(instance.lower(), subckt.lower())
+    return found
+
+
+def _subckt_block(text, name):
+    """The text of .subckt NAME up to its .ends, or None when the netlist does not define it."""
+    lines = text.split("\n")
+    for start, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
+            for stop in range(start + 1, len(lines)):
+                if lines[stop].split()[:1] and lines[stop].split()[0].lower() == ".ends":
+                    return "\n".join(lines[start:stop + 1])
+            raise BenchError(f"the netlist's .subckt {name} has no .ends")
+    return None
+
+
+def _has_instance(text, instance):
+    return any(line.split()[:1] and line.split()[0].lower() == instance.lower() for line in text.split("\n"))
 
 
 def _instance_of(text, subckt, where):
@@ -328,6 +404,8 @@ def main():
         "comp_loop_pm_deg": margins["compensation"],
     }
     figures["phase_margin_deg"] = min(value for name, value in figures.items() if name.startswith("pm_"))
+    # 1 when the tia loops ran on the drawn core's extraction, 0 on its schematic
+    figures["tia_extracted"] = int("tia" in bench.supplied and not _has_instance(bench.cells["tia"], LOOPS["tia"][1]))
     figures["code_70"] = bench.code_70
     return figures
 
@@ -340,6 +418,6 @@ if __name__ == "__main__":
         sys.exit(1)
     order = ["pm_tia_deg", "pm_tia_cell_deg", "pm_tia_reset_deg", "pm_diffamp_deg", "pm_summer_deg", "pm_cmdamp_deg",
              "pm_buffer_deg", "comp_loop_peak_gain", "comp_loop_pm_deg", "phase_margin_deg", "transimpedance_mohm_dc",
-             "idd_ua", "code_70"]
+             "idd_ua", "code_70", "tia_extracted"]
     for name in order:
         print(f"{name} = {results[name]:.6g}")

@@ -196,3 +196,42 @@ def test_missing_column(tmp_path):
 def test_missing_file(tmp_path):
     with pytest.raises(LoopError, match="no such wrdata file"):
         loopgain.read_wrdata(tmp_path / "absent.txt")
+
+
+FLAT = """.subckt core in out vdd vss
+X0 out x vss vss sg13_hv_nmos w=4u l=2u
+X1 vdd ib out vdd sg13_hv_pmos w=4u l=1u
+X2 out rst in vss sg13_hv_nmos w=3u l=0.6u
+X3 nz out cap_cmim w=55u l=55u
+X4 in out cap_cmim w=12.85u l=12.85u
+X5 n149 out out rhigh w=0.5u l=51.37u
+C0 out vss 1.2f
+.ends"""
+
+
+def test_driver_terminals_finds_the_output_stage():
+    found = loopgain.driver_terminals(FLAT, "out", switch_gates=("rst", "rst_n"), far_nets=("in",))
+    assert found == [("X0", 1), ("X1", 3), ("X3", 2)]
+    with pytest.raises(LoopError):
+        loopgain.driver_terminals(FLAT, "nothing")
+
+
+def test_break_terminals_moves_the_output_stage():
+    terminals = loopgain.driver_terminals(FLAT, "out", switch_gates=("rst",), far_nets=("in",))
+    broken = loopgain.break_terminals(FLAT, terminals, "probe", 1, 0)
+    lines = broken.split("\n")
+    assert lines[1].split()[1] == "probe_return" and lines[2].split()[3] == "probe_return"
+    assert lines[4].split()[2] == "probe_return"
+    assert lines[5] == "Vprobe_inject probe_drive probe_return dc 0 ac 1"
+    assert lines[7] == "Vprobe_sense probe_drive out dc 0"
+    # the reset switch, Cf, the string and the wiring stay on the load side
+    for kept in ("X2 out rst in vss", "X4 in out cap_cmim", "X5 n149 out out rhigh", "C0 out vss 1.2f"):
+        assert kept in broken
+    assert lines[-1] == ".ends"
+
+
+def test_break_terminals_refuses_two_nets():
+    with pytest.raises(LoopError):
+        loopgain.break_terminals(FLAT, [("X0", 1), ("X0", 2)])
+    with pytest.raises(LoopError):
+        loopgain.break_terminals(FLAT, [])
