@@ -1,5 +1,5 @@
-Coepac compensation: one run of the compensation bench (the command coepac.compensation runs it twice)
-.include channel.inc
+Coepac compensation: 50 mV command step into the test cell from the settled ready state, code held by bench sources
+.include ready.inc
 .include ../cells/tia.spice
 .include ../cells/diffamp.spice
 .include ../cells/summer.spice
@@ -7,17 +7,9 @@ Coepac compensation: one run of the compensation bench (the command coepac.compe
 .include ../cells/coepac.spice
 
 .param vdd=3.3 vddd=1.2
-.param code=0 vref_level=1.4 itest=5n tstep=1 tstop=220u
+.param code=143 vref_level=1.4 reset_open=1 tstep=200u tstop=1700u
 
-* supplies ramped up from zero: the run starts with no operating point (uic), because the
-* latches and the high-impedance input make ngspice's own operating point fail at some corners
-Vdda vdda 0 pwl(0 0 2u {vdd})
-Vddd vddd 0 pwl(0 0 2u {vddd})
-
-* pd released at 5 us
-Vpd pd 0 pwl(0 {vddd} 5u {vddd} 5.005u 0)
-
-* the command steps by 50 mV at tstep
+* the command steps by 50 mV at tstep, through the 1 kohm of ready.inc
 Vcmd vcmd_source 0 pwl(0 {vref_level} {tstep} {vref_level} {tstep+100n} {vref_level+0.05})
 
 * test cell from the electrode to the bath: 10 Mohm access, 100 pF parallel 10 Gohm membrane
@@ -25,17 +17,19 @@ Raccess in membrane 10meg
 Cmembrane membrane vref 100p
 Rmembrane membrane vref 10g
 
-* test current for the transimpedance: +itest from 120 us, -itest from 170 us
-Itest 0 in pwl(0 0 120u 0 120.1u {itest} 170u {itest} 170.1u {-itest})
+* the command puts a nodeset on every net, and KLU cannot place one on a net between two resistors
+.option sparse
 
-.save imon membrane vcmd ready xdut.clamp
-.tran 0.5u {tstop} uic
+.save imon in membrane vcmd vref xdut.clamp i(Vdda) i(Vddd)
+.tran 1u {tstop}
 
 .control
+* Newton fails on the whole channel, so the operating point is a 3 ms transient from the start values
+* with no supply ramp. It must outlast the compensated membrane's settling, which 400 us did not.
+optran 0 0 0 1u 3m 0
+run
 set wr_singlescale
 set wr_vecnames
-run
-meas tran ready_at when v(ready)=0.6 rise=1
-wrdata compensation.txt v(imon) v(membrane) v(vcmd) v(xdut.clamp)
+wrdata compensation.txt v(imon) v(in) v(membrane) v(vcmd) v(vref) v(xdut.clamp) i(Vdda) i(Vddd)
 .endc
 .end

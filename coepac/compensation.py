@@ -1,29 +1,91 @@
 import argparse
+import os
+import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
-from coepac import deck, measure, post
+from coepac import deck, measure, post, stability
 
 DECK = "benches/compensation.sp"
 ACCESS_OHM = 10e6
 FRACTION = 0.7
-TEST_CURRENT = 5e-9
-STEP_US = 1700
+STEP_US = 200
+STOP_US = 1700
+READY_TOLERANCE = 0.05
+# membrane drift allowed over the record before the step, 0.2 % of the 50 mV step
+REST_TOLERANCE = 0.1e-3
+CODE_BITS = 9
+BIAS_SHIFTER = "xdut.xshift_bias."
 
 
-def transimpedance(folder):
-    """Z from the imon steps of the first run: +5 nA over 150 to 170 us, -5 nA over 200 to 220 us."""
-    table = post.read_table(folder / "compensation.txt", "time")
-    time, imon = table["time"], table["v(imon)"]
-    plus = imon[(time >= 150e-6) & (time <= 170e-6)].mean()
-    minus = imon[(time >= 200e-6) & (time <= 220e-6)].mean()
-    return (plus - minus) / (2 * TEST_CURRENT)
+def transimpedance(bench):
+    """Z at 1 Hz about the ready state with code 0 and a 10 pF electrode, and the node voltages of that state."""
+    lets, names = bench.op_vectors()
+    control = ["ac lin 1 1 1", "let z_dc = real(v(imon))", "print z_dc",
+               "setplot op1", "set filetype=ascii", "write compensation_op.raw", *lets, f"print {names}"]
+    text = bench.deck("transimpedance", "ready", load=["Itest 0 in dc 0 ac 1"], control=control)
+    text = text.replace("Coepac stability:", "Coepac compensation:", 1)
+    log = bench.simulate("compensation_z", text)
+    where = bench.folder / "compensation_z.log"
+    bench.check_op(bench.read_op(log, where), "transimpedance run")
+    found = re.search(r"(?m)^z_dc = (\S+)\s*$", log)
+    try:
+        impedance = float(found[1])
+    except (TypeError, ValueError):
+        raise deck.SimulationError(f"{where}: no z_dc printed") from None
+    if impedance <= 0:
+        raise deck.SimulationError(f"transimpedance run: imon does not rise with the input current ({impedance:.4g} ohm)")
+    return impedance, stability.read_node_voltages(bench.folder / "compensation_op.raw")
 
 
-def clamp_excursion(folder):
+def start_values(ready, code):
+    """Nodesets for the step run: the ready state at code 0 with the code's bits set, and the membrane at rest on in."""
+    values = dict(ready)
+    # a set bit's shifter and nets take the values of the bias enable's, whose input is high in the ready state
+    for bit in range(CODE_BITS):
+        if code >> bit & 1:
+            values |= {f"s_out{bit}": _net(ready, "s_bias_en"), f"out{bit}": _net(ready, "bias_en"),
+                       f"xdut.c{bit}": _net(ready, "xdut.en"), f"xdut.c{bit}_n": _net(ready, "xdut.en_n")}
+            values |= {f"xdut.xshift_code{bit}.{net.removeprefix(BIAS_SHIFTER)}": volts
+                       for net, volts in ready.items() if net.startswith(BIAS_SHIFTER)}
+    values["membrane"] = _net(ready, "in")
+    return [".nodeset"] + [f"+ v({net})={volts:.6g}" for net, volts in values.items()]
+
+
+def _net(ready, net):
+    if net not in ready:
+        raise deck.SimulationError(f"the ready state of the transimpedance run has no net {net}")
+    return ready[net]
+
+
+def with_lines(text, lines):
+    cut = text.lower().index("\n.control")
+    return text[:cut] + "\n" + "\n".join(lines) + text[cut:]
+
+
+def ready_state(path):
+    """Supply current over the 20 us before the step and the membrane's drift before it, with what is not ready."""
+    table = post.read_table(path, "time")
+    time = table["time"]
+    value = {name: post.column(table, name, path) for name in
+             ("v(imon)", "v(in)", "v(membrane)", "v(vcmd)", "v(vref)", "v(xdut.clamp)", "i(vdda)", "i(vddd)")}
+    step = STEP_US * 1e-6
+    before = {name: measure.average(time, signal, step - 20e-6, step) for name, signal in value.items()}
+
+    problems = [f"{name[2:-1]} {before[name]:.4f} V against vcmd {before['v(vcmd)']:.4f} V"
+                for name in ("v(in)", "v(xdut.clamp)") if abs(before[name] - before["v(vcmd)"]) > READY_TOLERANCE]
+    if abs(before["v(imon)"] - before["v(vref)"]) > READY_TOLERANCE:
+        problems.append(f"imon {before['v(imon)']:.4f} V against vref {before['v(vref)']:.4f} V")
+    drift = float(np.ptp(value["v(membrane)"][time < step]))
+    if drift > REST_TOLERANCE:
+        problems.append(f"the membrane moves {drift * 1e3:.3g} mV before the step")
+    return -(before["i(vdda)"] + before["i(vddd)"]), drift, problems
+
+
+def clamp_excursion(path):
     """Largest clamp - vcmd after the step, and where it ends, in mV."""
-    path = folder / "compensation.txt"
     table = post.read_table(path, "time")
     time, away = table["time"], post.column(table, "v(xdut.clamp)", path) - post.column(table, "v(vcmd)", path)
     after = time >= STEP_US * 1e-6
@@ -36,28 +98,43 @@ def main(arguments):
     choice.add_argument("--alpha", type=float, default=FRACTION, help="compensated fraction of the 10 Mohm access")
     choice.add_argument("--code", type=int, help="a fixed code, for the overload runs")
     options = parser.parse_args(arguments)
-    _, _, folder = deck.environment_paths()
+    header, netlist, folder = (path.resolve() for path in deck.environment_paths())
+    bench = stability.Bench(Path.cwd(), header, netlist, folder, os.environ.get("SIGNOFF_CORNER", "unknown corner"))
 
-    deck.run(deck.assemble(DECK, {"code": 0, "itest": "5n", "tstep": 1, "tstop": "220u"}), "compensation_z")
-    impedance = transimpedance(folder)
+    impedance, ready = transimpedance(bench)
     code = options.code if options.code is not None else int(np.floor(512 * options.alpha * ACCESS_OHM / impedance + 0.5))
     if not 0 < code < 512:
         raise deck.SimulationError(f"a transimpedance of {impedance / 1e6:.3g} Mohm gives code {code}")
 
-    # the wake-up disturbs the test cell's membrane, which settles with the compensated time constant,
-    # so the step waits 1.6 ms after ready for the membrane to start from rest
-    deck.run(deck.assemble(DECK, {"code": code, "itest": 0, "tstep": f"{STEP_US}u", "tstop": f"{STEP_US + 1500}u"}), "compensation_step")
+    # the code is applied from the start, so the step run begins in the settled ready state with that code
+    text = deck.assemble(DECK, {"code": code, "tstep": f"{STEP_US}u", "tstop": f"{STOP_US}u"})
+    deck.run(with_lines(text, start_values(ready, code)), "compensation_step")
+    record = folder / "compensation.txt"
+    supply, drift, problems = ready_state(record)
+    row = options.code is None and options.alpha == FRACTION
+    if problems:
+        message = f"step run: not at rest in the ready state before the step: {'; '.join(problems)}"
+        # beyond the damping limit there may be no ready state at all, so the overload runs print what they saw
+        # and leave out the step's figures
+        if row:
+            raise deck.SimulationError(message)
+        print(f"note: {message}", file=sys.stderr)
     print(f"transimpedance_mohm = {impedance / 1e6:.6g}")
+    print(f"idd_ua = {supply * 1e6:.6g}")
+    print(f"membrane_drift_mv = {drift * 1e3:.6g}")
+    print(f"ready = {0 if problems else 1}")
     print(f"code = {code}")
     print(f"alpha = {code / 512 * impedance / ACCESS_OHM:.4g}")
-    peak, end = clamp_excursion(folder)
+    peak, end = clamp_excursion(record)
     print(f"clamp_peak_mv = {peak:.6g}")
     print(f"clamp_end_mv = {end:.6g}")
+    if problems:
+        return
     try:
-        figures = post.compensation(folder / "compensation.txt")
+        figures = post.compensation(record)
     except ValueError:
         # an overloaded channel may never settle; only the row's own run must give these figures
-        if options.code is None and options.alpha == FRACTION:
+        if row:
             raise
         figures = {}
     for name, value in figures.items():
@@ -67,6 +144,6 @@ def main(arguments):
 if __name__ == "__main__":
     try:
         main(sys.argv[1:])
-    except (deck.SimulationError, ValueError, OSError) as error:
+    except (deck.SimulationError, stability.BenchError, ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
