@@ -2,7 +2,7 @@ PYTHON ?= python3
 SEQUENCER_VVP = build/sequencer/sequencer.vvp
 SEQUENCER_TB_VVP = build/sequencer/sequencer_tb.vvp
 
-.PHONY: all rtl sequencer test typical supply-events overload damping clean
+.PHONY: all rtl sequencer test typical supply-events overload damping crossings gmid layout clean
 
 all: rtl
 
@@ -19,26 +19,40 @@ $(SEQUENCER_TB_VVP): rtl/sequencer.sv benches/sequencer/channel_model.sv benches
 sequencer: $(SEQUENCER_TB_VVP)
 	vvp -n $(SEQUENCER_TB_VVP)
 
-typical: rtl
+typical: rtl layout
 	signoff sim signoff/coepac.toml transfer --corner typical
 
 # recorded runs of the review findings R6 and R7; failures are recorded too
-supply-events: rtl
-	-signoff sim signoff/coepac.toml vdda_late --corner typical
-	-signoff sim signoff/coepac.toml vdda_late --corner slow_cold
+supply-events: rtl layout
+	-signoff sim signoff/coepac.toml vdda_late --corner typical,slow_cold -j 2 --out build/signoff/supply_events
 
-overload: rtl
-	-signoff sim signoff/coepac.toml overload_code_511 --corner fast_hot
-	-signoff sim signoff/coepac.toml overload_alpha_95 --corner fast_hot
+overload: layout
+	-signoff sim signoff/coepac.toml overload_code_511 overload_alpha_95 --corner typical,slow_cold,fast_hot -j 2 --out build/signoff/overload
 
-# the damping limit at typical: overshoot appears once alpha passes alpha_max
-damping: rtl
-	-signoff sim signoff/coepac.toml damping_alpha_80 --corner typical
-	-signoff sim signoff/coepac.toml damping_alpha_85 --corner typical
-	-signoff sim signoff/coepac.toml damping_alpha_90 --corner typical
+# the damping limit at each corner: overshoot appears once alpha passes alpha_max
+damping: layout
+	-signoff sim signoff/coepac.toml damping_alpha_80 damping_alpha_85 damping_alpha_90 --corner typical,slow_cold,fast_hot -j 2 --out build/signoff/damping
+	-signoff sim signoff/coepac.toml damping_alpha_95 --corner fast_hot --out build/signoff/damping_95
 
-test: rtl
+# the specification's crossings, the shortest bench of each block at each; misses are recorded, so make goes on
+CROSSINGS = slow_cold_high_supply,fast_hot_low_supply,slow_hot_low_passives,fast_cold_high_passives
+CROSSING_BENCHES = startup bandwidth noise linearity powerdown wake stability
+CROSSING_JOBS ?= 2
+
+crossings: rtl layout
+	-signoff sim records/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j $(CROSSING_JOBS) --out build/signoff/crossings
+
+# sg13_hv gm/ID tables under build/gmid/ and the figure doc/gmid.png
+gmid:
+	$(PYTHON) -m coepac.gmid tables --out build/gmid --figure doc/gmid.png
+
+# drawn tia core; the picture doc/tia_layout.png comes from the same script with --png
+layout:
+	$${PYTHON_EXE:-python3} layout/tia.py --out build/layout/tia.gds
+
+test: rtl layout
 	$(PYTHON) -m pytest -q tests
+	signoff run signoff/tia.toml
 	signoff run signoff/coepac.toml
 
 clean:

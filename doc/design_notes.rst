@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each entry is a failure met while the channel was designed, with its cause and the fix that stands in the
-sources. Figures name the run that showed them, and all of them come from schematic simulations.
+sources. Figures name the run that showed them, and each says whether it comes from the schematic or from the
+extracted tia core.
 
 A1 oscillated with the reset switch closed
 ------------------------------------------
@@ -91,9 +92,9 @@ Apparent overshoot at slow_cold
 -------------------------------
 The first full run gave 8.8 % of overshoot at slow_cold with the command step 110 us after ready. The membrane
 was then still 4.8 mV off and rising, because the wake-up had disturbed it, so the step started from a moving
-baseline and its end overshot the line drawn from it. The step now comes 1.6 ms after ready, when the membrane has
-settled, and the disturbance itself is measured by the wake bench (wake_excursion_low_mv and
-wake_excursion_high_mv).
+baseline and its end overshot the line drawn from it. The step then came 1.6 ms after ready, when the membrane had
+settled, which made the bench the longest in CI. It now starts from the settled ready state with the code applied
+(next note), and the disturbance itself is measured by the wake bench (wake_excursion_mv).
 
 Floating second-stage gates in power-down
 -----------------------------------------
@@ -120,3 +121,72 @@ stability bench's two-point DC sweep of the input current gave -347 Mohm at typi
 transient operating point and the two points settled in different states. The bench now takes the transimpedance
 from an AC run at 1 Hz about one operating point. Its later decks start from the settled ready state with no
 ramp, because a ramp would undo that start and leave the test cell's 100 pF far from rest.
+
+Compensation step from the ready state
+--------------------------------------
+Started from the ready state with the code held at the level-shifter inputs, the compensation deck first
+reached its operating point through a 400 us transient, as the small-signal decks do. That left the test
+cell's membrane 0.8 mV off and still moving at typical (extracted core), because with the loop compensated to
+70 % the membrane settles with a time constant of about 0.3 ms. The step deck now starts every net at the
+ready state of the transimpedance run, with the code's level shifters copied from the bias enable's and the
+membrane at the electrode's voltage, runs its transient operating point for 3 ms, and fails if the membrane
+drifts by more than 0.1 mV before the step. The bench takes 69 to 122 s a corner in place of about 13 minutes,
+and the membrane time constant moved by less than 0.2 us.
+
+Sparse and the extracted core
+-----------------------------
+With the tia core's extraction in place, the bandwidth bench at typical took 315 s in place of 54 s on the
+schematic. Both of its operating points (the one before the AC run and the one that the AC run repeats) took
+150 s each, and without the capacitors on the Rf string's inner nodes only 35 s: ngspice's Sparse solver fills
+in the matrix around those 1260 small capacitors. KLU solved the same operating point in 30 s with the same
+node voltages, so the channel's configuration sets it. KLU has no transposed solve, so the noise bench
+switches back to Sparse for its noise analysis alone. KLU also refuses a nodeset on a net that only resistors
+touch, because that net has no diagonal element in its fixed matrix, so the stability bench leaves such nets
+out of its nodeset and the compensation step deck runs on Sparse.
+
+Transient operating point in larger steps
+-----------------------------------------
+The transient operating point's step was raised from 100 ns to 1 us to shorten the decks. The stability and
+compensation decks gave the same figures four times faster at every corner. The linearity deck at typical, the
+offset deck with mismatch, and the bandwidth and noise decks at slow_cold (schematic) stopped with 'timestep too
+small' while the level shifters switched during the supply ramp, so those decks keep 100 ns.
+
+Electrode kick at bias start, not mended
+----------------------------------------
+Each wake-up moves the electrode away from vcmd by about 110 mV for a few microseconds while the bias starts
+behind the closed park switches (wake bench, wake_excursion_mv, 106 to 138 mV on the schematic at the three
+corners, 109 mV at typical with the extracted core). Node records of a 60 us run of the wake deck at typical
+(schematic) show the path. When the bias lines rise, the second-stage gate of each amplifier is still at vss
+from its power-down hold, so each output PMOS sources its full current for about a microsecond before the
+first stage lifts that gate. A3 pushes clamp against its 7 kohm park switch, A4 swings cmd from 0.75 V through
+1.95 V to its final 1.8 V and A3 follows it, and A1, a follower of clamp while the reset switch is closed, copies
+clamp onto tia_out and so onto the electrode. The currents also pull the vcmd port itself by up to 55 mV through
+its 1 kohm source. Five changes were tried in that deck, each at typical on the schematic, and none reached the
+20 mV that the project's row wake_excursion asks for:
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - largest excursion
+     - what it showed
+   * - park switches ten times wider
+     - 101 mV
+     - the amplifiers then fight the switches harder and hold vcmd 48 mV off its source until the switches open
+   * - summing node parked at vref
+     - 184 mV
+     - A3 is left without feedback and drives clamp harder
+   * - no park switch on clamp
+     - 142 mV
+     - A3 swings clamp freely and A1 copies it
+   * - output PMOS gates of A3, A4 and the buffer behind about 1 Mohm and 2 pF
+     - 110 mV
+     - A3's own kick goes, but A4 and the buffer then start late and swing cmd by 0.8 V
+   * - the same delay on A1's output PMOS alone
+     - 55 mV
+     - A1's kick goes, but A1 then starts 6 us later and clamp still follows cmd
+
+A larger soft-start capacitor in the bias, to let every loop follow its own start, left the beta multiplier in
+its zero-current state, because the capacitor took the start-up leg's charge. The excursion stays listed in
+signoff/pending with its figures. A fix needs the command path and A3 to start without a transient on clamp,
+for example by holding cmd at its final level while the channel is parked.

@@ -98,8 +98,9 @@ Second review
      - The noise and bandwidth rows could close on the schematic while the drawn wiring adds capacitance between
        in and tia_out.
      - high
-     - Both rows stay pending until they pass on the extracted tia core at every corner.
-     - not built yet: listed in signoff/pending
+     - Both rows are judged on the extracted tia core at every corner, and the core has a configuration of its
+       own (signoff/tia.toml) with its bandwidth row, DRC and LVS.
+     - noise and bandwidth at every corner on the extracted core; core in signoff/tia.toml
    * - 3
      - The channel loads vcmd through A4's input resistor, and returns the mDAC's unused current (10 uA at code 0
        and 20 nA) into the shared vref.
@@ -116,5 +117,50 @@ Second review
      - No run reproduces the damping limit alpha_max = 1 - 2 sqrt(tau_z/tau_a).
      - medium
      - make damping raises alpha through 0.80, 0.85 and 0.90 and records the overshoot beside the formula.
-     - make damping at typical (Recorded runs, Damping limit): underdamped between 0.85 and 0.90, formula 0.88;
-       the other corners are listed in signoff/pending
+     - make damping at typical, slow_cold and fast_hot (Recorded runs, Damping limit)
+
+Review of the first landing
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covering run
+   * - 1
+     - Each wake-up moves the electrode 106 to 138 mV off vcmd while the bias starts behind the closed park
+       switches, and 177 mV at fast_hot with vdda at 3.0 V.
+     - medium
+     - The path was traced (Design notes, Electrode kick at bias start): the output stages of A3, A4 and A1
+       start before their second-stage gates rise, A3 pushes clamp against its park switch and A1 copies clamp
+       onto the electrode. Five changes were tried and none reached 20 mV, so the design is unchanged.
+     - wake at every corner against the project's row wake_excursion (at most 20 mV), which stays listed in
+       signoff/pending with its figures
+   * - 2
+     - CI took 25 minutes on 8 cores, 13 of them in the compensation bench waiting 1.7 ms for the membrane
+       to settle after the wake-up, with the drawn core and the model still to come.
+     - medium
+     - The compensation step starts from the settled ready state, with the code held at the level-shifter inputs
+       as the sequencer's code register holds it, and the transimpedance comes from the same ready state. The
+       channel benches use KLU, which solved the extracted core's operating point five times faster than
+       Sparse (the noise analysis alone stays on Sparse, which KLU cannot serve).
+     - the clean-clone CI time in the README, Run time
+   * - 3
+     - The split of Rf's bodies (in-side 60 % on clamp, out-side 40 % on tia_out) is real only if the layout
+       draws two wells, and LVS does not compare resistor bodies.
+     - high
+     - layout/tia.py draws an n-well under the 90 in-side units tied to clamp and one under the 60 out-side
+       units tied to the output. The bench bodies counts the body nets of the extraction.
+     - rows rf_bodies_clamp, rf_bodies_out and rf_bodies_other in signoff/tia.toml (90, 60 and 0); the planted
+       fault out_well_on_clamp must fail rf_bodies_out
+   * - 4
+     - The noise, bandwidth, linearity and offset benches reach their operating point through a transient, so
+       a wrong state could pass unseen.
+     - medium
+     - Each of them prints the transimpedance and the supply current beside its figure, and so do the stability,
+       compensation and mismatch benches.
+     - transimpedance_mohm_dc (or transimpedance_mohm) and idd_ua in every run of those benches

@@ -2,14 +2,17 @@ Recorded runs
 =============
 
 These runs sit outside CI because no row of the specification reads them. They are run by make targets, and
-their results are kept here, failures too. Every figure is from the schematic. All of them were made before the
-amplifiers' power-down holds and the bias soft start were added (Design notes), and none has been repeated since.
+their results are kept here, failures too. Every channel figure comes from the tia core's extracted layout
+(capacitance only) with the other blocks as schematics, on the cells as they now stand. The gm/ID tables and the
+pair's gm/ID come from the kit's models and the schematic of A1.
 
 Supply events (make supply-events)
 ----------------------------------
 The bench vdda_late powers vddd from the start and releases pd at 5 us, ramps vdda from 0 at 200 us to its corner
-level at 220 us, and dips it to 2.0 V from 450 us to 460 us while the channel is ready. The code is 143 and the
-electrode is the compensation test cell.
+level at 220 us, and dips it to 2.0 V from 450 us to 460 us while the channel is ready. The code is 143 at both
+corners and the electrode is the compensation test cell. The run starts from zero with no operating point (uic),
+the sequencer runs in d_cosim, the tia core is simulated from its extracted layout (capacitance only) and every
+other block from its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -21,21 +24,41 @@ electrode is the compensation test cell.
      - largest electrode excursion from 440 us
    * - typical
      - 287.5 us
-     - 537 mV
+     - 624 mV
      - no
-     - 676 mV
+     - 1024 mV
+   * - slow_cold
+     - 291.5 us
+     - 624 mV
+     - no
+     - 882 mV
 
-The sequencer waits for bias_ok, so nothing opens before vdda is up, and ready follows the ramp by 67 us. While
-vdda is absent nothing holds the electrode, because the park switches are driven from vdda. The dip to 2.0 V
-is not seen by the start-up detector, so bias_ok stays high, ready stays high, and the amplifiers, out of headroom,
-move the electrode by 676 mV. This misses the intent of the review finding R6 and is listed in signoff/pending
-(vdda_dip).
+The 624 mV before 440 us is reached 5 ns into the run at both corners, where the start from zero charges vcmd
+through its 1 kohm source ahead of the electrode. The node voltages quoted in the rest of this section come from a
+copy of the same run that also wrote them out. While vdda is absent nothing holds the electrode, because the park
+switches are driven from vdda. The electrode then sits at 0.52 to 0.57 V and the unpowered channel pulls vcmd down
+to 1.05 to 1.07 V through its source, so the electrode stays 0.50 to 0.53 V below vcmd until vdda arrives. The
+sequencer waits for bias_ok, so nothing opens before vdda is up. From the end of the ramp to ready the electrode
+stays within 48 mV of vcmd, and ready follows the ramp by 67.5 us at typical and 71.5 us at slow_cold.
+
+When ready rises and the code is applied, the membrane is still about 0.15 V below vref from the time without vdda.
+The compensation then drives the electrode up to 0.31 V (typical) and 0.33 V (slow_cold) above vcmd while the
+membrane recovers, with imon at the end of its swing. At slow_cold code 143 is alpha 0.93, beyond the damping limit
+there.
+
+The dip to 2.0 V is not seen by the start-up detector, so bias_ok and ready stay high, and the amplifiers, out of
+headroom, move the electrode. The largest excursion, 1.02 V at typical and 0.88 V at slow_cold, comes as vdda
+returns at 461 us. This misses the intent of the review finding R6. The supply-dip detector is a later block, and
+the item is listed in signoff/pending (vdda_dip).
 
 Codes beyond the damping limit (make overload)
 ----------------------------------------------
-The compensation bench measures the transimpedance, then applies a fixed code (overload_code_511) or the code
-for alpha 0.95 (overload_alpha_95) and steps the command by 50 mV into the test cell at 200 us. The figures are
-the largest excursion of clamp from vcmd after the step and its value at the end of the 1.5 ms record.
+The compensation bench measures the transimpedance at 1 Hz about the ready state, then holds the channel ready with
+the code applied from bench sources through 1 kohm, lets it settle for 3 ms as its operating point, and steps the
+command by 50 mV at 200 us of a 1.7 ms record. overload_code_511 applies code 511, and overload_alpha_95 the code
+for alpha 0.95. The bench prints whether the channel was at rest in the ready state before the step, the largest
+excursion of clamp from vcmd after the step, and clamp's value at the end of the record. The tia core is simulated
+from its extracted layout (capacitance only) and every other block from its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -44,52 +67,412 @@ the largest excursion of clamp from vcmd after the step and its value at the end
      - corner
      - code
      - alpha
+     - ready before the step
      - clamp peak from vcmd
      - clamp at the end
+     - overshoot
+   * - overload_code_511
+     - typical
+     - 511
+     - 2.50
+     - no
+     - 706 mV
+     - 704 mV
+     - not printed
+   * - overload_code_511
+     - slow_cold
+     - 511
+     - 3.32
+     - no
+     - 740 mV
+     - 643 mV
+     - not printed
    * - overload_code_511
      - fast_hot
      - 511
      - 1.70
-     - 852 mV
-     - -690 mV
+     - no
+     - 851 mV
+     - -689 mV
+     - not printed
+   * - overload_alpha_95
+     - typical
+     - 195
+     - 0.952
+     - yes
+     - 406 mV
+     - 0.20 mV
+     - 27.9 %
+   * - overload_alpha_95
+     - slow_cold
+     - 146
+     - 0.947
+     - yes
+     - 334 mV
+     - -0.44 mV
+     - 30.5 %
    * - overload_alpha_95
      - fast_hot
      - 286
-     - 0.95
-     - 439 mV
-     - -0.06 mV
+     - 0.949
+     - yes
+     - 444 mV
+     - -0.05 mV
+     - 14.0 %
 
-At code 511 the loop has a right-half-plane pole and clamp runs into the summer's diode limiter, where it stays
-690 mV below vcmd, so the cell is held 0.69 V off its command until the code is removed. The limiter bounds the
-excursion but not at the planned 0.55 V, and nothing removes the code yet: the overload detector is listed in
-signoff/pending. At alpha 0.95, past the damping limit, the electrode rings up to 439 mV from vcmd and recovers.
+At code 511 the compensation loop has a gain above one, and the channel has no ready state at any corner. Clamp
+sits against one bound of the summer's diode limiter while the membrane charges through the access resistance, then
+flips to the other bound. In the records the flips came 0.93 ms apart at fast_hot, and only one flip fell inside
+the 1.7 ms record at typical and at slow_cold. The electrode follows clamp and moves by up to 0.83 V from vcmd, and
+imon is driven to the ends of its swing. The limiter bounds the excursion, but not at the planned 0.55 V, and
+nothing removes the code yet. The overload detector is listed in signoff/pending (overload_detector).
+
+At alpha 0.95, past the damping limit, the channel is ready and the step rings. Clamp moves by up to 0.44 V from
+vcmd and ends within 0.5 mV of it, so the channel recovers without help.
 
 Damping limit (make damping)
 ----------------------------
-The compensation bench is run at typical with the code for alpha 0.80, 0.85 and 0.90 of the 10 Mohm access
-resistance. The specification's damping limit is alpha_max = 1 - 2 sqrt(tau_z/tau_a), with tau_a = 10 Mohm x
-100 pF = 1 ms and tau_z = 3.56 us taken from the -3 dB point of the bandwidth bench at typical (44.7 kHz), which
-includes the drawn-to-be Rf's schematic parasitics. That gives alpha_max = 0.88.
+The compensation bench is run at every corner with the code for alpha 0.80, 0.85 and 0.90 of the 10 Mohm access
+resistance, and with 0.95 at fast_hot, where 0.90 is still overdamped. The specification's damping limit is
+alpha_max = 1 - 2 sqrt(tau_z/tau_a), with tau_a = 10 Mohm x 100 pF = 1 ms and tau_z = 1/(2 pi f3db) from the
+bandwidth bench at the same corner. The measured limit lies between the last alpha with 0 % overshoot and the first
+with an overshoot above 0 %. Both benches simulate the tia core from its extracted layout (capacitance only) and
+every other block from its schematic.
 
 .. list-table::
    :header-rows: 1
 
-   * - alpha
+   * - corner
+     - alpha
      - code
      - membrane time constant
      - overshoot
-   * - 0.801
+   * - typical
+     - 0.801
      - 164
      - 224 us
      - 0 %
-   * - 0.850
+   * - typical
+     - 0.850
      - 174
-     - 181 us
+     - 180 us
      - 0 %
-   * - 0.899
+   * - typical
+     - 0.898
      - 184
-     - 146 us
-     - 2.9 %
+     - 145 us
+     - 2.45 %
+   * - slow_cold
+     - 0.798
+     - 123
+     - 241 us
+     - 0 %
+   * - slow_cold
+     - 0.850
+     - 131
+     - 199 us
+     - 0.008 %
+   * - slow_cold
+     - 0.902
+     - 139
+     - 167 us
+     - 8.60 %
+   * - fast_hot
+     - 0.799
+     - 241
+     - 215 us
+     - 0 %
+   * - fast_hot
+     - 0.849
+     - 256
+     - 167 us
+     - 0 %
+   * - fast_hot
+     - 0.899
+     - 271
+     - 124 us
+     - 0 %
+   * - fast_hot
+     - 0.949
+     - 286
+     - 97 us
+     - 14.0 %
 
-The response turns underdamped between alpha 0.85 and 0.90, which brackets the formula's 0.88. Neither later
-change acts while the channel is ready. The other corners have not been run.
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - f3db
+     - tau_z
+     - alpha_max by the formula
+     - alpha_max measured
+   * - typical
+     - 44.7 kHz
+     - 3.56 us
+     - 0.881
+     - 0.850 to 0.898
+   * - slow_cold
+     - 30.3 kHz
+     - 5.25 us
+     - 0.855
+     - 0.798 to 0.850
+   * - fast_hot
+     - 69.5 kHz
+     - 2.29 us
+     - 0.904
+     - 0.899 to 0.949
+
+At typical and at fast_hot the formula falls inside the measured interval. At slow_cold the overshoot at 0.850 is
+only 0.008 % (the membrane passes its final value by 45 uV), so the response there is close to critical damping,
+and the formula's 0.855 lies just above the interval. The bandwidth bench shows 1.27 dB of peaking at fast_hot, so
+the transimpedance there is not the single pole that the formula assumes.
+
+Crossings (make crossings)
+--------------------------
+The specification's ranges allow corners that the three sign-off corners leave out: the other end of vdda for the
+slow cold and the fast hot transistors, and the resistors and capacitors at the opposite extreme to the
+transistors. records/crossings.toml includes signoff/coepac.toml and adds these four crossings as corners. It sits
+outside signoff/, so CI, which runs every configuration there, does not run them. make crossings runs the
+shortest bench of each block at each crossing with signoff sim, and goes on past a missed row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - MOS
+     - vdda
+     - vddd
+     - temperature
+     - res and cap
+   * - slow_cold_high_supply
+     - ss
+     - 3.6 V
+     - 1.32 V
+     - 0 C
+     - wcs
+   * - fast_hot_low_supply
+     - ff
+     - 3.0 V
+     - 1.08 V
+     - 70 C
+     - bcs
+   * - slow_hot_low_passives
+     - ss
+     - 3.0 V
+     - 1.08 V
+     - 70 C
+     - bcs
+   * - fast_cold_high_passives
+     - ff
+     - 3.6 V
+     - 1.32 V
+     - 0 C
+     - wcs
+
+For the two crossings of passives against transistors, vdda is the end that is worse for the transistors: 3.0 V
+for the slow devices, where the headroom is smallest, and 3.6 V for the fast ones, where current, speed and
+leakage are highest. The channel holds no HBT, and hbt is set with the transistors. The powerdown row is read at
+70 C, so its bench runs at 70 C at every crossing.
+
+Every figure below is from the tia core's extracted layout (capacitance only) with the other blocks as
+schematics, except startup, which simulates the bias cell alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - figure
+     - slow_cold_high_supply
+     - fast_hot_low_supply
+     - slow_hot_low_passives
+     - fast_cold_high_passives
+     - limit
+   * - startup
+     - bias start-up to 2 %
+     - 10.00 us (missed)
+     - 2.03 us
+     - 2.48 us
+     - 10.00 us (missed)
+     - at most 10 us
+   * - bandwidth
+     - -3 dB bandwidth
+     - 30.3 kHz
+     - 69.3 kHz
+     - 69.1 kHz
+     - 30.3 kHz
+     - at least 10 kHz
+   * - bandwidth
+     - peaking
+     - 0 dB
+     - 1.30 dB
+     - 1.32 dB
+     - 0 dB
+     - none
+   * - noise
+     - input noise, 10 Hz to 10 kHz, 10 pF
+     - 3.93 pA
+     - 4.85 pA
+     - 4.88 pA
+     - 3.90 pA
+     - at most 8 pA (stretch 5)
+   * - linearity
+     - nonlinearity over +-20 nA
+     - 0.085 % FS
+     - 0.017 % FS
+     - 0.017 % FS
+     - 0.084 % FS
+     - at most 0.2 % FS (stretch)
+   * - linearity
+     - transimpedance
+     - 33.24 Mohm
+     - 16.98 Mohm
+     - 16.98 Mohm
+     - 33.24 Mohm
+     - 23.75 to 26.25 Mohm at typical only
+   * - linearity
+     - active supply current
+     - 163.1 uA
+     - 243.6 uA
+     - 254.2 uA
+     - 157.2 uA
+     - at most 230 uA at typical only
+   * - powerdown
+     - power-down current at 70 C
+     - 0.0019 uA
+     - 0.048 uA
+     - 0.0017 uA
+     - 0.054 uA
+     - at most 2 uA
+   * - wake
+     - wake-up to 1 %, 10 nA
+     - 88.1 us
+     - 42.7 us
+     - 42.8 us
+     - 96.2 us
+     - at most 100 us
+   * - wake
+     - electrode excursion while the bias starts
+     - 94 mV (missed)
+     - 177 mV (missed)
+     - 283 mV (missed)
+     - 81 mV (missed)
+     - at most 20 mV (project row)
+   * - stability
+     - worst phase margin
+     - 58.6 deg (tia_reset)
+     - 53.7 deg (diffamp)
+     - 54.0 deg (diffamp)
+     - 56.1 deg (tia_reset)
+     - at least 45 deg
+
+Every block works at every crossing, and the noise, bandwidth, linearity, power-down and stability rows hold with
+margin. The transimpedance and the bandwidth follow the rhigh corner of Rf, not the transistors.
+
+The bias start-up misses its 10 us at both crossings with 3.6 V at 0 C. The step runs start within 4.6 us, and
+the miss is in the ramped run, where the enable follows vdda over its 20 us ramp. While vdda rises at 0.18 V/us
+the bias lines carry about 2.1 % more than their final current, and they come within 2 % only when the ramp stops,
+10 us after the enable has passed half the supply. At 3.0 V the ramp is 0.15 V/us and the excess stays near 1 %.
+The same deck at slow_cold_high_supply with the ramp lengthened to 40 us gave 4.6 us.
+
+The wake-up holds at both crossings with wcs passives and 3.6 V, but with 4 and 12 us to spare. After the first
+release (vcmd at the low end) imon passes its final value by 17 to 21 % about 33 us after pd falls, then decays
+with 28 to 37 us and is within 1 % only at 88 and 96 us. The decay is close to the command filter's time constant
+at wcs (200 kohm rhigh and 100 pF, about 28 us). With bcs passives the channel wakes in 43 us.
+
+The electrode excursion while the bias starts misses the project's 20 mV row at every crossing, as it does at the
+sign-off corners. It is largest with bcs passives and hot (283 mV at slow_hot_low_passives).
+
+The active current reaches 254 uA at slow_hot_low_passives and 244 uA at fast_hot_low_supply. The specification
+sets its 230 uA at typical only. With bcs rppd in the beta multiplier each bias line carries 1.36 uA there
+(startup bench), against 0.87 uA at slow_cold_high_supply.
+
+Run one at a time, the six short benches took 47 minutes for the four crossings. Stability took 17 minutes a
+crossing with the sparse solver and 4 minutes with KLU, which the configuration now sets.
+
+gm/ID (make gmid)
+-----------------
+make gmid sweeps sg13_hv_nmos and sg13_hv_pmos of 10 um width at a drain-source voltage of 0.6 V (magnitude) with
+the body on the source, VGS from 0.1 V to 2.0 V in 5 mV steps, at the lengths the channel uses: 0.6 um (NMOS) or
+0.5 um (PMOS), 1, 2, 4 and 8 um. One ngspice run a corner covers typical (tt, 27 C) and ss and ff each at 0 C and
+70 C, with the kit's cornerMOShv.lib. Drain current, gm, gds and Cgg are the PSP model's own operating-point
+values, so gm/ID, the current density ID/(W/L), the intrinsic gain gm/gds and the transit frequency
+gm/(2 pi Cgg) need no numerical derivative. The tables are written to build/gmid/CORNER_KIND.csv, one row a bias
+point, and are not committed. The whole target takes about 5 seconds.
+
+.. figure:: gmid.png
+
+   Current density, intrinsic gain and transit frequency against gm/ID, from make gmid.
+
+At gm/ID = 15 /V and typical, the tables give:
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - L
+     - ID/(W/L)
+     - gm/gds
+     - fT
+     - gm/ID at low current
+   * - sg13_hv_nmos
+     - 0.6 um
+     - 565 nA
+     - 60
+     - 1.75 GHz
+     - 29.1 /V
+   * - sg13_hv_nmos
+     - 4 um
+     - 382 nA
+     - 347
+     - 24 MHz
+     - 28.2 /V
+   * - sg13_hv_pmos
+     - 0.5 um
+     - 137 nA
+     - 214
+     - 545 MHz
+     - 25.6 /V
+   * - sg13_hv_pmos
+     - 4 um
+     - 123 nA
+     - 2590
+     - 7.1 MHz
+     - 25.1 /V
+
+The last column is the largest gm/ID of the sweep above 0.1 nA a square, where the curve has flattened into weak
+inversion. It falls from 27.6 /V (ss, 0 C) to 21.7 /V (ff, 70 C) for the 4 um PMOS.
+
+A1's input pair
+~~~~~~~~~~~~~~~
+The bench gmid simulates the schematic opamp_ln of cells/opamp_ln.spice as a follower at 1.4 V, with its bias
+line from the bias cell and the other four lines loaded as in the channel, and reads gm and the drain current
+of both pair devices (Xm1, Xm2, 200 um by 4 um, ten fingers). It takes about 3 seconds a corner. The drawn core's
+extraction renumbers the devices, so the bench reads the schematic on purpose and says so in its log.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - gm/ID of the pair
+     - drain current
+     - bias line
+     - weak-inversion gm/ID, 4 um PMOS
+   * - typical
+     - 13.6 /V
+     - 8.33 uA
+     - 1.03 uA
+     - 25.1 /V
+   * - slow_cold
+     - 15.3 /V
+     - 6.86 uA
+     - 0.86 uA
+     - 27.6 /V
+   * - fast_hot
+     - 11.6 /V
+     - 10.6 uA
+     - 1.31 uA
+     - 21.7 /V
+
+The tables, read at the pair's current density (167 nA a square at typical), give the same gm/ID within 0.1 /V.
+The pair works at 53 to 55 % of the weak-inversion gm/ID at every corner, an inversion coefficient of about 1.6 by
+the EKV relation, which is moderate inversion rather than weak inversion.
