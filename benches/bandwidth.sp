@@ -13,11 +13,10 @@ Vcmd vcmd_source 0 {vref_level}
 Celectrode in 0 10p
 Itest 0 in dc 0 ac 1
 
+.option keepopinfo
 .control
 optran 0 0 0 100n 400u 20u
-op
-let idd_ua = -(i(Vdda) + i(Vddd)) * 1e6
-print idd_ua
+* the ac run keeps its operating point as plot op1, so one transient operating point serves both
 ac dec 40 10 10meg
 let z = mag(v(imon))
 let z_low = z[0]
@@ -28,5 +27,8 @@ let f3db_khz = f3db / 1e3
 print f3db_khz
 let peaking_db = 20 * log10(vecmax(z) / z_low)
 print peaking_db
+setplot op1
+let idd_ua = -(i(Vdda) + i(Vddd)) * 1e6
+print idd_ua
 .endc
 .end

@@ -13,15 +13,13 @@ Vcmd vcmd_source 0 {vref_level}
 Celectrode in 0 10p
 Itest 0 in dc 0 ac 1
 
+.option keepopinfo
 .control
 set wr_singlescale
 set wr_vecnames
 optran 0 0 0 100n 400u 20u
-op
-print v(in) v(xdut.clamp) v(xdut.tia_out) v(imon)
-let idd_ua = -(i(Vdda) + i(Vddd)) * 1e6
-print idd_ua
-* KLU, which the other analyses use, has no transposed solve, so the noise analysis runs on Sparse
+* KLU, which the other analyses use, has no transposed solve, so the noise analysis runs on Sparse;
+* its operating point is kept as plot op1
 option sparse
 noise v(imon) Itest dec 20 10 10k 1
 setplot noise1
@@ -30,5 +28,9 @@ print transimpedance_mohm_dc
 wrdata noise.txt inoise_spectrum
 setplot noise2
 print all > noise_contributions.txt
+setplot op1
+print v(in) v(xdut.clamp) v(xdut.tia_out) v(imon)
+let idd_ua = -(i(Vdda) + i(Vddd)) * 1e6
+print idd_ua
 .endc
 .end

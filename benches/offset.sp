@@ -13,15 +13,17 @@ Vcmd vcmd_source 0 {vref_level}
 Celectrode in 0 10p
 Itest 0 in dc 0 ac 1
 
+.option keepopinfo
 .control
 optran 0 0 0 100n 400u 20u
-op
+* the ac run keeps its operating point as plot op1, so one transient operating point serves both
+ac lin 1 1 1
+let transimpedance_mohm_dc = real(v(imon)) / 1e6
+print transimpedance_mohm_dc
+setplot op1
 let clamp_offset_mv = (v(in) - v(vcmd)) * 1e3
 let imon_offset_mv = (v(imon) - v(vref)) * 1e3
 let idd_ua = -(i(Vdda) + i(Vddd)) * 1e6
 print clamp_offset_mv imon_offset_mv idd_ua
-ac lin 1 1 1
-let transimpedance_mohm_dc = real(v(imon)) / 1e6
-print transimpedance_mohm_dc
 .endc
 .end
