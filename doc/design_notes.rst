@@ -151,6 +151,14 @@ compensation decks gave the same figures four times faster at every corner. The 
 offset deck with mismatch, and the bandwidth and noise decks at slow_cold (schematic) stopped with 'timestep too
 small' while the level shifters switched during the supply ramp, so those decks keep 100 ns.
 
+Layout builds side by side
+--------------------------
+In a clean-clone CI run the planted fault cf_quarter_area was no catch, because its layout build stopped in the
+kit's PCell library: the library writes each preprocessed module to a fixed name in the temporary folder and
+removes it after loading, and the two layout faults were built at the same moment. layout/tia.py now gives the
+library a temporary folder of its own before importing it. Three builds at once then finished with the same
+GDS, and signoff/tia.toml passed.
+
 Electrode kick at bias start, not mended
 ----------------------------------------
 Each wake-up moves the electrode away from vcmd by about 110 mV for a few microseconds while the bias starts

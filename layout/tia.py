@@ -1,5 +1,7 @@
 import argparse
+import atexit
 import os
+import shutil
 import sys
 import tempfile
 
@@ -7,6 +9,11 @@ import gdstk
 
 KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
 sys.path[:0] = [KIT, os.path.join(KIT, "pycell4klayout-api", "source", "python")]
+
+# the kit's PCell library writes its preprocessed modules under fixed names in the temporary folder, so two
+# builds at once (the planted faults run side by side) remove each other's files: give each build its own folder
+tempfile.tempdir = tempfile.mkdtemp(prefix="tia_pcells_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 import klayout.db as kdb  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401 registers SG13_dev
