@@ -65,8 +65,9 @@ First review
      - medium
      - The summer's diode limiter bounds clamp (within +0.66 and -0.80 V of vref at typical); the overload
        detector is a later block.
-     - make overload at fast_hot (Recorded runs, Codes beyond the damping limit): at code 511 clamp stays 690 mV off vcmd until the code is
-       removed; the overload detector is listed in signoff/pending
+     - make overload at typical, slow_cold and fast_hot (Recorded runs, Codes beyond the damping limit): at
+       code 511 clamp flips between the limiter's bounds and is 643 to 704 mV off vcmd at the end of the record;
+       the overload detector is listed in signoff/pending
    * - R8
      - The plan put a whole run at 40 CPU minutes without a measured figure.
      - low

@@ -23,75 +23,143 @@ supply over 0 to 70 C.
 
 With I_in the current into `in`, imon = vref + Rf I_in and clamp = vcmd - (code/512) Rf I_in. The blocks are
 hand-written SPICE subcircuits in `cells/`, one block a file, the sequencer is `rtl/sequencer.sv`, and the
-testbenches are plain ngspice decks in `benches/`.
+testbenches are plain ngspice decks in `benches/`. The tia core (A1, the Rf string, Cf and the reset switch) is
+drawn by `layout/tia.py`, and every channel bench simulates its extraction.
+
 
 ## Results
 
-Every figure below comes from the schematic in ngspice (no block is drawn yet), with junction areas and
-estimated wire loads. The transient benches run the whole channel from a supply ramp with the sequencer in d_cosim
-under Icarus. The figures were printed by `signoff run
-signoff/coepac.toml` in the clean-clone CI run of commit 5ae06ae on 2026-12-20; the bench that made each one is
-named, and `signoff sim signoff/coepac.toml BENCH --corner CORNER` repeats it.
+The figures below were printed by `signoff run signoff/coepac.toml` and `signoff run signoff/tia.toml` in the
+clean-clone CI run of commit 542ed93 on 2026-12-21. In every channel bench the tia core is its Magic extraction
+(capacitance only) and the other blocks are schematics with junction areas and estimated wire loads. signoff's
+own lines call every row of this kind-models configuration "on the schematic", but each run's netlist holds
+the extracted core. The transient benches run the whole channel from a supply ramp with the sequencer in
+d_cosim under Icarus, and the small-signal decks hold the channel in its ready state (benches/ready.inc).
+`signoff sim signoff/coepac.toml BENCH --corner CORNER` repeats one bench.
 
 | row | limit | typical | slow_cold | fast_hot | bench | source |
 |---|---|---|---|---|---|---|
-| transimpedance | 23.75 to 26.25 Mohm | 25.00 | (33.22) | (16.98) | transfer | schematic |
-| full-scale error at +-20 nA, vcmd at both ends | at most 1 % | 0.0017 | 0.070 | 0.0018 | transfer | schematic |
-| active supply current, vdda and vddd | at most 230 uA | 194.2 | (160.7) | (246.9) | transfer | schematic |
-| input noise, 10 Hz to 10 kHz, 10 pF (.noise estimate) | at most 8 pA (stretch 5) | 4.25 | 3.93 | 4.85 | noise | schematic |
-| -3 dB bandwidth | at least 10 kHz | 44.7 | 30.1 | 69.7 | bandwidth | schematic |
-| membrane time constant, code for 70 % | at most 400 us | 324.7 | 333.0 | 314.7 | compensation | schematic |
-| membrane overshoot | at most 5 % | 0 | 0 | 0 | compensation | schematic |
-| wake-up to 1 %, 10 nA, vcmd at both ends | at most 100 us | 45.4 | 57.4 | 44.6 | wake | schematic |
-| power-down current at 70 C | at most 2 uA | 0.010 | 0.0017 | 0.054 | powerdown | schematic |
-| worst phase margin | at least 45 deg | 57.5 | 60.9 | 53.7 | stability | schematic |
-| bias start-up to 2 % | at most 10 us | 3.68 | 4.94 | 1.85 | startup | schematic |
-| nonlinearity over +-20 nA (stretch) | at most 0.2 % FS | 0.035 | 0.076 | 0.013 | linearity | schematic |
-| clamp offset, mean +- 3 sigma, 10 samples (reported) | none | -3.2 to +2.7 mV | | | offset | schematic |
+| transimpedance | 23.75 to 26.25 Mohm | 25.00 | (33.22) | (16.98) | transfer | extracted core |
+| full-scale error at +-20 nA, vcmd at both ends | at most 1 % | 0.0012 | 0.070 | 0.0013 | transfer | extracted core |
+| active supply current, vdda and vddd | at most 230 uA | 194.2 | (160.7) | (246.9) | transfer | extracted core |
+| input noise, 10 Hz to 10 kHz, 10 pF (.noise estimate) | at most 8 pA (stretch 5) | 4.25 | 3.93 | 4.84 | noise | extracted core |
+| -3 dB bandwidth | at least 10 kHz | 44.7 | 30.3 | 69.5 | bandwidth | extracted core |
+| membrane time constant, code for 70 % | at most 400 us | 324.6 | 332.8 | 314.6 | compensation | extracted core |
+| membrane overshoot | at most 5 % | 0 | 0 | 0 | compensation | extracted core |
+| wake-up to 1 %, 10 nA, vcmd at both ends | at most 100 us | 50.7 | 55.2 | 42.7 | wake | extracted core |
+| power-down current at 70 C | at most 2 uA | 0.010 | 0.0017 | 0.054 | powerdown | extracted core |
+| worst phase margin | at least 45 deg | 57.3 | 60.7 | 53.7 | stability | extracted core |
+| bias start-up to 2 % | at most 10 us | 3.68 | 4.94 | 1.85 | startup | schematic (bias cell) |
+| nonlinearity over +-20 nA (stretch) | at most 0.2 % FS | 0.043 | 0.088 | 0.016 | linearity | extracted core |
 | model against transistors | at most 10 % | not built | | | model | model |
 | sequencer bench failures and unknown outputs | 0 and 0 | 0 and 0 | | | sequencer | Icarus (RTL) |
+| electrode kick at wake-up (project row) | at most 20 mV | 109 (missed) | 138 (missed) | 130 (missed) | wake | extracted core |
+| bias start-up, slow_cold at 3.6 V (project row) | at most 10 us | | 10.0007 (missed) | | startup | schematic (bias cell) |
 
-Figures in parentheses are printed beside rows that the specification sets at typical only. Other figures
-that the benches print:
+Figures in parentheses are printed beside rows that the specification sets at typical only. The two project
+rows come from the review of the first landing and from the crossings (Recorded runs), and both stay in
+`signoff/pending` with their figures, as do the model and the sequencer's flow.
 
-| figure | typical | slow_cold | fast_hot | bench |
-|---|---|---|---|---|
-| peaking | 0.21 dB | 0 dB | 1.13 dB | bandwidth |
-| clamp against vcmd at both ends of its range | 0.19 mV | 0.30 mV | 0.25 mV | transfer |
-| A2 load at +20 nA (estimated from node voltages) | 13.0 uA | 17.1 uA | 9.0 uA | transfer |
-| electrode excursion while the bias starts | 112 mV | 138 mV | 132 mV | wake |
-| bias block's own power-down current at 70 C | 0.011 nA | 0.0034 nA | 0.065 nA | powerdown |
+### The drawn core
 
-The rows not yet met and the parts not yet built are listed in `signoff/pending`, which CI prints, and the runs
-kept outside CI (supply events, codes beyond the damping limit, the damping limit itself) are in the reference
-manual's Recorded runs.
+| figure | value | source |
+|---|---|---|
+| core area | 152.1 um x 283.6 um, 43151 um2 | layout |
+| DRC (kit's KLayout deck) and LVS (netgen) | zero errors, match | signoff/tia.toml |
+| wiring capacitance, whole core | 1627 fF | extraction |
+| capacitance at `in`, all of it | 144 fF | extraction |
+| of which from `in` to A1's tail (the pair's well, which follows clamp) | 94.8 fF | extraction |
+| of which from `in` to clamp | 10.8 fF | extraction |
+| of which from `in` to vss, rst_n, vdda and the other static nets | 27.6 fF | extraction |
+| of which from `in` to A1's mirror node | 8.2 fF | extraction |
+| from `in` to tia_out, beside Cf (248 fF drawn) | 2.37 fF | extraction |
+| Rf units with their body on clamp, on tia_out, elsewhere | 90, 60, 0 | extraction (bench bodies) |
+| core alone, -3 dB bandwidth, 10 pF at `in` (core_bandwidth row) | 44.7, 30.1, 67.0 kHz | extracted core |
+
+The core bench (benches/core.sp) drives clamp and A1's bias current from bench sources through real
+impedances and loads the output with A2's 200 kohm input leg and the park switches. LVS does not compare
+resistor bodies, so the bench bodies counts the body net of every rhigh unit in the extraction. Both planted
+layout faults are caught: Cf drawn at a quarter of its area (cf_quarter_area, by LVS) and the out-side well
+tied to clamp (out_well_on_clamp, by the body count). The layout is shown in `doc/tia_layout.png`, which
+`layout/tia.py --png` writes.
+
+### Schematic against the extracted core
+
+| figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| -3 dB bandwidth, schematic | 44.66 kHz | 30.11 kHz | 69.75 kHz |
+| -3 dB bandwidth, extracted core | 44.67 kHz | 30.29 kHz | 69.45 kHz |
+| peaking, schematic | 0.21 dB | 0 dB | 1.13 dB |
+| peaking, extracted core | 0.30 dB | 0.0006 dB | 1.27 dB |
+| input noise, schematic | 4.246 pA | 3.931 pA | 4.846 pA |
+| input noise, extracted core | 4.246 pA | 3.932 pA | 4.843 pA |
+
+The schematic figures come from `signoff sim signoff/coepac.toml bandwidth noise --corner CORNER --schematic`
+runs of the same benches on 2026-12-21, without the tia core's former wire-load estimates, and the extracted
+ones from the CI run named above.
+
+### Mismatch
+
+Ten fixed-seed samples at typical, extracted core, from the CI run named above.
+
+| figure | mean | 3 sigma | bench |
+|---|---|---|---|
+| clamp offset, untrimmed | +0.21 mV | 1.76 mV | offset |
+| difference amplifier's error read as input current, vcmd at vref - 0.2 V | -8.4 pA | 89.3 pA | diffamp_error |
+| the same, vcmd at vref + 0.2 V | +5.4 pA | 126.8 pA | diffamp_error |
+| compensation fraction at the code for 70 % (mDAC and RSf matching) | 69.70 % | 2.32 % | compensation_fraction |
+
+### Other figures that the benches print
+
+| figure | typical | slow_cold | fast_hot | bench | source |
+|---|---|---|---|---|---|
+| gm/ID of A1's input pair | 13.6 /V | 15.3 /V | 11.6 /V | gmid | schematic opamp_ln |
+| drain current of each pair device | 8.33 uA | 6.86 uA | 10.65 uA | gmid | schematic opamp_ln |
+| TIA loop, reset loop and loop with the test cell, phase margin | 77.5, 57.3, 102.8 deg | 83.9, 60.7, 106.3 deg | 65.6, 54.2, 97.5 deg | stability | extracted core |
+| compensation loop's peak gain at 70 % | 0.696 | 0.698 | 0.699 | stability | extracted core |
+| clamp against vcmd at both ends of its range | 0.19 mV | 0.30 mV | 0.25 mV | transfer | extracted core |
+| A2 load at +20 nA (estimated from node voltages) | 13.0 uA | 17.1 uA | 9.0 uA | transfer | extracted core |
+| bias block's own power-down current at 70 C | 0.011 nA | 0.0034 nA | 0.065 nA | powerdown | extracted core |
+
+The gm/ID of the pair is about 55 % of the 4 um PMOS's weak-inversion value at each corner (Recorded runs,
+gm/ID), so the pair sits in moderate inversion, with an inversion coefficient near 1.6. The runs kept outside CI
+(supply events, codes beyond the damping limit, the damping limit at three corners, the crossings and the gm/ID
+tables) are in the reference manual's Recorded runs, failures too.
 
 ## Running
 
-The tools the project needs are on the machine: ngspice 45 with d_cosim, Icarus Verilog 13, GNU make, Python 3
-with numpy, scipy, gdstk and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's
-sign-off. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that all that
-failed is on the pending list.
+The tools the project needs are on the machine: ngspice 45 with d_cosim, Icarus Verilog 13, GNU make, Magic,
+netgen and KLayout (run by signoff), Python 3 with numpy, scipy, gdstk and pytest, the Python in
+`$PYTHON_EXE` with the klayout module (gdstk is installed into it by `.ci/run`), the IHP SG13G2 kit under
+`$PDK_ROOT`, and `signoff`, the project's sign-off. Only a last line of `SIGNOFF PASS` from `signoff run` is
+signed off; `SIGNOFF OPEN` means that all that failed is on the pending list. `make gmid` also needs
+matplotlib for its figure.
 
-The main job, the whole channel at the typical corner (sequencer built from source, then the transfer bench):
+The main job, the whole channel at the typical corner (sequencer and tia layout built from source, then the
+transfer bench):
 
     make typical
 
-The tests (pytest, then `signoff run` whole on signoff/coepac.toml, every bench at every corner):
+The tests (pytest, then `signoff run` whole on signoff/tia.toml and on signoff/coepac.toml, every bench at
+every corner):
 
     make test
+
+The recorded runs are `make supply-events`, `make overload`, `make damping`, `make crossings` and `make gmid`.
 
 ## Files
 
 | path | contents |
 |---|---|
 | cells/ | one subcircuit a file: bias, opamp_ln (A1), opamp (A3, A4, command buffer), opamp_out (A2), rf_array, tia, diffamp, mdac, summer, cmdamp, lshift, dshift, park, and the channel top coepac |
+| layout/tia.py | the drawn tia core, on the kit's PCells; writes build/layout/tia.gds and, with --png, doc/tia_layout.png |
 | rtl/sequencer.sv | wake-up and power-down sequencer |
-| benches/ | ngspice decks; channel.inc holds the channel with the sequencer in d_cosim, ready.inc the channel held in its ready state for DC and AC decks; sequencer/ holds the Icarus testbench and the behavioural channel model |
-| coepac/ | measurement code run after the decks (post.py, measure.py), the compensation and stability command benches, and deck handling |
+| benches/ | ngspice decks; channel.inc holds the channel with the sequencer in d_cosim, ready.inc the channel held in its ready state for DC and AC decks, core.sp the tia core alone; sequencer/ holds the Icarus testbench and the behavioural channel model |
+| coepac/ | measurement code run after the decks (post.py, measure.py), the compensation, stability, gm/ID and body-count command benches, and deck handling |
 | tests/ | pytest tests of the measurement code; faults/ holds the planted faults |
-| signoff/ | coepac.toml (benches, cells, faults), the locked coepac.limits.toml, and pending |
-| doc/ | design_review.rst (review findings and the runs that cover them), design_notes.rst (failures met and their fixes) |
+| signoff/ | coepac.toml (benches, cells, faults, the project's rows), tia.toml (the drawn core), the locked limits files, and pending |
+| records/ | crossings.toml, the crossing corners for make crossings, kept out of signoff/ so that CI does not run them |
+| doc/ | design_review.rst (review findings and the runs that cover them), design_notes.rst (failures met and their fixes), records.rst (recorded runs), gmid.png (written by make gmid), tia_layout.png |
 
 ## Ports
 
@@ -108,10 +176,12 @@ The tests (pytest, then `signoff run` whole on signoff/coepac.toml, every bench 
 
 The sequencer's own ports are clk (1 MHz), rst_n, pd, code[8:0] and ready, as in `rtl/sequencer.sv`.
 
+
 ## Run time
 
-The clean-clone CI run of commit 5ae06ae took 19 minutes (1157 s) on 8 cores: 18 minutes for the specification
-rows at three corners and under 2 minutes for the planted faults. The compensation bench is the longest single
-run, about 13 minutes of wall time for its two decks at each corner (806 s at typical and 780 s at slow_cold in
-the run of commit 4ef5d4c) with the other benches sharing the cores; the transfer bench takes about 5 minutes
-and the wake bench under 3.
+The clean-clone CI run of commit 542ed93 took 826 s (14 minutes) on 8 cores and 93 CPU minutes (92.5 minutes of
+user time and 0.7 of system time, printed by `.ci/run`). signoff/tia.toml takes under a minute, the channel's
+rows 12 minutes and its planted faults 1.5. The longest single runs are the noise bench at slow_cold, 6.5
+minutes, whose noise analysis runs on ngspice's Sparse solver (Design notes, Sparse and the extracted core), the
+stability bench, 3.5 to 6 minutes a corner, and the transfer bench, 5.5 to 6 minutes a corner, all with the
+other benches sharing the cores. On 2 cores the same work needs about 50 minutes.
