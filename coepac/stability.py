@@ -74,7 +74,8 @@ class Bench:
         folder.mkdir(parents=True, exist_ok=True)
         library = netlist.read_text()
         # a parent that signoff supplies (a drawn cell's extraction) is probed in the netlist's own text
-        self.supplied = {name: _subckt_block(library, name) for name in PARENTS if _subckt_block(library, name)}
+        blocks = {name: _subckt_block(library, name) for name in PARENTS}
+        self.supplied = {name: block for name, block in blocks.items() if block}
         self.cells = {name: self.supplied.get(name) or self._read(root / "cells" / f"{name}.spice") for name in PARENTS}
         self.ready = root / "benches" / "ready.inc"
         self.paths = self._instance_paths(self._read(self.ready))
@@ -247,7 +248,7 @@ class Bench:
         self.check_op(op, name)
         if self.start is None and setup == "ready":
             # KLU refuses a nodeset on a net that only resistors touch, and such a net needs none
-            passive = resistor_nets(self._library() + "\n" + self._read(self.ready), "xdut", "coepac")
+            passive = resistor_nets(self._library() + "\n" + self._read(self.ready), self.paths["coepac"], "coepac")
             voltages = read_node_voltages(self.folder / f"{name}_op.raw")
             self.start = {net: volts for net, volts in voltages.items() if net not in passive}
         _, frequency, vectors = loopgain.read_wrdata(self.folder / data)
