@@ -386,7 +386,9 @@ The active current reaches 254 uA at slow_hot_low_passives and 244 uA at fast_ho
 sets its 230 uA at typical only. With bcs rppd in the beta multiplier each bias line carries 1.36 uA there
 (startup bench), against 0.87 uA at slow_cold_high_supply.
 
-Run one at a time, the six short benches took 47 minutes for the four crossings. Stability took 17 minutes a
+The figures come from the signoff sim commands that make crossings runs, issued in two streams of one
+simulation each rather than by one call of the target. Run one at a time, the six short benches took 47 minutes
+for the four crossings. Stability took 17 minutes a
 crossing with the sparse solver and 4 minutes with KLU, which the configuration now sets.
 
 gm/ID (make gmid)
