@@ -68,9 +68,10 @@ def _linked(target, folder):
     return f"./{place.name}"
 
 
-def run(text, name, minutes=40):
-    """Run a deck in the work folder; return its log, or raise on any simulator error."""
-    _, _, folder = environment_paths()
+def run(text, name, minutes=40, folder=None):
+    """Run a deck in the work folder (signoff's, unless one is given); return its log, or raise on any simulator error."""
+    if folder is None:
+        _, _, folder = environment_paths()
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     log = folder / f"{name}.log"

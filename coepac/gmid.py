@@ -1,13 +1,12 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from coepac import deck
+from coepac import deck, post
 
 # process, temperature
 CORNERS = {
@@ -84,21 +83,11 @@ def sweep_deck(corner, models):
 
 
 def read_wrdata(path):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by vector name."""
-    path = Path(path)
-    if not path.is_file():
-        raise GmidError(f"{path} is missing")
-    lines = [line for line in path.read_text().split("\n") if line.strip()]
-    if len(lines) < 2:
-        raise GmidError(f"{path} holds no data")
-    names = lines[0].split()
+    """Columns of the sweep's wrdata file (wr_singlescale, wr_vecnames) by vector name."""
     try:
-        values = np.array([[float(word) for word in line.split()] for line in lines[1:]])
-    except ValueError:
-        raise GmidError(f"{path}: a row is not numeric") from None
-    if values.ndim != 2 or values.shape[1] != len(names):
-        raise GmidError(f"{path}: {len(names)} names but rows of another length")
-    return {name.lower(): values[:, index] for index, name in enumerate(names)}
+        return post.read_table(path, "v-sweep")
+    except (ValueError, OSError) as error:
+        raise GmidError(str(error)) from None
 
 
 def derive(vgs, ids, gm, gds, cgg, width_um, length_um):
@@ -149,21 +138,6 @@ def environment_models():
     return base
 
 
-def simulate(text, name, folder):
-    deck_path = folder / f"{name}.sp"
-    deck_path.write_text(text)
-    try:
-        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True, text=True,
-                              timeout=SIMULATION_MINUTES * 60)
-    except subprocess.TimeoutExpired:
-        raise GmidError(f"{deck_path.name} ran past {SIMULATION_MINUTES} minutes") from None
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode or deck.ERROR.search(log):
-        raise GmidError(f"{deck_path.name} failed; see {folder / (name + '.log')}")
-    return log
-
-
 def run_tables(out, figure):
     base = environment_models()
     out.mkdir(parents=True, exist_ok=True)
@@ -172,7 +146,7 @@ def run_tables(out, figure):
     (out / ".spiceinit").write_text("\n".join(init) + "\n")
     results = {}
     for corner in CORNERS:
-        simulate(sweep_deck(corner, base / "models"), corner, out)
+        deck.run(sweep_deck(corner, base / "models"), corner, SIMULATION_MINUTES, folder=out)
         results[corner] = tables(read_wrdata(out / f"{corner}.txt"))
         for kind, table in results[corner].items():
             np.savetxt(out / f"{corner}_{kind}.csv", table, delimiter=",", header=",".join(COLUMNS), comments="",

@@ -12,13 +12,13 @@ def write_columns(path, names, rows):
 
 def sweep_columns(scale=1.0):
     """Every probe of the sweep deck, with the same device values at each point."""
-    vgs = np.array([0.3, 0.6, 0.9])
+    vgs = np.linspace(0.3, 0.9, 12)
     values = {"ids": 1e-6, "gm": 20e-6, "gds": 1e-8, "cgg": 1e-13}
     columns = {"v-sweep": vgs}
     for kind, (_, lengths) in gmid.DEVICES.items():
         for length in lengths:
             for quantity, value in values.items():
-                columns[gmid.probe(kind, length, quantity).lower()] = np.full(3, value * scale)
+                columns[gmid.probe(kind, length, quantity).lower()] = np.full(len(vgs), value * scale)
     return columns
 
 
@@ -56,7 +56,7 @@ def test_tables_from_a_written_sweep(tmp_path):
     result = gmid.tables(gmid.read_wrdata(tmp_path / "sweep.txt"))
     assert set(result) == set(gmid.DEVICES)
     pmos = result["pmos"]
-    assert pmos.shape == (3 * len(gmid.DEVICES["pmos"][1]), len(gmid.COLUMNS))
+    assert pmos.shape == (12 * len(gmid.DEVICES["pmos"][1]), len(gmid.COLUMNS))
     assert np.allclose(pmos[:, gmid.COLUMNS.index("gm_id_per_v")], 20)
     longest = pmos[:, 0] == 8
     assert np.allclose(pmos[longest, gmid.COLUMNS.index("id_per_square_a")], 1e-6 / (gmid.WIDTH_UM / 8))
