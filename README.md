@@ -30,9 +30,9 @@ drawn by `layout/tia.py`, and every channel bench simulates its extraction.
 ## Results
 
 The figures below were printed by `signoff run signoff/coepac.toml` and `signoff run signoff/tia.toml` in the
-clean-clone CI run of commit 8ca2f55 on 2026-12-21, and the run of commit 542ed93 printed the same figures. In
-every channel bench the tia core is its Magic extraction (capacitance only) and the other blocks are schematics
-with junction areas and estimated wire loads. signoff's own lines call every row of this kind-models
+clean-clone CI run of commit 2eac592 on 2026-12-21, and the runs of commits 542ed93 and 8ca2f55 printed the
+same figures. In every channel bench the tia core is its Magic extraction (capacitance only) and the other
+blocks are schematics with junction areas and estimated wire loads. signoff's own lines call every row of this kind-models
 configuration "on the schematic", but each run's netlist holds the extracted core. The transient benches run the whole channel from a supply ramp with the sequencer in
 d_cosim under Icarus, and the small-signal decks hold the channel in its ready state (benches/ready.inc).
 `signoff sim signoff/coepac.toml BENCH --corner CORNER` repeats one bench.
@@ -179,9 +179,9 @@ The sequencer's own ports are clk (1 MHz), rst_n, pd, code[8:0] and ready, as in
 
 ## Run time
 
-The clean-clone CI run of commit 8ca2f55 took 669 s (11 minutes) on 8 cores and 77.5 CPU minutes (76.9 minutes
-of user time and 0.6 of system time, printed by `.ci/run`); the run of commit 542ed93 took 826 s and 93 CPU
-minutes on the same machine. signoff/tia.toml takes under a minute, the channel's rows 9.5 minutes and its
+The clean-clone CI run of commit 2eac592 took 699 s (12 minutes) on 8 cores and 79.6 CPU minutes (79.0 minutes
+of user time and 0.6 of system time, printed by `.ci/run`); the runs of commits 8ca2f55 and 542ed93 took 669 s
+(77.5 CPU minutes) and 826 s (93 CPU minutes) on the same machine. signoff/tia.toml takes under a minute, the channel's rows 9.5 minutes and its
 planted faults 1.5. The longest single runs are the noise bench at slow_cold, about 6 minutes, whose noise
 analysis runs on ngspice's Sparse solver (Design notes, Sparse and the extracted core), the transfer bench, about
 5 minutes a corner, and the stability bench, 3 to 4.5 minutes a corner, all with the other benches sharing the
