@@ -30,12 +30,13 @@ drawn by `layout/tia.py`, and every channel bench simulates its extraction.
 ## Results
 
 The figures below were printed by `signoff run signoff/coepac.toml` and `signoff run signoff/tia.toml` in the
-clean-clone CI run of commit 2eac592 on 2026-12-21, and the runs of commits 542ed93 and 8ca2f55 printed the
-same figures. In every channel bench the tia core is its Magic extraction (capacitance only) and the other
-blocks are schematics with junction areas and estimated wire loads. signoff's own lines call every row of this kind-models
-configuration "on the schematic", but each run's netlist holds the extracted core. The transient benches run the whole channel from a supply ramp with the sequencer in
-d_cosim under Icarus, and the small-signal decks hold the channel in its ready state (benches/ready.inc).
-`signoff sim signoff/coepac.toml BENCH --corner CORNER` repeats one bench.
+clean-clone CI run of commit 2eac592 on 2026-12-21, and the runs of commits 542ed93 and 8ca2f55 printed the same
+figures. In every channel bench the tia core is its Magic extraction (capacitance only) and the other blocks are
+schematics with junction areas and estimated wire loads. signoff's own lines call every row of this kind-models
+configuration "on the schematic", but each run's netlist holds the extracted core. The transient benches run the
+whole channel from a supply ramp with the sequencer in d_cosim under Icarus, and the small-signal decks hold the
+channel in its ready state (benches/ready.inc). `signoff sim signoff/coepac.toml BENCH --corner CORNER` repeats
+one bench.
 
 | row | limit | typical | slow_cold | fast_hot | bench | source |
 |---|---|---|---|---|---|---|
