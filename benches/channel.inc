@@ -25,14 +25,15 @@ Vcode2 code2 0 {vddd*(floor(code/4)-2*floor(code/8))}
 Vcode1 code1 0 {vddd*(floor(code/2)-2*floor(code/4))}
 Vcode0 code0 0 {vddd*(code-2*floor(code/2))}
 
-Abridge_in [clk rst_n pd bias_ok code8 code7 code6 code5 code4 code3 code2 code1 code0]
-+ [d_clk d_rst_n d_pd d_ok d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0] to_logic
-Asequencer [d_clk d_rst_n d_pd d_ok d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0]
-+ [d_bias_en d_reset_n d_park_n d_out8 d_out7 d_out6 d_out5 d_out4 d_out3 d_out2 d_out1 d_out0 d_ready] sequencer
-Abridge_out [d_bias_en d_reset_n d_park_n d_out8 d_out7 d_out6 d_out5 d_out4 d_out3 d_out2 d_out1 d_out0 d_ready]
-+ [s_bias_en s_reset_n s_park_n s_out8 s_out7 s_out6 s_out5 s_out4 s_out3 s_out2 s_out1 s_out0 ready] to_analog
+Abridge_in [clk rst_n pd bias_ok overload vdda_ok code8 code7 code6 code5 code4 code3 code2 code1 code0]
++ [d_clk d_rst_n d_pd d_ok d_overload d_vdda_ok d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0] to_logic
+Asequencer [d_clk d_rst_n d_pd d_ok d_overload d_vdda_ok d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0]
++ [d_monitor_en d_bias_en d_reset_n d_park_n d_out8 d_out7 d_out6 d_out5 d_out4 d_out3 d_out2 d_out1 d_out0 d_ready d_flag] sequencer
+Abridge_out [d_monitor_en d_bias_en d_reset_n d_park_n d_out8 d_out7 d_out6 d_out5 d_out4 d_out3 d_out2 d_out1 d_out0 d_ready d_flag]
++ [s_monitor_en s_bias_en s_reset_n s_park_n s_out8 s_out7 s_out6 s_out5 s_out4 s_out3 s_out2 s_out1 s_out0 ready overload_flag] to_analog
 
 * 1 kohm driver impedance into the level shifters
+Cmonitor_en s_monitor_en 0 20f
 Rbias_en s_bias_en bias_en 1k
 Rreset_n s_reset_n reset_n 1k
 Rpark_n s_park_n park_n 1k
@@ -47,6 +48,11 @@ Rout1 s_out1 out1 1k
 Rout0 s_out0 out0 1k
 Cready ready 0 20f
 Cbias_ok bias_ok 0 20f
+* the overload detector and the supply monitor are not in the channel (their cells stand alone, see
+* signoff/pending), so the sequencer's inputs from them are held at "no overload" and "vdda good"
+Voverload overload 0 0
+Vvdda_ok vdda_ok 0 {vddd}
+Coverload_flag overload_flag 0 20f
 
 Xdut in imon vcmd vref bias_en reset_n park_n out0 out1 out2 out3 out4 out5 out6 out7 out8 bias_ok vdda vddd 0 coepac
 

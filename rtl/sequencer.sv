@@ -5,12 +5,16 @@ module sequencer (
     input  logic       rst_n,
     input  logic       pd,
     input  logic       bias_ok,
+    input  logic       overload,
+    input  logic       vdda_ok,
     input  logic [8:0] code,
+    output logic       monitor_en,
     output logic       bias_en,
     output logic       reset_n,
     output logic       park_n,
     output logic [8:0] code_out,
-    output logic       ready
+    output logic       ready,
+    output logic       overload_flag
 );
 
     localparam int SYNC_STAGES = 2;
@@ -19,12 +23,16 @@ module sequencer (
     localparam int SETTLE_CYCLES = 64;
     localparam int DROP_CYCLES = 8;
     localparam int CLOSE_CYCLES = 2;
+    // vdda must stay good this long after a supply fault before the channel wakes again,
+    // so ripple across the monitor's trip point cannot re-wake it
+    localparam int GOOD_CYCLES = 128;
 
     typedef enum logic [2:0] {
         OFF,
         BIAS,
         SETTLE,
         READY,
+        HOLD,
         DROP,
         CLOSE
     } state_t;
@@ -32,26 +40,49 @@ module sequencer (
     state_t state, state_next;
     logic [6:0] count, count_next;
     logic [3:0] ok_run;
-    logic [SYNC_STAGES-1:0] pd_sync, ok_sync;
-    logic pd_s, ok_s;
+    logic [7:0] good_run;
+    logic supply_fault, supply_fault_next;
+    logic [SYNC_STAGES-1:0] pd_sync, ok_sync, overload_sync, good_sync;
+    logic pd_s, ok_s, overload_s, good_s;
+    logic good_long;
+    logic open_next;
+    logic pd_last;
+    logic [1:0] reset_sync;
+    logic rst_n_s;
 
-    // synchronisers
+    // reset synchroniser: rst_n acts at once and is released on the clock
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+        if (!rst_n)
+            reset_sync <= '0;
+        else
+            reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign rst_n_s = reset_sync[1];
+
+    // synchronisers; each rests at the power-down side
+    always_ff @(posedge clk or negedge rst_n_s) begin
+        if (!rst_n_s) begin
             pd_sync <= '1;
             ok_sync <= '0;
+            overload_sync <= '0;
+            good_sync <= '0;
         end else begin
             pd_sync <= {pd_sync[SYNC_STAGES-2:0], pd};
             ok_sync <= {ok_sync[SYNC_STAGES-2:0], bias_ok};
+            overload_sync <= {overload_sync[SYNC_STAGES-2:0], overload};
+            good_sync <= {good_sync[SYNC_STAGES-2:0], vdda_ok};
         end
     end
 
     assign pd_s = pd_sync[SYNC_STAGES-1];
     assign ok_s = ok_sync[SYNC_STAGES-1];
+    assign overload_s = overload_sync[SYNC_STAGES-1];
+    assign good_s = good_sync[SYNC_STAGES-1];
 
     // consecutive bias_ok cycles, saturating
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
+    always_ff @(posedge clk or negedge rst_n_s) begin
+        if (!rst_n_s)
             ok_run <= '0;
         else if (state != BIAS || !ok_s)
             ok_run <= '0;
@@ -59,15 +90,32 @@ module sequencer (
             ok_run <= ok_run + 4'd1;
     end
 
+    // consecutive vdda_ok cycles, saturating
+    always_ff @(posedge clk or negedge rst_n_s) begin
+        if (!rst_n_s)
+            good_run <= '0;
+        else if (!good_s)
+            good_run <= '0;
+        else if (!good_long)
+            good_run <= good_run + 8'd1;
+    end
+
+    assign good_long = good_run == 8'(GOOD_CYCLES);
+
     // sequence
     always_comb begin
         state_next = state;
         count_next = count + 7'd1;
+        supply_fault_next = supply_fault;
         case (state)
             OFF: begin
                 count_next = '0;
-                if (!pd_s)
+                if (pd_s)
+                    supply_fault_next = 1'b0;
+                else if (!supply_fault || good_long) begin
                     state_next = BIAS;
+                    supply_fault_next = 1'b0;
+                end
             end
             BIAS: begin
                 if (count == 7'(BIAS_MIN_CYCLES))
@@ -75,7 +123,7 @@ module sequencer (
                 if (pd_s) begin
                     state_next = CLOSE;
                     count_next = '0;
-                end else if (count >= 7'(BIAS_MIN_CYCLES - 1) && ok_run == BIAS_OK_CYCLES[3:0]) begin
+                end else if (count >= 7'(BIAS_MIN_CYCLES - 1) && ok_run == BIAS_OK_CYCLES[3:0] && good_s) begin
                     state_next = SETTLE;
                     count_next = '0;
                 end
@@ -90,6 +138,14 @@ module sequencer (
                 end
             end
             READY: begin
+                count_next = '0;
+                if (pd_s || !ok_s)
+                    state_next = DROP;
+                else if (overload_s)
+                    state_next = HOLD;
+            end
+            // overload: the code is removed and the channel stays awake with ready low until pd
+            HOLD: begin
                 count_next = '0;
                 if (pd_s || !ok_s)
                     state_next = DROP;
@@ -111,32 +167,62 @@ module sequencer (
                 count_next = '0;
             end
         endcase
-    end
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            state <= OFF;
-            count <= '0;
-        end else begin
-            state <= state_next;
-            count <= count_next;
+        // a supply fault has already closed park and reset through the analog path
+        if (state != OFF && state != BIAS && !good_s) begin
+            state_next = OFF;
+            count_next = '0;
+            supply_fault_next = 1'b1;
         end
     end
 
+    always_ff @(posedge clk or negedge rst_n_s) begin
+        if (!rst_n_s) begin
+            state <= OFF;
+            count <= '0;
+            supply_fault <= 1'b0;
+        end else begin
+            state <= state_next;
+            count <= count_next;
+            supply_fault <= supply_fault_next;
+        end
+    end
+
+    assign open_next = state_next == SETTLE || state_next == READY || state_next == HOLD || state_next == DROP;
+
+    // overload flag, read in READY and DROP, kept until pd next rises
+    always_ff @(posedge clk or negedge rst_n_s) begin
+        if (!rst_n_s)
+            pd_last <= 1'b1;
+        else
+            pd_last <= pd_s;
+    end
+
+    always_ff @(posedge clk or negedge rst_n_s) begin
+        if (!rst_n_s)
+            overload_flag <= 1'b0;
+        else if (pd_s && !pd_last)
+            overload_flag <= 1'b0;
+        else if (overload_s && (state == READY || state == DROP))
+            overload_flag <= 1'b1;
+    end
+
     // registered outputs, all low in power-down
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge rst_n_s) begin
+        if (!rst_n_s) begin
+            monitor_en <= 1'b0;
             bias_en <= 1'b0;
             reset_n <= 1'b0;
             park_n <= 1'b0;
             code_out <= '0;
             ready <= 1'b0;
         end else begin
+            monitor_en <= !pd_s || state_next != OFF;
             bias_en <= state_next != OFF;
-            reset_n <= state_next == SETTLE || state_next == READY || state_next == DROP;
-            park_n <= state_next == SETTLE || state_next == READY || state_next == DROP;
-            code_out <= state_next == READY ? code : '0;
-            ready <= state_next == READY;
+            reset_n <= open_next;
+            park_n <= open_next;
+            code_out <= state_next == READY && !overload_s ? code : '0;
+            ready <= state_next == READY && !overload_s;
         end
     end
 
