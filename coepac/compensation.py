@@ -42,6 +42,13 @@ def transimpedance(bench):
 
 def start_values(ready, code):
     """Nodesets for the step run: the ready state at code 0 with the code's bits set, and the membrane at rest on in."""
+    values = coded(ready, code)
+    values["membrane"] = _net(ready, "in")
+    return [".nodeset"] + [f"+ v({net})={volts:.6g}" for net, volts in values.items()]
+
+
+def coded(ready, code):
+    """Node voltages of the ready state at code 0 with the code's bits set."""
     values = dict(ready)
     # a set bit's shifter and nets take the values of the bias enable's, whose input is high in the ready state
     for bit in range(CODE_BITS):
@@ -50,8 +57,7 @@ def start_values(ready, code):
                        f"xdut.c{bit}": _net(ready, "xdut.en"), f"xdut.c{bit}_n": _net(ready, "xdut.en_n")}
             values |= {f"xdut.xshift_code{bit}.{net.removeprefix(BIAS_SHIFTER)}": volts
                        for net, volts in ready.items() if net.startswith(BIAS_SHIFTER)}
-    values["membrane"] = _net(ready, "in")
-    return [".nodeset"] + [f"+ v({net})={volts:.6g}" for net, volts in values.items()]
+    return values
 
 
 def _net(ready, net):

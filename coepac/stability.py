@@ -189,6 +189,12 @@ class Bench:
         if off:
             raise BenchError(f"{where}: the operating point is not the ready state: {'; '.join(off)}")
 
+    def start_from(self, voltages):
+        """Start the later decks at these node voltages."""
+        # KLU refuses a nodeset on a net that only resistors touch, and such a net needs none
+        passive = resistor_nets(self._library() + "\n" + self._read(self.ready), self.paths["coepac"], "coepac")
+        self.start = {net: volts for net, volts in voltages.items() if net not in passive}
+
     # transimpedance
 
     def transimpedance(self):
@@ -247,10 +253,7 @@ class Bench:
         op = self.read_op(log, self.folder / f"{name}.log")
         self.check_op(op, name)
         if self.start is None and setup == "ready":
-            # KLU refuses a nodeset on a net that only resistors touch, and such a net needs none
-            passive = resistor_nets(self._library() + "\n" + self._read(self.ready), self.paths["coepac"], "coepac")
-            voltages = read_node_voltages(self.folder / f"{name}_op.raw")
-            self.start = {net: volts for net, volts in voltages.items() if net not in passive}
+            self.start_from(read_node_voltages(self.folder / f"{name}_op.raw"))
         _, frequency, vectors = loopgain.read_wrdata(self.folder / data)
         return frequency, vectors, op
 
