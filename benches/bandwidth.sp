@@ -27,6 +27,9 @@ let f3db_khz = f3db / 1e3
 print f3db_khz
 let peaking_db = 20 * log10(vecmax(z) / z_low)
 print peaking_db
+set wr_singlescale
+set wr_vecnames
+wrdata bandwidth.txt z
 setplot op1
 let idd_ua = -(i(Vdda) + i(Vddd)) * 1e6
 print idd_ua
