@@ -2,7 +2,7 @@ PYTHON ?= python3
 SEQUENCER_VVP = build/sequencer/sequencer.vvp
 SEQUENCER_TB_VVP = build/sequencer/sequencer_tb.vvp
 
-.PHONY: all rtl sequencer test typical supply-events overload damping crossings gmid layout clean
+.PHONY: all rtl sequencer test typical supply-events overload damping model-records crossings gmid layout flow sequencer-picture datasheet clean
 
 all: rtl
 
@@ -34,6 +34,10 @@ damping: layout
 	-signoff sim signoff/coepac.toml damping_alpha_80 damping_alpha_85 damping_alpha_90 --corner typical,slow_cold,fast_hot -j 2 --out build/signoff/damping
 	-signoff sim signoff/coepac.toml damping_alpha_95 --corner fast_hot --out build/signoff/damping_95
 
+# the model's long records at each corner, fitted in the same run
+model-records: rtl layout
+	-signoff sim signoff/coepac.toml model_records --corner typical,slow_cold,fast_hot -j 2 --out build/signoff/model_records
+
 # the specification's crossings, the shortest bench of each block at each; misses are recorded, so make goes on
 CROSSINGS = slow_cold_high_supply,fast_hot_low_supply,slow_hot_low_passives,fast_cold_high_passives
 CROSSING_BENCHES = startup bandwidth noise linearity powerdown wake stability
@@ -49,6 +53,24 @@ gmid:
 # drawn tia core; the picture doc/tia_layout.png comes from the same script with --png
 layout:
 	$${PYTHON_EXE:-python3} layout/tia.py --out build/layout/tia.gds
+
+# the sequencer through the stock OpenROAD flow; the figures come from its final reports
+FLOW_GDS = build/flow/results/ihp-sg13g2/sequencer/base/6_final.gds
+
+flow:
+	$(PYTHON) -m coepac.flow
+
+$(FLOW_GDS): rtl/sequencer.sv flow/config.mk flow/constraint.sdc flow/post_cts.tcl flow/make_tracks.tcl flow/fastroute.tcl flow/corner_report.tcl flow/run.sh
+	flow/run.sh
+
+# doc/sequencer_routed.png from the routed sequencer
+sequencer-picture: $(FLOW_GDS)
+	$${PYTHON_EXE:-python3} flow/picture.py $(FLOW_GDS) doc/sequencer_routed.png
+
+# the datasheet's plots, doc/datasheet_*.png, drawn from the last signoff run of signoff/coepac.toml
+# (make test) and the runs of make damping and make model-records
+datasheet:
+	$(PYTHON) -m coepac.datasheet --out doc
 
 test: rtl layout
 	$(PYTHON) -m pytest -q tests

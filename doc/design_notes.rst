@@ -198,3 +198,50 @@ A larger soft-start capacitor in the bias, to let every loop follow its own star
 its zero-current state, because the capacitor took the start-up leg's charge. The excursion stays listed in
 signoff/pending with its figures. A fix needs the command path and A3 to start without a transient on clamp,
 for example by holding cmd at its final level while the channel is parked.
+
+Reset released off the clock
+----------------------------
+The sequencer's rst_n went straight to the asynchronous reset of every register, so the flow had to time its
+release against clk, which a chip's power-on reset does not promise. rst_n now meets a two-register reset
+synchroniser: it clears the registers at once and is released on the clock, and the flow leaves the port
+untimed (flow/constraint.sdc).
+
+Detectors and the transient operating point, not mended
+-------------------------------------------------------
+The overload detector and the supply monitor meet their own rows as cells (overload_detector and
+vdda_monitor benches), and with both in the channel the whole-channel transients ran: wake-up 50.8 us at
+typical, code 511 at fast_hot brought the electrode back to vcmd (-0.13 mV) with the flag set and ready low,
+and a 10 us dip of vdda to 2.0 V (supply_events, typical) moved the electrode 208 mV with only the code, park
+and reset shifters held, 139 mV with the bias enable held too and 10 um park PMOS devices, 79 mV with the
+amplifiers' second-stage holds and the bias lines' pull-ups made long (schematic A1), and 34 mV on the
+schematic with A1's hold long as well. Ripple across the trip point did not re-wake the channel.
+
+Every small-signal, mismatch and compensation bench reaches its operating point through ngspice's
+transient operating point (optran, a transient from zero with the sources ramped), and with either detector
+in the channel that run stopped at its first points with "timestep too small" at typical, on the extraction
+and on the schematic, with KLU and with Sparse, with steps from 0.1 to 2 us, ramps from 0 to 100 us,
+gmin and source steps, rshunt from 1e12 to 1e15 ohm and relaxed tolerances. A plain transient from zero with
+the same ramps ran to the ready state, and an operating point from its end state (nodesets, then a 20 us
+transient operating point without a ramp, on Sparse) gave the ready state at 25.00 Mohm. Removing parts of the
+overload cell one at a time gave no single culprit: without its comparators the run passed, with the first
+stages alone it passed, and most other cuts failed. Starting every such bench from a plain transient would
+cost about three minutes more per run, well beyond the CI budget. The detectors therefore stay out of the
+channel, the sequencer's inputs from them are held by the channel testbench at "no overload" and "vdda good",
+and both items stay listed in signoff/pending. The cells, their benches and rows, the sequencer's handling and
+the level-shifter hold are kept for the next attempt, which should start the ready-state benches from a
+transient's end state at lower cost or find the node that defeats the ramped start.
+
+Bare capacitive electrode with compensation
+-------------------------------------------
+With 10 pF at in and no access resistance, the compensation loop's gain at high frequency is
+K Z C / tau_z, which passes 1 from about code 8 (model bench, mDAC fit). The channel then runs away, A1
+saturates, and recovery takes about Rf C. Series-resistance compensation needs the access resistance in the
+path and the electrode's own capacitance compensated first, so the transfer, noise and bandwidth benches run
+at code 0, the mDAC gain is fitted with a 100 Mohm electrode, and the datasheet states the condition.
+
+Newton from the ready state at slow_cold
+----------------------------------------
+The model bench starts its later decks from the node voltages of its first ready-state run. Newton alone from
+those voltages failed at slow_cold, because some nets (the level shifters' diode stacks, the bias block's
+okd2) are held only by leakage. A 20 us transient operating point from the same start settles them, and its
+results match the 400 us ramped run to six digits.

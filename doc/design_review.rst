@@ -165,3 +165,61 @@ Review of the first landing
      - Each of them prints the transimpedance and the supply current beside its figure, and so do the stability,
        compensation and mismatch benches.
      - transimpedance_mohm_dc (or transimpedance_mohm) and idd_ua in every run of those benches
+
+Review of the model, detectors and flow
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering run
+   * - R9
+     - An overload window on imon trips on ordinary full-scale readings, because imon's full scale moves with Rf
+       over the corners (+20 nA puts imon 0.664 V above vref at slow_cold and means 32 nA at fast_hot).
+     - high
+     - The overload detector (cells/overload.spice) watches clamp against vref. Its thresholds are vref times
+       ratios of rhigh lengths, 455 mV either side, between the legitimate 0.34 V and the summer's limiter.
+       Its output rests low while unbiased, passes the sequencer's two-flop synchroniser, and is read in READY
+       and DROP, where it removes the code, drops ready and raises a flag kept until pd next rises.
+     - rows overload_trip_high and overload_trip_low (overload_detector at every corner); the sequencer
+       bench's overload cases. The cell is not in the channel yet (Design notes, Detectors and the transient
+       operating point), so make overload still shows code 511 unprotected and signoff/pending lists it
+   * - R10
+     - A model without the 200 kohm and 100 pF command filter is 10 % short of the transistors' membrane time
+       constant at slow_cold.
+     - medium
+     - model/coepac.va carries the command path's pole, fitted at each corner from a vcmd-to-clamp step through
+       cmdamp and the summer.
+     - row model_agreement (model at every corner)
+   * - R11
+     - A white plus flicker current noise fitted at two frequencies cannot follow the input noise, which rises
+       with frequency through the 10 pF.
+     - medium
+     - The model holds Rf's current noise and A1's input voltage noise (white and flicker) between clamp and in,
+       fitted from .noise with and without the 10 pF, so it acts through whatever capacitance is on in.
+     - model prints noise_rms_pa beside transistor_noise_rms_pa at every corner
+   * - R12
+     - A supply-dip detector without a reference cannot hold its trip between 2.75 and 3.0 V over 0 to 70 C,
+       and each loss of bias_ok re-wakes the channel 94 cycles later, so ripple across the trip point kicks the
+       electrode every 94 us.
+     - medium
+     - The supply monitor (cells/vdda_monitor.spice) compares an rhigh divider of vdda with vref, trips near
+       2.875 V falling and 2.924 V rising, and rests at vdda low while it cannot decide. After a supply fault the
+       sequencer stays in OFF until vdda_ok has been high for 128 consecutive cycles.
+     - rows vdda_trip_falling, vdda_trip_rising, vdda_trip_mismatch and vdda_dip_delay (vdda_monitor); the
+       sequencer bench's supply cases (ripple, counted good time). The monitor is not in the channel yet, and
+       signoff/pending lists the dip
+   * - R13
+     - Through the synchroniser and eight cycles of DROP, park closes 10 to 11 us after the fault, after a 10 us
+       dip is over, and at vdda 2.0 V the park NMOS devices are off.
+     - high
+     - Designed and run once at typical with both detectors in the channel: the monitor's output held the level
+       shifters of the code, park, reset and bias enable at their power-down state without the clock, and
+       with 10 um park PMOS devices and long second-stage holds the dip moved the electrode 34 mV on the
+       schematic (Design notes, Detectors and the transient operating point). Not in the channel yet.
+     - signoff/pending (vdda_dip); make supply-events shows the channel without the monitor
