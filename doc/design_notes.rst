@@ -245,3 +245,14 @@ The model bench starts its later decks from the node voltages of its first ready
 those voltages failed at slow_cold, because some nets (the level shifters' diode stacks, the bias block's
 okd2) are held only by leakage. A 20 us transient operating point from the same start settles them, and its
 results match the 400 us ramped run to six digits.
+
+A model fault that voided its own run
+-------------------------------------
+The planted fault for the model was first a command filter ten times too slow (a resistor ten times too long,
+then a capacitor five and ten times too large). Each stopped the model bench before any figure: the longer
+resistor made the ready run's transient operating point fail, and the larger capacitors left the filter still
+moving when that run ended, so the bench refused the state (imon 70 mV off vref at typical). signoff counts a
+fault as caught only when a row goes from a figure that passes to one that fails, so the fault stands in the mDAC
+instead: bit 3's branch drawn at a quarter of its length. The model fits one gain over codes 64, 256 and the
+corner's own code, so at typical and slow_cold, whose codes hold bit 3, the model's membrane time constant is 40
+and 58 % longer than the transistors' (model bench on a patched copy, both corners).
