@@ -15,7 +15,7 @@ Itest 0 in dc 0 ac 1
 
 .option keepopinfo
 .control
-optran 0 0 0 100n 400u 20u
+optran 0 0 0 100n 300u 20u
 * the ac run keeps its operating point as plot op1, so one transient operating point serves both
 ac dec 40 10 10meg
 let z = mag(v(imon))

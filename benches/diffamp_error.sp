@@ -16,7 +16,7 @@ Itest 0 in dc 0 ac 1
 .option keepopinfo
 .control
 * a 200 ns step keeps a sample under a minute, and gave the figures of the usual 100 ns within 0.01 pA
-optran 0 0 0 200n 400u 20u
+optran 0 0 0 200n 300u 20u
 
 * vcmd at the low end: the ac run keeps its operating point as plot op1, so one transient op serves both;
 * values are kept in variables, because each analysis starts a plot of its own
@@ -36,7 +36,7 @@ set a1_low = "$&a1_v"
 alterparam vcmd_offset = 0.2
 reset
 * reset drops the transient op setting, and the stepping that ngspice then tries first takes minutes
-optran 0 0 0 200n 400u 20u
+optran 0 0 0 200n 300u 20u
 ac lin 1 1 1
 let z = real(v(imon))
 set z_high = "$&z"

@@ -17,7 +17,7 @@ Itest 0 in dc 0 ac 1
 .control
 set wr_singlescale
 set wr_vecnames
-optran 0 0 0 100n 400u 20u
+optran 0 0 0 100n 300u 20u
 * KLU, which the other analyses use, has no transposed solve, so the noise analysis runs on Sparse;
 * its operating point is kept as plot op1
 option sparse

@@ -15,7 +15,7 @@ Itest 0 in dc 0 ac 1
 
 .option keepopinfo
 .control
-optran 0 0 0 100n 400u 20u
+optran 0 0 0 100n 300u 20u
 * the ac run keeps its operating point as plot op1, so one transient operating point serves both
 ac lin 1 1 1
 let transimpedance_mohm_dc = real(v(imon)) / 1e6

@@ -34,7 +34,7 @@ Cover over 0 50f
 Ehalf half 0 vdda 0 0.5
 
 .save over clamp vref half i(Vdetector) i(Vref)
-.tran 50n 1020u
+.tran 200n 1020u
 
 .control
 run

@@ -27,7 +27,7 @@ Ehigh high 0 vdda 0 0.9
 Elow low 0 vdda 0 0.1
 
 .save good vdda half high low en i(Vmonitor)
-.tran 20n 620u
+.tran 100n 620u
 
 .control
 run

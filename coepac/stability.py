@@ -12,7 +12,7 @@ OP_TOLERANCE = 0.05
 SWEEP = "dec 25 1 100meg"
 # from zero with the supplies ramped until the ready state is known, then from that state with no ramp,
 # because a ramp would undo the start and leave the test cell's 100 pF far from rest
-TRANSIENT_OP_RAMPED = "optran 0 0 0 1u 400u 20u"
+TRANSIENT_OP_RAMPED = "optran 0 0 0 1u 300u 20u"
 TRANSIENT_OP_FROM_START = "optran 0 0 0 1u 400u 0"
 TAG = "probe"
 NGSPICE_MINUTES = 30
