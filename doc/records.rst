@@ -478,3 +478,87 @@ extraction renumbers the devices, so the bench reads the schematic on purpose an
 The tables, read at the pair's current density (167 nA a square at typical), give the same gm/ID within 0.1 /V.
 The pair works at 53 to 55 % of the weak-inversion gm/ID at every corner, an inversion coefficient of about 1.6 by
 the EKV relation, which is moderate inversion rather than weak inversion.
+
+Model records (make model-records)
+----------------------------------
+The bench model_records fits the Verilog-A model at each corner from the same block simulations as the model
+bench (the channel with the tia core's extracted layout, capacitance only, and the other blocks as schematics),
+then sweeps the model alone. The fitted cards match those of the model bench in CI. The run was made on commit
+1e1f5af.
+
+The compensated membrane against alpha, test cell of 10 Mohm and 100 pF, 50 mV step. The formula's alpha_max =
+1 - 2 sqrt(tau_z/tau_a) uses the model's tau_z (the pole with the transistors' -3 dB point) and tau_a = 1 ms:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - tau_z
+     - alpha_max, formula
+     - last alpha without overshoot (tau)
+     - first alpha with overshoot (tau, overshoot)
+     - transistors (make damping)
+   * - typical
+     - 3.563 us
+     - 0.881
+     - 0.884 (148.1 us)
+     - 0.903 (133.8 us, 0.67 %)
+     - between 0.85 and 0.90
+   * - slow_cold
+     - 5.258 us
+     - 0.855
+     - 0.857 (187.0 us)
+     - 0.876 (172.2 us, 0.17 %)
+     - between 0.80 and 0.85
+   * - fast_hot
+     - 2.294 us
+     - 0.904
+     - 0.905 (116.1 us)
+     - 0.925 (101.8 us, 1.27 %)
+     - between 0.90 and 0.95
+
+At 70 % the model gives 324.4, 332.4 and 314.5 us against the transistors' 324.6, 332.8 and 314.6 us. The
+model's limit sits within 0.02 of the formula at every corner. The transistors reach it at or below the
+formula, and at slow_cold below it, which the model's single pole does not follow; the runs here do not show
+which of the channel's further poles moves it.
+
+Input-referred noise density with 10 pF at in, in fA/rtHz, model beside the transistors' .noise run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - frequency
+     - typical
+     - slow_cold
+     - fast_hot
+   * - 1 Hz
+     - 100.3 / 105.3
+     - 74.3 / 77.7
+     - 153.8 / 162.6
+   * - 10 Hz
+     - 40.0 / 39.0
+     - 30.9 / 30.2
+     - 58.0 / 56.5
+   * - 100 Hz
+     - 27.5 / 27.6
+     - 22.5 / 22.6
+     - 36.7 / 36.7
+   * - 1 kHz
+     - 27.7 / 27.7
+     - 23.5 / 23.3
+     - 35.4 / 35.6
+   * - 10 kHz
+     - 60.5 / 60.1
+     - 57.9 / 57.4
+     - 65.4 / 65.6
+   * - 100 kHz
+     - 475 / 468
+     - 472 / 479
+     - 479 / 466
+
+The full spectra, 1 Hz to 100 kHz, are in model_noise_spectrum.txt of each corner's run folder.
+
+The nonlinearity over +-20 nA in 0.1 nA steps, at code 0 and at the code for 70 % with vcmd at vref + 0.2 V,
+is below 1e-13 % of full scale on imon and 1.4e-6 % on the electrode at every corner: the model is linear apart
+from the summer's limiter, which clamp does not reach in that range. The transistors' nonlinearity comes from the
+linearity bench (0.043, 0.088 and 0.016 % of full scale in CI), which the model cannot show.

@@ -1,0 +1,509 @@
+Coepac datasheet
+================
+
+Coepac is one whole-cell patch-clamp headstage channel, placed under one well of a planar patch-clamp array
+chip in IHP SG13G2. It holds the electrode at a command potential, converts the electrode current of up to
++-20 nA into a voltage on imon with a transimpedance of 25 Mohm, and corrects the voltage drop across the
+access resistance by series-resistance compensation: a 9-bit mDAC feeds a share of the current reading back
+into the command in positive feedback. Between protocol sweeps the channel powers down to leakage, and a
+SystemVerilog sequencer wakes it in a counted number of 1 MHz cycles.
+
+Block diagram
+-------------
+
+::
+
+              +---- Rf 25 Mohm: 150 rhigh units, bodies on clamp (in side) and tia_out (out side) ----+
+              +---- Cf 0.25 pF (cap_cmim) -------------------------------------------------------------+
+              +---- reset switch ----------------------------------------------------------------------+
+              |                                                                                         |
+    in ------[-] A1 low-noise two-stage Miller ------------------------------------------------- tia_out
+    clamp ---[+]                                                                                        |
+      |                                                          A2 difference amp (clamp - tia_out) ---+--> imon
+      |                                                                                                 |
+      +---- A3 summing amp (RSf 50 k, diode limiter) <---- mDAC 9 bit, rhigh branches, steered <---------+
+                ^
+                +---- R_c 100 k <---- A4 (gain -2 about vref) <---- buffer <---- 200 k / 100 pF <---- vcmd
+
+    pd, code[8:0] --> sequencer (1 MHz) --> level shifters --> bias enable, reset and park switches, mDAC code
+    bias start-up detector --> bias_ok --> sequencer
+
+With I_in the current flowing into in, imon = vref + Z I_in, where Z is the transimpedance (Rf with the
+drawn string's tolerance), and clamp = vcmd - (code/512) Z I_in. A current that leaves in toward the cell raises
+clamp, which is the positive feedback of the compensation. The compensated fraction of an access resistance Rs
+is alpha = (code/512) Z / Rs.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - kind
+     - range
+     - function
+   * - in
+     - analog
+     - clamp +- 1 mV
+     - electrode node
+   * - imon
+     - analog out
+     - vref +- 0.7 V
+     - current reading, vref + Z I_in; vref in power-down. Drives a 10 pF sampling load
+   * - vcmd
+     - analog in
+     - vref +- 0.2 V
+     - command potential, at most 20 nV/rtHz; the holding potential between sweeps. Loaded only by a
+       200 kohm filter into a buffer's gate
+   * - vref
+     - analog in
+     - 1.4 V
+     - bath potential, shared by every well
+   * - clk
+     - 1.2 V logic in
+     - 1 MHz
+     - sequencer clock
+   * - rst_n
+     - 1.2 V logic in
+     -
+     - reset, low active; asserts at once and is released on the clock
+   * - pd
+     - 1.2 V logic in
+     -
+     - power-down request, asynchronous to clk
+   * - code[8:0]
+     - 1.2 V logic in
+     - 0 to 511
+     - compensation code, applied on one clock edge while ready
+   * - ready
+     - 1.2 V logic out
+     -
+     - high once the channel has settled and the code is applied
+   * - overload_flag
+     - 1.2 V logic out
+     -
+     - high after an overload seen in READY or DROP, until pd next rises (sequencer output; see Overload
+       and supply faults)
+   * - vdda, vddd, vss
+     - supply
+     - 3.3 V, 1.2 V, 0 V
+     - analog supply, logic supply, ground
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - minimum
+     - typical
+     - maximum
+     - note
+   * - vdda
+     - 3.0 V
+     - 3.3 V
+     - 3.6 V
+     - devices with the full rail across the gate use the kit's rated lengths (VGS rating of 3.3 V at 27 C
+       for NMOS with L of at least 0.6 um and PMOS with L of at least 0.5 um)
+   * - vddd
+     - 1.08 V
+     - 1.2 V
+     - 1.32 V
+     - the sequencer's Liberty corners
+   * - temperature
+     - 0 C
+     - 27 C
+     - 70 C
+     -
+   * - vref
+     -
+     - 1.4 V
+     -
+     - each channel sinks or sources up to 15 uA through vref, so the source resistance must stay below
+       67 ohm divided by the number of channels to hold the bath within 1 mV
+   * - vcmd
+     - vref - 0.2 V
+     -
+     - vref + 0.2 V
+     - from a source of at most 20 nV/rtHz; the benches drive it through 1 kohm
+   * - electrode current
+     - -20 nA
+     -
+     - +20 nA
+     -
+   * - access resistance for compensation
+     -
+     - 10 Mohm
+     -
+     - see Choosing the code
+
+Electrical characteristics
+--------------------------
+
+Unless a row says otherwise, each figure was printed by ``signoff run signoff/coepac.toml`` in the clean-clone
+CI run named under the table. In the channel benches the tia core is its extracted layout (Magic, capacitance
+only) and every other block is a schematic with junction areas and estimated wire loads; the transient benches
+run the whole channel with the sequencer in d_cosim. The corners are typical (tt, 3.3 V, 27 C), slow_cold
+(ss, 3.0 V, 0 C, wcs passives) and fast_hot (ff, 3.6 V, 70 C, bcs passives); the minimum and maximum columns
+are the extremes over these three.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 12 12 14 16
+
+   * - characteristic
+     - minimum
+     - typical
+     - maximum
+     - limit
+     - bench, source
+   * - transimpedance Z
+     - 16.98 Mohm
+     - 25.00 Mohm
+     - 33.22 Mohm
+     - 23.75 to 26.25 Mohm at typical
+     - transfer, extracted core
+   * - full-scale error at +-20 nA, vcmd at both ends
+     -
+     - 0.0012 %
+     - 0.070 %
+     - at most 1 %
+     - transfer, extracted core
+   * - nonlinearity over +-20 nA, best-fit line
+     - 0.016 % FS
+     - 0.043 % FS
+     - 0.088 % FS
+     - at most 0.2 % FS (stretch)
+     - linearity, extracted core
+   * - input noise, 10 Hz to 10 kHz, 10 pF at in
+     - 3.93 pA rms
+     - 4.25 pA rms
+     - 4.84 pA rms
+     - at most 8 pA (stretch 5 pA)
+     - noise (.noise estimate), extracted core
+   * - -3 dB bandwidth, 10 pF at in
+     - 30.3 kHz
+     - 44.7 kHz
+     - 69.5 kHz
+     - at least 10 kHz
+     - bandwidth, extracted core
+   * - peaking of the transimpedance
+     - 0 dB
+     - 0.30 dB
+     - 1.27 dB
+     -
+     - bandwidth, extracted core
+   * - compensated membrane time constant, code for 70 % of 10 Mohm
+     - 314.6 us
+     - 324.6 us
+     - 332.8 us
+     - at most 400 us
+     - compensation, extracted core
+   * - membrane overshoot in the same run
+     -
+     - 0 %
+     - 0 %
+     - at most 5 %
+     - compensation, extracted core
+   * - compensated fraction at the code for 70 %, mismatch (mean +- 3 sigma, 10 samples)
+     - 67.38 %
+     - 69.70 %
+     - 72.01 %
+     -
+     - compensation_fraction, extracted core, typical
+   * - wake-up, pd falling to within 1 % of the final output, 10 nA
+     - 42.7 us
+     - 50.7 us
+     - 55.2 us
+     - at most 100 us
+     - wake, extracted core, sequencer
+   * - electrode excursion at wake-up
+     - 109 mV
+     - 109 mV
+     - 138 mV
+     - at most 20 mV (project row, missed)
+     - wake, extracted core
+   * - active supply current, vdda and vddd
+     - 160.7 uA
+     - 194.2 uA
+     - 246.9 uA
+     - at most 230 uA at typical
+     - transfer, extracted core
+   * - power-down supply current at 70 C
+     - 0.0017 uA
+     - 0.010 uA
+     - 0.054 uA
+     - at most 2 uA
+     - powerdown, extracted core
+   * - worst phase margin of the feedback loops
+     - 53.7 deg
+     - 57.3 deg
+     - 60.7 deg
+     - at least 45 deg
+     - stability, extracted core
+   * - bias start-up to within 2 %
+     - 1.85 us
+     - 3.68 us
+     - 4.94 us
+     - at most 10 us
+     - startup, schematic bias cell
+   * - bias start-up, slow_cold at 3.6 V
+     -
+     -
+     - 10.0007 us
+     - at most 10 us (project row, missed)
+     - startup, schematic bias cell
+   * - clamp offset, mismatch (mean +- 3 sigma, 10 samples)
+     - -1.55 mV
+     - +0.21 mV
+     - +1.96 mV
+     - reported, no trim
+     - offset, extracted core, typical
+   * - imon at no input as input current, vcmd at vref - 0.2 V and + 0.2 V, mismatch (3 sigma range)
+     - -121 pA
+     -
+     - +132 pA
+     - reported
+     - diffamp_error, extracted core, typical
+   * - model against transistors, membrane time constant
+     - 0.040 %
+     - 0.051 %
+     - 0.100 %
+     - at most 10 %
+     - model, model against extracted core
+   * - model's membrane time constant
+     - 314.5 us
+     - 324.4 us
+     - 332.4 us
+     - at most 400 us (project row)
+     - model
+   * - model's integrated input noise (transistors beside it)
+     - 3.94 pA (3.94)
+     - 4.25 pA (4.25)
+     - 4.85 pA (4.85)
+     -
+     - model
+   * - overload detector trip, clamp - vref (cell alone)
+     - +-454 mV
+     - +-455 mV
+     - +-457 mV
+     - 340 to 550 mV (project rows)
+     - overload_detector, schematic
+   * - supply monitor trip, falling and rising (cell alone)
+     - 2.874 / 2.923 V
+     - 2.875 / 2.924 V
+     - 2.876 / 2.925 V
+     - 2.75 to 3.0 V (project rows)
+     - vdda_monitor, schematic
+   * - supply monitor trip, falling, mismatch (10 samples)
+     - 2.871 V
+     -
+     - 2.890 V
+     - 2.75 to 3.0 V (project row)
+     - vdda_monitor, schematic, typical
+   * - supply monitor, dip start to good falling
+     - 0.17 us
+     - 0.32 us
+     - 0.44 us
+     - at most 0.5 us (project row)
+     - vdda_monitor, schematic
+   * - sequencer bench failures, unknown outputs after reset
+     -
+     - 0, 0
+     -
+     - 0, 0
+     - sequencer (Icarus, RTL)
+   * - sequencer routing violations, worst setup and hold slack
+     -
+     - 0, 19.67 ns, 0.068 ns
+     -
+     - 0, at least 0, at least 0
+     - flow (stock OpenROAD flow, slow and fast Liberty, 5 % derate)
+   * - sequencer power at 1 MHz
+     -
+     - 5.6 uW
+     -
+     -
+     - flow (power report, worse of the two Liberty corners)
+
+Main curves
+-----------
+
+Each plot is drawn by ``make datasheet`` (coepac/datasheet.py) from the files that the benches wrote in the CI
+run named above, and from the recorded runs of make damping and make model-records.
+
+.. image:: datasheet_transimpedance.png
+
+Transimpedance against frequency with 10 pF at in (bandwidth bench, extracted core).
+
+.. image:: datasheet_noise_density.png
+
+Input-referred current noise density with 10 pF at in (noise bench, .noise estimate, extracted core).
+
+.. image:: datasheet_compensated_step.png
+
+Membrane of the test cell (10 Mohm in series with 100 pF parallel 10 Gohm) after a 50 mV command step, with the
+code for 70 % from the corner's transimpedance (compensation bench, extracted core), beside the uncompensated
+1 ms response.
+
+.. image:: datasheet_wake.png
+
+imon after pd falls, 10 nA into in, vcmd at vref - 0.2 V (wake bench, extracted core, sequencer in d_cosim). The
+dotted line is the 100 us limit.
+
+.. image:: datasheet_damping.png
+
+Membrane overshoot against alpha: lines from the model's sweep at each corner (make model-records), points
+from the transistors (make damping, extracted core), dashed lines at alpha_max = 1 - 2 sqrt(tau_z/tau_a) with
+tau_z from the model's fit and tau_a = 1 ms.
+
+.. image:: tia_layout.png
+
+The drawn tia core (layout/tia.py), 152.1 um by 283.6 um.
+
+Sequencer timing
+----------------
+
+The sequencer counts cycles of the 1 MHz clock. pd, bias_ok and the detectors' outputs each pass a two-register
+synchroniser.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - after
+     - cycles
+   * - bias_en rises
+     - pd falls (synchroniser)
+     - 2
+   * - park and reset switches open
+     - bias_en, once bias_ok has been high for 8 cycles and vdda_ok is high
+     - at least 16
+   * - code applied, ready rises
+     - switches open
+     - 64
+   * - code removed, ready falls
+     - pd rises (synchroniser)
+     - 2 to 3
+   * - reset and park switches close
+     - code removed
+     - 8
+   * - bias_en falls
+     - switches closed
+     - 2
+
+The wake-up to within 1 % of the final output is therefore about 18 cycles of counting plus the settling of the
+headstage after the reset switch opens: 50.7, 55.2 and 42.7 us at the three corners (wake bench).
+
+Overload and supply faults
+--------------------------
+
+The sequencer reads an overload input in READY and DROP. In READY an overload removes the code, drops ready,
+keeps the channel awake with its switches open and raises overload_flag, which stays high until pd next rises.
+After a supply fault (vdda_ok falling in any state past BIAS) it goes to OFF at once, and it wakes again only after
+vdda_ok has been high for 128 consecutive cycles, so ripple across the supply monitor's trip point cannot re-wake
+the channel. These cases are checked by the sequencer's Icarus testbench.
+
+The overload detector (cells/overload.spice, a window comparator on clamp against vref, tripping 455 mV either
+side) and the supply monitor (cells/vdda_monitor.spice, tripping at 2.875 V falling and 2.924 V rising) are built
+and meet their own rows as cells, but they are not yet in the channel (Design notes, Detectors and the transient
+operating point). In this release the channel's testbench holds the sequencer's inputs from them at "no
+overload" and "vdda good". A code far beyond the damping limit therefore leaves clamp at the summer's limiter
+(vref +- 0.55 V) until the code is lowered or pd is raised, and a dip of vdda below about 2.75 V while ready
+moves the electrode (Recorded runs).
+
+Choosing the code
+-----------------
+
+Measure the transimpedance Z from the slope of imon against a known input current (for example +-2 nA), and
+estimate the access resistance Rs. The code for a compensated fraction alpha is
+round(512 alpha Rs / Z): 143, 108 and 211 for 70 % of 10 Mohm at typical, slow_cold and fast_hot. The membrane
+response stays overdamped up to alpha_max = 1 - 2 sqrt(tau_z/tau_a), with tau_z the transimpedance's time
+constant (3.6, 5.3 and 2.3 us, 1/(2 pi f3db)) and tau_a = Rs Cm; for 10 Mohm and 100 pF that is 0.88, 0.86 and
+0.90. Codes above alpha = 1 (205, 154 and 301 for 10 Mohm) make the loop unstable.
+
+Compensation needs the access resistance in the path. With the electrode's own capacitance uncompensated the
+loop's gain at high frequency is (code/512) Z C / tau_z, which passes 1 from about code 8 with 10 pF, so the
+pipette capacitance must be compensated before the series resistance. The channel has no capacitance
+compensation yet.
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - area
+     - source
+   * - tia core (A1, Rf string, Cf, reset switch)
+     - 43,136 um2 (152.1 um by 283.6 um)
+     - drawn, layout/tia.py, signoff/tia.toml
+   * - sequencer
+     - 10,582 um2 of core, 247 cells
+     - stock OpenROAD flow (flow bench)
+   * - the other blocks
+     - not drawn
+     -
+
+Model
+-----
+
+model/coepac.va is a Verilog-A model of the channel for OpenVAF, written without events. Its ports are in,
+imon, vcmd, vref, code (a voltage whose value is the code) and pd. It carries the transimpedance and its pole
+tau_z, the mDAC gain, the command filter's pole, the summer's limiter, Rf's current noise and A1's input voltage
+noise (white and flicker) between clamp and in, and a continuous wake-up ramp after pd falls. The model bench
+fits its card at each corner from short simulations of the transistors and compares the model's compensated
+membrane time constant with the transistors' in the same run.
+
+The fitted cards of the CI run named under the electrical characteristics:
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - typical
+     - slow_cold
+     - fast_hot
+   * - transimpedance z
+     - 25.00 Mohm
+     - 33.23 Mohm
+     - 16.98 Mohm
+   * - tau_z (pole at the transistors' -3 dB point)
+     - 3.563 us
+     - 5.258 us
+     - 2.294 us
+   * - mDAC gain g_dac
+     - 0.99973
+     - 0.99994
+     - 0.99956
+   * - command filter pole tau_cmd
+     - 21.33 us
+     - 30.81 us
+     - 13.45 us
+   * - input current noise (white)
+     - 25.6 fA/rtHz
+     - 21.2 fA/rtHz
+     - 33.3 fA/rtHz
+   * - A1 and clamp voltage noise, white and flicker corner
+     - 74.2 nV/rtHz, 3.8 kHz
+     - 73.7 nV/rtHz, 3.5 kHz
+     - 74.4 nV/rtHz, 4.5 kHz
+   * - wake-up delay and time constant
+     - 18.5 us, 5.05 us
+     - 18.5 us, 7.11 us
+     - 18.5 us, 5.24 us
+
+The model's wake-up leaves out the electrode kick while the bias starts, and after pd rises it uses the same
+delay as at wake-up, while the sequencer removes the code at once. The long records that use the model (membrane
+against alpha, the full noise spectrum, linearity in fine steps) are in the reference manual's Recorded runs.
+
+Open items
+----------
+
+The items that this release does not meet are listed in signoff/pending with their figures: the electrode kick
+at wake-up (109 to 138 mV against the project's 20 mV), the bias start slow and cold at 3.6 V (10.0007 us
+against 10 us), the detectors that are not in the channel, the early bias_ok, the peaking at fast_hot, and the
+parasitic-capacitance compensation, which follows later.

@@ -52,63 +52,22 @@ one bench.
 | worst phase margin | at least 45 deg | 57.3 | 60.7 | 53.7 | stability | extracted core |
 | bias start-up to 2 % | at most 10 us | 3.68 | 4.94 | 1.85 | startup | schematic (bias cell) |
 | nonlinearity over +-20 nA (stretch) | at most 0.2 % FS | 0.043 | 0.088 | 0.016 | linearity | extracted core |
-| model against transistors | at most 10 % | not built | | | model | model |
+| model against transistors, membrane time constant | at most 10 % | 0.051 | 0.100 | 0.040 | model | model against extracted core |
 | sequencer bench failures and unknown outputs | 0 and 0 | 0 and 0 | | | sequencer | Icarus (RTL) |
+| sequencer routing violations, worst setup and hold slack | 0, at least 0, at least 0 | 0, 19.67 ns, 0.068 ns | | | flow | stock OpenROAD flow, slow and fast Liberty, 5 % derate |
 | electrode kick at wake-up (project row) | at most 20 mV | 109 (missed) | 138 (missed) | 130 (missed) | wake | extracted core |
 | bias start-up, slow_cold at 3.6 V (project row) | at most 10 us | | 10.0007 (missed) | | startup | schematic (bias cell) |
+| model's membrane time constant (project row) | at most 400 us | 324.4 | 332.4 | 314.5 | model | model |
+| overload detector trip, clamp - vref (project rows) | 340 to 550 mV | +455.1, -455.4 | +454.1, -454.5 | +457.0, -456.5 | overload_detector | schematic (cell alone) |
+| supply monitor trip, falling and rising (project rows) | 2.75 to 3.0 V, at most 3.0 V | 2.875, 2.924 | 2.874, 2.923 | 2.876, 2.925 | vdda_monitor | schematic (cell alone) |
+| supply monitor falling trip, 10 mismatch samples (project row) | 2.75 to 3.0 V | 2.871 to 2.890 | | | vdda_monitor | schematic (cell alone) |
+| supply monitor, dip start to good falling (project row) | at most 0.5 us | 0.32 | 0.17 | 0.44 | vdda_monitor | schematic (cell alone) |
 
-Figures in parentheses are printed beside rows that the specification sets at typical only. The two project
-rows come from the review of the first landing and from the crossings (Recorded runs), and both stay in
-`signoff/pending` with their figures, as do the model and the sequencer's flow.
-
-### The drawn core
-
-| figure | value | source |
-|---|---|---|
-| core area | 152.1 um x 283.6 um, 43151 um2 | layout |
-| DRC (kit's KLayout deck) and LVS (netgen) | zero errors, match | signoff/tia.toml |
-| wiring capacitance, whole core | 1627 fF | extraction |
-| capacitance at `in`, all of it | 144 fF | extraction |
-| of which from `in` to A1's tail (the pair's well, which follows clamp) | 94.8 fF | extraction |
-| of which from `in` to clamp | 10.8 fF | extraction |
-| of which from `in` to vss, rst_n, vdda and the other static nets | 27.6 fF | extraction |
-| of which from `in` to A1's mirror node | 8.2 fF | extraction |
-| from `in` to tia_out, beside Cf (248 fF drawn) | 2.37 fF | extraction |
-| Rf units with their body on clamp, on tia_out, elsewhere | 90, 60, 0 | extraction (bench bodies) |
-| core alone, -3 dB bandwidth, 10 pF at `in` (core_bandwidth row) | 44.7, 30.1, 67.0 kHz | extracted core |
-
-The core bench (benches/core.sp) drives clamp and A1's bias current from bench sources through real
-impedances and loads the output with A2's 200 kohm input leg and the park switches. LVS does not compare
-resistor bodies, so the bench bodies counts the body net of every rhigh unit in the extraction. Both planted
-layout faults are caught: Cf drawn at a quarter of its area (cf_quarter_area, by LVS) and the out-side well
-tied to clamp (out_well_on_clamp, by the body count). The layout is shown in `doc/tia_layout.png`, which
-`layout/tia.py --png` writes.
-
-### Schematic against the extracted core
-
-| figure | typical | slow_cold | fast_hot |
-|---|---|---|---|
-| -3 dB bandwidth, schematic | 44.66 kHz | 30.11 kHz | 69.75 kHz |
-| -3 dB bandwidth, extracted core | 44.67 kHz | 30.29 kHz | 69.45 kHz |
-| peaking, schematic | 0.21 dB | 0 dB | 1.13 dB |
-| peaking, extracted core | 0.30 dB | 0.0006 dB | 1.27 dB |
-| input noise, schematic | 4.246 pA | 3.931 pA | 4.846 pA |
-| input noise, extracted core | 4.246 pA | 3.932 pA | 4.843 pA |
-
-The schematic figures come from `signoff sim signoff/coepac.toml bandwidth noise --corner CORNER --schematic`
-runs of the same benches on 2026-12-21, without the tia core's former wire-load estimates, and the extracted
-ones from the CI run named above.
-
-### Mismatch
-
-Ten fixed-seed samples at typical, extracted core, from the CI run named above.
-
-| figure | mean | 3 sigma | bench |
-|---|---|---|---|
-| clamp offset, untrimmed | +0.21 mV | 1.76 mV | offset |
-| difference amplifier's error read as input current, vcmd at vref - 0.2 V | -8.4 pA | 89.3 pA | diffamp_error |
-| the same, vcmd at vref + 0.2 V | +5.4 pA | 126.8 pA | diffamp_error |
-| compensation fraction at the code for 70 % (mDAC and RSf matching) | 69.70 % | 2.32 % | compensation_fraction |
+Figures in parentheses are printed beside rows that the specification sets at typical only. The two missed
+project rows come from the review of the first landing and from the crossings (Recorded runs), and both stay in
+`signoff/pending` with their figures. The overload detector and the supply monitor meet their rows as cells but
+are not in the channel yet (signoff/pending, and Design notes, Detectors and the transient operating point). The
+datasheet, doc/datasheet.rst, gives the same figures with their minimum and maximum over the corners.
 
 ### Other figures that the benches print
 
@@ -130,11 +89,12 @@ tables) are in the reference manual's Recorded runs, failures too.
 ## Running
 
 The tools the project needs are on the machine: ngspice 45 with d_cosim, Icarus Verilog 13, GNU make, Magic,
-netgen and KLayout (run by signoff), Python 3 with numpy, scipy, gdstk and pytest, the Python in
-`$PYTHON_EXE` with the klayout module (gdstk is installed into it by `.ci/run`), the IHP SG13G2 kit under
+netgen and KLayout (run by signoff), OpenVAF for the Verilog-A model, the stock OpenROAD flow scripts under
+`$FLOW_HOME` with OpenROAD and Yosys for the sequencer, Python 3 with numpy, scipy, gdstk and pytest, the Python
+in `$PYTHON_EXE` with the klayout module (gdstk is installed into it by `.ci/run`), the IHP SG13G2 kit under
 `$PDK_ROOT`, and `signoff`, the project's sign-off. Only a last line of `SIGNOFF PASS` from `signoff run` is
-signed off; `SIGNOFF OPEN` means that all that failed is on the pending list. `make gmid` also needs
-matplotlib for its figure.
+signed off; `SIGNOFF OPEN` means that all that failed is on the pending list. `make gmid` and `make datasheet`
+also need matplotlib for their figures.
 
 The main job, the whole channel at the typical corner (sequencer and tia layout built from source, then the
 transfer bench):
@@ -146,21 +106,26 @@ every corner):
 
     make test
 
-The recorded runs are `make supply-events`, `make overload`, `make damping`, `make crossings` and `make gmid`.
+The recorded runs are `make supply-events`, `make overload`, `make damping`, `make model-records`, `make
+crossings` and `make gmid`. `make flow` runs the sequencer through the stock OpenROAD flow on its own, `make
+sequencer-picture` draws doc/sequencer_routed.png from its result, and `make datasheet` draws the datasheet's
+plots from the last `make test` and the damping and model records.
 
 ## Files
 
 | path | contents |
 |---|---|
-| cells/ | one subcircuit a file: bias, opamp_ln (A1), opamp (A3, A4, command buffer), opamp_out (A2), rf_array, tia, diffamp, mdac, summer, cmdamp, lshift, dshift, park, and the channel top coepac |
+| cells/ | one subcircuit a file: bias, opamp_ln (A1), opamp (A3, A4, command buffer), opamp_out (A2), rf_array, tia, diffamp, mdac, summer, cmdamp, lshift, dshift, park, the channel top coepac, and the overload detector and supply monitor, which are not in the channel yet |
 | layout/tia.py | the drawn tia core, on the kit's PCells; writes build/layout/tia.gds and, with --png, doc/tia_layout.png |
-| rtl/sequencer.sv | wake-up and power-down sequencer |
+| rtl/sequencer.sv | wake-up and power-down sequencer, with the overload and supply-fault handling |
+| model/coepac.va | Verilog-A model of the channel, fitted at each corner by the model bench (coepac/model.py) |
+| flow/ | the stock OpenROAD flow's configuration, constraints and hooks for the sequencer, and the picture script |
 | benches/ | ngspice decks; channel.inc holds the channel with the sequencer in d_cosim, ready.inc the channel held in its ready state for DC and AC decks, core.sp the tia core alone; sequencer/ holds the Icarus testbench and the behavioural channel model |
-| coepac/ | measurement code run after the decks (post.py, measure.py), the compensation, stability, gm/ID and body-count command benches, and deck handling |
+| coepac/ | measurement code run after the decks (post.py, measure.py), the compensation, stability, model, flow, gm/ID and body-count command benches, the datasheet's plot generator, and deck handling |
 | tests/ | pytest tests of the measurement code; faults/ holds the planted faults |
 | signoff/ | coepac.toml (benches, cells, faults, the project's rows), tia.toml (the drawn core), the locked limits files, and pending |
 | records/ | crossings.toml, the crossing corners for make crossings, kept out of signoff/ so that CI does not run them |
-| doc/ | design_review.rst (review findings and the runs that cover them), design_notes.rst (failures met and their fixes), records.rst (recorded runs), gmid.png (written by make gmid), tia_layout.png |
+| doc/ | datasheet.rst and its plots datasheet_*.png (written by make datasheet), design_review.rst (review findings and the runs that cover them), design_notes.rst (failures met and their fixes), records.rst (recorded runs), gmid.png (written by make gmid), tia_layout.png, sequencer_routed.png (written by make sequencer-picture) |
 
 ## Ports
 
@@ -175,7 +140,9 @@ The recorded runs are `make supply-events`, `make overload`, `make damping`, `ma
 | bias_ok | 1.2 V logic out | | high while the bias runs |
 | vdda, vddd, vss | supply | 3.3 V, 1.2 V, 0 V | vdda is rated 3.0 to 3.6 V; devices with the full rail across a gate use the kit's rated lengths |
 
-The sequencer's own ports are clk (1 MHz), rst_n, pd, code[8:0] and ready, as in `rtl/sequencer.sv`.
+The sequencer's own ports are clk (1 MHz), rst_n, pd, code[8:0], ready and overload_flag, and toward the
+channel bias_ok, overload and vdda_ok in and monitor_en out, as in `rtl/sequencer.sv`. The datasheet
+(doc/datasheet.rst) gives the timing and how to choose the code.
 
 
 ## Run time
