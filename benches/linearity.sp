@@ -21,7 +21,7 @@ Itest 0 in pwl(0 -20n 50u -20n 50.1u -15n 100u -15n 100.1u -10n 150u -10n 150.1u
 .tran 0.2u 450u
 
 .control
-optran 0 0 0 100n 300u 20u
+optran 0 0 0 100n 400u 20u
 run
 let x = vector(9)
 let y = vector(9)

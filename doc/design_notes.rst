@@ -256,3 +256,18 @@ fault as caught only when a row goes from a figure that passes to one that fails
 instead: bit 3's branch drawn at a quarter of its length. The model fits one gain over codes 64, 256 and the
 corner's own code, so at typical and slow_cold, whose codes hold bit 3, the model's membrane time constant is 40
 and 58 % longer than the transistors' (model bench on a patched copy, both corners).
+
+CI over its CPU budget
+----------------------
+With the model bench, the flow, the detector cells and the model fault added, the clean-clone CI run of commit
+3881e4e took 897 s on 8 cores but 103.0 CPU minutes, over the 100 allowed. A larger largest step in the
+transfer, wake and power-down decks (0.5, 0.2 and 0.5 us) gave the same figures at the same CPU time, because
+the clock's edges already set the steps, and 10 in place of 20 noise points a decade gave the same CPU time,
+because the transient operating point takes it. The detector decks now take steps of 100 and 200 ns in place of
+20 and 50 ns, with the same trip points to 0.1 mV, and the noise, bandwidth, offset and diffamp_error decks and
+the stability, compensation and model benches stop their ramped transient operating point at 300 us in place of
+400 us. In the clean-clone CI run of commit 4ecdfed the noise, bandwidth, stability, compensation and model
+figures came out the same to the printed digits, and the mismatch figures moved by under 0.5 uV (clamp offset)
+and 0.4 pA (diffamp error). The linearity deck's nonlinearity at slow_cold rose from 0.088 to 0.241 % of full
+scale, because its sweep starts at -20 nA from that operating point before the channel has settled, so the
+linearity deck keeps 400 us. That run took 835 s and 93.2 CPU minutes.
