@@ -30,23 +30,23 @@ def corner_file(run, bench, corner, name):
     return path
 
 
-def transimpedance(run, axes):
+def spectra(run, axes, bench, name, column, scale):
+    """One log-log curve a corner from a frequency table that a bench wrote."""
     for corner in CORNERS:
-        path = corner_file(run, "bandwidth", corner, "bandwidth.txt")
+        path = corner_file(run, bench, corner, name)
         table = post.read_table(path, "frequency")
-        axes.loglog(table["frequency"], post.column(table, "z", path) / 1e6, color=COLOURS[corner], label=corner)
+        axes.loglog(table["frequency"], post.column(table, column, path) * scale, color=COLOURS[corner], label=corner)
     axes.set_xlabel("frequency (Hz)")
+
+
+def transimpedance(run, axes):
+    spectra(run, axes, "bandwidth", "bandwidth.txt", "z", 1e-6)
     axes.set_ylabel("transimpedance (Mohm)")
     axes.set_title("Transimpedance, 10 pF at in, extracted core")
 
 
 def noise_density(run, axes):
-    for corner in CORNERS:
-        path = corner_file(run, "noise", corner, "noise.txt")
-        table = post.read_table(path, "frequency")
-        axes.loglog(table["frequency"], post.column(table, "inoise_spectrum", path) * 1e15,
-                    color=COLOURS[corner], label=corner)
-    axes.set_xlabel("frequency (Hz)")
+    spectra(run, axes, "noise", "noise.txt", "inoise_spectrum", 1e15)
     axes.set_ylabel("input noise (fA/rtHz)")
     axes.set_title("Input-referred noise, 10 pF at in (.noise)")
 

@@ -147,7 +147,7 @@ CI run named under the table. In the channel benches the tia core is its extract
 only) and every other block is a schematic with junction areas and estimated wire loads; the transient benches
 run the whole channel with the sequencer in d_cosim. The corners are typical (tt, 3.3 V, 27 C), slow_cold
 (ss, 3.0 V, 0 C, wcs passives) and fast_hot (ff, 3.6 V, 70 C, bcs passives); the minimum and maximum columns
-are the extremes over these three.
+are the extremes over these three. The run is the clean-clone CI run of commit ea00dd0 on 2026-12-21.
 
 .. list-table::
    :header-rows: 1

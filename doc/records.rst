@@ -483,8 +483,8 @@ Model records (make model-records)
 ----------------------------------
 The bench model_records fits the Verilog-A model at each corner from the same block simulations as the model
 bench (the channel with the tia core's extracted layout, capacitance only, and the other blocks as schematics),
-then sweeps the model alone. The fitted cards match those of the model bench in CI. The run was made on commit
-1e1f5af.
+then sweeps the model alone. The fitted cards match those of the model bench in CI. The run was made on the
+sources of commit 1e1f5af, before the ready-state decks stopped their operating point at 300 us.
 
 The compensated membrane against alpha, test cell of 10 Mohm and 100 pF, 50 mV step. The formula's alpha_max =
 1 - 2 sqrt(tau_z/tau_a) uses the model's tau_z (the pole with the transistors' -3 dB point) and tau_a = 1 ms:

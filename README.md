@@ -30,13 +30,13 @@ drawn by `layout/tia.py`, and every channel bench simulates its extraction.
 ## Results
 
 The figures below were printed by `signoff run signoff/coepac.toml` and `signoff run signoff/tia.toml` in the
-clean-clone CI run of commit 2eac592 on 2026-12-21, and the runs of commits 542ed93 and 8ca2f55 printed the same
-figures. In every channel bench the tia core is its Magic extraction (capacitance only) and the other blocks are
-schematics with junction areas and estimated wire loads. signoff's own lines call every row of this kind-models
-configuration "on the schematic", but each run's netlist holds the extracted core. The transient benches run the
-whole channel from a supply ramp with the sequencer in d_cosim under Icarus, and the small-signal decks hold the
-channel in its ready state (benches/ready.inc). `signoff sim signoff/coepac.toml BENCH --corner CORNER` repeats
-one bench.
+clean-clone CI run of commit ea00dd0 on 2026-12-21. In every channel bench the tia core is its Magic extraction
+(capacitance only) and the other blocks are schematics with junction areas and estimated wire loads. signoff's
+own lines call every row of this kind-models configuration "on the schematic", but each run's netlist holds the
+extracted core. The transient benches run the whole channel from a supply ramp with the sequencer in d_cosim
+under Icarus, and the small-signal decks hold the channel in its ready state (benches/ready.inc). The model rows
+compare the Verilog-A model, fitted in the same run, with the transistors. `signoff sim signoff/coepac.toml BENCH
+--corner CORNER` repeats one bench.
 
 | row | limit | typical | slow_cold | fast_hot | bench | source |
 |---|---|---|---|---|---|---|
@@ -147,10 +147,10 @@ channel bias_ok, overload and vdda_ok in and monitor_en out, as in `rtl/sequence
 
 ## Run time
 
-The clean-clone CI run of commit 2eac592 took 699 s (12 minutes) on 8 cores and 79.6 CPU minutes (79.0 minutes
-of user time and 0.6 of system time, printed by `.ci/run`); the runs of commits 8ca2f55 and 542ed93 took 669 s
-(77.5 CPU minutes) and 826 s (93 CPU minutes) on the same machine. signoff/tia.toml takes under a minute, the channel's rows 9.5 minutes and its
-planted faults 1.5. The longest single runs are the noise bench at slow_cold, about 6 minutes, whose noise
-analysis runs on ngspice's Sparse solver (Design notes, Sparse and the extracted core), the transfer bench, about
-5 minutes a corner, and the stability bench, 3 to 4.5 minutes a corner, all with the other benches sharing the
-cores. On 2 cores the same work needs about 40 to 50 minutes.
+The clean-clone CI run of commit ea00dd0 took 821 s (14 minutes) on 8 cores and 92.7 CPU minutes (91.7 minutes
+of user time and 1.0 of system time, printed by `.ci/run`). signoff/tia.toml takes under a minute, the channel's
+rows 10.5 minutes and its planted faults 2.5. The longest single runs are the noise bench at slow_cold, about 6
+minutes, whose transient operating point takes 100 ns steps (Design notes, Transient operating point in larger
+steps), the transfer bench, about 5.5 minutes a corner, and the stability bench, 3 to 5 minutes a corner, all
+with the other benches sharing the cores. The model bench takes 1.3 to 2.1 CPU minutes a corner and the
+sequencer's flow about 2. On 2 cores the same work needs about 50 minutes.
