@@ -24,10 +24,11 @@ typical: rtl layout
 
 # recorded runs of the review findings R6 and R7; failures are recorded too
 supply-events: rtl layout
-	-signoff sim signoff/coepac.toml vdda_late --corner typical,slow_cold -j 2 --out build/signoff/supply_events
+	-signoff sim signoff/coepac.toml supply_events vdda_late --corner typical,slow_cold -j 2 --out build/signoff/supply_events
 
-overload: layout
-	-signoff sim signoff/coepac.toml overload_code_511 overload_alpha_95 --corner typical,slow_cold,fast_hot -j 2 --out build/signoff/overload
+overload: rtl layout
+	-signoff sim signoff/coepac.toml overload --corner fast_hot,typical,slow_cold -j 2 --out build/signoff/overload
+	-signoff sim signoff/coepac.toml overload_code_511 overload_alpha_95 --corner typical,slow_cold,fast_hot -j 2 --out build/signoff/overload_open
 
 # the damping limit at each corner: overshoot appears once alpha passes alpha_max
 damping: layout

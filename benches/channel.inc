@@ -33,7 +33,7 @@ Abridge_out [d_monitor_en d_bias_en d_reset_n d_park_n d_out8 d_out7 d_out6 d_ou
 + [s_monitor_en s_bias_en s_reset_n s_park_n s_out8 s_out7 s_out6 s_out5 s_out4 s_out3 s_out2 s_out1 s_out0 ready overload_flag] to_analog
 
 * 1 kohm driver impedance into the level shifters
-Cmonitor_en s_monitor_en 0 20f
+Rmonitor_en s_monitor_en monitor_en 1k
 Rbias_en s_bias_en bias_en 1k
 Rreset_n s_reset_n reset_n 1k
 Rpark_n s_park_n park_n 1k
@@ -48,13 +48,11 @@ Rout1 s_out1 out1 1k
 Rout0 s_out0 out0 1k
 Cready ready 0 20f
 Cbias_ok bias_ok 0 20f
-* the overload detector and the supply monitor are not in the channel (their cells stand alone, see
-* signoff/pending), so the sequencer's inputs from them are held at "no overload" and "vdda good"
-Voverload overload 0 0
-Vvdda_ok vdda_ok 0 {vddd}
+Coverload overload 0 20f
+Cvdda_ok vdda_ok 0 20f
 Coverload_flag overload_flag 0 20f
 
-Xdut in imon vcmd vref bias_en reset_n park_n out0 out1 out2 out3 out4 out5 out6 out7 out8 bias_ok vdda vddd 0 coepac
+Xdut in imon vcmd vref monitor_en bias_en reset_n park_n out0 out1 out2 out3 out4 out5 out6 out7 out8 bias_ok overload vdda_ok vdda vddd 0 coepac
 
 * ADC sampling load on imon
 Cadc imon 0 10p

@@ -22,8 +22,9 @@ Rmembrane membrane vref 10g
 
 .option keepopinfo
 .control
-* a 200 ns step and 300 us keep a sample under a minute; against 400 us the fraction moved in the tenth digit
-optran 0 0 0 200n 300u 20u
+* the ready state: coepac.ready gives the end state of a plain transient from zero as nodesets, and a
+* short transient operating point without a ramp settles the nets that only leakage holds
+optran 1 0 0 200n 20u 0
 
 * transimpedance at code 0; values are kept in variables, because each analysis starts a plot of its own
 ac lin 1 1 1
@@ -38,8 +39,8 @@ print code_70
 set code = "$&code_70"
 alterparam code = $code
 reset
-* reset drops the transient op setting, and the stepping that ngspice then tries first takes minutes
-optran 0 0 0 200n 300u 20u
+* from the first state's nodesets, without a ramp: the code's bits step and the channel settles within it
+optran 1 0 0 200n 20u 0
 
 * gain from imon to clamp through the mDAC and RSf at 1 Hz, and the operating point beside it (plot op2)
 ac lin 1 1 1

@@ -15,8 +15,9 @@ Itest 0 in dc 0 ac 1
 
 .option keepopinfo
 .control
-* a 200 ns step keeps a sample under a minute, and gave the figures of the usual 100 ns within 0.01 pA
-optran 0 0 0 200n 300u 20u
+* the ready state: coepac.ready gives the end state of a plain transient from zero as nodesets, and a
+* short transient operating point without a ramp settles the nets that only leakage holds
+optran 1 0 0 200n 20u 0
 
 * vcmd at the low end: the ac run keeps its operating point as plot op1, so one transient op serves both;
 * values are kept in variables, because each analysis starts a plot of its own
@@ -35,8 +36,8 @@ set a1_low = "$&a1_v"
 * vcmd at the high end, same sample
 alterparam vcmd_offset = 0.2
 reset
-* reset drops the transient op setting, and the stepping that ngspice then tries first takes minutes
-optran 0 0 0 200n 300u 20u
+* the nodesets now take the end state of a start with vcmd at the high end (coepac.ready --states)
+optran 1 0 0 200n 20u 0
 ac lin 1 1 1
 let z = real(v(imon))
 set z_high = "$&z"

@@ -21,7 +21,9 @@ Itest 0 in pwl(0 -20n 50u -20n 50.1u -15n 100u -15n 100.1u -10n 150u -10n 150.1u
 .tran 0.2u 450u
 
 .control
-optran 0 0 0 100n 400u 20u
+* the ready state: coepac.ready gives the end state of a plain transient from zero as nodesets, and a
+* short transient operating point without a ramp settles the nets that only leakage holds
+optran 1 0 0 200n 20u 0
 run
 let x = vector(9)
 let y = vector(9)

@@ -17,7 +17,9 @@ Itest 0 in dc 0 ac 1
 .control
 set wr_singlescale
 set wr_vecnames
-optran 0 0 0 100n 300u 20u
+* the ready state: coepac.ready gives the end state of a plain transient from zero as nodesets, and a
+* short transient operating point without a ramp settles the nets that only leakage holds
+optran 1 0 0 200n 20u 0
 * KLU, which the other analyses use, has no transposed solve, so the noise analysis runs on Sparse;
 * its operating point is kept as plot op1
 option sparse

@@ -15,7 +15,9 @@ Itest 0 in dc 0 ac 1
 
 .option keepopinfo
 .control
-optran 0 0 0 100n 300u 20u
+* the ready state: coepac.ready gives the end state of a plain transient from zero as nodesets, and a
+* short transient operating point without a ramp settles the nets that only leakage holds
+optran 1 0 0 200n 20u 0
 * the ac run keeps its operating point as plot op1, so one transient operating point serves both
 ac lin 1 1 1
 let transimpedance_mohm_dc = real(v(imon)) / 1e6

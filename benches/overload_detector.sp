@@ -11,7 +11,7 @@ Ven en_source 0 pwl(0 0 10u 0 10.1u {vdd})
 Ven_n en_n_source 0 pwl(0 {vdd} 10u {vdd} 10.1u 0)
 Ren en_source en 1k
 Ren_n en_n_source en_n 1k
-Xbias en en_n bias_ok ib1 ib2 ib3 ib4 ib5 vdda 0 bias
+Xbias en en_n bias_ok ib1 ib2 ib3 ib4 ib5 ib6 vdda 0 bias
 Cbias_ok bias_ok 0 20f
 
 * the other lines into diodes like the amplifiers' own
@@ -28,7 +28,7 @@ Eclamp clamp_level 0 vol='v(clamp_source) + v(vref)'
 Rclamp clamp_level clamp 1k
 Cclamp clamp 0 1p
 
-Xdetector clamp vref ib1 en_n over vdda_detector 0 overload
+Xdetector clamp vref ib6 en_n over vdda_detector 0 overload
 Cover over 0 50f
 
 Ehalf half 0 vdda 0 0.5

@@ -8,6 +8,7 @@ Vref vref_source 0 {vref_level}
 Rref vref_source vref 10
 Rcmd vcmd_source vcmd 1k
 
+Vmonitor_en s_monitor_en 0 {vddd}
 Vbias_en s_bias_en 0 {vddd}
 Vreset_n s_reset_n 0 {vddd*reset_open}
 Vpark_n s_park_n 0 {vddd}
@@ -21,6 +22,7 @@ Vout2 s_out2 0 {vddd*(floor(code/4)-2*floor(code/8))}
 Vout1 s_out1 0 {vddd*(floor(code/2)-2*floor(code/4))}
 Vout0 s_out0 0 {vddd*(code-2*floor(code/2))}
 
+Rmonitor_en s_monitor_en monitor_en 1k
 Rbias_en s_bias_en bias_en 1k
 Rreset_n s_reset_n reset_n 1k
 Rpark_n s_park_n park_n 1k
@@ -34,8 +36,10 @@ Rout2 s_out2 out2 1k
 Rout1 s_out1 out1 1k
 Rout0 s_out0 out0 1k
 Cbias_ok bias_ok 0 20f
+Coverload overload 0 20f
+Cvdda_ok vdda_ok 0 20f
 
-Xdut in imon vcmd vref bias_en reset_n park_n out0 out1 out2 out3 out4 out5 out6 out7 out8 bias_ok vdda vddd 0 coepac
+Xdut in imon vcmd vref monitor_en bias_en reset_n park_n out0 out1 out2 out3 out4 out5 out6 out7 out8 bias_ok overload vdda_ok vdda vddd 0 coepac
 
 * ADC sampling load on imon
 Cadc imon 0 10p

@@ -30,7 +30,7 @@ Itest 0 in pwl(0 0 150u 0
 + 800.1u 2n 900u 2n 900.1u -2n 1000u -2n 1000.1u 20n 1100u 20n 1100.1u -20n 1200u -20n)
 
 .option method=gear reltol=1e-4
-.save imon xdut.clamp vcmd vref ready xdut.xdiffamp.negative i(Vdda) i(Vddd)
+.save imon xdut.clamp vcmd vref ready overload overload_flag xdut.xdiffamp.negative i(Vdda) i(Vddd)
 .tran 0.2u 1200u uic
 
 .control
@@ -80,5 +80,13 @@ meas tran neg_p20_high avg v(xdut.xdiffamp.negative) from=1060u to=1100u
 let a2_load_low_ua = ((low_p20 - vref_p20_low) / 50k + (low_p20 - neg_p20_low) / 200k) * 1e6
 let a2_load_high_ua = ((high_p20 - vref_p20_high) / 50k + (high_p20 - neg_p20_high) / 200k) * 1e6
 print a2_load_low_ua a2_load_high_ua
+* the overload detector stays quiet at full scale with vcmd at both ends: its output before the
+* synchroniser from ready to the end, and the sequencer's flag
+let clamp_off_mv = abs(v(xdut.clamp) - v(vref)) * 1e3
+meas tran overload_max max v(overload) from=100u to=1200u
+meas tran flag_max max v(overload_flag) from=0 to=1200u
+let overload_tripped = (overload_max gt 0.5) + (flag_max gt 0.5)
+print overload_tripped
+meas tran clamp_peak_mv max clamp_off_mv from=100u to=1200u
 .endc
 .end

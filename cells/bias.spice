@@ -1,4 +1,4 @@
-.subckt bias bias_en bias_en_n bias_ok ib1 ib2 ib3 ib4 ib5 vdda vss
+.subckt bias bias_en bias_en_n bias_ok ib1 ib2 ib3 ib4 ib5 ib6 vdda vss
 
 * beta multiplier core
 * unit nmos, long for supply rejection
@@ -31,6 +31,8 @@ XMO3 ib3 nbo vss vss sg13_hv_nmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8
 XMO4 ib4 nbo vss vss sg13_hv_nmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * unit copy of XMN1
 XMO5 ib5 nbo vss vss sg13_hv_nmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* overload detector's line, same W/L at a quarter of the gate so the soft start keeps its pace
+XMO6 ib6 nbo vss vss sg13_hv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * soft start
 * the core overshoots about fourteen times on start-up, which surged every amplifier and moved the
@@ -88,16 +90,18 @@ XMQ2 nb bias_en_n vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1
 XMQ9 nbo bias_en_n vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * det to vss, rated length
 XMQ3 det bias_en_n vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* ib1 to vdda, rated length
-XMQ4 ib1 bias_en vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* ib1 to vdda, long, so the amplifiers' output sources fade over about a microsecond at a supply fault
+XMQ4 ib1 bias_en vdda vdda sg13_hv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * same as XMQ4
-XMQ5 ib2 bias_en vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMQ5 ib2 bias_en vdda vdda sg13_hv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * same as XMQ4
-XMQ6 ib3 bias_en vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMQ6 ib3 bias_en vdda vdda sg13_hv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * same as XMQ4
-XMQ7 ib4 bias_en vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMQ7 ib4 bias_en vdda vdda sg13_hv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * same as XMQ4
-XMQ8 ib5 bias_en vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMQ8 ib5 bias_en vdda vdda sg13_hv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* same as XMQ4
+XMQ10 ib6 bias_en vdda vdda sg13_hv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * wire loads, larger on the lines that leave the block
 Xcw_nb nb vss cparasitic c=2f
@@ -112,4 +116,5 @@ Xcw_ib2 ib2 vss cparasitic c=20f
 Xcw_ib3 ib3 vss cparasitic c=20f
 Xcw_ib4 ib4 vss cparasitic c=20f
 Xcw_ib5 ib5 vss cparasitic c=20f
+Xcw_ib6 ib6 vss cparasitic c=20f
 .ends

@@ -1,22 +1,26 @@
-.subckt coepac in imon vcmd vref bias_en reset_n park_n code0 code1 code2 code3 code4 code5 code6 code7 code8 bias_ok vdda vddd vss
+.subckt coepac in imon vcmd vref monitor_en bias_en reset_n park_n code0 code1 code2 code3 code4 code5 code6 code7 code8 bias_ok overload vdda_ok vdda vddd vss
 
 * level shifters, all low in power-down
-Xshift_bias bias_en en en_n vddd vdda vss lshift
-Xshift_reset reset_n rst_open rst vddd vdda vss lshift
-Xshift_park park_n park_open park vddd vdda vss lshift
-Xshift_code0 code0 c0 c0_n vddd vdda vss lshift
-Xshift_code1 code1 c1 c1_n vddd vdda vss lshift
-Xshift_code2 code2 c2 c2_n vddd vdda vss lshift
-Xshift_code3 code3 c3 c3_n vddd vdda vss lshift
-Xshift_code4 code4 c4 c4_n vddd vdda vss lshift
-Xshift_code5 code5 c5 c5_n vddd vdda vss lshift
-Xshift_code6 code6 c6 c6_n vddd vdda vss lshift
-Xshift_code7 code7 c7 c7_n vddd vdda vss lshift
-Xshift_code8 code8 c8 c8_n vddd vdda vss lshift
+* a supply fault (good low) forces the switch and code shifters to that state without the clock
+Xshift_monitor monitor_en mon_en mon_en_n vdda vddd vdda vss lshift
+Xshift_bias bias_en en en_n good vddd vdda vss lshift
+Xshift_reset reset_n rst_open rst good vddd vdda vss lshift
+Xshift_park park_n park_open park good vddd vdda vss lshift
+Xshift_code0 code0 c0 c0_n good vddd vdda vss lshift
+Xshift_code1 code1 c1 c1_n good vddd vdda vss lshift
+Xshift_code2 code2 c2 c2_n good vddd vdda vss lshift
+Xshift_code3 code3 c3 c3_n good vddd vdda vss lshift
+Xshift_code4 code4 c4 c4_n good vddd vdda vss lshift
+Xshift_code5 code5 c5 c5_n good vddd vdda vss lshift
+Xshift_code6 code6 c6 c6_n good vddd vdda vss lshift
+Xshift_code7 code7 c7 c7_n good vddd vdda vss lshift
+Xshift_code8 code8 c8 c8_n good vddd vdda vss lshift
 Xshift_ok ok bias_ok vddd vss dshift
+Xshift_over over overload vddd vss dshift
+Xshift_good good vdda_ok vddd vss dshift
 
 * bias, one line per amplifier
-Xbias en en_n ok ib_tia ib_diff ib_sum ib_cmd ib_buf vdda vss bias
+Xbias en en_n ok ib_tia ib_diff ib_sum ib_cmd ib_buf ib_over vdda vss bias
 
 * signal path
 Xtia in clamp tia_out ib_tia en_n rst rst_open vdda vss tia
@@ -24,6 +28,10 @@ Xdiffamp clamp tia_out vref imon ib_diff en_n vdda vss diffamp
 Xmdac imon sum vref c0 c0_n c1 c1_n c2 c2_n c3 c3_n c4 c4_n c5 c5_n c6 c6_n c7 c7_n c8 c8_n vdda vss mdac
 Xsummer sum cmd clamp vref ib_sum en_n vdda vss summer
 Xcmdamp vcmd vref cmd ib_cmd ib_buf en_n park park_open vdda vss cmdamp
+
+* detectors
+Xoverload clamp vref ib_over en_n over vdda vss overload
+Xmonitor vref mon_en mon_en_n good vdda vss vdda_monitor
 
 * power-down holds
 Xpark tia_out clamp imon vcmd vref park park_open vdda vss park

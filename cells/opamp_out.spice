@@ -32,8 +32,10 @@ Xmiller miller out cap_cmim w=81.6u l=81.6u
 
 * power-down hold
 * holds the second-stage gate at vss while the bias is off; left floating it keeps the charge of the
-* last active state, and the output device then fights the park switches and loads vcmd
-Xhold stage1 en_n vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* last active state, and the output device then fights the park switches and loads vcmd. long, so the
+* gate falls over about a microsecond, because a fast fall couples the miller capacitor's charge onto
+* the output and kicks the parked electrode at a supply fault
+Xhold stage1 en_n vss vss sg13_hv_nmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * wire loads
 Xcw_tail tail vss cparasitic c=5f

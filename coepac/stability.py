@@ -3,16 +3,15 @@ import re
 import sys
 from pathlib import Path
 
-from coepac import deck, loopgain
+from coepac import deck, loopgain, ready
 from coepac.loopgain import LoopError
 
 PARENTS = ["tia", "diffamp", "summer", "cmdamp", "coepac"]
 VREF = 1.4
 OP_TOLERANCE = 0.05
 SWEEP = "dec 25 1 100meg"
-# from zero with the supplies ramped until the ready state is known, then from that state with no ramp,
-# because a ramp would undo the start and leave the test cell's 100 pF far from rest
-TRANSIENT_OP_RAMPED = "optran 0 0 0 1u 300u 20u"
+# every deck starts from the end state of a plain transient from zero with the supplies ramped (coepac.ready),
+# with no ramp of its own, because a ramp would undo the start and leave the test cell's 100 pF far from rest
 TRANSIENT_OP_FROM_START = "optran 0 0 0 1u 400u 0"
 TAG = "probe"
 NGSPICE_MINUTES = 30
@@ -99,6 +98,12 @@ class Bench:
     # decks
 
     def deck(self, title, setup, probe=None, load=(), control=()):
+        if self.start is None:
+            start = self._text("ready start", "ready")
+            self.start_from(ready.start_state(start, "ready_start", self.folder, NGSPICE_MINUTES))
+        return self._text(title, setup, probe, load, control)
+
+    def _text(self, title, setup, probe=None, load=(), control=()):
         code, reset_open, electrode = self.setup(setup)
         netlist = self.netlist
         if probe and probe[0] in self.supplied:
@@ -114,12 +119,13 @@ class Bench:
                 lines.append(probe[1])
             else:
                 lines.append(f'.include "{self.root / "cells" / f"{name}.spice"}"')
-        lines += [f'.include "{self.ready}"',
+        # read in, not included, so that the start deck can ramp its sources
+        lines += [self._read(self.ready),
                   f".param code={code} vref_level={VREF} reset_open={reset_open}",
                   "Vcmd vcmd_source 0 {vref_level}",
                   *electrode, *load]
         lines += self.nodeset(setup)
-        lines += [".option keepopinfo", ".control", TRANSIENT_OP_RAMPED if self.start is None else TRANSIENT_OP_FROM_START,
+        lines += [".option keepopinfo", ".control", TRANSIENT_OP_FROM_START,
                   *control, ".endc", ".end"]
         return "\n".join(lines) + "\n"
 

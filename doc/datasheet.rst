@@ -407,12 +407,12 @@ vdda_ok has been high for 128 consecutive cycles, so ripple across the supply mo
 the channel. These cases are checked by the sequencer's Icarus testbench.
 
 The overload detector (cells/overload.spice, a window comparator on clamp against vref, tripping 455 mV either
-side) and the supply monitor (cells/vdda_monitor.spice, tripping at 2.875 V falling and 2.924 V rising) are built
-and meet their own rows as cells, but they are not yet in the channel (Design notes, Detectors and the transient
-operating point). In this release the channel's testbench holds the sequencer's inputs from them at "no
-overload" and "vdda good". A code far beyond the damping limit therefore leaves clamp at the summer's limiter
-(vref +- 0.55 V) until the code is lowered or pd is raised, and a dip of vdda below about 2.75 V while ready
-moves the electrode (Recorded runs).
+side) and the supply monitor (cells/vdda_monitor.spice, tripping at 2.875 V falling and 2.924 V rising) are in
+the channel. The detector's output passes the sequencer's synchroniser; with code 511 into the test cell, far
+beyond the damping limit, the sequencer removes the code and the electrode returns to vcmd (make overload,
+Recorded runs). The monitor acts without the clock: while vdda is low its output holds the level shifters of
+the code, park, reset and bias enable at their power-down state, and the sequencer, through its synchroniser,
+goes to OFF and waits for 128 good cycles before it wakes again (make supply-events, Recorded runs).
 
 Choosing the code
 -----------------
@@ -505,5 +505,5 @@ Open items
 
 The items that this release does not meet are listed in signoff/pending with their figures: the electrode kick
 at wake-up (109 to 138 mV against the project's 20 mV), the bias start slow and cold at 3.6 V (10.0007 us
-against 10 us), the detectors that are not in the channel, the early bias_ok, the peaking at fast_hot, and the
+against 10 us), the early bias_ok, the peaking at fast_hot, and the
 parasitic-capacitance compensation, which follows later.

@@ -206,30 +206,32 @@ release against clk, which a chip's power-on reset does not promise. rst_n now m
 synchroniser: it clears the registers at once and is released on the clock, and the flow leaves the port
 untimed (flow/constraint.sdc).
 
-Detectors and the transient operating point, not mended
--------------------------------------------------------
+Detectors and the transient operating point
+-------------------------------------------
 The overload detector and the supply monitor meet their own rows as cells (overload_detector and
-vdda_monitor benches), and with both in the channel the whole-channel transients ran: wake-up 50.8 us at
-typical, code 511 at fast_hot brought the electrode back to vcmd (-0.13 mV) with the flag set and ready low,
-and a 10 us dip of vdda to 2.0 V (supply_events, typical) moved the electrode 208 mV with only the code, park
-and reset shifters held, 139 mV with the bias enable held too and 10 um park PMOS devices, 79 mV with the
-amplifiers' second-stage holds and the bias lines' pull-ups made long (schematic A1), and 34 mV on the
-schematic with A1's hold long as well. Ripple across the trip point did not re-wake the channel.
+vdda_monitor benches). With both in the channel, every small-signal, mismatch and compensation bench, which
+reached its operating point through ngspice's transient operating point (optran, a transient from zero with
+the sources ramped by the simulator), stopped at its first step with "timestep too small" and a singular
+matrix at an internal node of a resistor model, on the extraction and on the schematic, with KLU and Sparse,
+with every step, ramp, tolerance, gmin and shunt tried (gshunt up to 1 nS on every node did not clear it).
 
-Every small-signal, mismatch and compensation bench reaches its operating point through ngspice's
-transient operating point (optran, a transient from zero with the sources ramped), and with either detector
-in the channel that run stopped at its first points with "timestep too small" at typical, on the extraction
-and on the schematic, with KLU and with Sparse, with steps from 0.1 to 2 us, ramps from 0 to 100 us,
-gmin and source steps, rshunt from 1e12 to 1e15 ohm and relaxed tolerances. A plain transient from zero with
-the same ramps ran to the ready state, and an operating point from its end state (nodesets, then a 20 us
-transient operating point without a ramp, on Sparse) gave the ready state at 25.00 Mohm. Removing parts of the
-overload cell one at a time gave no single culprit: without its comparators the run passed, with the first
-stages alone it passed, and most other cuts failed. Starting every such bench from a plain transient would
-cost about three minutes more per run, well beyond the CI budget. The detectors therefore stay out of the
-channel, the sequencer's inputs from them are held by the channel testbench at "no overload" and "vdda good",
-and both items stay listed in signoff/pending. The cells, their benches and rows, the sequencer's handling and
-the level-shifter hold are kept for the next attempt, which should start the ready-state benches from a
-transient's end state at lower cost or find the node that defeats the ramped start.
+Cause, found by cutting the channel one connection at a time on the schematic at typical: the run fails
+only while the monitor's output holds the level shifters. With the shifters' hold inputs tied to vdda, or
+with the monitor's output stage replaced by a resistor, it passed; it failed with only the nine code
+shifters held at code 0, where the hold changes no output, so the failure is the simulator's start and not
+the circuit's state. The same transient with the ramp written into the sources' own waveforms (dc value
+plus a pwl from zero over 20 us, uic) runs to the ready state, as does an operating point from that end
+state. ngspice's own ramp (optran, or the rampup option on a plain transient) fails from the same start.
+
+Fix: the benches about the ready state (noise, bandwidth, linearity, offset, difference amplifier error,
+compensation fraction, stability, compensation, model) now start from a plain 400 us transient from zero
+with every source ramped in its waveform, whose end state ngspice writes (wrnodev); the bench's own deck then
+takes those node voltages as nodesets and runs a 20 us transient operating point without a ramp, on Sparse
+(coepac/ready.py; the Python benches through the same module). The start is cheaper than the 300 us ramped
+run it replaces, because its step is set by the truncation error and not fixed at 0.1 us. A deck that moves
+to a second state by alterparam and reset gets one start for each state: a jump of vcmd by 0.4 V from the
+first state's nodesets left the channel in a state with 13.6 kohm transimpedance at typical, so the nodesets
+pick the second start's voltages once the parameter is near its second value.
 
 Bare capacitive electrode with compensation
 -------------------------------------------

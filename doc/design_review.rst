@@ -187,8 +187,8 @@ Review of the model, detectors and flow
        Its output rests low while unbiased, passes the sequencer's two-flop synchroniser, and is read in READY
        and DROP, where it removes the code, drops ready and raises a flag kept until pd next rises.
      - rows overload_trip_high and overload_trip_low (overload_detector at every corner); the sequencer
-       bench's overload cases. The cell is not in the channel yet (Design notes, Detectors and the transient
-       operating point), so make overload still shows code 511 unprotected and signoff/pending lists it
+       bench's overload cases; row overload_quiet_fullscale (transfer, the detector live at +-20 nA with vcmd
+       at both ends); make overload, code 511 with the sequencer and the detector (Recorded runs)
    * - R10
      - A model without the 200 kohm and 100 pF command filter is 10 % short of the transistors' membrane time
        constant at slow_cold.
@@ -212,14 +212,15 @@ Review of the model, detectors and flow
        2.875 V falling and 2.924 V rising, and rests at vdda low while it cannot decide. After a supply fault the
        sequencer stays in OFF until vdda_ok has been high for 128 consecutive cycles.
      - rows vdda_trip_falling, vdda_trip_rising, vdda_trip_mismatch and vdda_dip_delay (vdda_monitor); the
-       sequencer bench's supply cases (ripple, counted good time). The monitor is not in the channel yet, and
-       signoff/pending lists the dip
+       sequencer bench's supply cases (ripple, counted good time); make supply-events with the monitor in the
+       channel (Recorded runs)
    * - R13
      - Through the synchroniser and eight cycles of DROP, park closes 10 to 11 us after the fault, after a 10 us
        dip is over, and at vdda 2.0 V the park NMOS devices are off.
      - high
-     - Designed and run once at typical with both detectors in the channel: the monitor's output held the level
-       shifters of the code, park, reset and bias enable at their power-down state without the clock, and
-       with 10 um park PMOS devices and long second-stage holds the dip moved the electrode 34 mV on the
-       schematic (Design notes, Detectors and the transient operating point). Not in the channel yet.
-     - signoff/pending (vdda_dip); make supply-events shows the channel without the monitor
+     - The monitor's output holds the level shifters of the code, park, reset and bias enable at their
+       power-down state without the clock (a hold input on each shifter). The park PMOS devices are 10 um
+       wide, so they alone hold the electrode at vdda 2.0 V, and the amplifiers' second-stage holds and the
+       bias lines' pull-ups are long, so they fade over about a microsecond instead of kicking the parked
+       electrode through the Miller capacitors.
+     - make supply-events at typical and slow_cold (Recorded runs, Supply events)

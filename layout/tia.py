@@ -287,7 +287,7 @@ def build():
         tap("vss", 10, "p"), dummy_n, mirror("s3", "d2"), mirror("s4", "x"), tap("vss", 10, "p"),
         mirror("s4", "x"), mirror("s3", "d2"), dummy_n, tap("vss", 10, "p"),
         mos("nmosHV", 32, 2, 8, "x", ["vss", "out"] * 4 + ["vss"]), tap("vss", 4, "p"),
-        mos("nmosHV", 0.5, 0.6, 1, "en_n", ["x", "vss"]), tap("vss", 1, "p"),
+        mos("nmosHV", 0.5, 10, 1, "en_n", ["x", "vss"]), tap("vss", 1, "p"),
     ], ["vss", "s3", "s4", "d2", "x", "out"], ["d2", "x", "en_n", "vss"], x0)
 
     # degeneration and miller resistors, miller capacitor beside them

@@ -65,9 +65,9 @@ compare the Verilog-A model, fitted in the same run, with the transistors. `sign
 
 Figures in parentheses are printed beside rows that the specification sets at typical only. The two missed
 project rows come from the review of the first landing and from the crossings (Recorded runs), and both stay in
-`signoff/pending` with their figures. The overload detector and the supply monitor meet their rows as cells but
-are not in the channel yet (signoff/pending, and Design notes, Detectors and the transient operating point). The
-datasheet, doc/datasheet.rst, gives the same figures with their minimum and maximum over the corners.
+`signoff/pending` with their figures. The overload detector and the supply monitor meet their rows as cells and
+are in the channel; the benches about the ready state start from a plain transient for them (Design notes,
+Detectors and the transient operating point). The datasheet, doc/datasheet.rst, gives the same figures with their minimum and maximum over the corners.
 
 ### Other figures that the benches print
 
