@@ -1,35 +1,38 @@
 .subckt bias bias_en bias_en_n bias_ok ib1 ib2 ib3 ib4 ib5 ib6 vdda vss
 
 * beta multiplier core
-* unit nmos, long for supply rejection
-XMN1 nb nb vss vss sg13_hv_nmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* eight units against the unit diode
-XMN2 pb nb nr vss sg13_hv_nmos w=32u l=8u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
-* long 1:1 pmos mirror
-XMP1 nb pb vdda vdda sg13_hv_pmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* the core runs at 2 uA and each output unit copies half of it: at 1 uA the core's current rose 1.7 % with
+* vdda ramping at 0.18 V/us, and the start slow and cold at 3.6 V missed 10 us (Design notes, Bias start
+* on a rising supply)
+* two unit nmos, long for supply rejection
+XMN1 nb nb vss vss sg13_hv_nmos w=8u l=8u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+* sixteen units against the two-unit diode, the same 8:1
+XMN2 pb nb nr vss sg13_hv_nmos w=64u l=8u ng=16 ad=12.16p as=13.36p pd=70.08u ps=78.68u
+* long 1:1 pmos mirror, two units each
+XMP1 nb pb vdda vdda sg13_hv_pmos w=4u l=8u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 * same as XMP1
-XMP2 pb pb vdda vdda sg13_hv_pmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMP2 pb pb vdda vdda sg13_hv_pmos w=4u l=8u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 
 * degeneration
-* about 155 kohm in four segments, sets 1 uA at typical
-XR1 nr nr1 vss rppd w=0.5u l=66u
+* about 78 kohm in four segments, sets 2 uA at typical: twice the diode's width and half the resistance
+XR1 nr nr1 vss rppd w=0.5u l=33u
 * same as XR1
-XR2 nr1 nr2 vss rppd w=0.5u l=66u
+XR2 nr1 nr2 vss rppd w=0.5u l=33u
 * same as XR1
-XR3 nr2 nr3 vss rppd w=0.5u l=66u
+XR3 nr2 nr3 vss rppd w=0.5u l=33u
 * same as XR1
-XR4 nr3 vss vss rppd w=0.5u l=66u
+XR4 nr3 vss vss rppd w=0.5u l=33u
 
 * output mirrors
-* unit copy of XMN1, 1 uA into each amplifier
+* one unit, half of the two-unit XMN1, 1 uA into each amplifier
 XMO1 ib1 nbo vss vss sg13_hv_nmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* unit copy of XMN1
+* same as XMO1
 XMO2 ib2 nbo vss vss sg13_hv_nmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* unit copy of XMN1
+* same as XMO1
 XMO3 ib3 nbo vss vss sg13_hv_nmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* unit copy of XMN1
+* same as XMO1
 XMO4 ib4 nbo vss vss sg13_hv_nmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* unit copy of XMN1
+* same as XMO1
 XMO5 ib5 nbo vss vss sg13_hv_nmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * overload detector's line, same W/L at a quarter of the gate so the soft start keeps its pace
 XMO6 ib6 nbo vss vss sg13_hv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -45,9 +48,9 @@ Xsoft_b soft_a nbo vss rhigh w=0.5u l=50u
 Xsoft_cap nbo vss cap_cmim w=20u l=20u
 
 * start-up detector
-* copy of the core current into det
+* one unit of the two-unit pmos, half the core current into det
 XMPD det pb vdda vdda sg13_hv_pmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* eighth-current sink, so det rises only when the core runs
+* a sixteenth of the core current, so det rises only when the core runs
 XMND det nb vss vss sg13_hv_nmos w=0.5u l=8u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * 1.5 pF sets the bias_ok delay after the core starts
 XCD det vss cap_cmim w=31.6u l=31.6u

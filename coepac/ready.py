@@ -51,7 +51,7 @@ def value_at_zero(rest, name):
     raise deck.SimulationError(f"source {name}: cannot read its value at time zero from '{rest}'")
 
 
-def ramped(text, name):
+def ramped(text, name, ramp_us=RAMP_US, reltol="1e-3"):
     """The start deck: sources ramped from zero, a transient with uic to START_US, its end state written."""
     lines = joined(text)
     start = next((index for index, line in enumerate(lines) if line.strip().lower() == ".control"), None)
@@ -67,11 +67,12 @@ def ramped(text, name):
         if found:
             source, plus, minus, rest = found.groups()
             level = value_at_zero(rest, source)
-            line = f"{source} {plus} {minus} dc {level} pwl(0 0 {RAMP_US}u {level})"
+            line = f"{source} {plus} {minus} dc {level} pwl(0 0 {ramp_us:g}u {level})"
         body.append(line)
     # the start only places the nodesets; the bench's own operating point keeps the header's tolerance. At
     # 1e-3 the start took two thirds of the time and ended at the same voltages to five digits (offset, typical)
-    control = [".option reltol=1e-3", ".save v(imon)", ".control", f"tran {START_STEP_US}u {START_US}u uic", f"wrnodev {name}.ic", ".endc", ".end"]
+    tolerance = [f".option reltol={reltol}"] if reltol else []
+    control = [*tolerance, ".save v(imon)", ".control", f"tran {START_STEP_US}u {START_US}u uic", f"wrnodev {name}.ic", ".endc", ".end"]
     return "\n".join(body + control) + "\n"
 
 
@@ -95,12 +96,25 @@ def read_state(path):
     return nets
 
 
+# a start that stops with "timestep too small" is run again at the header's tolerance, then with a slower ramp;
+# the first that runs gives the state (mismatch samples stopped now and then at the first, CI of 1eefe18)
+ATTEMPTS = [(RAMP_US, "1e-3"), (RAMP_US, None), (2.5 * RAMP_US, None)]
+
+
 def start_state(text, name, folder=None, minutes=30):
     """Run the start deck made from a bench deck and return its end state."""
-    deck.run(ramped(text, name), name, minutes, folder)
     if folder is None:
         _, _, folder = deck.environment_paths()
-    return read_state(Path(folder) / f"{name}.ic")
+    problems = []
+    for ramp_us, reltol in ATTEMPTS:
+        try:
+            deck.run(ramped(text, name, ramp_us, reltol), name, minutes, folder)
+        except deck.SimulationError as error:
+            problems.append(str(error))
+            print(f"note: start at ramp {ramp_us:g} us, reltol {reltol or 'of the header'}: {error}", file=sys.stderr)
+            continue
+        return read_state(Path(folder) / f"{name}.ic")
+    raise deck.SimulationError(f"{name}: no start ran: {'; '.join(problems)}")
 
 
 def nodesets(state):

@@ -12,7 +12,13 @@ OP_TOLERANCE = 0.05
 SWEEP = "dec 25 1 100meg"
 # every deck starts from the end state of a plain transient from zero with the supplies ramped (coepac.ready),
 # with no ramp of its own, because a ramp would undo the start and leave the test cell's 100 pF far from rest
-TRANSIENT_OP_FROM_START = "optran 0 0 0 1u 400u 0"
+# no Newton iteration first: from the nodesets straight into the transient, as Newton left a start that
+# the transient could not leave (compensation loop at slow_cold, Design notes, Detectors and the transient
+# operating point)
+TRANSIENT_OP_FROM_START = "optran 1 0 0 1u 400u 0"
+# a ready set-up is the start's own circuit, so it is at rest already; the reset set-up moves the tia's output
+# through the closed switch; the test cell's 100 pF membrane takes the full 400 us above
+TRANSIENT_OP_SHORT = {"ready": "optran 1 0 0 1u 20u 0", "reset": "optran 1 0 0 1u 100u 0"}
 TAG = "probe"
 NGSPICE_MINUTES = 30
 
@@ -125,7 +131,7 @@ class Bench:
                   "Vcmd vcmd_source 0 {vref_level}",
                   *electrode, *load]
         lines += self.nodeset(setup)
-        lines += [".option keepopinfo", ".control", TRANSIENT_OP_FROM_START,
+        lines += [".option keepopinfo", ".control", TRANSIENT_OP_SHORT.get(setup, TRANSIENT_OP_FROM_START),
                   *control, ".endc", ".end"]
         return "\n".join(lines) + "\n"
 

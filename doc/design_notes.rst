@@ -233,6 +233,37 @@ to a second state by alterparam and reset gets one start for each state: a jump 
 first state's nodesets left the channel in a state with 13.6 kohm transimpedance at typical, so the nodesets
 pick the second start's voltages once the parameter is near its second value.
 
+Bias start on a rising supply
+-----------------------------
+Slow and cold at 3.6 V the ramped start of the startup bench missed its 10 us (10.0007 us, and 10.0015 us once
+the overload detector's line was added), because while vdda rose at 0.18 V/us the bias lines carried about
+2 % more than their final current and came within 2 % only as the ramp ended. An ammeter at the source of one
+output mirror (a copy of the bench, not kept) showed the mirror's own current 1.67 % high at the end of the ramp
+and the line 2.17 %, so most of the excess came from the core and not from the line's capacitance. Runs of the
+startup bench at slow_cold and 3.6 V on the bias cell's schematic:
+
+- a 40 us ramp instead of 20 us (bench only, no design change): 4.6 us;
+- 0.15 pF from pb to vdda, so that the pmos mirror's gate follows the supply without drawing its charge
+  through the diode: 10.001 us, no change;
+- the core at 2 uA (the degeneration at 110 kohm) with output mirrors of half width: 3.61 us, but the
+  narrower outputs gave 0.71 uA lines instead of 0.86 uA;
+- the core at 2 uA from two units in each core device and half the degeneration (78 kohm), with the unit
+  output mirrors unchanged, so each line copies exactly half the core: 3.64 us, lines 0.856 uA. Kept.
+
+With the last, the start takes 2.79, 3.61 and 2.83 us at typical, slow_cold and fast_hot (3.3 V) and 2.77,
+3.64 and 2.83 us at 3.6 V. The core draws 2 uA more from vdda. bias_ok still rises before the lines are within
+2 % at fast_hot (by 2.8 us) and at typical 3.6 V (0.33 us), which the sequencer's 16-cycle minimum covers.
+
+Park width: the dip against the wake-up
+---------------------------------------
+The park PMOS devices on tia_out and clamp were widened from 2 to 10 um so that they alone hold the electrode
+while vdda dips to 2.0 V. In the first CI run with the detectors in the channel (commit 1eefe18), the wake-up
+at slow_cold took 100.58 us against the specification's 100 us: after the release with vcmd at the high end,
+imon crept to its final value with a tail of some 30 us, close to the command filter's time constant, from the
+wider switches' charge at release. Wake bench at slow_cold on copies of the tree (schematic blocks, extracted
+core): 98.2 us with the 10 um switches and the bias change below, 98.2 us with the amplifiers' holds and the
+bias pull-ups short again (no effect), 59.0 us with 2 um switches, 72.4 us with 5 um. The switches are now 5 um.
+
 Bare capacitive electrode with compensation
 -------------------------------------------
 With 10 pF at in and no access resistance, the compensation loop's gain at high frequency is

@@ -8,51 +8,95 @@ pair's gm/ID come from the kit's models and the schematic of A1.
 
 Supply events (make supply-events)
 ----------------------------------
-The bench vdda_late powers vddd from the start and releases pd at 5 us, ramps vdda from 0 at 200 us to its corner
-level at 220 us, and dips it to 2.0 V from 450 us to 460 us while the channel is ready. The code is 143 at both
-corners and the electrode is the compensation test cell. The run starts from zero with no operating point (uic),
-the sequencer runs in d_cosim, the tia core is simulated from its extracted layout (capacitance only) and every
-other block from its schematic.
+The bench supply_events runs the whole channel from zero (uic) with the sequencer in d_cosim and both
+detectors in the channel. vdda and vddd rise over 2 us, pd falls at 5 us, the code is 143 and the electrode is
+the compensation test cell (10 Mohm, 100 pF). While the channel is ready, vdda dips to 2.0 V from 250 us to
+261 us (1 us edges); from 600 us to 900 us it ripples as a 40 kHz triangle between 2.70 and 3.05 V, across
+the monitor's trip points. The tia core is simulated from its extracted layout (capacitance only) and every
+other block from its schematic. Run of commit 1eefe18's tree before it was committed (make supply-events,
+21 December 2026); the excursion is the largest |in - vcmd|:
 
 .. list-table::
    :header-rows: 1
 
    * - corner
      - ready rises
-     - largest electrode excursion before 440 us
      - ready falls in the dip
-     - largest electrode excursion from 440 us
+     - ready again
+     - at rest before the dip
+     - in the dip, 249 to 300 us
+     - wake-up after the dip, 300 to 590 us
+     - ripple, 600 to 910 us
    * - typical
-     - 287.5 us
-     - 624 mV
-     - no
-     - 1024 mV
+     - 87.5 us
+     - 252.5 us
+     - 471.5 us
+     - 0.30 mV
+     - 47.9 mV
+     - 73.4 mV
+     - 36.6 mV
    * - slow_cold
-     - 291.5 us
-     - 624 mV
-     - no
-     - 882 mV
+     - 87.5 us
+     - 252.5 us
+     - 471.5 us
+     - 1.15 mV
+     - 50.1 mV
+     - 80.0 mV
+     - 50.0 mV
 
-The 624 mV before 440 us is reached 5 ns into the run at both corners, where the start from zero charges vcmd
-through its 1 kohm source ahead of the electrode. The node voltages quoted in the rest of this section come from a
-copy of the same run that also wrote them out. While vdda is absent nothing holds the electrode, because the park
-switches are driven from vdda. The electrode then sits at 0.52 to 0.57 V and the unpowered channel pulls vcmd down
-to 1.05 to 1.07 V through its source, so the electrode stays 0.50 to 0.53 V below vcmd until vdda arrives. The
-sequencer waits for bias_ok, so nothing opens before vdda is up. From the end of the ramp to ready the electrode
-stays within 48 mV of vcmd, and ready follows the ramp by 67.5 us at typical and 71.5 us at slow_cold.
-
-When ready rises and the code is applied, the membrane is still about 0.15 V below vref from the time without vdda.
-The compensation then drives the electrode up to 0.31 V (typical) and 0.33 V (slow_cold) above vcmd while the
-membrane recovers, with imon at the end of its swing. At slow_cold code 143 is alpha 0.93, beyond the damping limit
-there.
-
-The dip to 2.0 V is not seen by the start-up detector, so bias_ok and ready stay high, and the amplifiers, out of
-headroom, move the electrode. The largest excursion, 1.02 V at typical and 0.88 V at slow_cold, comes as vdda
-returns at 461 us. This misses the intent of the review finding R6. The supply-dip detector is a later block, and
-the item is listed in signoff/pending (vdda_dip).
+In the dip the monitor holds the level shifters within a microsecond, so the code is removed and the park
+switches close without the clock, and the sequencer goes to OFF through its synchroniser. The electrode then
+stays within 50 mV of vcmd, where without the monitor the same dip moved it by 1024 mV (typical) and 882 mV
+(slow_cold) in the previous release. The sequencer wakes the channel again only after vdda has been good for
+128 cycles; the wake-up moves the electrode by the wake excursion that signoff/pending lists (wake_excursion).
+Under the ripple the bias enable stays low (at most 1.7 mV) and ready does not rise again until the ripple has
+ended, so the channel is not re-woken every 94 us; the electrode, parked, moves by up to 50 mV with the supply.
 
 Codes beyond the damping limit (make overload)
 ----------------------------------------------
+The bench overload runs the whole channel from zero (uic) with the sequencer in d_cosim and the overload
+detector and supply monitor in the channel: pd falls at 5 us, the sequencer wakes the channel and applies code
+511 at ready, and vcmd steps by 50 mV at 120 us into the compensation test cell (10 Mohm, 100 pF). The tia core
+is simulated from its extracted layout (capacitance only) and every other block from its schematic. Run of
+commit 1eefe18's tree before it was committed (make overload, 21 December 2026):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ready rises
+     - overload flag rises
+     - clamp peak from vref
+     - electrode from vcmd, 280 to 300 us
+     - ready and flag at the end
+   * - typical
+     - 87.5 us
+     - 118.5 us
+     - 1184 mV
+     - -0.11 mV
+     - low, high
+   * - slow_cold
+     - 87.5 us
+     - 117.5 us
+     - 957 mV
+     - -0.24 mV
+     - low, high
+   * - fast_hot
+     - 87.5 us
+     - 123.5 us
+     - 1114 mV
+     - -0.13 mV
+     - low, high
+
+With code 511 the compensation loop runs away once ready rises; clamp leaves the detector's 455 mV window and
+the flag rises 30 to 36 us after ready, as the sequencer removes the code through its synchroniser, drops ready, and
+the electrode is back at vcmd within 0.25 mV at every corner, where without the detector it stayed up to 690 mV
+off. The flag stays high until pd next rises.
+
+The runs below are the previous release's (before the detectors were in the channel) and were not repeated:
+they hold the code from bench sources through 1 kohm, with no sequencer, so nothing can remove it, and they
+show the channel that the detector protects.
+
 The compensation bench measures the transimpedance at 1 Hz about the ready state, then holds the channel ready with
 the code applied from bench sources through 1 kohm, lets it settle for 3 ms as its operating point, and steps the
 command by 50 mV at 200 us of a 1.7 ms record. overload_code_511 applies code 511, and overload_alpha_95 the code
@@ -124,8 +168,8 @@ At code 511 the compensation loop has a gain above one, and the channel has no r
 sits against one bound of the summer's diode limiter while the membrane charges through the access resistance, then
 flips to the other bound. In the records the flips came 0.93 ms apart at fast_hot, and only one flip fell inside
 the 1.7 ms record at typical and at slow_cold. The electrode follows clamp and moves by up to 0.83 V from vcmd, and
-imon is driven to the ends of its swing. The limiter bounds the excursion, but not at the planned 0.55 V, and
-nothing removes the code yet. The overload detector is listed in signoff/pending (overload_detector).
+imon is driven to the ends of its swing. The limiter bounds the excursion, but not at the planned 0.55 V; in
+the channel with the sequencer, the overload detector removes the code (above).
 
 At alpha 0.95, past the damping limit, the channel is ready and the step rings. Clamp moves by up to 0.44 V from
 vcmd and ends within 0.5 mV of it, so the channel recovers without help.

@@ -60,3 +60,23 @@ def test_end_state_is_read_and_a_bad_line_is_an_error(tmp_path):
 def test_two_state_nodesets_pick_the_nearer_start():
     lines = ready.two_state_nodesets("vcmd_offset", ["-0.2", "0.2"], [{"in": 1.2, "x": 3.0}, {"in": 1.6}])
     assert lines == [".nodeset", "+ v(in)={abs(vcmd_offset-(0.2)) < abs(vcmd_offset-(-0.2)) ? 1.6 : 1.2}"]
+
+
+def test_a_start_that_stops_is_run_again_and_all_stopping_is_an_error(tmp_path, monkeypatch):
+    calls = []
+
+    def run(text, name, minutes, folder):
+        calls.append(text)
+        if len(calls) < 3:
+            raise deck.SimulationError("timestep too small")
+        (folder / f"{name}.ic").write_text(".ic v(in) = 1.4\n.ic v(imon) = 1.4\n")
+
+    monkeypatch.setattr(deck, "run", run)
+    assert ready.start_state(DECK, "bench_start", tmp_path) == {"in": 1.4, "imon": 1.4}
+    assert ".option reltol=1e-3" in calls[0] and ".option reltol" not in calls[1]
+    assert "pwl(0 0 50u {vdd})" in calls[2]
+
+    calls.clear()
+    monkeypatch.setattr(deck, "run", lambda *arguments: (_ for _ in ()).throw(deck.SimulationError("stopped")))
+    with pytest.raises(deck.SimulationError):
+        ready.start_state(DECK, "bench_start", tmp_path)
