@@ -105,15 +105,20 @@ def start_state(text, name, folder=None, minutes=30):
     """Run the start deck made from a bench deck and return its end state."""
     if folder is None:
         _, _, folder = deck.environment_paths()
-    problems = []
-    for ramp_us, reltol in ATTEMPTS:
+    # each attempt keeps its own deck and log, and the attempts are listed in NAME_attempts.txt, because the
+    # bench's output must hold only its figures
+    problems, record = [], Path(folder) / f"{name}_attempts.txt"
+    for number, (ramp_us, reltol) in enumerate(ATTEMPTS, 1):
+        attempt = name if number == 1 else f"{name}_attempt{number}"
+        setting = f"ramp {ramp_us:g} us, reltol {reltol or 'of the header'}"
         try:
-            deck.run(ramped(text, name, ramp_us, reltol), name, minutes, folder)
+            deck.run(ramped(text, attempt, ramp_us, reltol), attempt, minutes, folder)
         except deck.SimulationError as error:
-            problems.append(str(error))
-            print(f"note: start at ramp {ramp_us:g} us, reltol {reltol or 'of the header'}: {error}", file=sys.stderr)
+            problems.append(f"{attempt} ({setting}): {error}")
             continue
-        return read_state(Path(folder) / f"{name}.ic")
+        record.write_text("".join(f"stopped: {problem}\n" for problem in problems) + f"ran: {attempt} ({setting})\n")
+        return read_state(Path(folder) / f"{attempt}.ic")
+    record.write_text("".join(f"stopped: {problem}\n" for problem in problems))
     raise deck.SimulationError(f"{name}: no start ran: {'; '.join(problems)}")
 
 

@@ -227,8 +227,12 @@ Fix: the benches about the ready state (noise, bandwidth, linearity, offset, dif
 compensation fraction, stability, compensation, model) now start from a plain 400 us transient from zero
 with every source ramped in its waveform, whose end state ngspice writes (wrnodev); the bench's own deck then
 takes those node voltages as nodesets and runs a 20 us transient operating point without a ramp, on Sparse
-(coepac/ready.py; the Python benches through the same module). The start is cheaper than the 300 us ramped
-run it replaces, because its step is set by the truncation error and not fixed at 0.1 us. A deck that moves
+(coepac/ready.py; the Python benches through the same module). The start runs at a relative tolerance of
+1e-3: for the offset bench at typical it then took 22.6 s of CPU against 35.8 s at the header's 1e-4, and ended
+at the same node voltages to five digits; the bench deck after it took 9.2 s. In the first CI run with the
+starts, three of the thirty mismatch samples stopped in their start with "timestep too small" between 3 and
+12 us into the ramp; a start that stops is now run again at the header's tolerance, then with a 50 us ramp. A
+deck that moves
 to a second state by alterparam and reset gets one start for each state: a jump of vcmd by 0.4 V from the
 first state's nodesets left the channel in a state with 13.6 kohm transimpedance at typical, so the nodesets
 pick the second start's voltages once the parameter is near its second value.

@@ -3,8 +3,12 @@ Recorded runs
 
 These runs sit outside CI because no row of the specification reads them. They are run by make targets, and
 their results are kept here, failures too. Every channel figure comes from the tia core's extracted layout
-(capacitance only) with the other blocks as schematics, on the cells as they now stand. The gm/ID tables and the
-pair's gm/ID come from the kit's models and the schematic of A1.
+(capacitance only) with the other blocks as schematics. The gm/ID tables and the pair's gm/ID come from the kit's
+models and the schematic of A1. The supply events, the overload runs with the sequencer and the model records were
+run on this release's cells, with the overload detector and the supply monitor in the channel, and each names its
+tree. The open-loop overload runs, the damping limit, the crossings and the gm/ID tables come from earlier
+releases' cells, before the detectors were in the channel, the bias core was doubled and the park switches were
+resized, and were not repeated.
 
 Supply events (make supply-events)
 ----------------------------------
@@ -57,8 +61,8 @@ Codes beyond the damping limit (make overload)
 The bench overload runs the whole channel from zero (uic) with the sequencer in d_cosim and the overload
 detector and supply monitor in the channel: pd falls at 5 us, the sequencer wakes the channel and applies code
 511 at ready, and vcmd steps by 50 mV at 120 us into the compensation test cell (10 Mohm, 100 pF). The tia core
-is simulated from its extracted layout (capacitance only) and every other block from its schematic. Run of
-commit 1eefe18's tree before it was committed (make overload, 21 December 2026):
+is simulated from its extracted layout (capacitance only) and every other block from its schematic. Run on the
+tree of commit 51c5f13 (make overload, 21 December 2026):
 
 .. list-table::
    :header-rows: 1
@@ -71,25 +75,25 @@ commit 1eefe18's tree before it was committed (make overload, 21 December 2026):
      - ready and flag at the end
    * - typical
      - 87.5 us
-     - 118.5 us
-     - 1184 mV
-     - -0.11 mV
+     - 117.5 us
+     - 1115 mV
+     - -0.10 mV
      - low, high
    * - slow_cold
      - 87.5 us
      - 117.5 us
-     - 957 mV
+     - 1086 mV
      - -0.24 mV
      - low, high
    * - fast_hot
      - 87.5 us
-     - 123.5 us
-     - 1114 mV
-     - -0.13 mV
+     - 122.5 us
+     - 1088 mV
+     - -0.12 mV
      - low, high
 
 With code 511 the compensation loop runs away once ready rises; clamp leaves the detector's 455 mV window and
-the flag rises 30 to 36 us after ready, as the sequencer removes the code through its synchroniser, drops ready, and
+the flag rises 30 to 35 us after ready, as the sequencer removes the code through its synchroniser, drops ready, and
 the electrode is back at vcmd within 0.25 mV at every corner, where without the detector it stayed up to 690 mV
 off. The flag stays high until pd next rises.
 
@@ -527,8 +531,8 @@ Model records (make model-records)
 ----------------------------------
 The bench model_records fits the Verilog-A model at each corner from the same block simulations as the model
 bench (the channel with the tia core's extracted layout, capacitance only, and the other blocks as schematics),
-then sweeps the model alone. The fitted cards match those of the model bench in CI. The run was made on the
-sources of commit 1e1f5af, before the ready-state decks stopped their operating point at 300 us.
+then sweeps the model alone. The run was made on the tree of commit 51c5f13 (make model-records, 21 December
+2026), with the detectors in the channel; its alpha table matched the previous release's to the digits shown.
 
 The compensated membrane against alpha, test cell of 10 Mohm and 100 pF, 50 mV step. The formula's alpha_max =
 1 - 2 sqrt(tau_z/tau_a) uses the model's tau_z (the pole with the transistors' -3 dB point) and tau_a = 1 ms:
@@ -578,7 +582,7 @@ Input-referred noise density with 10 pF at in, in fA/rtHz, model beside the tran
    * - 1 Hz
      - 100.3 / 105.3
      - 74.3 / 77.7
-     - 153.8 / 162.6
+     - 153.7 / 162.6
    * - 10 Hz
      - 40.0 / 39.0
      - 30.9 / 30.2
@@ -588,21 +592,22 @@ Input-referred noise density with 10 pF at in, in fA/rtHz, model beside the tran
      - 22.5 / 22.6
      - 36.7 / 36.7
    * - 1 kHz
-     - 27.7 / 27.7
-     - 23.5 / 23.3
-     - 35.4 / 35.6
+     - 27.6 / 27.6
+     - 23.4 / 23.3
+     - 35.3 / 35.5
    * - 10 kHz
-     - 60.5 / 60.1
-     - 57.9 / 57.4
-     - 65.4 / 65.6
+     - 59.7 / 59.4
+     - 57.2 / 56.7
+     - 64.5 / 64.6
    * - 100 kHz
-     - 475 / 468
-     - 472 / 479
-     - 479 / 466
+     - 471 / 461
+     - 468 / 472
+     - 476 / 458
 
 The full spectra, 1 Hz to 100 kHz, are in model_noise_spectrum.txt of each corner's run folder.
 
 The nonlinearity over +-20 nA in 0.1 nA steps, at code 0 and at the code for 70 % with vcmd at vref + 0.2 V,
 is below 1e-13 % of full scale on imon and 1.4e-6 % on the electrode at every corner: the model is linear apart
 from the summer's limiter, which clamp does not reach in that range. The transistors' nonlinearity comes from the
-linearity bench (0.043, 0.088 and 0.016 % of full scale in CI), which the model cannot show.
+linearity bench (0.044, 0.087 and 0.017 % of full scale in the CI run of commit 51c5f13), which the model
+cannot show.

@@ -73,6 +73,9 @@ def test_a_start_that_stops_is_run_again_and_all_stopping_is_an_error(tmp_path, 
 
     monkeypatch.setattr(deck, "run", run)
     assert ready.start_state(DECK, "bench_start", tmp_path) == {"in": 1.4, "imon": 1.4}
+    attempts = (tmp_path / "bench_start_attempts.txt").read_text().splitlines()
+    assert [line.split(":")[0] for line in attempts] == ["stopped", "stopped", "ran"]
+    assert "bench_start_attempt3" in attempts[-1]
     assert ".option reltol=1e-3" in calls[0] and ".option reltol" not in calls[1]
     assert "pwl(0 0 50u {vdd})" in calls[2]
 

@@ -115,13 +115,13 @@ plots from the last `make test` and the damping and model records.
 
 | path | contents |
 |---|---|
-| cells/ | one subcircuit a file: bias, opamp_ln (A1), opamp (A3, A4, command buffer), opamp_out (A2), rf_array, tia, diffamp, mdac, summer, cmdamp, lshift, dshift, park, the channel top coepac, and the overload detector and supply monitor, which are not in the channel yet |
+| cells/ | one subcircuit a file: bias, opamp_ln (A1), opamp (A3, A4, command buffer), opamp_out (A2), rf_array, tia, diffamp, mdac, summer, cmdamp, lshift, dshift, park, overload (the overload detector), vdda_monitor (the supply monitor) and the channel top coepac |
 | layout/tia.py | the drawn tia core, on the kit's PCells; writes build/layout/tia.gds and, with --png, doc/tia_layout.png |
 | rtl/sequencer.sv | wake-up and power-down sequencer, with the overload and supply-fault handling |
 | model/coepac.va | Verilog-A model of the channel, fitted at each corner by the model bench (coepac/model.py) |
 | flow/ | the stock OpenROAD flow's configuration, constraints and hooks for the sequencer, and the picture script |
 | benches/ | ngspice decks; channel.inc holds the channel with the sequencer in d_cosim, ready.inc the channel held in its ready state for DC and AC decks, core.sp the tia core alone; sequencer/ holds the Icarus testbench and the behavioural channel model |
-| coepac/ | measurement code run after the decks (post.py, measure.py), the compensation, stability, model, flow, gm/ID and body-count command benches, the datasheet's plot generator, and deck handling |
+| coepac/ | measurement code run after the decks (post.py, measure.py), the compensation, stability, model, flow, gm/ID and body-count command benches, ready.py (the start of every bench about the ready state), the datasheet's plot generator, and deck handling |
 | tests/ | pytest tests of the measurement code; faults/ holds the planted faults |
 | signoff/ | coepac.toml (benches, cells, faults, the project's rows), tia.toml (the drawn core), the locked limits files, and pending |
 | records/ | crossings.toml, the crossing corners for make crossings, kept out of signoff/ so that CI does not run them |
@@ -138,6 +138,9 @@ plots from the last `make test` and the damping and model records.
 | bias_en, reset_n, park_n | 1.2 V logic in | | from the sequencer; all low in power-down |
 | code0 to code8 | 1.2 V logic in | | gated compensation code from the sequencer |
 | bias_ok | 1.2 V logic out | | high while the bias runs |
+| monitor_en | 1.2 V logic in | | from the sequencer; enables the supply monitor, which rests at "vdda low" while off |
+| overload | 1.2 V logic out | | high while clamp is more than about 455 mV from vref (overload detector) |
+| vdda_ok | 1.2 V logic out | | low while vdda is below about 2.875 V (2.924 V rising); while low, the channel's level shifters hold the code, park, reset and bias enable at their power-down state without the clock |
 | vdda, vddd, vss | supply | 3.3 V, 1.2 V, 0 V | vdda is rated 3.0 to 3.6 V; devices with the full rail across a gate use the kit's rated lengths |
 
 The sequencer's own ports are clk (1 MHz), rst_n, pd, code[8:0], ready and overload_flag, and toward the
