@@ -147,7 +147,7 @@ CI run named under the table. In the channel benches the tia core is its extract
 only) and every other block is a schematic with junction areas and estimated wire loads; the transient benches
 run the whole channel with the sequencer in d_cosim. The corners are typical (tt, 3.3 V, 27 C), slow_cold
 (ss, 3.0 V, 0 C, wcs passives) and fast_hot (ff, 3.6 V, 70 C, bcs passives); the minimum and maximum columns
-are the extremes over these three. The run is the clean-clone CI run of commit ea00dd0 on 2026-12-21.
+are the extremes over these three. The run is the clean-clone CI run of commit 721f50e on 2026-12-21.
 
 .. list-table::
    :header-rows: 1
@@ -167,32 +167,32 @@ are the extremes over these three. The run is the clean-clone CI run of commit e
      - transfer, extracted core
    * - full-scale error at +-20 nA, vcmd at both ends
      -
-     - 0.0012 %
+     - 0.0008 %
      - 0.070 %
      - at most 1 %
      - transfer, extracted core
    * - nonlinearity over +-20 nA, best-fit line
-     - 0.016 % FS
-     - 0.043 % FS
-     - 0.088 % FS
+     - 0.017 % FS
+     - 0.044 % FS
+     - 0.087 % FS
      - at most 0.2 % FS (stretch)
      - linearity, extracted core
    * - input noise, 10 Hz to 10 kHz, 10 pF at in
-     - 3.93 pA rms
-     - 4.25 pA rms
-     - 4.84 pA rms
+     - 3.89 pA rms
+     - 4.20 pA rms
+     - 4.79 pA rms
      - at most 8 pA (stretch 5 pA)
      - noise (.noise estimate), extracted core
    * - -3 dB bandwidth, 10 pF at in
      - 30.3 kHz
      - 44.7 kHz
-     - 69.5 kHz
+     - 69.3 kHz
      - at least 10 kHz
      - bandwidth, extracted core
    * - peaking of the transimpedance
      - 0 dB
      - 0.30 dB
-     - 1.27 dB
+     - 1.30 dB
      -
      - bandwidth, extracted core
    * - compensated membrane time constant, code for 70 % of 10 Mohm
@@ -208,69 +208,69 @@ are the extremes over these three. The run is the clean-clone CI run of commit e
      - at most 5 %
      - compensation, extracted core
    * - compensated fraction at the code for 70 %, mismatch (mean +- 3 sigma, 10 samples)
-     - 67.38 %
-     - 69.70 %
-     - 72.01 %
+     - 69.03 %
+     - 70.56 %
+     - 72.09 %
      -
      - compensation_fraction, extracted core, typical
    * - wake-up, pd falling to within 1 % of the final output, 10 nA
-     - 42.7 us
-     - 50.7 us
-     - 55.2 us
+     - 43.0 us
+     - 54.4 us
+     - 72.4 us
      - at most 100 us
      - wake, extracted core, sequencer
    * - electrode excursion at wake-up
-     - 109 mV
-     - 109 mV
-     - 138 mV
+     - 110 mV
+     - 110 mV
+     - 134 mV
      - at most 20 mV (project row, missed)
      - wake, extracted core
    * - active supply current, vdda and vddd
-     - 160.7 uA
-     - 194.2 uA
-     - 246.9 uA
+     - 164.7 uA
+     - 198.8 uA
+     - 253.4 uA
      - at most 230 uA at typical
      - transfer, extracted core
    * - power-down supply current at 70 C
-     - 0.0017 uA
-     - 0.010 uA
-     - 0.054 uA
+     - 0.0020 uA
+     - 0.011 uA
+     - 0.058 uA
      - at most 2 uA
      - powerdown, extracted core
    * - worst phase margin of the feedback loops
      - 53.7 deg
-     - 57.3 deg
-     - 60.7 deg
+     - 57.5 deg
+     - 60.9 deg
      - at least 45 deg
      - stability, extracted core
    * - bias start-up to within 2 %
-     - 1.85 us
-     - 3.68 us
-     - 4.94 us
+     - 2.79 us
+     - 2.79 us
+     - 3.61 us
      - at most 10 us
      - startup, schematic bias cell
    * - bias start-up, slow_cold at 3.6 V
      -
      -
-     - 10.0007 us
-     - at most 10 us (project row, missed)
+     - 3.64 us
+     - at most 10 us (project row)
      - startup, schematic bias cell
    * - clamp offset, mismatch (mean +- 3 sigma, 10 samples)
-     - -1.55 mV
-     - +0.21 mV
-     - +1.96 mV
+     - -2.16 mV
+     - -0.11 mV
+     - +1.95 mV
      - reported, no trim
      - offset, extracted core, typical
    * - imon at no input as input current, vcmd at vref - 0.2 V and + 0.2 V, mismatch (3 sigma range)
-     - -121 pA
+     - -122 pA
      -
-     - +132 pA
+     - +128 pA
      - reported
      - diffamp_error, extracted core, typical
    * - model against transistors, membrane time constant
      - 0.040 %
-     - 0.051 %
-     - 0.100 %
+     - 0.052 %
+     - 0.101 %
      - at most 10 %
      - model, model against extracted core
    * - model's membrane time constant
@@ -280,9 +280,9 @@ are the extremes over these three. The run is the clean-clone CI run of commit e
      - at most 400 us (project row)
      - model
    * - model's integrated input noise (transistors beside it)
-     - 3.94 pA (3.94)
-     - 4.25 pA (4.25)
-     - 4.85 pA (4.85)
+     - 3.90 pA (3.89)
+     - 4.20 pA (4.20)
+     - 4.79 pA (4.80)
      -
      - model
    * - overload detector trip, clamp - vref (cell alone)
@@ -291,6 +291,12 @@ are the extremes over these three. The run is the clean-clone CI run of commit e
      - +-457 mV
      - 340 to 550 mV (project rows)
      - overload_detector, schematic
+   * - overload detector trips at +-20 nA, vcmd at both ends, detector in the channel
+     -
+     - 0
+     - 0
+     - 0 (project row)
+     - transfer, extracted core
    * - supply monitor trip, falling and rising (cell alone)
      - 2.874 / 2.923 V
      - 2.875 / 2.924 V
@@ -439,7 +445,7 @@ Area
      - area
      - source
    * - tia core (A1, Rf string, Cf, reset switch)
-     - 43,136 um2 (152.1 um by 283.6 um)
+     - 43,151 um2 (152.1 um by 283.6 um)
      - drawn, layout/tia.py, signoff/tia.toml
    * - sequencer
      - 10,582 um2 of core, 247 cells

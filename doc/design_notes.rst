@@ -231,7 +231,10 @@ takes those node voltages as nodesets and runs a 20 us transient operating point
 1e-3: for the offset bench at typical it then took 22.6 s of CPU against 35.8 s at the header's 1e-4, and ended
 at the same node voltages to five digits; the bench deck after it took 9.2 s. In the first CI run with the
 starts, three of the thirty mismatch samples stopped in their start with "timestep too small" between 3 and
-12 us into the ramp; a start that stops is now run again at the header's tolerance, then with a 50 us ramp. A
+12 us into the ramp; a start that stops is now run again at the header's tolerance, then with a 50 us ramp, and
+the attempts are listed in the run folder (NAME_attempts.txt). In the CI run of commit 721f50e five of the forty
+mismatch starts (offset samples 5 and 7, the second start of diffamp_error samples 8 and 9, compensation_fraction
+sample 9) stopped at the first setting and ran at the header's tolerance; no start needed the slower ramp. A
 deck that moves
 to a second state by alterparam and reset gets one start for each state: a jump of vcmd by 0.4 V from the
 first state's nodesets left the channel in a state with 13.6 kohm transimpedance at typical, so the nodesets

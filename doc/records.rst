@@ -4,9 +4,9 @@ Recorded runs
 These runs sit outside CI because no row of the specification reads them. They are run by make targets, and
 their results are kept here, failures too. Every channel figure comes from the tia core's extracted layout
 (capacitance only) with the other blocks as schematics. The gm/ID tables and the pair's gm/ID come from the kit's
-models and the schematic of A1. The supply events, the overload runs with the sequencer and the model records were
+models and the schematic of A1. The supply events, the overload runs with the sequencer, the damping limit and the model records were
 run on this release's cells, with the overload detector and the supply monitor in the channel, and each names its
-tree. The open-loop overload runs, the damping limit, the crossings and the gm/ID tables come from earlier
+tree. The open-loop overload runs, the crossings and the gm/ID tables come from earlier
 releases' cells, before the detectors were in the channel, the bias core was doubled and the park switches were
 resized, and were not repeated.
 
@@ -17,8 +17,8 @@ detectors in the channel. vdda and vddd rise over 2 us, pd falls at 5 us, the co
 the compensation test cell (10 Mohm, 100 pF). While the channel is ready, vdda dips to 2.0 V from 250 us to
 261 us (1 us edges); from 600 us to 900 us it ripples as a 40 kHz triangle between 2.70 and 3.05 V, across
 the monitor's trip points. The tia core is simulated from its extracted layout (capacitance only) and every
-other block from its schematic. Run of commit 1eefe18's tree before it was committed (make supply-events,
-21 December 2026); the excursion is the largest |in - vcmd|:
+other block from its schematic. Run on the tree of commit 721f50e (make supply-events, 21 December 2026); the
+excursion is the largest |in - vcmd| in each window:
 
 .. list-table::
    :header-rows: 1
@@ -27,7 +27,7 @@ other block from its schematic. Run of commit 1eefe18's tree before it was commi
      - ready rises
      - ready falls in the dip
      - ready again
-     - at rest before the dip
+     - at rest before the dip, 230 to 249 us
      - in the dip, 249 to 300 us
      - wake-up after the dip, 300 to 590 us
      - ripple, 600 to 910 us
@@ -35,26 +35,57 @@ other block from its schematic. Run of commit 1eefe18's tree before it was commi
      - 87.5 us
      - 252.5 us
      - 471.5 us
-     - 0.30 mV
-     - 47.9 mV
-     - 73.4 mV
-     - 36.6 mV
+     - 0.41 mV
+     - 48.8 mV
+     - 99.9 mV
+     - 46.6 mV
    * - slow_cold
      - 87.5 us
      - 252.5 us
      - 471.5 us
-     - 1.15 mV
-     - 50.1 mV
-     - 80.0 mV
-     - 50.0 mV
+     - 1.52 mV
+     - 61.6 mV
+     - 107.7 mV
+     - 59.2 mV
 
 In the dip the monitor holds the level shifters within a microsecond, so the code is removed and the park
 switches close without the clock, and the sequencer goes to OFF through its synchroniser. The electrode then
-stays within 50 mV of vcmd, where without the monitor the same dip moved it by 1024 mV (typical) and 882 mV
+stays within 62 mV of vcmd, where without the monitor the same dip moved it by 1024 mV (typical) and 882 mV
 (slow_cold) in the previous release. The sequencer wakes the channel again only after vdda has been good for
-128 cycles; the wake-up moves the electrode by the wake excursion that signoff/pending lists (wake_excursion).
+128 cycles; that wake-up moves the electrode by the wake excursion that signoff/pending lists (wake_excursion).
 Under the ripple the bias enable stays low (at most 1.7 mV) and ready does not rise again until the ripple has
-ended, so the channel is not re-woken every 94 us; the electrode, parked, moves by up to 50 mV with the supply.
+ended, so the channel is not re-woken every 94 us; the electrode, parked, moves by up to 59 mV with the supply.
+
+The bench vdda_late powers vddd from the start and releases pd at 5 us, ramps vdda from 0 at 200 us to its level
+at 220 us, and dips it to 2.0 V from 450 us to 460 us while ready, with the same code, cell and netlist:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ready rises
+     - ready falls in the dip
+     - ready again
+     - largest excursion before 440 us
+     - largest excursion from 440 to 750 us
+   * - typical
+     - 295.5 us
+     - 452.5 us
+     - 671.5 us
+     - 497 mV, 5 ns into the run
+     - 212 mV, at 440 us
+   * - slow_cold
+     - 297.5 us
+     - 452.5 us
+     - 671.5 us
+     - 497 mV, 86 ns into the run
+     - 343 mV, at 750 us
+
+The excursion before 440 us is the start from zero, where vcmd charges through its 1 kohm source ahead of the
+electrode. The largest excursion from 440 us is not in the dip: at typical it is the compensated membrane still
+recovering at 440 us from the time without vdda before 220 us, and at slow_cold it is the same recovery after the
+re-wake at 671.5 us, at the end of the window. The run does not print the excursion within the dip alone; the
+supply_events bench above does.
 
 Codes beyond the damping limit (make overload)
 ----------------------------------------------
@@ -62,7 +93,7 @@ The bench overload runs the whole channel from zero (uic) with the sequencer in 
 detector and supply monitor in the channel: pd falls at 5 us, the sequencer wakes the channel and applies code
 511 at ready, and vcmd steps by 50 mV at 120 us into the compensation test cell (10 Mohm, 100 pF). The tia core
 is simulated from its extracted layout (capacitance only) and every other block from its schematic. Run on the
-tree of commit 51c5f13 (make overload, 21 December 2026):
+tree of commit 721f50e (make overload, 21 December 2026):
 
 .. list-table::
    :header-rows: 1
@@ -183,9 +214,9 @@ Damping limit (make damping)
 The compensation bench is run at every corner with the code for alpha 0.80, 0.85 and 0.90 of the 10 Mohm access
 resistance, and with 0.95 at fast_hot, where 0.90 is still overdamped. The specification's damping limit is
 alpha_max = 1 - 2 sqrt(tau_z/tau_a), with tau_a = 10 Mohm x 100 pF = 1 ms and tau_z = 1/(2 pi f3db) from the
-bandwidth bench at the same corner. The measured limit lies between the last alpha with 0 % overshoot and the first
+bandwidth bench at the same corner (CI run of commit 51c5f13). The measured limit lies between the last alpha with 0 % overshoot and the first
 with an overshoot above 0 %. Both benches simulate the tia core from its extracted layout (capacitance only) and
-every other block from its schematic.
+every other block from its schematic. Run on the tree of commit 721f50e (make damping, 21 December 2026).
 
 .. list-table::
    :header-rows: 1
@@ -206,10 +237,10 @@ every other block from its schematic.
      - 180 us
      - 0 %
    * - typical
-     - 0.898
+     - 0.899
      - 184
      - 145 us
-     - 2.45 %
+     - 2.46 %
    * - slow_cold
      - 0.798
      - 123
@@ -224,11 +255,11 @@ every other block from its schematic.
      - 0.902
      - 139
      - 167 us
-     - 8.60 %
+     - 8.61 %
    * - fast_hot
      - 0.799
      - 241
-     - 215 us
+     - 216 us
      - 0 %
    * - fast_hot
      - 0.849
@@ -258,21 +289,21 @@ every other block from its schematic.
      - 44.7 kHz
      - 3.56 us
      - 0.881
-     - 0.850 to 0.898
+     - 0.850 to 0.899
    * - slow_cold
      - 30.3 kHz
-     - 5.25 us
+     - 5.26 us
      - 0.855
      - 0.798 to 0.850
    * - fast_hot
-     - 69.5 kHz
-     - 2.29 us
+     - 69.3 kHz
+     - 2.30 us
      - 0.904
      - 0.899 to 0.949
 
 At typical and at fast_hot the formula falls inside the measured interval. At slow_cold the overshoot at 0.850 is
 only 0.008 % (the membrane passes its final value by 45 uV), so the response there is close to critical damping,
-and the formula's 0.855 lies just above the interval. The bandwidth bench shows 1.27 dB of peaking at fast_hot, so
+and the formula's 0.855 lies just above the interval. The bandwidth bench shows 1.30 dB of peaking at fast_hot, so
 the transimpedance there is not the single pole that the formula assumes.
 
 Crossings (make crossings)
@@ -531,7 +562,7 @@ Model records (make model-records)
 ----------------------------------
 The bench model_records fits the Verilog-A model at each corner from the same block simulations as the model
 bench (the channel with the tia core's extracted layout, capacitance only, and the other blocks as schematics),
-then sweeps the model alone. The run was made on the tree of commit 51c5f13 (make model-records, 21 December
+then sweeps the model alone. The run was made on the tree of commit 721f50e (make model-records, 21 December
 2026), with the detectors in the channel; its alpha table matched the previous release's to the digits shown.
 
 The compensated membrane against alpha, test cell of 10 Mohm and 100 pF, 50 mV step. The formula's alpha_max =

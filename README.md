@@ -30,56 +30,60 @@ drawn by `layout/tia.py`, and every channel bench simulates its extraction.
 ## Results
 
 The figures below were printed by `signoff run signoff/coepac.toml` and `signoff run signoff/tia.toml` in the
-clean-clone CI run of commit ea00dd0 on 2026-12-21. In every channel bench the tia core is its Magic extraction
+clean-clone CI run of commit 721f50e on 2026-12-21. In every channel bench the tia core is its Magic extraction
 (capacitance only) and the other blocks are schematics with junction areas and estimated wire loads. signoff's
 own lines call every row of this kind-models configuration "on the schematic", but each run's netlist holds the
 extracted core. The transient benches run the whole channel from a supply ramp with the sequencer in d_cosim
-under Icarus, and the small-signal decks hold the channel in its ready state (benches/ready.inc). The model rows
+under Icarus, and the small-signal decks hold the channel in its ready state (benches/ready.inc), reached by a
+plain transient from zero whose end state they take as nodesets (coepac/ready.py). The model rows
 compare the Verilog-A model, fitted in the same run, with the transistors. `signoff sim signoff/coepac.toml BENCH
 --corner CORNER` repeats one bench.
 
 | row | limit | typical | slow_cold | fast_hot | bench | source |
 |---|---|---|---|---|---|---|
 | transimpedance | 23.75 to 26.25 Mohm | 25.00 | (33.22) | (16.98) | transfer | extracted core |
-| full-scale error at +-20 nA, vcmd at both ends | at most 1 % | 0.0012 | 0.070 | 0.0013 | transfer | extracted core |
-| active supply current, vdda and vddd | at most 230 uA | 194.2 | (160.7) | (246.9) | transfer | extracted core |
-| input noise, 10 Hz to 10 kHz, 10 pF (.noise estimate) | at most 8 pA (stretch 5) | 4.25 | 3.93 | 4.84 | noise | extracted core |
-| -3 dB bandwidth | at least 10 kHz | 44.7 | 30.3 | 69.5 | bandwidth | extracted core |
+| full-scale error at +-20 nA, vcmd at both ends | at most 1 % | 0.0008 | 0.070 | 0.0018 | transfer | extracted core |
+| active supply current, vdda and vddd | at most 230 uA | 198.8 | (164.7) | (253.4) | transfer | extracted core |
+| input noise, 10 Hz to 10 kHz, 10 pF (.noise estimate) | at most 8 pA (stretch 5) | 4.20 | 3.89 | 4.79 | noise | extracted core |
+| -3 dB bandwidth | at least 10 kHz | 44.7 | 30.3 | 69.3 | bandwidth | extracted core |
 | membrane time constant, code for 70 % | at most 400 us | 324.6 | 332.8 | 314.6 | compensation | extracted core |
 | membrane overshoot | at most 5 % | 0 | 0 | 0 | compensation | extracted core |
-| wake-up to 1 %, 10 nA, vcmd at both ends | at most 100 us | 50.7 | 55.2 | 42.7 | wake | extracted core |
-| power-down current at 70 C | at most 2 uA | 0.010 | 0.0017 | 0.054 | powerdown | extracted core |
-| worst phase margin | at least 45 deg | 57.3 | 60.7 | 53.7 | stability | extracted core |
-| bias start-up to 2 % | at most 10 us | 3.68 | 4.94 | 1.85 | startup | schematic (bias cell) |
-| nonlinearity over +-20 nA (stretch) | at most 0.2 % FS | 0.043 | 0.088 | 0.016 | linearity | extracted core |
-| model against transistors, membrane time constant | at most 10 % | 0.051 | 0.100 | 0.040 | model | model against extracted core |
+| wake-up to 1 %, 10 nA, vcmd at both ends | at most 100 us | 54.4 | 72.4 | 43.0 | wake | extracted core |
+| power-down current at 70 C | at most 2 uA | 0.011 | 0.0020 | 0.058 | powerdown | extracted core |
+| worst phase margin | at least 45 deg | 57.5 | 60.9 | 53.7 | stability | extracted core |
+| bias start-up to 2 % | at most 10 us | 2.79 | 3.61 | 2.83 | startup | schematic (bias cell) |
+| nonlinearity over +-20 nA (stretch) | at most 0.2 % FS | 0.044 | 0.087 | 0.017 | linearity | extracted core |
+| model against transistors, membrane time constant | at most 10 % | 0.052 | 0.101 | 0.040 | model | model against extracted core |
 | sequencer bench failures and unknown outputs | 0 and 0 | 0 and 0 | | | sequencer | Icarus (RTL) |
 | sequencer routing violations, worst setup and hold slack | 0, at least 0, at least 0 | 0, 19.67 ns, 0.068 ns | | | flow | stock OpenROAD flow, slow and fast Liberty, 5 % derate |
-| electrode kick at wake-up (project row) | at most 20 mV | 109 (missed) | 138 (missed) | 130 (missed) | wake | extracted core |
-| bias start-up, slow_cold at 3.6 V (project row) | at most 10 us | | 10.0007 (missed) | | startup | schematic (bias cell) |
+| electrode kick at wake-up (project row) | at most 20 mV | 110 (missed) | 118 (missed) | 134 (missed) | wake | extracted core |
+| bias start-up, slow_cold at 3.6 V (project row) | at most 10 us | | 3.64 | | startup | schematic (bias cell) |
 | model's membrane time constant (project row) | at most 400 us | 324.4 | 332.4 | 314.5 | model | model |
 | overload detector trip, clamp - vref (project rows) | 340 to 550 mV | +455.1, -455.4 | +454.1, -454.5 | +457.0, -456.5 | overload_detector | schematic (cell alone) |
+| overload trips at +-20 nA, vcmd at both ends, detector in the channel (project row) | 0 | 0 | 0 | 0 | transfer | extracted core |
 | supply monitor trip, falling and rising (project rows) | 2.75 to 3.0 V, at most 3.0 V | 2.875, 2.924 | 2.874, 2.923 | 2.876, 2.925 | vdda_monitor | schematic (cell alone) |
 | supply monitor falling trip, 10 mismatch samples (project row) | 2.75 to 3.0 V | 2.871 to 2.890 | | | vdda_monitor | schematic (cell alone) |
 | supply monitor, dip start to good falling (project row) | at most 0.5 us | 0.32 | 0.17 | 0.44 | vdda_monitor | schematic (cell alone) |
 
-Figures in parentheses are printed beside rows that the specification sets at typical only. The two missed
-project rows come from the review of the first landing and from the crossings (Recorded runs), and both stay in
-`signoff/pending` with their figures. The overload detector and the supply monitor meet their rows as cells and
-are in the channel; the benches about the ready state start from a plain transient for them (Design notes,
-Detectors and the transient operating point). The datasheet, doc/datasheet.rst, gives the same figures with their minimum and maximum over the corners.
+Figures in parentheses are printed beside rows that the specification sets at typical only. The one missed
+project row, the electrode kick at wake-up, comes from the review of the first landing and stays in
+`signoff/pending` with its figures. The bias start slow and cold at 3.6 V, missed in the last release, is met
+since the bias core runs at 2 uA (Design notes, Bias start on a rising supply). The overload detector and the
+supply monitor meet their rows as cells and are in the channel; the benches about the ready state start from a
+plain transient for them (Design notes, Detectors and the transient operating point). The datasheet,
+doc/datasheet.rst, gives the same figures with their minimum and maximum over the corners.
 
 ### Other figures that the benches print
 
 | figure | typical | slow_cold | fast_hot | bench | source |
 |---|---|---|---|---|---|
 | gm/ID of A1's input pair | 13.6 /V | 15.3 /V | 11.6 /V | gmid | schematic opamp_ln |
-| drain current of each pair device | 8.33 uA | 6.86 uA | 10.65 uA | gmid | schematic opamp_ln |
-| TIA loop, reset loop and loop with the test cell, phase margin | 77.5, 57.3, 102.8 deg | 83.9, 60.7, 106.3 deg | 65.6, 54.2, 97.5 deg | stability | extracted core |
+| drain current of each pair device | 8.28 uA | 6.82 uA | 10.58 uA | gmid | schematic opamp_ln |
+| TIA loop, reset loop and loop with the test cell, phase margin | 77.3, 57.9, 102.6 deg | 83.9, 61.2, 106.1 deg | 65.4, 54.8, 97.3 deg | stability | extracted core |
 | compensation loop's peak gain at 70 % | 0.696 | 0.698 | 0.699 | stability | extracted core |
-| clamp against vcmd at both ends of its range | 0.19 mV | 0.30 mV | 0.25 mV | transfer | extracted core |
-| A2 load at +20 nA (estimated from node voltages) | 13.0 uA | 17.1 uA | 9.0 uA | transfer | extracted core |
-| bias block's own power-down current at 70 C | 0.011 nA | 0.0034 nA | 0.065 nA | powerdown | extracted core |
+| clamp against vcmd at both ends of its range | 0.19 mV | 0.30 mV | 0.26 mV | transfer | extracted core |
+| A2 load at +20 nA (estimated from node voltages) | 12.0 uA | 16.1 uA | 8.0 uA | transfer | extracted core |
+| bias block's own power-down current at 70 C | 0.016 nA | 0.0051 nA | 0.093 nA | powerdown | extracted core |
 
 The gm/ID of the pair is about 55 % of the 4 um PMOS's weak-inversion value at each corner (Recorded runs,
 gm/ID), so the pair sits in moderate inversion, with an inversion coefficient near 1.6. The runs kept outside CI
@@ -150,10 +154,12 @@ channel bias_ok, overload and vdda_ok in and monitor_en out, as in `rtl/sequence
 
 ## Run time
 
-The clean-clone CI run of commit ea00dd0 took 821 s (14 minutes) on 8 cores and 92.7 CPU minutes (91.7 minutes
-of user time and 1.0 of system time, printed by `.ci/run`). signoff/tia.toml takes under a minute, the channel's
-rows 10.5 minutes and its planted faults 2.5. The longest single runs are the noise bench at slow_cold, about 6
-minutes, whose transient operating point takes 100 ns steps (Design notes, Transient operating point in larger
-steps), the transfer bench, about 5.5 minutes a corner, and the stability bench, 3 to 5 minutes a corner, all
-with the other benches sharing the cores. The model bench takes 1.3 to 2.1 CPU minutes a corner and the
-sequencer's flow about 2. On 2 cores the same work needs about 50 minutes.
+The clean-clone CI run of commit 51c5f13, alone on the machine, took 662 s (11 minutes) on 8 cores and 70.6 CPU
+minutes (69.8 minutes of user time and 0.9 of system time, printed by `.ci/run`); it stopped only on the pending
+row of the bias start, which that commit met and commit 721f50e removed. The clean-clone run of 721f50e passed in
+994 s and 102 CPU minutes, with the recorded runs of the same release sharing the machine for its first minutes.
+In the run of 51c5f13 the channel's rows took 8 minutes and its planted faults 2.4; signoff/tia.toml takes under
+a minute. In the run of 721f50e the longest single runs were the transfer bench, about 8.5 minutes a corner, and
+the wake bench, about 5 minutes a corner, with the other benches sharing the cores. Each bench about the ready
+state first runs its start, a 400 us transient from zero (22.6 s of CPU for the offset bench at typical, run
+alone). From the CPU time, 2 cores would need about 35 to 40 minutes; that was not run.
