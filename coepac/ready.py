@@ -20,7 +20,9 @@ from pathlib import Path
 from coepac import deck, post
 
 RAMP_US = 20
-START_US = 400
+# the nodesets only need to lie near the ready state, whose operating point the bench then finds itself: a 200 us
+# start gave the offset, linearity and noise figures of a 400 us start to every printed digit at all three corners
+START_US = 200
 START_STEP_US = 1
 # a net that only resistors touch takes no nodeset under KLU, so the bench deck runs on Sparse
 SOLVER = ".option sparse"

@@ -224,7 +224,7 @@ plus a pwl from zero over 20 us, uic) runs to the ready state, as does an operat
 state. ngspice's own ramp (optran, or the rampup option on a plain transient) fails from the same start.
 
 Fix: the benches about the ready state (noise, bandwidth, linearity, offset, difference amplifier error,
-compensation fraction, stability, compensation, model) now start from a plain 400 us transient from zero
+compensation fraction, stability, compensation, model) now start from a plain 200 us transient from zero
 with every source ramped in its waveform, whose end state ngspice writes (wrnodev); the bench's own deck then
 takes those node voltages as nodesets and runs a 20 us transient operating point without a ramp, on Sparse
 (coepac/ready.py; the Python benches through the same module). The start runs at a relative tolerance of
@@ -311,3 +311,11 @@ figures came out the same to the printed digits, and the mismatch figures moved 
 and 0.4 pA (diffamp error). The linearity deck's nonlinearity at slow_cold rose from 0.088 to 0.241 % of full
 scale, because its sweep starts at -20 nA from that operating point before the channel has settled, so the
 linearity deck keeps 400 us. That run took 835 s and 93.2 CPU minutes.
+
+With the detectors in the channel and the starts of coepac/ready.py, the clean-clone CI run of commit 51c5f13,
+alone on the machine, took 662 s and 70.6 CPU minutes, but the run of commit 3078259, also alone and with the same
+benches but for the retried starts, took 1008 s and 106.5 CPU minutes: every bench ran about 1.5 times slower, so
+the machine's own speed moved by that much between the two. To keep a margin, the channel's clock now has 50 ns
+edges in place of 5 ns (the power-down bench at typical took 148 s against 168 s, with the same figures to the
+printed digits), and the starts run 200 us in place of 400 us (the offset, linearity and noise figures of all
+three corners came out the same to every printed digit).

@@ -32,7 +32,7 @@ def test_start_deck_keeps_subcircuits_and_replaces_the_analyses():
     text = ready.ramped(DECK, "bench_start")
     assert ".ends" in text
     assert ".tran 0.2u" not in text and "optran" not in text and "ac lin" not in text
-    assert "tran 1u 400u uic" in text and "wrnodev bench_start.ic" in text
+    assert f"tran 1u {ready.START_US}u uic" in text and "wrnodev bench_start.ic" in text
     assert text.rstrip().endswith(".end")
 
 

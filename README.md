@@ -161,5 +161,4 @@ row of the bias start, which that commit met and commit 721f50e removed. The cle
 In the run of 51c5f13 the channel's rows took 8 minutes and its planted faults 2.4; signoff/tia.toml takes under
 a minute. In the run of 721f50e the longest single runs were the transfer bench, about 8.5 minutes a corner, and
 the wake bench, about 5 minutes a corner, with the other benches sharing the cores. Each bench about the ready
-state first runs its start, a 400 us transient from zero (22.6 s of CPU for the offset bench at typical, run
-alone). From the CPU time, 2 cores would need about 35 to 40 minutes; that was not run.
+state first runs its start, a 200 us transient from zero. From the CPU time, 2 cores would need about 35 to 40 minutes; that was not run.
