@@ -147,7 +147,7 @@ CI run named under the table. In the channel benches the tia core is its extract
 only) and every other block is a schematic with junction areas and estimated wire loads; the transient benches
 run the whole channel with the sequencer in d_cosim. The corners are typical (tt, 3.3 V, 27 C), slow_cold
 (ss, 3.0 V, 0 C, wcs passives) and fast_hot (ff, 3.6 V, 70 C, bcs passives); the minimum and maximum columns
-are the extremes over these three. The run is the clean-clone CI run of commit 721f50e on 2026-12-21.
+are the extremes over these three. The run is the clean-clone CI run of commit 9ee03f2 on 2026-12-21.
 
 .. list-table::
    :header-rows: 1
@@ -216,7 +216,7 @@ are the extremes over these three. The run is the clean-clone CI run of commit 7
    * - wake-up, pd falling to within 1 % of the final output, 10 nA
      - 43.0 us
      - 54.4 us
-     - 72.4 us
+     - 72.5 us
      - at most 100 us
      - wake, extracted core, sequencer
    * - electrode excursion at wake-up

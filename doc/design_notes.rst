@@ -318,4 +318,8 @@ benches but for the retried starts, took 1008 s and 106.5 CPU minutes: every ben
 the machine's own speed moved by that much between the two. To keep a margin, the channel's clock now has 50 ns
 edges in place of 5 ns (the power-down bench at typical took 148 s against 168 s, with the same figures to the
 printed digits), and the starts run 200 us in place of 400 us (the offset, linearity and noise figures of all
-three corners came out the same to every printed digit).
+three corners came out the same to every printed digit). The clean-clone CI run of commit 9ee03f2, alone on the
+machine, still took 1073 s and 110.1 CPU minutes: the transfer bench ran about 17 % faster than in the run of
+3078259, and other benches slower. Not mended: the budget is not met on the machine as it runs now. The
+largest single item is the transfer bench, 1.2 ms of the whole channel at each corner with 100 us current
+levels, whose readings take the last 40 us of each level; shorter levels are the next change to try.

@@ -30,7 +30,7 @@ drawn by `layout/tia.py`, and every channel bench simulates its extraction.
 ## Results
 
 The figures below were printed by `signoff run signoff/coepac.toml` and `signoff run signoff/tia.toml` in the
-clean-clone CI run of commit 721f50e on 2026-12-21. In every channel bench the tia core is its Magic extraction
+clean-clone CI run of commit 9ee03f2 on 2026-12-21. In every channel bench the tia core is its Magic extraction
 (capacitance only) and the other blocks are schematics with junction areas and estimated wire loads. signoff's
 own lines call every row of this kind-models configuration "on the schematic", but each run's netlist holds the
 extracted core. The transient benches run the whole channel from a supply ramp with the sequencer in d_cosim
@@ -42,13 +42,13 @@ compare the Verilog-A model, fitted in the same run, with the transistors. `sign
 | row | limit | typical | slow_cold | fast_hot | bench | source |
 |---|---|---|---|---|---|---|
 | transimpedance | 23.75 to 26.25 Mohm | 25.00 | (33.22) | (16.98) | transfer | extracted core |
-| full-scale error at +-20 nA, vcmd at both ends | at most 1 % | 0.0008 | 0.070 | 0.0018 | transfer | extracted core |
+| full-scale error at +-20 nA, vcmd at both ends | at most 1 % | 0.0008 | 0.070 | 0.0013 | transfer | extracted core |
 | active supply current, vdda and vddd | at most 230 uA | 198.8 | (164.7) | (253.4) | transfer | extracted core |
 | input noise, 10 Hz to 10 kHz, 10 pF (.noise estimate) | at most 8 pA (stretch 5) | 4.20 | 3.89 | 4.79 | noise | extracted core |
 | -3 dB bandwidth | at least 10 kHz | 44.7 | 30.3 | 69.3 | bandwidth | extracted core |
 | membrane time constant, code for 70 % | at most 400 us | 324.6 | 332.8 | 314.6 | compensation | extracted core |
 | membrane overshoot | at most 5 % | 0 | 0 | 0 | compensation | extracted core |
-| wake-up to 1 %, 10 nA, vcmd at both ends | at most 100 us | 54.4 | 72.4 | 43.0 | wake | extracted core |
+| wake-up to 1 %, 10 nA, vcmd at both ends | at most 100 us | 54.4 | 72.5 | 43.0 | wake | extracted core |
 | power-down current at 70 C | at most 2 uA | 0.011 | 0.0020 | 0.058 | powerdown | extracted core |
 | worst phase margin | at least 45 deg | 57.5 | 60.9 | 53.7 | stability | extracted core |
 | bias start-up to 2 % | at most 10 us | 2.79 | 3.61 | 2.83 | startup | schematic (bias cell) |
@@ -154,11 +154,14 @@ channel bias_ok, overload and vdda_ok in and monitor_en out, as in `rtl/sequence
 
 ## Run time
 
-The clean-clone CI run of commit 51c5f13, alone on the machine, took 662 s (11 minutes) on 8 cores and 70.6 CPU
-minutes (69.8 minutes of user time and 0.9 of system time, printed by `.ci/run`); it stopped only on the pending
-row of the bias start, which that commit met and commit 721f50e removed. The clean-clone run of 721f50e passed in
-994 s and 102 CPU minutes, with the recorded runs of the same release sharing the machine for its first minutes.
-In the run of 51c5f13 the channel's rows took 8 minutes and its planted faults 2.4; signoff/tia.toml takes under
-a minute. In the run of 721f50e the longest single runs were the transfer bench, about 8.5 minutes a corner, and
-the wake bench, about 5 minutes a corner, with the other benches sharing the cores. Each bench about the ready
-state first runs its start, a 200 us transient from zero. From the CPU time, 2 cores would need about 35 to 40 minutes; that was not run.
+The clean-clone CI run of commit 9ee03f2, alone on the machine, took 1073 s (18 minutes) on 8 cores and 110.1 CPU
+minutes (108.7 minutes of user time and 1.4 of system time, printed by `.ci/run`): under the 30 minutes, but over
+the 100 CPU minutes that CI may take. The same benches took 70.6 CPU minutes and 662 s in the clean-clone run of
+commit 51c5f13, also alone on the machine, and 106.5 CPU minutes in the run of commit 3078259: every bench ran
+about 1.5 times slower in the later runs, so the machine's speed moved by that much, and the two changes made
+for CPU time in 9ee03f2 (Design notes, CI over its CPU budget) did not show against it. The budget is not met on
+the machine as it ran last. In the run of 9ee03f2 the channel's rows took 12.3 minutes and its planted faults 5,
+signoff/tia.toml under a minute; the longest single runs were the transfer bench, about 6.5 minutes a corner,
+and the wake bench, about 4 minutes a corner, with the other benches sharing the cores. Each bench about the
+ready state first runs its start, a 200 us transient from zero. From the CPU time, 2 cores would need about 55
+to 60 minutes; that was not run.
