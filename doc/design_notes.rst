@@ -320,6 +320,7 @@ edges in place of 5 ns (the power-down bench at typical took 148 s against 168 s
 printed digits), and the starts run 200 us in place of 400 us (the offset, linearity and noise figures of all
 three corners came out the same to every printed digit). The clean-clone CI run of commit 9ee03f2, alone on the
 machine, still took 1073 s and 110.1 CPU minutes: the transfer bench ran about 17 % faster than in the run of
-3078259, and other benches slower. Not mended: the budget is not met on the machine as it runs now. The
+3078259, and other benches slower. The next run, of commit 8920fa5 (docs only), took 878 s and 89.0 CPU
+minutes with the same figures. Not mended: the margin to the budget is small on this machine. The
 largest single item is the transfer bench, 1.2 ms of the whole channel at each corner with 100 us current
 levels, whose readings take the last 40 us of each level; shorter levels are the next change to try.

@@ -154,14 +154,13 @@ channel bias_ok, overload and vdda_ok in and monitor_en out, as in `rtl/sequence
 
 ## Run time
 
-The clean-clone CI run of commit 9ee03f2, alone on the machine, took 1073 s (18 minutes) on 8 cores and 110.1 CPU
-minutes (108.7 minutes of user time and 1.4 of system time, printed by `.ci/run`): under the 30 minutes, but over
-the 100 CPU minutes that CI may take. The same benches took 70.6 CPU minutes and 662 s in the clean-clone run of
-commit 51c5f13, also alone on the machine, and 106.5 CPU minutes in the run of commit 3078259: every bench ran
-about 1.5 times slower in the later runs, so the machine's speed moved by that much, and the two changes made
-for CPU time in 9ee03f2 (Design notes, CI over its CPU budget) did not show against it. The budget is not met on
-the machine as it ran last. In the run of 9ee03f2 the channel's rows took 12.3 minutes and its planted faults 5,
-signoff/tia.toml under a minute; the longest single runs were the transfer bench, about 6.5 minutes a corner,
-and the wake bench, about 4 minutes a corner, with the other benches sharing the cores. Each bench about the
-ready state first runs its start, a 200 us transient from zero. From the CPU time, 2 cores would need about 55
-to 60 minutes; that was not run.
+The clean-clone CI run of commit 8920fa5, alone on the machine, took 878 s (15 minutes) on 8 cores and 89.0 CPU
+minutes (87.8 minutes of user time and 1.2 of system time, printed by `.ci/run`), and printed the same figures
+as the run of commit 9ee03f2 that the tables above come from. The CPU time of the same benches moved a lot
+between runs on this machine: 70.6 CPU minutes for commit 51c5f13, 106.5 for 3078259, 110.1 for 9ee03f2 (over
+the 100 that CI may take) and 89.0 for 8920fa5, with every bench slower or faster together, so the margin to
+the budget is small (Design notes, CI over its CPU budget). In the run of 9ee03f2 the channel's rows took 12.3
+minutes and its planted faults 5, signoff/tia.toml under a minute; the longest single runs were the transfer
+bench, about 6.5 minutes a corner, and the wake bench, about 4 minutes a corner, with the other benches sharing
+the cores. Each bench about the ready state first runs its start, a 200 us transient from zero. From the CPU
+time, 2 cores would need about 45 to 60 minutes; that was not run.
