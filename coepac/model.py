@@ -206,9 +206,7 @@ def _vddd():
 
 def _channel(bench, title, setup, load, control):
     text = bench.deck(title, setup, load=load, control=control).replace("Coepac stability:", "Coepac model:", 1)
-    if bench.start is not None:
-        text = text.replace(stability.TRANSIENT_OP_FROM_START, NEWTON_OP, 1)
-    return text
+    return text.replace(stability.TRANSIENT_OP_FROM_START, NEWTON_OP, 1)
 
 
 def _run(bench, name, text):

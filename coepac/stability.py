@@ -11,10 +11,9 @@ VREF = 1.4
 OP_TOLERANCE = 0.05
 SWEEP = "dec 25 1 100meg"
 # every deck starts from the end state of a plain transient from zero with the supplies ramped (coepac.ready),
-# with no ramp of its own, because a ramp would undo the start and leave the test cell's 100 pF far from rest
-# no Newton iteration first: from the nodesets straight into the transient, as Newton left a start that
-# the transient could not leave (compensation loop at slow_cold, Design notes, Detectors and the transient
-# operating point)
+# and goes from those nodesets straight into a transient with no ramp: a ramp would undo the start, and a
+# Newton iteration first left a start that the transient could not leave (compensation loop at slow_cold,
+# Design notes, Detectors and the transient operating point)
 TRANSIENT_OP_FROM_START = "optran 1 0 0 1u 400u 0"
 # a ready set-up is the start's own circuit, so it is at rest already; the reset set-up moves the tia's output
 # through the closed switch; the test cell's 100 pF membrane takes the full 400 us above
@@ -264,8 +263,6 @@ class Bench:
         log = self.simulate(name, self.deck(f"{run}, {injection} injection", setup, probe, control=control))
         op = self.read_op(log, self.folder / f"{name}.log")
         self.check_op(op, name)
-        if self.start is None and setup == "ready":
-            self.start_from(read_node_voltages(self.folder / f"{name}_op.raw"))
         _, frequency, vectors = loopgain.read_wrdata(self.folder / data)
         return frequency, vectors, op
 
