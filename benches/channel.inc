@@ -12,9 +12,11 @@ Vref vref_source 0 {vref_level}
 Rref vref_source vref 10
 Rcmd vcmd_source vcmd 1k
 
-* logic inputs: 1 MHz clock, reset released at 1 us. The clock's 50 ns edges cost the simulator less than 5 ns
-* edges at each of its four corners a cycle (power-down bench at typical: 148 s against 168 s, same figures)
-Vclk clk 0 pulse(0 {vddd} 0.5u 50n 50n 450n 1u)
+* logic inputs: 1 MHz clock, reset released at 1 us. The clock is a sine through the bridge's threshold, rising
+* through it at 0.25 us and every microsecond after, because a pulse source's four corners each cycle held the
+* simulator to small steps for the whole run (transfer bench to 400 us at typical: 99 s against 164 s of CPU).
+* The bridge sees an edge at the first time point past the threshold, so decks keep their largest step at 0.2 us
+Vclk clk 0 sin({vddd/2} {vddd/2} 1meg 0.25u)
 Vrst rst_n 0 pwl(0 0 1u 0 1.005u {vddd})
 Vcode8 code8 0 {vddd*(floor(code/256)-2*floor(code/512))}
 Vcode7 code7 0 {vddd*(floor(code/128)-2*floor(code/256))}

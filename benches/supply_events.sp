@@ -27,7 +27,7 @@ Cmembrane membrane vref 100p
 Rmembrane membrane vref 10g
 
 .save in vcmd ready bias_en vdda_ok xdut.clamp vdda
-.tran 0.5u 1150u uic
+.tran 0.5u 1150u 0 0.2u uic
 
 .control
 run

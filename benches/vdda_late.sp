@@ -23,7 +23,7 @@ Cmembrane membrane vref 100p
 Rmembrane membrane vref 10g
 
 .save in vcmd ready bias_ok xdut.clamp
-.tran 0.5u 750u uic
+.tran 0.5u 750u 0 0.2u uic
 
 .control
 run

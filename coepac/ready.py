@@ -53,7 +53,7 @@ def value_at_zero(rest, name):
     raise deck.SimulationError(f"source {name}: cannot read its value at time zero from '{rest}'")
 
 
-def ramped(text, name, ramp_us=RAMP_US, reltol="1e-3"):
+def ramped(text, name, ramp_us=RAMP_US, tolerance="reltol=1e-3"):
     """The start deck: sources ramped from zero, a transient with uic to START_US, its end state written."""
     lines = joined(text)
     start = next((index for index, line in enumerate(lines) if line.strip().lower() == ".control"), None)
@@ -71,10 +71,9 @@ def ramped(text, name, ramp_us=RAMP_US, reltol="1e-3"):
             level = value_at_zero(rest, source)
             line = f"{source} {plus} {minus} dc {level} pwl(0 0 {ramp_us:g}u {level})"
         body.append(line)
-    # the start only places the nodesets; the bench's own operating point keeps the header's tolerance. At
-    # 1e-3 the start took two thirds of the time and ended at the same voltages to five digits (offset, typical)
-    tolerance = [f".option reltol={reltol}"] if reltol else []
-    control = [*tolerance, ".save v(imon)", ".control", f"tran {START_STEP_US}u {START_US}u uic", f"wrnodev {name}.ic", ".endc", ".end"]
+    # the start only places the nodesets; the bench's own operating point keeps the header's tolerance
+    options = [f".option {tolerance}"] if tolerance else []
+    control = [*options, ".save v(imon)", ".control", f"tran {START_STEP_US}u {START_US}u uic", f"wrnodev {name}.ic", ".endc", ".end"]
     return "\n".join(body + control) + "\n"
 
 
@@ -98,9 +97,12 @@ def read_state(path):
     return nets
 
 
-# a start that stops with "timestep too small" is run again at the header's tolerance, then with a slower ramp;
-# the first that runs gives the state (mismatch samples stopped now and then at the first, CI of 1eefe18)
-ATTEMPTS = [(RAMP_US, "1e-3"), (RAMP_US, None), (2.5 * RAMP_US, None)]
+# a start that stops with "timestep too small" is run again with smaller steps, at the header's tolerance, then
+# with a slower ramp; the first that runs gives the state (mismatch samples stopped now and then at reltol 1e-3,
+# CI of 1eefe18). At reltol 1e-3 the start took two thirds of the time of the header's 1e-4 and ended at the same
+# voltages to five digits (offset, typical); trtol 20 halved it again and moved no net by more than 0.1 mV
+# (noise start at typical: 13.7 s against 25.2 s of CPU)
+ATTEMPTS = [(RAMP_US, "reltol=1e-3 trtol=20"), (RAMP_US, "reltol=1e-3"), (RAMP_US, None), (2.5 * RAMP_US, None)]
 
 
 def start_state(text, name, folder=None, minutes=30):
@@ -110,11 +112,11 @@ def start_state(text, name, folder=None, minutes=30):
     # each attempt keeps its own deck and log, and the attempts are listed in NAME_attempts.txt, because the
     # bench's output must hold only its figures
     problems, record = [], Path(folder) / f"{name}_attempts.txt"
-    for number, (ramp_us, reltol) in enumerate(ATTEMPTS, 1):
+    for number, (ramp_us, tolerance) in enumerate(ATTEMPTS, 1):
         attempt = name if number == 1 else f"{name}_attempt{number}"
-        setting = f"ramp {ramp_us:g} us, reltol {reltol or 'of the header'}"
+        setting = f"ramp {ramp_us:g} us, {tolerance or 'tolerance of the header'}"
         try:
-            deck.run(ramped(text, attempt, ramp_us, reltol), attempt, minutes, folder)
+            deck.run(ramped(text, attempt, ramp_us, tolerance), attempt, minutes, folder)
         except deck.SimulationError as error:
             problems.append(f"{attempt} ({setting}): {error}")
             continue

@@ -67,17 +67,18 @@ def test_a_start_that_stops_is_run_again_and_all_stopping_is_an_error(tmp_path, 
 
     def run(text, name, minutes, folder):
         calls.append(text)
-        if len(calls) < 3:
+        if len(calls) < 4:
             raise deck.SimulationError("timestep too small")
         (folder / f"{name}.ic").write_text(".ic v(in) = 1.4\n.ic v(imon) = 1.4\n")
 
     monkeypatch.setattr(deck, "run", run)
     assert ready.start_state(DECK, "bench_start", tmp_path) == {"in": 1.4, "imon": 1.4}
     attempts = (tmp_path / "bench_start_attempts.txt").read_text().splitlines()
-    assert [line.split(":")[0] for line in attempts] == ["stopped", "stopped", "ran"]
-    assert "bench_start_attempt3" in attempts[-1]
-    assert ".option reltol=1e-3" in calls[0] and ".option reltol" not in calls[1]
-    assert "pwl(0 0 50u {vdd})" in calls[2]
+    assert [line.split(":")[0] for line in attempts] == ["stopped", "stopped", "stopped", "ran"]
+    assert "bench_start_attempt4" in attempts[-1]
+    assert ".option reltol=1e-3 trtol=20" in calls[0]
+    assert ".option reltol=1e-3\n" in calls[1] and ".option reltol" not in calls[2]
+    assert "pwl(0 0 20u {vdd})" in calls[2] and "pwl(0 0 50u {vdd})" in calls[3]
 
     calls.clear()
     monkeypatch.setattr(deck, "run", lambda *arguments: (_ for _ in ()).throw(deck.SimulationError("stopped")))
