@@ -1,12 +1,11 @@
 import argparse
 import os
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from coepac import deck, measure, post, stability
+from coepac import deck, measure, post, ready_deck
 
 DECK = "benches/compensation.sp"
 ACCESS_OHM = 10e6
@@ -22,22 +21,8 @@ BIAS_SHIFTER = "xdut.xshift_bias."
 
 def transimpedance(bench):
     """Z at 1 Hz about the ready state with code 0 and a 10 pF electrode, and the node voltages of that state."""
-    lets, names = bench.op_vectors()
-    control = ["ac lin 1 1 1", "let z_dc = real(v(imon))", "print z_dc",
-               "setplot op1", "set filetype=ascii", "write compensation_op.raw", *lets, f"print {names}"]
-    text = bench.deck("transimpedance", "ready", load=["Itest 0 in dc 0 ac 1"], control=control)
-    text = text.replace("Coepac stability:", "Coepac compensation:", 1)
-    log = bench.simulate("compensation_z", text)
-    where = bench.folder / "compensation_z.log"
-    bench.check_op(bench.read_op(log, where), "transimpedance run")
-    found = re.search(r"(?m)^z_dc = (\S+)\s*$", log)
-    try:
-        impedance = float(found[1])
-    except (TypeError, ValueError):
-        raise deck.SimulationError(f"{where}: no z_dc printed") from None
-    if impedance <= 0:
-        raise deck.SimulationError(f"transimpedance run: imon does not rise with the input current ({impedance:.4g} ohm)")
-    return impedance, stability.read_node_voltages(bench.folder / "compensation_op.raw")
+    impedance = bench.transimpedance("compensation_z", raw="compensation_op.raw")
+    return impedance, ready_deck.read_node_voltages(bench.folder / "compensation_op.raw")
 
 
 def start_values(ready, code):
@@ -105,7 +90,8 @@ def main(arguments):
     choice.add_argument("--code", type=int, help="a fixed code, for the overload runs")
     options = parser.parse_args(arguments)
     header, netlist, folder = (path.resolve() for path in deck.environment_paths())
-    bench = stability.Bench(Path.cwd(), header, netlist, folder, os.environ.get("SIGNOFF_CORNER", "unknown corner"))
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown corner")
+    bench = ready_deck.Bench("compensation", Path.cwd(), header, netlist, folder, corner)
 
     impedance, ready = transimpedance(bench)
     code = options.code if options.code is not None else int(np.floor(512 * options.alpha * ACCESS_OHM / impedance + 0.5))
@@ -150,6 +136,6 @@ def main(arguments):
 if __name__ == "__main__":
     try:
         main(sys.argv[1:])
-    except (deck.SimulationError, stability.BenchError, ValueError, OSError) as error:
+    except (deck.SimulationError, ready_deck.BenchError, ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

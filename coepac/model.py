@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares, nnls
 
-from coepac import compensation, deck, measure, post, stability
+from coepac import compensation, deck, measure, post, ready_deck
 
 MODEL = "model/coepac.va"
 SEQUENCER = "rtl/sequencer.sv"
@@ -19,7 +19,7 @@ OSDI = "coepac.osdi"
 CARD = "coepac_card.lib"
 CARD_NAME = "coepac_fit"
 CLOCK_HZ = 1e6
-VREF = stability.VREF
+VREF = ready_deck.VREF
 ELECTRODE_F = 10e-12
 ACCESS_OHM = compensation.ACCESS_OHM
 MEMBRANE_F = 100e-12
@@ -41,9 +41,6 @@ SWEEP_NA = 20
 LINEARITY_COMMAND = 0.2
 # alpha from, step, and how far past alpha_max
 ALPHA_SWEEP = (0.5, 0.025, 0.05)
-# decks after the first start at its node voltages and try Newton first. At slow_cold Newton fails on nets
-# that only leakage defines (the level shifters' diode stacks), and a short transient from the start settles them
-NEWTON_OP = "optran 1 0 0 0.2u 20u 0"
 TIMEOUT_MINUTES = 20
 
 
@@ -204,21 +201,8 @@ def _vddd():
         raise deck.SimulationError("SIGNOFF_VDDD is not set to a number; run this through signoff") from None
 
 
-def _channel(bench, title, setup, load, control):
-    text = bench.deck(title, setup, load=load, control=control).replace("Coepac stability:", "Coepac model:", 1)
-    return text.replace(stability.TRANSIENT_OP_FROM_START, NEWTON_OP, 1)
-
-
 def _run(bench, name, text):
     return deck.run(text, name, TIMEOUT_MINUTES, bench.folder)
-
-
-def _printed(log, name, where):
-    found = re.search(rf"(?m)^{name} = (\S+)\s*$", log)
-    try:
-        return float(found[1])
-    except (TypeError, ValueError):
-        raise deck.SimulationError(f"{where}: no {name} printed") from None
 
 
 def _table(path, scale, *names):
@@ -232,10 +216,10 @@ def ready_run(bench):
     control = ["ac dec 40 1 1meg", "let z_real = real(v(imon))", "let z_imag = imag(v(imon))",
                "set wr_singlescale", "set wr_vecnames", "wrdata model_ac.txt z_real z_imag",
                "setplot op1", "set filetype=ascii", "write model_op.raw", *lets, f"print {names}"]
-    log = _run(bench, "model_ready", _channel(bench, "ready state, transimpedance", "ready", ["Itest 0 in dc 0 ac 1"], control))
+    log = _run(bench, "model_ready", bench.deck("ready state, transimpedance", load=["Itest 0 in dc 0 ac 1"], control=control))
     op = bench.read_op(log, bench.folder / "model_ready.log")
     bench.check_op(op, "ready run")
-    ready = stability.read_node_voltages(bench.folder / "model_op.raw")
+    ready = ready_deck.read_node_voltages(bench.folder / "model_op.raw")
     bench.start_from(ready)
     frequency, (real, imaginary) = _table(bench.folder / "model_ac.txt", "frequency", "z_real", "z_imag")
     return frequency, real + 1j * imaginary, ready, op
@@ -249,7 +233,8 @@ def noise_run(bench):
                f"noise v(imon) Itest {NOISE_SWEEP} 1", "setplot noise1", "wrdata model_noise_loaded.txt inoise_spectrum",
                "setplot op1", *lets, f"print {names}", "alter celectrode c=0",
                f"noise v(imon) Itest {NOISE_SWEEP} 1", "setplot noise3", "wrdata model_noise_bare.txt inoise_spectrum"]
-    log = _run(bench, "model_noise", _channel(bench, "input noise with and without the electrode", "ready", ["Itest 0 in dc 0 ac 1"], control))
+    text = bench.deck("input noise with and without the electrode", load=["Itest 0 in dc 0 ac 1"], control=control)
+    log = _run(bench, "model_noise", text)
     bench.check_op(bench.read_op(log, bench.folder / "model_noise.log"), "noise run")
     frequency, (loaded,) = _table(bench.folder / "model_noise_loaded.txt", "frequency", "inoise_spectrum")
     check, (bare,) = _table(bench.folder / "model_noise_bare.txt", "frequency", "inoise_spectrum")
@@ -266,20 +251,14 @@ def dac_run(bench, codes):
     control = ["alter celectrode c=0", "ac lin 1 1 1", "let gain = -real(v(xdut.clamp)) / real(v(imon))", "print gain",
                "setplot op1", *lets, f"print {names}"]
     load = ["Itest 0 in dc 0 ac 1", f"Rload in vref {DAC_LOAD_OHM:g}"]
-    ready, gains = bench.start, []
-    try:
-        for code in codes:
-            bench.start = compensation.coded(ready, code)
-            text = _channel(bench, f"mDAC gain at code {code}", "ready", load, control)
-            if ".param code=0 " not in text:
-                raise stability.BenchError("the ready deck sets no code 0 to replace")
-            text = text.replace(".param code=0 ", f".param code={code} ", 1)
-            name = f"model_dac_{code}"
-            log = _run(bench, name, text)
-            bench.check_op(bench.read_op(log, bench.folder / f"{name}.log"), f"mDAC run at code {code}")
-            gains.append(_printed(log, "gain", bench.folder / f"{name}.log"))
-    finally:
-        bench.start = ready
+    gains = []
+    for code in codes:
+        start = compensation.coded(bench.start, code)
+        text = bench.deck(f"mDAC gain at code {code}", code=code, start=start, load=load, control=control)
+        name = f"model_dac_{code}"
+        log = _run(bench, name, text)
+        bench.check_op(bench.read_op(log, bench.folder / f"{name}.log"), f"mDAC run at code {code}")
+        gains.append(ready_deck.printed(log, "gain", bench.folder / f"{name}.log"))
     return gains
 
 
@@ -289,7 +268,7 @@ def command_run(bench):
     control = [f"alter @vcmd[pwl] = [ 0 {VREF} {at}u {VREF} {at + 0.1}u {VREF + COMMAND_STEP} ]",
                f"tran 1u {stop}u", "set wr_singlescale", "set wr_vecnames", "wrdata model_command.txt v(xdut.clamp) v(vcmd)"]
     load = ["Itest 0 in dc 0", ".save v(xdut.clamp) v(vcmd)"]
-    _run(bench, "model_command", _channel(bench, "command step", "ready", load, control))
+    _run(bench, "model_command", bench.deck("command step", load=load, control=control))
     time, (clamp, command) = _table(bench.folder / "model_command.txt", "time", "v(xdut.clamp)", "v(vcmd)")
     t_step = (at + 0.05) * 1e-6
     rest = time < t_step - 0.05e-6
@@ -315,23 +294,21 @@ def closed_start(start):
     return values
 
 
-def wake_run(bench):
+def wake_run(bench, transimpedance):
     """imon after the reset and park switches open on the biased channel, 10 nA in."""
     vddd, at = _vddd(), WAKE_AT_US
     opening = f"[ 0 0 {at}u 0 {at + 0.005}u {vddd} ]"
     control = [f"alter @vreset_n[pwl] = {opening}", f"alter @vpark_n[pwl] = {opening}",
                f"tran 0.25u {WAKE_STOP_US}u", "set wr_singlescale", "set wr_vecnames", "wrdata model_wake.txt v(imon) v(vref)"]
     load = [f"Itest 0 in dc {WAKE_INPUT:g}", ".save v(imon) v(vref)"]
-    ready, bench.start = bench.start, closed_start(bench.start)
-    try:
-        _run(bench, "model_wake", _channel(bench, "reset and park opening", "reset", load, control))
-    finally:
-        bench.start = ready
+    text = bench.deck("reset and park opening", reset_open=0, operating_point=ready_deck.TRANSIENT_OP_RESET,
+                      start=closed_start(bench.start), load=load, control=control)
+    _run(bench, "model_wake", text)
     time, (imon, vref) = _table(bench.folder / "model_wake.txt", "time", "v(imon)", "v(vref)")
     # imon overshoots by about 10 % once the switches open (their charge on the electrode), so the time
     # constant is the one that settles to 1 % as late as the transistors do, which is what the wake row reads
     tau, swing = settling_pole(time, imon - vref, (at + 0.0025) * 1e-6)
-    if not 0.5 < swing / (WAKE_INPUT * bench.transimpedance_ohm) < 1.5:
+    if not 0.5 < swing / (WAKE_INPUT * transimpedance) < 1.5:
         raise deck.SimulationError(f"wake run: imon swings {swing * 1e3:.4g} mV for {WAKE_INPUT * 1e9:g} nA")
     return tau
 
@@ -447,7 +424,6 @@ def fit(bench, root, clock):
     with clock.part("ready"):
         frequency, response, ready, op = ready_run(bench)
     transimpedance, tau_z, f3db = tia_pole(frequency, response)
-    bench.transimpedance_ohm = transimpedance
     code = code_for(transimpedance)
 
     with clock.part("noise"):
@@ -464,7 +440,7 @@ def fit(bench, root, clock):
         tau_cmd, command_gain = command_run(bench)
 
     with clock.part("wake"):
-        wake_tau = wake_run(bench)
+        wake_tau = wake_run(bench, transimpedance)
     delay = wake_delay((root / SEQUENCER).read_text())
 
     card = {"z": transimpedance, "tau_z": tau_z, "g_dac": gain, "tau_cmd": tau_cmd,
@@ -583,7 +559,7 @@ def main(arguments):
     header, netlist, folder = (path.resolve() for path in deck.environment_paths())
     corner = os.environ.get("SIGNOFF_CORNER", "unknown corner")
     root = Path.cwd()
-    bench = stability.Bench(root, header, netlist, folder, corner)
+    bench = ready_deck.Bench("model", root, header, netlist, folder, corner)
     clock = Clock()
     figures = (agreement if options.mode == "agreement" else records)(bench, root, clock, corner)
     figures |= clock.figures()
@@ -594,6 +570,6 @@ def main(arguments):
 if __name__ == "__main__":
     try:
         main(sys.argv[1:])
-    except (deck.SimulationError, stability.BenchError, ValueError, OSError) as error:
+    except (deck.SimulationError, ready_deck.BenchError, ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -124,7 +124,7 @@ class FakeBench:
 def run_main(tmp_path, monkeypatch, capsys, arguments, **record):
     for name, value in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice"), ("SIGNOFF_DIR", ".")):
         monkeypatch.setenv(name, str(tmp_path / value))
-    monkeypatch.setattr(compensation.stability, "Bench", FakeBench)
+    monkeypatch.setattr(compensation.ready_deck, "Bench", FakeBench)
     monkeypatch.setattr(compensation, "transimpedance", lambda bench: (25e6, READY))
     monkeypatch.setattr(compensation.deck, "assemble", lambda path, params: f"code {params['code']}\n.control\n.endc\n")
     decks = []

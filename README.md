@@ -125,7 +125,7 @@ plots from the last `make test` and the damping and model records.
 | model/coepac.va | Verilog-A model of the channel, fitted at each corner by the model bench (coepac/model.py) |
 | flow/ | the stock OpenROAD flow's configuration, constraints and hooks for the sequencer, and the picture script |
 | benches/ | ngspice decks; channel.inc holds the channel with the sequencer in d_cosim, ready.inc the channel held in its ready state for DC and AC decks, core.sp the tia core alone; sequencer/ holds the Icarus testbench and the behavioural channel model |
-| coepac/ | measurement code run after the decks (post.py, measure.py), the compensation, stability, model, flow, gm/ID and body-count command benches, ready.py (the start of every bench about the ready state), the datasheet's plot generator, and deck handling |
+| coepac/ | measurement code run after the decks (post.py, measure.py), the compensation, stability, model, flow, gm/ID and body-count command benches, ready.py (the start of every bench about the ready state), ready_deck.py (the ready-state deck of the stability, compensation and model benches), the datasheet's plot generator, and deck handling |
 | tests/ | pytest tests of the measurement code; faults/ holds the planted faults |
 | signoff/ | coepac.toml (benches, cells, faults, the project's rows), tia.toml (the drawn core), the locked limits files, and pending |
 | records/ | crossings.toml, the crossing corners for make crossings, kept out of signoff/ so that CI does not run them |
