@@ -284,7 +284,12 @@ Newton from the ready state at slow_cold
 The model bench starts its later decks from the node voltages of its first ready-state run. Newton alone from
 those voltages failed at slow_cold, because some nets (the level shifters' diode stacks, the bias block's
 okd2) are held only by leakage. A 20 us transient operating point from the same start settles them, and its
-results match the 400 us ramped run to six digits.
+results match the 400 us ramped run to six digits. The model decks therefore take the ready decks' own
+transient operating point (20 us in steps of at most 1 us, 100 us for the reset run) and try no Newton step
+first. A separate operating-point line with 0.2 us steps that the model bench once kept for this had stopped
+reaching its decks when the ready-state starts came in (commit 51c5f13), and was removed when the ready-state
+deck moved into its own module; the model bench's figures at typical and slow_cold were the same to every
+printed digit before and after that move.
 
 A model fault that voided its own run
 -------------------------------------
