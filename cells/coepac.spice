@@ -1,22 +1,23 @@
 .subckt coepac in imon vcmd vref monitor_en bias_en reset_n park_n code0 code1 code2 code3 code4 code5 code6 code7 code8 bias_ok overload vdda_ok vdda vddd vss
 
 * level shifters, all low in power-down
-* a supply fault (good low) forces the switch and code shifters to that state without the clock
+* a supply fault (good low) forces the switch and code shifters to that state without the clock, and an
+* overload the code shifters alone
 Xshift_monitor monitor_en mon_en mon_en_n vdda vddd vdda vss lshift
 Xshift_bias bias_en en en_n good vddd vdda vss lshift
 Xshift_reset reset_n rst_open rst good vddd vdda vss lshift
 Xshift_park park_n park_open park good vddd vdda vss lshift
-Xshift_code0 code0 c0 c0_n good vddd vdda vss lshift
-Xshift_code1 code1 c1 c1_n good vddd vdda vss lshift
-Xshift_code2 code2 c2 c2_n good vddd vdda vss lshift
-Xshift_code3 code3 c3 c3_n good vddd vdda vss lshift
-Xshift_code4 code4 c4 c4_n good vddd vdda vss lshift
-Xshift_code5 code5 c5 c5_n good vddd vdda vss lshift
-Xshift_code6 code6 c6 c6_n good vddd vdda vss lshift
-Xshift_code7 code7 c7 c7_n good vddd vdda vss lshift
-Xshift_code8 code8 c8 c8_n good vddd vdda vss lshift
+Xshift_code0 code0 c0 c0_n code_hold_n vddd vdda vss lshift
+Xshift_code1 code1 c1 c1_n code_hold_n vddd vdda vss lshift
+Xshift_code2 code2 c2 c2_n code_hold_n vddd vdda vss lshift
+Xshift_code3 code3 c3 c3_n code_hold_n vddd vdda vss lshift
+Xshift_code4 code4 c4 c4_n code_hold_n vddd vdda vss lshift
+Xshift_code5 code5 c5 c5_n code_hold_n vddd vdda vss lshift
+Xshift_code6 code6 c6 c6_n code_hold_n vddd vdda vss lshift
+Xshift_code7 code7 c7 c7_n code_hold_n vddd vdda vss lshift
+Xshift_code8 code8 c8 c8_n code_hold_n vddd vdda vss lshift
 Xshift_ok ok bias_ok vddd vss dshift
-Xshift_over over overload vddd vss dshift
+Xshift_over trip overload vddd vss dshift
 Xshift_good good vdda_ok vddd vss dshift
 
 * bias, one line per amplifier
@@ -30,7 +31,9 @@ Xsummer sum cmd clamp vref ib_sum en_n vdda vss summer
 Xcmdamp vcmd vref cmd ib_cmd ib_buf en_n park park_open vdda vss cmdamp
 
 * detectors
-Xoverload clamp vref ib_over en_n over vdda vss overload
+Xoverload clamp vref ib_over en_n over_clamp vdda vss overload
+Xrange imon vref ib_over en_n over_range vdda vss overload_range
+Xlatch over_clamp over_range code0 code1 code2 code3 code4 code5 code6 code7 code8 ib_over en_n good trip code_hold_n vdda vss overload_latch
 Xmonitor vref mon_en mon_en_n good vdda vss vdda_monitor
 
 * power-down holds
