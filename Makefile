@@ -27,7 +27,7 @@ supply-events: rtl layout
 	-signoff sim signoff/coepac.toml supply_events vdda_late --corner typical,slow_cold -j 2 --out build/signoff/supply_events
 
 overload: rtl layout
-	-signoff sim signoff/coepac.toml overload --corner fast_hot,typical,slow_cold -j 2 --out build/signoff/overload
+	-signoff sim signoff/coepac.toml overload_recovery overload --corner fast_hot,typical,slow_cold -j 2 --out build/signoff/overload
 	-signoff sim signoff/coepac.toml overload_code_511 overload_alpha_95 --corner typical,slow_cold,fast_hot -j 2 --out build/signoff/overload_open
 
 # the damping limit at each corner: overshoot appears once alpha passes alpha_max
