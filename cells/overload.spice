@@ -199,13 +199,13 @@ Xhold_n2 hold_mid tripped_n vss vss sg13_hv_nmos w=1u l=0.6u ng=1 ad=0.34p as=0.
 Xcode_hold_p code_hold_n hold vdda vdda sg13_hv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 Xcode_hold_n code_hold_n hold vss vss sg13_hv_nmos w=2u l=0.6u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* to the sequencer, trip = over_clamp or over_range or tripped
-Xtrip_p1 trip_n over_clamp trip_mid1 vdda sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xtrip_p2 trip_mid1 over_range trip_mid2 vdda sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xtrip_p3 trip_mid2 tripped vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* to the sequencer, trip = over_clamp or tripped
+* the imon window reaches the sequencer only through the latch, so only while a code is applied. with code 0 a
+* 0.4 V command step into 10 pF drives A1 to its rail for tens of us at slow_cold, which is no overload
+Xtrip_p1 trip_n over_clamp trip_mid vdda sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xtrip_p2 trip_mid tripped vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xtrip_n1 trip_n over_clamp vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-Xtrip_n2 trip_n over_range vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-Xtrip_n3 trip_n tripped vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+Xtrip_n2 trip_n tripped vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 Xtrip_out_p trip trip_n vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 Xtrip_out_n trip trip_n vss vss sg13_hv_nmos w=1u l=0.6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
