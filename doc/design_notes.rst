@@ -324,3 +324,49 @@ machine, still took 1073 s and 110.1 CPU minutes: the transfer bench ran about 1
 minutes with the same figures. Not mended: the margin to the budget is small on this machine. The
 largest single item is the transfer bench, 1.2 ms of the whole channel at each corner with 100 us current
 levels, whose readings take the last 40 us of each level; shorter levels are the next change to try.
+
+Overload removed only through the synchroniser
+---------------------------------------------- With code 511 into the test cell the overload detector tripped
+about 27 us after ready, but the code was removed only by the sequencer, through its two-flop synchroniser, about
+3 us later. By then the runaway had taken clamp 1086 to 1115 mV from vref at the three corners (overload bench on
+the tree of commit 721f50e, extracted core), and the electrode followed it, because the summer's limiter cannot
+hold clamp at 0.55 V once the mDAC drives tens of microamps into the summing node. The detector's trip now holds
+the nine code shifters at code 0 without the clock, through the hold input that the supply monitor already uses,
+and a latch keeps that hold until the sequencer has removed the code from its own outputs, so a short trip cannot
+let the code return first. The latch arms only while the sequencer's code lines carry a code, which they do from
+ready on, so neither the wake-up kick nor the detector's start from vss can set it, and it clears once those
+lines are all low (HOLD, pd, a supply fault or rst_n). The overload_recovery bench (Recorded runs, tree of commit
+7794ce5, extracted core) gives a clamp peak of 535.5, 527.7 and 554.4 mV from vref at typical, slow_cold and
+fast_hot. Most of the rise past the trip point is a kick when the code is removed: at fast_hot clamp stood at 476
+mV when the detector's output rose and at 542 mV 100 ns later.
+
+A code held by an overload inside the clamp window
+--------------------------------------------------
+With 10 pF more at in beside the test cell and the code for 70 %, the compensation loop ran away and the channel
+settled with clamp 366 mV from vref, inside the window, and imon 1.31 V below vref against A2's rail, so nothing
+removed the code (typical, with the sequencer). A1's output had left its linear range while clamp had not. A
+second window (overload_range in cells/overload.spice) watches imon against vref at vref +- 0.85 V, set by rhigh
+ratios times vref like the clamp window: imon divided by 45/28 against vref, and vref divided by 28/11 against
+imon. That is beyond the 0.664 V of +-20 nA at slow_cold and inside A2's swing, and the window feeds the same
+latch. In the overload bench (Recorded runs, tree of commit 7794ce5, extracted core) the flag now rises
+6.0 to 9.0 us after ready at the three corners, and the electrode returns to vcmd. The window's trip points were
+not measured on the cell alone.
+
+A range trip at a command step
+------------------------------
+In the first transfer run with the imon window also driving the overload output directly, the row
+overload_quiet_fullscale read 2 at slow_cold (transfer bench, extracted core). A copy of the deck that wrote its
+waveforms (not kept) showed the cause. When vcmd steps by 0.4 V at 550 us, the 10 pF electrode can follow clamp
+only through Cf until Rf takes over, so A1's output ran to its rail (2.99 V), imon to 1.33 V below vref, and in
+fell 80 mV behind clamp, from 554 us for more than 45 us. A1 does leave its linear range there, but with code 0
+there is nothing to remove. The imon window now reaches the overload output only through the latch, which needs a
+code applied, while the clamp window still drives it directly. With a code applied, a command step that drives A1
+to its rail removes the code in the same way. The transfer bench at slow_cold then read 0 trips, with 33.22 Mohm
+and a full-scale error of 0.070 % as before (tree of commit 7794ce5, extracted core).
+
+Subcircuits beside a library cell
+---------------------------------
+The first channel run with the imon window and the latch as further subcircuits in cells/overload.spice stopped
+with "unknown subckt", because signoff takes from a library cell's file only the cell's own subcircuit and those
+under it. Both now have [[cell]] entries in signoff/coepac.toml that name that file, and every command bench
+lists them among its cells.

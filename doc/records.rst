@@ -89,44 +89,93 @@ supply_events bench above does.
 
 Codes beyond the damping limit (make overload)
 ----------------------------------------------
-The bench overload runs the whole channel from zero (uic) with the sequencer in d_cosim and the overload
-detector and supply monitor in the channel: pd falls at 5 us, the sequencer wakes the channel and applies code
-511 at ready, and vcmd steps by 50 mV at 120 us into the compensation test cell (10 Mohm, 100 pF). The tia core
-is simulated from its extracted layout (capacitance only) and every other block from its schematic. Run on the
-tree of commit 721f50e (make overload, 21 December 2026):
+Both benches run the whole channel from zero (uic) with the sequencer in d_cosim and the overload detector and
+supply monitor in the channel. pd falls at 5 us, ready rises at 87.55 us at every corner, and the sequencer
+applies the code with it. The tia core is simulated from its extracted layout (capacitance only) and every
+other block from its schematic. Run on the tree of commit 7794ce5 (make overload, 21 December 2026).
+
+The bench overload_recovery applies code 511 into the compensation test cell (10 Mohm, 100 pF) with vcmd at
+vref, for 160 us. The compensation loop runs away from ready until clamp leaves the detector's window. The trip
+holds the code shifters at code 0 at once, and the sequencer, through its synchroniser, then drops ready and
+raises the flag. The project row overload_clamp_peak holds the largest clamp - vref after ready to 600 mV.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - ready rises
+     - detector trips
      - overload flag rises
-     - clamp peak from vref
+     - largest clamp - vref after ready
+     - electrode from vcmd, 150 to 160 us
+     - ready and flag at the end
+   * - typical
+     - 114.9 us
+     - 117.5 us
+     - 535.5 mV
+     - -0.054 mV
+     - low, high
+   * - slow_cold
+     - 114.9 us
+     - 117.5 us
+     - 527.7 mV
+     - -0.035 mV
+     - low, high
+   * - fast_hot
+     - 119.7 us
+     - 122.5 us
+     - 554.4 mV
+     - -0.070 mV
+     - low, high
+
+Bit 8's shifter output stands at vdda 2.5 us after ready at every corner, so the code is applied at wake-up,
+and at the end the latch is clear and the code shifters' hold is released, because the sequencer's own code
+lines are low in HOLD. At fast_hot clamp stood at 476 mV when the detector's output rose and 542 mV 100 ns later,
+the kick of the code's removal. On the tree of commit 721f50e, where only the sequencer removed the code, the
+same code reached 1115, 1086 and 1088 mV at typical, slow_cold and fast_hot (a 300 us deck with a 50 mV
+command step at 120 us).
+
+The bench overload applies the code for 70 % at the corner into the same cell with 10 pF more at in, beside it,
+and steps vcmd by 50 mV at 120 us of a 300 us record. The 10 pF makes the compensation loop run away as in
+Design notes, Bare capacitive electrode with compensation, and on the tree before commit 24a7557 the channel settled at typical with
+clamp 366 mV from vref, inside the clamp window, and imon at its rail, so the code stayed applied.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code
+     - overload flag rises
+     - clamp - vref after ready, highest and lowest
+     - lowest imon - vref
      - electrode from vcmd, 280 to 300 us
      - ready and flag at the end
    * - typical
-     - 87.5 us
-     - 117.5 us
-     - 1115 mV
+     - 143
+     - 95.5 us
+     - 222 mV, -12 mV
+     - -1307 mV
      - -0.10 mV
      - low, high
    * - slow_cold
-     - 87.5 us
-     - 117.5 us
-     - 1086 mV
+     - 108
+     - 96.6 us
+     - 169 mV, -8 mV
+     - -1313 mV
      - -0.24 mV
      - low, high
    * - fast_hot
-     - 87.5 us
-     - 122.5 us
-     - 1088 mV
+     - 211
+     - 93.5 us
+     - 334 mV, -16 mV
+     - -1274 mV
      - -0.12 mV
      - low, high
 
-With code 511 the compensation loop runs away once ready rises; clamp leaves the detector's 455 mV window and
-the flag rises 30 to 35 us after ready, as the sequencer removes the code through its synchroniser, drops ready, and
-the electrode is back at vcmd within 0.25 mV at every corner, where without the detector it stayed up to 690 mV
-off. The flag stays high until pd next rises.
+imon runs to A2's rail within a few microseconds of ready, the imon window trips, and the latch holds the code
+shifters at code 0. The sequencer then drops ready and raises the flag, and the electrode returns to vcmd. The
+code at the shifters' outputs 1.5 us after ready equals the applied code at every corner, and at the end the latch
+is clear and the hold released. After the code's removal imon overshoots to at most 928 mV above vref while
+the loop recovers.
 
 The runs below are the previous release's (before the detectors were in the channel) and were not repeated:
 they hold the code from bench sources through 1 kohm, with no sequencer, so nothing can remove it, and they
