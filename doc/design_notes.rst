@@ -344,13 +344,13 @@ A code held by an overload inside the clamp window
 --------------------------------------------------
 With 10 pF more at in beside the test cell and the code for 70 %, the compensation loop ran away and the channel
 settled with clamp 366 mV from vref, inside the window, and imon 1.31 V below vref against A2's rail, so nothing
-removed the code (typical, with the sequencer). A1's output had left its linear range while clamp had not. A
-second window (overload_range in cells/overload.spice) watches imon against vref at vref +- 0.85 V, set by rhigh
-ratios times vref like the clamp window: imon divided by 45/28 against vref, and vref divided by 28/11 against
-imon. That is beyond the 0.664 V of +-20 nA at slow_cold and inside A2's swing, and the window feeds the same
-latch. In the overload bench (Recorded runs, tree of commit 7794ce5, extracted core) the flag now rises
-6.0 to 9.0 us after ready at the three corners, and the electrode returns to vcmd. The window's trip points were
-not measured on the cell alone.
+removed the code (typical, with the sequencer, on the tree before commit 24a7557). A1's output had left its
+linear range while clamp had not. A second window (overload_range in cells/overload.spice) watches imon against
+vref at vref +- 0.85 V, set by rhigh ratios times vref like the clamp window: imon divided by 45/28 against vref,
+and vref divided by 28/11 against imon. That is beyond the 0.664 V of +-20 nA at slow_cold and inside A2's swing,
+and the window feeds the same latch. In the overload bench (Recorded runs, tree of commit 7794ce5, extracted
+core) the flag now rises 6.0 to 9.0 us after ready at the three corners, and the electrode returns to vcmd. The
+window's trip points were not measured on the cell alone.
 
 A range trip at a command step
 ------------------------------

@@ -135,9 +135,9 @@ same code reached 1115, 1086 and 1088 mV at typical, slow_cold and fast_hot (a 3
 command step at 120 us).
 
 The bench overload applies the code for 70 % at the corner into the same cell with 10 pF more at in, beside it,
-and steps vcmd by 50 mV at 120 us of a 300 us record. The 10 pF makes the compensation loop run away as in
-Design notes, Bare capacitive electrode with compensation, and on the tree before commit 24a7557 the channel settled at typical with
-clamp 366 mV from vref, inside the clamp window, and imon at its rail, so the code stayed applied.
+and steps vcmd by 50 mV at 120 us of a 300 us record. The 10 pF makes the compensation loop run away as in Design
+notes, Bare capacitive electrode with compensation, and on the tree before commit 24a7557 the channel settled at
+typical with clamp 366 mV from vref, inside the clamp window, and imon at its rail, so the code stayed applied.
 
 .. list-table::
    :header-rows: 1
