@@ -350,7 +350,8 @@ vref at vref +- 0.85 V, set by rhigh ratios times vref like the clamp window: im
 and vref divided by 28/11 against imon. That is beyond the 0.664 V of +-20 nA at slow_cold and inside A2's swing,
 and the window feeds the same latch. In the overload bench (Recorded runs, tree of commit 7794ce5, extracted
 core) the flag now rises 6.0 to 9.0 us after ready at the three corners, and the electrode returns to vcmd. The
-window's trip points were not measured on the cell alone.
+window's trip points were not measured on the cell alone. The window and the latch raise the active current at
+typical from 198.8 to 199.4 uA (transfer bench, tree of commit 7794ce5, extracted core).
 
 A range trip at a command step
 ------------------------------
