@@ -412,11 +412,18 @@ After a supply fault (vdda_ok falling in any state past BIAS) it goes to OFF at 
 vdda_ok has been high for 128 consecutive cycles, so ripple across the supply monitor's trip point cannot re-wake
 the channel. These cases are checked by the sequencer's Icarus testbench.
 
-The overload detector (cells/overload.spice, a window comparator on clamp against vref, tripping 455 mV either
-side) and the supply monitor (cells/vdda_monitor.spice, tripping at 2.875 V falling and 2.924 V rising) are in
-the channel. The detector's output passes the sequencer's synchroniser; with code 511 into the test cell, far
-beyond the damping limit, the sequencer removes the code and the electrode returns to vcmd (make overload,
-Recorded runs). The monitor acts without the clock: while vdda is low its output holds the level shifters of
+The overload detector and the supply monitor (cells/vdda_monitor.spice, tripping at 2.875 V falling and 2.924
+V rising) are in the channel. The detector watches clamp against vref with a window 455 mV either side
+(cells/overload.spice) and, while a code is applied, imon against vref with a window 850 mV either side
+(cells/overload_range.spice), which sees A1 leave its linear range when clamp itself stays inside its window.
+A trip acts without the clock: a latch (cells/overload_latch.spice) holds the code's level shifters at code 0
+and keeps the overload output high until the sequencer has removed the code from its own outputs, so a short
+trip cannot let the code return first. The sequencer learns of it through its synchroniser, then removes the
+code, drops ready and raises overload_flag. With code 511 into the test cell, far beyond the damping limit,
+clamp peaks at most 0.6 V from vref (row overload_clamp_peak) and the electrode returns to vcmd. The same holds
+for the test cell with 10 pF more at in and the code for 70 %, which drives A1 to its rail (make overload,
+Recorded runs). A command step large enough to drive A1 to its rail while a code is applied (a 0.4 V step into
+10 pF at slow_cold) also removes the code. The monitor acts without the clock: while vdda is low its output holds the level shifters of
 the code, park, reset and bias enable at their power-down state, and the sequencer, through its synchroniser,
 goes to OFF and waits for 128 good cycles before it wakes again (make supply-events, Recorded runs).
 

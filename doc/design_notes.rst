@@ -331,7 +331,8 @@ largest single item is the transfer bench, 1.2 ms of the whole channel at each c
 levels, whose readings take the last 40 us of each level; shorter levels are the next change to try.
 
 Overload removed only through the synchroniser
----------------------------------------------- With code 511 into the test cell the overload detector tripped
+----------------------------------------------
+With code 511 into the test cell the overload detector tripped
 about 27 us after ready, but the code was removed only by the sequencer, through its two-flop synchroniser, about
 3 us later. By then the runaway had taken clamp 1086 to 1115 mV from vref at the three corners (overload bench on
 the tree of commit 721f50e, extracted core), and the electrode followed it, because the summer's limiter cannot
@@ -350,7 +351,7 @@ A code held by an overload inside the clamp window
 With 10 pF more at in beside the test cell and the code for 70 %, the compensation loop ran away and the channel
 settled with clamp 366 mV from vref, inside the window, and imon 1.31 V below vref against A2's rail, so nothing
 removed the code (typical, with the sequencer, on the tree before commit 24a7557). A1's output had left its
-linear range while clamp had not. A second window (overload_range in cells/overload.spice) watches imon against
+linear range while clamp had not. A second window (cells/overload_range.spice) watches imon against
 vref at vref +- 0.85 V, set by rhigh ratios times vref like the clamp window: imon divided by 45/28 against vref,
 and vref divided by 28/11 against imon. That is beyond the 0.664 V of +-20 nA at slow_cold and inside A2's swing,
 and the window feeds the same latch. In the overload bench (Recorded runs, tree of commit 7794ce5, extracted
@@ -374,5 +375,5 @@ Subcircuits beside a library cell
 ---------------------------------
 The first channel run with the imon window and the latch as further subcircuits in cells/overload.spice stopped
 with "unknown subckt", because signoff takes from a library cell's file only the cell's own subcircuit and those
-under it. Both now have [[cell]] entries in signoff/coepac.toml that name that file, and every command bench
-lists them among its cells.
+under it. Each is now a block of its own, cells/overload_range.spice and cells/overload_latch.spice, listed among
+the library cells, and every command bench lists them among its cells.

@@ -119,7 +119,7 @@ plots from the last `make test` and the damping and model records.
 
 | path | contents |
 |---|---|
-| cells/ | one subcircuit a file: bias, opamp_ln (A1), opamp (A3, A4, command buffer), opamp_out (A2), rf_array, tia, diffamp, mdac, summer, cmdamp, lshift, dshift, park, overload (the overload detector), vdda_monitor (the supply monitor) and the channel top coepac |
+| cells/ | one subcircuit a file: bias, opamp_ln (A1), opamp (A3, A4, command buffer), opamp_out (A2), rf_array, tia, diffamp, mdac, summer, cmdamp, lshift, dshift, park, overload (the overload detector's window on clamp), overload_range (its window on imon), overload_latch (the code hold), vdda_monitor (the supply monitor) and the channel top coepac |
 | layout/tia.py | the drawn tia core, on the kit's PCells; writes build/layout/tia.gds and, with --png, doc/tia_layout.png |
 | rtl/sequencer.sv | wake-up and power-down sequencer, with the overload and supply-fault handling |
 | model/coepac.va | Verilog-A model of the channel, fitted at each corner by the model bench (coepac/model.py) |
