@@ -3,7 +3,8 @@ import re
 import subprocess
 from pathlib import Path
 
-ERROR = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|no such command|"
+# [ \t] and not \s, which would let a match start on the blank line before the error and name no line
+ERROR = re.compile(r"^[ \t]*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|no such command|"
                    r"is not a valid|undefined parameter|unable to open|too (few|many) parameters|no such vector|"
                    r"could not find", re.I | re.M)
 
