@@ -30,8 +30,11 @@ def assemble(path, params=None, root=None):
     lines = [f"* {path.name} at {os.environ.get('SIGNOFF_CORNER', 'unknown corner')}",
              f'.include "{header}"', f'.include "{netlist}"', *body]
     cut = next(index for index, line in enumerate(lines) if line.strip().lower().startswith(".control"))
+    # the corner's own parameters (vdd, vddd) follow the deck's defaults, because the last .param wins: with
+    # the header's only ahead of them, every deck assembled here ran at 3.3 V and 1.2 V at every corner
+    corner = [line.strip() for line in header.read_text().split("\n") if line.strip().lower().startswith(".param")]
     extra = [f".param {name}={value}" for name, value in (params or {}).items()]
-    return "\n".join(lines[:cut] + extra + lines[cut:]) + "\n"
+    return "\n".join(lines[:cut] + corner + extra + lines[cut:]) + "\n"
 
 
 def subckt_names(text):
