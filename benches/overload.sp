@@ -23,7 +23,7 @@ Cmembrane membrane vref 100p
 Rmembrane membrane vref 10g
 Celectrode in 0 10p
 
-.save in vcmd vref vddd ready overload overload_flag xdut.clamp imon vdda xdut.c0 xdut.c1 xdut.c2 xdut.c3 xdut.c4 xdut.c5 xdut.c6 xdut.c7 xdut.c8 xdut.code_hold_n xdut.xlatch.tripped code0 code1 code2 code3 code4 code5 code6 code7 code8
+.save in vcmd vref vddd ready overload overload_flag xdut.clamp imon vdda xdut.c0 xdut.c1 xdut.c2 xdut.c3 xdut.c4 xdut.c5 xdut.c6 xdut.c7 xdut.c8 xdut.code_hold_n xdut.xhold.stretched code0 code1 code2 code3 code4 code5 code6 code7 code8
 .tran 0.2u 300u uic
 
 .control
@@ -45,12 +45,12 @@ meas tran imon_low_mv min imon_mv from=88u to=300u
 meas tran electrode_end_mv avg electrode_mv from=280u to=300u
 let shifted_sum = (v(xdut.c0) + 2*v(xdut.c1) + 4*v(xdut.c2) + 8*v(xdut.c3) + 16*v(xdut.c4) + 32*v(xdut.c5) + 64*v(xdut.c6) + 128*v(xdut.c7) + 256*v(xdut.c8)) / v(vdda)
 meas tran code_shifted find shifted_sum at=89u
-meas tran latch_end avg v(xdut.xlatch.tripped) from=280u to=300u
+meas tran stretch_end avg v(xdut.xhold.stretched) from=280u to=300u
 meas tran hold_end avg v(xdut.code_hold_n) from=280u to=300u
 meas tran ready_end avg v(ready) from=280u to=300u
 meas tran flag_end avg v(overload_flag) from=280u to=300u
 let ready_at_us = ready_at * 1e6
 let flag_at_us = flag_at * 1e6
-print code_applied ready_at_us flag_at_us clamp_peak_mv clamp_low_mv imon_peak_mv imon_low_mv electrode_end_mv ready_end flag_end code_shifted latch_end hold_end
+print code_applied ready_at_us flag_at_us clamp_peak_mv clamp_low_mv imon_peak_mv imon_low_mv electrode_end_mv ready_end flag_end code_shifted stretch_end hold_end
 .endc
 .end

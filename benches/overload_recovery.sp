@@ -20,7 +20,7 @@ Raccess in membrane 10meg
 Cmembrane membrane vref 100p
 Rmembrane membrane vref 10g
 
-.save in vcmd vref ready overload overload_flag xdut.clamp imon xdut.c8 xdut.code_hold_n xdut.xlatch.tripped
+.save in vcmd vref ready overload overload_flag xdut.clamp imon xdut.c8 xdut.code_hold_n xdut.xhold.stretched xdut.xhold.set
 .tran 0.2u 160u uic
 
 .control
@@ -36,13 +36,18 @@ meas tran flag_at when v(overload_flag)=0.6 rise=1
 meas tran clamp_peak_mv max clamp_away_mv from=88u to=160u
 meas tran electrode_end_mv avg electrode_mv from=150u to=160u
 meas tran bit8_after_ready find v(xdut.c8) at=90u
-meas tran latch_end avg v(xdut.xlatch.tripped) from=150u to=160u
+meas tran stretch_end avg v(xdut.xhold.stretched) from=150u to=160u
+* how long the hold outlasts the trip: from the hold block's set falling (the code removed by the sequencer)
+* to the code shifters let go
+meas tran set_end when v(xdut.xhold.set)=1.2 fall=last
+meas tran released when v(xdut.code_hold_n)=1.2 rise=last
+let hold_after_trip_us = (released - set_end) * 1e6
 meas tran hold_end avg v(xdut.code_hold_n) from=150u to=160u
 meas tran ready_end avg v(ready) from=150u to=160u
 meas tran flag_end avg v(overload_flag) from=150u to=160u
 let ready_at_us = ready_at * 1e6
 let trip_at_us = trip_at * 1e6
 let flag_at_us = flag_at * 1e6
-print ready_at_us trip_at_us flag_at_us clamp_peak_mv electrode_end_mv ready_end flag_end bit8_after_ready latch_end hold_end
+print hold_after_trip_us ready_at_us trip_at_us flag_at_us clamp_peak_mv electrode_end_mv ready_end flag_end bit8_after_ready stretch_end hold_end
 .endc
 .end

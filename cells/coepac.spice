@@ -33,7 +33,7 @@ Xcmdamp vcmd vref cmd ib_cmd ib_buf en_n park park_open vdda vss cmdamp
 * detectors
 Xoverload clamp vref ib_over en_n over_clamp vdda vss overload
 Xrange imon vref ib_over en_n over_range vdda vss overload_range
-Xlatch over_clamp over_range code0 code1 code2 code3 code4 code5 code6 code7 code8 ib_over en_n good trip code_hold_n vdda vss overload_latch
+Xhold over_clamp over_range code0 code1 code2 code3 code4 code5 code6 code7 code8 ib_over en_n good trip code_hold_n vdda vss overload_hold
 Xmonitor vref mon_en mon_en_n good vdda vss vdda_monitor
 
 * power-down holds

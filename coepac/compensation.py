@@ -17,7 +17,6 @@ READY_TOLERANCE = 0.05
 REST_TOLERANCE = 0.1e-3
 CODE_BITS = 9
 BIAS_SHIFTER = "xdut.xshift_bias."
-LATCH = "xdut.xlatch."
 
 
 def transimpedance(bench):
@@ -43,12 +42,6 @@ def coded(ready, code):
                        f"xdut.c{bit}": _net(ready, "xdut.en"), f"xdut.c{bit}_n": _net(ready, "xdut.en_n")}
             values |= {f"xdut.xshift_code{bit}.{net.removeprefix(BIAS_SHIFTER)}": volts
                        for net, volts in ready.items() if net.startswith(BIAS_SHIFTER)}
-    # the overload latch holds either state once a code arms it, and the channel reaches ready untripped, so the
-    # operating point starts it there; from the code-0 nodesets it settled tripped and held the code at 0
-    # (compensation bench at fast_hot: 1014 us, the membrane's own time constant)
-    if code:
-        high, low = _net(ready, "vdda"), 0.0
-        values |= {f"{LATCH}idle": low, f"{LATCH}present": high, f"{LATCH}tripped": low, f"{LATCH}tripped_n": high}
     return values
 
 

@@ -77,7 +77,7 @@ def test_clamp_excursion_peak_and_end(tmp_path):
     assert end == pytest.approx(20, rel=1e-6)
 
 
-READY = {"in": 1.4012, "imon": 1.4, "vdda": 3.3, "bias_en": 1.2, "s_bias_en": 1.2, "xdut.en": 3.3, "xdut.en_n": 0.0,
+READY = {"in": 1.4012, "imon": 1.4, "bias_en": 1.2, "s_bias_en": 1.2, "xdut.en": 3.3, "xdut.en_n": 0.0,
          "xdut.xshift_bias.an": 0.0, "xdut.xshift_bias.n1": 0.01,
          "out0": 0.0, "s_out0": 0.0, "xdut.c0": 0.0, "xdut.c0_n": 3.3, "xdut.xshift_code0.an": 1.2, "xdut.xshift_code0.n1": 3.3,
          "out8": 0.0, "s_out8": 0.0, "xdut.c8": 0.0, "xdut.c8_n": 3.3, "xdut.xshift_code8.an": 1.2, "xdut.xshift_code8.n1": 3.3}
@@ -98,13 +98,6 @@ def test_start_values_set_the_code_bits(code, high, low):
     assert values["xdut.xshift_bias.n1"] == 0.01
 
 
-@pytest.mark.parametrize("code", [1, 256])
-def test_start_values_arm_the_overload_latch_untripped(code):
-    values = nodesets(compensation.start_values(READY, code))
-    assert (values["xdut.xlatch.present"], values["xdut.xlatch.tripped_n"]) == (3.3, 3.3)
-    assert (values["xdut.xlatch.idle"], values["xdut.xlatch.tripped"]) == (0.0, 0.0)
-
-
 def test_start_values_put_the_membrane_on_in():
     values = nodesets(compensation.start_values(READY, 0))
     assert values["membrane"] == 1.4012
@@ -116,11 +109,6 @@ def test_start_values_without_the_bias_enable_fail():
     with pytest.raises(deck.SimulationError, match="xdut.en"):
         compensation.start_values(ready, 3)
 
-
-def test_start_values_without_the_supply_fail():
-    ready = {net: volts for net, volts in READY.items() if net != "vdda"}
-    with pytest.raises(deck.SimulationError, match="vdda"):
-        compensation.start_values(ready, 3)
 
 
 def test_with_lines_goes_before_the_control_section():
