@@ -416,9 +416,9 @@ The overload detector and the supply monitor (cells/vdda_monitor.spice, tripping
 V rising) are in the channel. The detector watches clamp against vref with a window 455 mV either side
 (cells/overload.spice) and, while a code is applied, imon against vref with a window 850 mV either side
 (cells/overload_range.spice), which sees A1 leave its linear range when clamp itself stays inside its window.
-A trip acts without the clock: a latch (cells/overload_latch.spice) holds the code's level shifters at code 0
-and keeps the overload output high until the sequencer has removed the code from its own outputs, so a short
-trip cannot let the code return first. The sequencer learns of it through its synchroniser, then removes the
+A trip acts without the clock: the hold (cells/overload_hold.spice) holds the code's level shifters at code 0
+and keeps the overload output high for at least 5 us after the trip ends, longer than the three cycles that the
+sequencer needs to remove the code, so a short trip cannot let the code return first. The sequencer learns of it through its synchroniser, then removes the
 code, drops ready and raises overload_flag. With code 511 into the test cell, far beyond the damping limit,
 clamp peaks at most 0.6 V from vref (row overload_clamp_peak) and the electrode returns to vcmd. The same holds
 for the test cell with 10 pF more at in and the code for 70 %, which drives A1 to its rail (make overload,

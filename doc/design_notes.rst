@@ -337,13 +337,14 @@ about 27 us after ready, but the code was removed only by the sequencer, through
 3 us later. By then the runaway had taken clamp 1086 to 1115 mV from vref at the three corners (overload bench on
 the tree of commit 721f50e, extracted core), and the electrode followed it, because the summer's limiter cannot
 hold clamp at 0.55 V once the mDAC drives tens of microamps into the summing node. The detector's trip now holds
-the nine code shifters at code 0 without the clock, through the hold input that the supply monitor already uses,
-and a latch keeps that hold until the sequencer has removed the code from its own outputs, so a short trip cannot
-let the code return first. The latch arms only while the sequencer's code lines carry a code, which they do from
-ready on, so neither the wake-up kick nor the detector's start from vss can set it, and it clears once those
-lines are all low (HOLD, pd, a supply fault or rst_n). The overload_recovery bench (Recorded runs, tree of commit
-7794ce5, extracted core) gives a clamp peak of 535.5, 527.7 and 554.4 mV from vref at typical, slow_cold and
-fast_hot. Most of the rise past the trip point is a kick when the code is removed: at fast_hot clamp stood at 476
+the nine code shifters at code 0 without the clock, through the hold input that the supply monitor already uses
+(cells/overload_hold.spice). The hold acts only while the sequencer's code lines carry a code, which they do from
+ready on, so neither the wake-up kick nor the detector's start from vss can set it. It outlasts the trip by a
+pulse stretcher, so a short trip cannot let the code return before the sequencer, which needs at most three
+cycles to see the trip through its synchroniser, has removed the code from its own outputs (row
+overload_hold_stretch, at least 5 us). The overload_recovery bench (Recorded runs, tree of commit 7794ce5,
+extracted core, with the first hold described below) gives a clamp peak of 535.5, 527.7 and 554.4 mV from vref at
+typical, slow_cold and fast_hot. Most of the rise past the trip point is a kick when the code is removed: at fast_hot clamp stood at 476
 mV when the detector's output rose and at 542 mV 100 ns later.
 
 A code held by an overload inside the clamp window
@@ -354,9 +355,9 @@ removed the code (typical, with the sequencer, on the tree before commit 24a7557
 linear range while clamp had not. A second window (cells/overload_range.spice) watches imon against
 vref at vref +- 0.85 V, set by rhigh ratios times vref like the clamp window: imon divided by 45/28 against vref,
 and vref divided by 28/11 against imon. That is beyond the 0.664 V of +-20 nA at slow_cold and inside A2's swing,
-and the window feeds the same latch. In the overload bench (Recorded runs, tree of commit 7794ce5, extracted
+and the window feeds the same hold. In the overload bench (Recorded runs, tree of commit 7794ce5, extracted
 core) the flag now rises 6.0 to 9.0 us after ready at the three corners, and the electrode returns to vcmd. The
-window's trip points were not measured on the cell alone. The window and the latch raise the active current at
+window's trip points were not measured on the cell alone. The window and the hold raise the active current at
 typical from 198.8 to 199.4 uA (transfer bench, tree of commit 7794ce5, extracted core).
 
 A range trip at a command step
@@ -366,14 +367,29 @@ overload_quiet_fullscale read 2 at slow_cold (transfer bench, extracted core). A
 waveforms (not kept) showed the cause. When vcmd steps by 0.4 V at 550 us, the 10 pF electrode can follow clamp
 only through Cf until Rf takes over, so A1's output ran to its rail (2.99 V), imon to 1.33 V below vref, and in
 fell 80 mV behind clamp, from 554 us for more than 45 us. A1 does leave its linear range there, but with code 0
-there is nothing to remove. The imon window now reaches the overload output only through the latch, which needs a
+there is nothing to remove. The imon window now reaches the overload output only through the hold, which needs a
 code applied, while the clamp window still drives it directly. With a code applied, a command step that drives A1
 to its rail removes the code in the same way. The transfer bench at slow_cold then read 0 trips, with 33.22 Mohm
 and a full-scale error of 0.070 % as before (tree of commit 7794ce5, extracted core).
+
+An overload latch that held the code through an operating point
+-----------------------------------------------------------------
+The first hold was a latch, set by a trip while a code was applied and cleared once the sequencer's code lines
+were all low. In the channel with the sequencer it worked, but a latch armed by a code holds either state, and
+the benches that set the code from bench sources (compensation, the model's mDAC runs, stability's cell set-ups,
+compensation fraction) reach their operating point with the code already applied. The compensation bench at
+fast_hot then settled with the latch set and the code held at 0, and gave the membrane's own time constant,
+1014 us. Nodesets on the latch's nets at their untripped levels did not keep it there, nor did applying the code
+20 us into the transient, which left the membrane 0.2 mV from rest when the command stepped, because at code 0
+it settles with the full 1 ms. The hold is now a pulse stretcher (cells/overload_hold.spice): a trip empties a
+1 pF capacitor at once and a 1/8 copy of the 1 uA line refills it, so the hold has one DC state and outlasts the
+trip by 7.6 us at fast_hot (overload_recovery bench, extracted core, fast_hot), against the at most 3 us that the
+sequencer needs to remove the code. The compensation bench at fast_hot then gave 314.64 us, as before the hold
+(the same run).
 
 Subcircuits beside a library cell
 ---------------------------------
 The first channel run with the imon window and the latch as further subcircuits in cells/overload.spice stopped
 with "unknown subckt", because signoff takes from a library cell's file only the cell's own subcircuit and those
-under it. Each is now a block of its own, cells/overload_range.spice and cells/overload_latch.spice, listed among
+under it. Each is now a block of its own, cells/overload_range.spice and cells/overload_hold.spice, listed among
 the library cells, and every command bench lists them among its cells.

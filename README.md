@@ -119,7 +119,7 @@ plots from the last `make test` and the damping and model records.
 
 | path | contents |
 |---|---|
-| cells/ | one subcircuit a file: bias, opamp_ln (A1), opamp (A3, A4, command buffer), opamp_out (A2), rf_array, tia, diffamp, mdac, summer, cmdamp, lshift, dshift, park, overload (the overload detector's window on clamp), overload_range (its window on imon), overload_latch (the code hold), vdda_monitor (the supply monitor) and the channel top coepac |
+| cells/ | one subcircuit a file: bias, opamp_ln (A1), opamp (A3, A4, command buffer), opamp_out (A2), rf_array, tia, diffamp, mdac, summer, cmdamp, lshift, dshift, park, overload (the overload detector's window on clamp), overload_range (its window on imon), overload_hold (the code hold), vdda_monitor (the supply monitor) and the channel top coepac |
 | layout/tia.py | the drawn tia core, on the kit's PCells; writes build/layout/tia.gds and, with --png, doc/tia_layout.png |
 | rtl/sequencer.sv | wake-up and power-down sequencer, with the overload and supply-fault handling |
 | model/coepac.va | Verilog-A model of the channel, fitted at each corner by the model bench (coepac/model.py) |
@@ -143,7 +143,7 @@ plots from the last `make test` and the damping and model records.
 | code0 to code8 | 1.2 V logic in | | gated compensation code from the sequencer |
 | bias_ok | 1.2 V logic out | | high while the bias runs |
 | monitor_en | 1.2 V logic in | | from the sequencer; enables the supply monitor, which rests at "vdda low" while off |
-| overload | 1.2 V logic out | | high while clamp is more than about 455 mV from vref (overload detector). While a code is applied, a trip of that window, or imon more than about 850 mV from vref, also holds the code's level shifters at code 0 without the clock and keeps overload high until the sequencer has removed the code |
+| overload | 1.2 V logic out | | high while clamp is more than about 455 mV from vref (overload detector). While a code is applied, a trip of that window, or imon more than about 850 mV from vref, also holds the code's level shifters at code 0 without the clock and keeps overload high for at least 5 us after the trip ends, longer than the sequencer needs to remove the code |
 | vdda_ok | 1.2 V logic out | | low while vdda is below about 2.875 V (2.924 V rising); while low, the channel's level shifters hold the code, park, reset and bias enable at their power-down state without the clock |
 | vdda, vddd, vss | supply | 3.3 V, 1.2 V, 0 V | vdda is rated 3.0 to 3.6 V; devices with the full rail across a gate use the kit's rated lengths |
 
