@@ -26,7 +26,7 @@ Xbias en en_n ok ib_tia ib_diff ib_sum ib_cmd ib_buf ib_over vdda vss bias
 Xtia in clamp tia_out ib_tia en_n rst rst_open vdda vss tia
 Xdiffamp clamp tia_out vref imon ib_diff en_n vdda vss diffamp
 Xmdac imon sum vref c0 c0_n c1 c1_n c2 c2_n c3 c3_n c4 c4_n c5 c5_n c6 c6_n c7 c7_n c8 c8_n vdda vss mdac
-Xsummer sum cmd clamp vref ib_sum en_n vdda vss summer
+Xsummer sum cmd clamp vref ib_sum en_n started started_n vdda vss summer
 Xcmdamp vcmd vref cmd ib_cmd ib_buf en_n park_open vdda vss cmdamp
 
 * detectors
@@ -34,7 +34,7 @@ Xoverload clamp vref ib_over en_n over vdda vss overload
 Xmonitor vref mon_en mon_en_n good vdda vss vdda_monitor
 
 * power-down holds
-Xpark tia_out clamp imon vcmd vref park park_open vdda vss park
+Xpark tia_out clamp imon vcmd vref park park_open ok started started_n vdda vss park
 
 * wire loads between blocks
 * in is kept short because every fF there is read as electrode current by the compensation loop

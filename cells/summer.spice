@@ -1,13 +1,22 @@
-.subckt summer sum cmd clamp vref ib en_n vdda vss
+.subckt summer sum cmd clamp vref ib en_n started started_n vdda vss
 
 * A3
-Xa3 vref sum clamp ib en_n vdda vss opamp
+Xa3 vref sum a3_out ib en_n vdda vss opamp
+
+* clamp switch
+* a3 reaches clamp only once its start is over. before that it settles on its own feedback, and its
+* start would push clamp against the park switch, which a1 copies onto the electrode (Design notes,
+* Electrode kick at bias start). about 0.3 kohm inside the loop, so the 0.3 uA of the overload divider
+* moves clamp by 0.1 mV
+Xconnect_n a3_out started clamp vss sg13_hv_nmos w=10u l=0.6u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+* complement for the upper end of the clamp range
+Xconnect_p a3_out started_n clamp vdda sg13_hv_pmos w=20u l=0.5u ng=2 ad=3.8p as=6.8p pd=21.9u ps=41.4u
 
 * feedback resistor
 * rsf 50 kohm as two 100 kohm mdac units in parallel
-Xfeedback_a clamp feedback_a vss rhigh w=0.5u l=30.78u
+Xfeedback_a a3_out feedback_a vss rhigh w=0.5u l=30.78u
 * second half of rsf
-Xfeedback_b clamp feedback_b vss rhigh w=0.5u l=30.78u
+Xfeedback_b a3_out feedback_b vss rhigh w=0.5u l=30.78u
 * replica of the bit 8 switch, so rsf keeps the ratio to every mdac branch
 Xreplica_a feedback_a vdda sum vss sg13_hv_nmos w=8u l=0.6u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 * replica for the second half
@@ -23,12 +32,13 @@ Xreplica_c command vdda sum vss sg13_hv_nmos w=8u l=0.6u ng=1 ad=2.72p as=2.72p 
 * diodes across rsf keep the limiter inside A3's passive feedback, so it cannot destabilize A3.
 * their knee is soft (about 80 mV per decade), so the size trades leakage at 0.5 V against the bound.
 * about 10 nA at 0.5 V and 1 uA at 0.7 V, body on its source
-Xlimit_high sum sum clamp clamp sg13_hv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xlimit_high sum sum a3_out a3_out sg13_hv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * mirror image for the negative side
-Xlimit_low clamp clamp sum sum sg13_hv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xlimit_low a3_out a3_out sum sum sg13_hv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * wire loads
 Xcw_sum sum vss cparasitic c=5f
+Xcw_a3_out a3_out vss cparasitic c=5f
 Xcw_clamp clamp vss cparasitic c=10f
 
 .ends
