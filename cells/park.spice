@@ -10,9 +10,9 @@ XMP1 tia_out park_n vcmd vdda sg13_hv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=1
 
 * tia_out to vcmd while the bias starts
 * a1's output pmos sources its full current for about a microsecond when the bias lines rise, before its
-* first stage lifts the second-stage gate, and it settles over a few microseconds more. ten times the
-* width of the pair above holds tia_out, and so the electrode, through that, and opens well before the
-* release, so that its charge leaves through xmn1 and xmp1 and not into the tia
+* first stage lifts the second-stage gate, and a1 settles over a few microseconds more. ten times the width
+* of xmn1 and xmp1 holds tia_out, and so the electrode, through that. it opens well before the release,
+* while xmn1 and xmp1 still hold tia_out, so its charge leaves through them and not through the tia
 Xstrong_n tia_out started_n vcmd vss sg13_hv_nmos w=10u l=0.6u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
 * same as xstrong_n
 Xstrong_p tia_out started vcmd vdda sg13_hv_pmos w=50u l=0.5u ng=10 ad=9.5p as=10.7p pd=54.58u ps=64.08u

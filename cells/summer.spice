@@ -6,11 +6,11 @@ Xa3 vref sum a3_out ib en_n vdda vss opamp
 * clamp switch
 * a3 reaches clamp only once its start is over. before that it settles on its own feedback, and its
 * start would push clamp against the park switch, which a1 copies onto the electrode (Design notes,
-* Electrode kick at bias start). about 0.3 kohm inside the loop, so the 0.3 uA of the overload divider
-* moves clamp by 0.1 mV
-Xconnect_n a3_out started clamp vss sg13_hv_nmos w=10u l=0.6u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+* Electrode kick at bias start). it sits after the feedback tap and carries the overload divider's 0.4 uA,
+* so it is wide: at a quarter of this width clamp sat 0.5 mV off vcmd at the top of its range
+Xconnect_n a3_out started clamp vss sg13_hv_nmos w=40u l=0.6u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
 * complement for the upper end of the clamp range
-Xconnect_p a3_out started_n clamp vdda sg13_hv_pmos w=20u l=0.5u ng=2 ad=3.8p as=6.8p pd=21.9u ps=41.4u
+Xconnect_p a3_out started_n clamp vdda sg13_hv_pmos w=80u l=0.5u ng=8 ad=15.2p as=18.2p pd=83.04u ps=103.68u
 
 * feedback resistor
 * rsf 50 kohm as two 100 kohm mdac units in parallel
