@@ -159,8 +159,8 @@ removes it after loading, and the two layout faults were built at the same momen
 library a temporary folder of its own before importing it. Three builds at once then finished with the same
 GDS, and signoff/tia.toml passed.
 
-Electrode kick at bias start, not mended
-----------------------------------------
+Electrode kick at bias start
+----------------------------
 Each wake-up moves the electrode away from vcmd by about 110 mV for a few microseconds while the bias starts
 behind the closed park switches (wake bench, wake_excursion_mv, 106 to 138 mV on the schematic at the three
 corners, 109 mV at typical with the extracted core). Node records of a 60 us run of the wake deck at typical
@@ -195,9 +195,126 @@ its 1 kohm source. Five changes were tried in that deck, each at typical on the 
      - A1's kick goes, but A1 then starts 6 us later and clamp still follows cmd
 
 A larger soft-start capacitor in the bias, to let every loop follow its own start, left the beta multiplier in
-its zero-current state, because the capacitor took the start-up leg's charge. The excursion stays listed in
-signoff/pending with its figures. A fix needs the command path and A3 to start without a transient on clamp,
-for example by holding cmd at its final level while the channel is parked.
+its zero-current state, because the capacitor took the start-up leg's charge. A fix needs the command path and A3
+to start without a transient on clamp, for example by holding cmd at its final level while the channel is parked.
+
+Later changes were tried in a 60 us copy of the wake deck (first wake-up, extracted core, with the filter
+hold of Wake-up tail from the command filter), which gives 109.9 mV at typical unchanged. Only
+the change marked kept stands in the sources.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - largest excursion
+     - what it showed
+   * - in A3, an NMOS gated by park ties the second-stage gate to the mirror diode, a hold at the operating
+       level that carries no current in power-down
+     - 109.9 mV
+     - the kick comes within half a microsecond of the bias start, before the tail has charged the gates of the
+       320 um pair and the mirror carries current, so the output PMOS still leads. Held in that balance until
+       the release, A3 leaves the electrode 11.6 mV off vcmd
+   * - the same hold in A3, A4 and the buffer
+     - 109.3 mV
+     - as above, and A4 and the buffer drift to about 2.1 V while held
+   * - A1's output PMOS on its own gate line in a patched copy of the extracted core, pulled to vdda until about
+       5.5 us after bias_en and then switched to ib
+     - 128 mV
+     - while it is off the electrode stays within 5 mV of vcmd, although clamp moves by 125 mV, so A1 carries
+       the kick to the electrode. Switched on at once, its own second stage kicks
+   * - the same, switched about 10 us after bias_en through a gate ramped by 1 Mohm and 2 pF
+     - 64 mV
+     - within 4.5 mV of vcmd through the whole bias start, then a spike of 64 mV for about 0.5 us when the output
+       PMOS takes over
+   * - the output mirrors' soft start ten times slower (3.3 Mohm of rhigh ahead of the 0.6 pF)
+     - 76 mV
+     - the kick comes 4.5 us later at a lower peak, and clamp is still 27 mV off vcmd when the park switches open
+   * - A3 drives clamp through a switch that closes with the release, its feedback resistor and limiter taken
+       at its own output
+     - 114.7 mV
+     - clamp stays within 3 mV of vcmd after the first 2 us, and what is left is a spike of about 0.5 us from
+       A1's own start, 110 mV above clamp on tia_out
+   * - the same, with the park switch on tia_out ten times wider
+     - 35.6 mV
+     - the start stays within 14.3 mV, but the wider switch's charge at the release adds 0.2 V to tia_out
+   * - the same, with the ten times wider switch in parallel with the park switch and opened at bias_ok
+     - 86.0 mV
+     - A1 was still settling against it, and opening it gave an 85 mV spike
+   * - the same, opened about 5 us after bias_ok
+     - 13.5 mV
+     - 17.3 mV at fast_hot, but the electrode waits at the parked vcmd, 2.3 mV off the clamp that A3 gives after
+       the release, and the wake-up at typical took about 5 us longer
+   * - A3's switch closed with the wide switch's opening instead of the release (kept)
+     - 13.6 mV
+     - 14.4 mV at slow_cold and 17.3 mV at fast_hot. A1 follows A3's clamp for the last microseconds before the
+       release, so the wake-up is as before
+   * - a second wide switch on clamp, opened with the one on tia_out
+     - 17.4 mV at fast_hot
+     - no change. At the peak tia_out is 11 mV above the vcmd port, the drop of A1's start across the wide
+       switch, and `in` 6 mV above tia_out across the closed reset switch, moved by A1's input pair through
+       its gate capacitance
+
+The kept change has two parts. A3 drives clamp through a switch (cells/summer.spice), and until it closes A3
+settles on its own feedback, so its start no longer pushes clamp against the park switch. A switch ten times
+the width of the park switch holds tia_out while the bias starts and takes A1's own start (cells/park.spice).
+Both change over on started, which the park cell raises about 5 us after bias_ok and drops with park, so the
+wide switch opens while the park switch still holds tia_out and its charge leaves through that. With a slow
+bias_ok the change-over comes at the release itself, as in the attempt before the kept one. Whole wake bench on
+the extracted core with the final width of A3's switch (commit 6b0acda): 13.6, 14.4 and 17.2 mV at typical,
+slow_cold and fast_hot. At the crossings it gives 14.4 mV at fast_cold_high_passives and 12.4 mV at
+slow_cold_high_supply, but 22.6 mV at fast_hot_low_supply and 34.0 mV at slow_hot_low_passives. There the peak
+comes 3.5 to 4 us after the pd release, at the bias start, as at fast_hot, where it is A1's own start (last row
+above). The row is set at the three sign-off corners.
+
+A3's switch sits inside the loop but after the point where its feedback is taken, so the current that clamp feeds
+to the overload detector's divider drops across it. At 10 um (NMOS) and 20 um (PMOS) the transfer bench at typical
+gave clamp 0.54 mV off vcmd at the ends of its range, against 0.19 mV before (commit 30703b4). At four times that
+width it gives 0.26 mV, with the same active current, 198.8 uA, and the same transimpedance and full-scale error
+(commit 6b0acda). On that commit the noise bench at fast_hot gives 4.79 pA, the stability bench at fast_hot 53.7
+deg, the compensation bench at typical 324.9 us with no overshoot and the power-down bench at fast_hot 0.059 uA at
+70 C, as before. The bandwidth bench at fast_hot gave 69.3 kHz with the narrower switch (commit 30703b4).
+
+Wake-up tail from the command filter
+------------------------------------
+At the crossing fast_cold_high_passives the wake bench gave 100.55 us against the specification's 100 us
+(records/crossings.toml, extracted core, commit c9b157a), and 54.4 us at typical. After each release imon passed
+its final value and crept back with about 30 us, the command filter's time constant at wcs. Node records of a
+160 us copy of the wake deck (first wake-up) show the cause. While the channel is parked, the amplifiers' start
+pushes current through the park switches into the vcmd port, whose 1 kohm source lets it move by up to 42 mV,
+and the filter hold ties the 100 pF capacitor to that moving port. The disturbance decays with about 3 us, so
+when the park switches and the hold opened together, 14 us after the bias start, the capacitor was still 3.7 mV
+above the source at fast_cold_high_passives and 0.4 mV at typical. Clamp then followed the capacitor back with
+the filter's own time constant, and the 10 pF at `in` turned that slope into current through Rf, still 2 % of
+the 10 nA reading 60 us after the release.
+
+The hold now lets go about 4 us after the park switches open (a 2 Mohm rhigh and a 2 pF cap_cmim on park_n into
+a NAND with park_n itself, cells/cmdamp.spice). With the switches open the port carries no current, and the
+capacitor follows it through the hold before it is let go. The hold still closes at once with the park
+switches. Attempts, wake bench on the extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - wake-up
+     - what it showed
+   * - none (commit c9b157a)
+     - 100.55 us at fast_cold_high_passives, 54.4 us at typical
+     - the capacitor 3.7 mV off vcmd when let go at fast_cold_high_passives
+   * - hold gate behind an RC and two inverters, both edges delayed (160 us copy of the deck, first wake-up)
+     - 59.6 us at fast_cold_high_passives, 49.9 us at typical
+     - the capacitor within 0.02 mV of vcmd 5 us after the release, but while the supply ramps the hold closed
+       late and the electrode moved 148 mV at 4.7 us
+   * - release delayed only, through a NAND (kept)
+     - 59.5 us at fast_cold_high_passives, 57.4, 42.9 and 43.0 us at the other three crossings, 49.7, 54.6 and
+       42.7 us at typical, slow_cold and fast_hot (commit ac2d01e)
+     - the supply ramp as before
+
+With the change of Electrode kick at bias start on top (commit 6b0acda), the wake-up takes 42.2, 54.0 and 42.7 us
+at typical, slow_cold and fast_hot, and 54.1, 53.5, 42.9 and 43.0 us at fast_cold_high_passives,
+slow_cold_high_supply, fast_hot_low_supply and slow_hot_low_passives. signoff/wake_crossing.toml keeps
+fast_cold_high_passives in CI on the wake bench alone, with the specification's 100 us. Its whole run (signoff run,
+commit 6b0acda) ended SIGNOFF PASS at 54.1 us and took 209 s and 3.5 CPU minutes.
 
 Reset released off the clock
 ----------------------------
