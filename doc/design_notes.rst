@@ -510,3 +510,33 @@ The first channel run with the imon window and the latch as further subcircuits 
 with "unknown subckt", because signoff takes from a library cell's file only the cell's own subcircuit and those
 under it. Each is now a block of its own, cells/overload_range.spice and cells/overload_hold.spice, listed among
 the library cells, and every command bench lists them among its cells.
+
+Command benches at 3.3 V at every corner
+----------------------------------------
+The command benches that assemble a deck from benches/ (noise, bandwidth, linearity, offset, diffamp_error,
+compensation_fraction and the compensation step, also inside the model bench) put the kit header first and the
+deck's own ``.param vdd=3.3 vddd=1.2`` after it. ngspice keeps the last definition, so these benches ran at 3.3 V
+and 1.2 V at slow_cold and fast_hot too, with the corner's process and temperature. signoff appends the corner's
+parameters after a plain deck, so the transient benches were not affected, nor were the stability and model
+decks, which carry no supply parameter of their own. Found when the compensation step at fast_hot ran at 3.3 V
+from nodesets taken at 3.6 V (deck of the compensation bench, fast_hot). coepac/deck.py now repeats the header's
+parameters after the deck's, as signoff does, and a test holds it. The figures of those benches at slow_cold and
+fast_hot in earlier records and CI runs are at 3.3 V. The noise at fast_hot came out the same at 3.6 V (4.79 pA,
+noise bench, extracted core).
+
+Ready-state starts and the clock, for CPU time
+----------------------------------------------
+Two changes bring the run within its CPU budget with room for the pipette benches. The channel's clock is a sine
+through the bridge's single threshold in place of a pulse with 50 ns edges. Each of the pulse's four corners a
+cycle is a breakpoint after which ngspice starts again with small steps, which held the whole channel to small
+steps for every microsecond of every transient bench. The transfer deck to 400 us at typical took 99 s of CPU
+with the sine against 164 s with the pulse (10,270 against 3,609 accepted time points), and 87 s with the pulse
+stopped after ready; the wake bench at typical gave 54.13 us against 54.4 us, because the sine crosses the
+threshold 0.275 us earlier in each cycle, and the same electrode excursion (109.88 mV, both on commit c9b157a's
+cells). The bridge takes an edge at the first time point past the threshold, so every channel deck keeps its
+largest step at 0.2 us or less. The ready-state start, a 200 us transient from zero, takes larger steps first
+(trtol 20 at reltol 1e-3): 13.7 s of CPU against 25.2 s for the noise bench's start at typical, with no net more
+than 0.1 mV apart at its end. The offset bench's ten samples gave the same clamp offset to every printed digit
+(-2.157 to +1.945 mV, 3 sigma); three of its ten starts stopped at the first setting and ran at the next
+(coepac/ready.py lists each attempt in the run folder). A larger largest step (2 or 5 us) stopped every start at
+about 3 us, and a start of 100 us instead of 200 us saved 4 % (most of a start's time is its first 100 us).
