@@ -530,7 +530,7 @@ Two changes bring the run within its CPU budget with room for the pipette benche
 through the bridge's single threshold in place of a pulse with 50 ns edges. Each of the pulse's four corners a
 cycle is a breakpoint after which ngspice starts again with small steps, which held the whole channel to small
 steps for every microsecond of every transient bench. The transfer deck to 400 us at typical took 99 s of CPU
-with the sine against 164 s with the pulse (10,270 against 3,609 accepted time points), and 87 s with the pulse
+with the sine against 164 s with the pulse (10,270 against 3,609 accepted time points), and 89 s with the pulse
 stopped after ready; the wake bench at typical gave 54.13 us against 54.4 us, because the sine crosses the
 threshold 0.275 us earlier in each cycle, and the same electrode excursion (109.88 mV, both on commit c9b157a's
 cells). The bridge takes an edge at the first time point past the threshold, so every channel deck keeps its
