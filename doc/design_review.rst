@@ -224,3 +224,73 @@ Review of the model, detectors and flow
        bias lines' pull-ups are long, so they fade over about a microsecond instead of kicking the parked
        electrode through the Miller capacitors.
      - make supply-events at typical and slow_cold (Recorded runs, Supply events)
+
+Review of the release with the detectors
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covering run
+   * - 1
+     - At ff, 3.6 V and 0 C with wcs passives the wake-up took 100.55 us against 100 us, and imon overshot its
+       final value by 10 to 26 % at every corner before it crept back with the command filter's time constant.
+     - high
+     - The command filter's hold lets go about 4 us after the park switches open, so the filter capacitor follows
+       the vcmd port once the parked amplifiers no longer load it (Design notes, Wake-up tail from the command
+       filter).
+     - signoff/wake_crossing.toml, rows wake_crossing (at most 100 us) and wake_crossing_margin (at most 90 us)
+       at that crossing; make crossings (Recorded runs, Crossings)
+   * - 2
+     - With code 511 the code was removed only through the sequencer's synchroniser, 3 us after the detector
+       tripped, and clamp reached 0.93 to 1.1 V from vref.
+     - high
+     - A trip holds the code's level shifters at code 0 without the clock, through a pulse-stretched hold that
+       outlasts the trip by more than the sequencer needs to remove the code.
+     - rows overload_clamp_peak (at most 600 mV) and overload_hold_stretch (at least 5 us), overload_recovery
+       bench at every corner
+   * - 3
+     - With 10 pF more at in and the code for 70 %, the channel latched with clamp inside the window and A1's
+       output at its rail, so nothing removed the code.
+     - high
+     - A second window watches imon against vref at 850 mV, beyond full scale at every corner, while a code is
+       applied.
+     - make overload, latch case at every corner (Recorded runs, Codes beyond the damping limit)
+   * - 4
+     - Each wake-up moved the electrode 110 to 134 mV off vcmd while the bias started.
+     - medium
+     - A3 reaches clamp through a switch that closes once its start is over, and a switch ten times the park
+       switch's width holds tia_out through A1's start (Design notes, Electrode kick at bias start).
+     - row wake_excursion (at most 20 mV), wake bench at every corner; make crossings records the two crossings
+       that still miss it, which signoff/pending lists
+   * - 5
+     - The clean-clone CI run took 145 CPU minutes on a second machine and 89 to 110 here, against 100.
+     - medium
+     - The channel's clock is a sine through the bridge's threshold, and the ready-state starts take larger steps
+       first (Design notes, Ready-state starts and the clock, for CPU time).
+     - the clean-clone CI run's time and CPU minutes in the README
+   * - 6
+     - The stability bench's class wrote every ready-state deck, and the model and compensation benches rewrote
+       its text.
+     - low
+     - coepac/ready_deck.py writes the ready-state decks, and each bench passes its own title, code, load, start
+       and operating point.
+     - stability, compensation and model at typical and the model at slow_cold gave the same figures to every
+       printed digit before and after the move (signoff sim on both trees)
+   * - 7
+     - The command benches that assemble a deck from benches/ ran at 3.3 V and 1.2 V at every corner, because the
+       deck's own supply parameters followed the kit header's (found here).
+     - medium
+     - coepac/deck.py repeats the header's parameters after the deck's (Design notes, Command benches at 3.3 V at
+       every corner).
+     - tests/test_deck.py; noise, bandwidth, linearity, compensation and mismatch benches at every corner
+   * - 8
+     - The datasheet named the bias start at 3.6 V as missed and quoted old wake-up times.
+     - low
+     - The README and the datasheet take every figure from the clean-clone CI run that they name.
+     - the README's results and the datasheet's characteristics
