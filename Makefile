@@ -77,6 +77,7 @@ test: rtl layout
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/tia.toml
 	signoff run signoff/coepac.toml
+	signoff run signoff/wake_crossing.toml
 
 clean:
 	rm -rf build
