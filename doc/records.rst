@@ -1,14 +1,13 @@
 Recorded runs
 =============
 
-These runs sit outside CI because no row of the specification reads them. They are run by make targets, and
-their results are kept here, failures too. Every channel figure comes from the tia core's extracted layout
-(capacitance only) with the other blocks as schematics. The gm/ID tables and the pair's gm/ID come from the kit's
-models and the schematic of A1. The supply events, the overload runs with the sequencer, the damping limit and the model records were
-run on this release's cells, with the overload detector and the supply monitor in the channel, and each names its
-tree. The open-loop overload runs, the crossings and the gm/ID tables come from earlier
-releases' cells, before the detectors were in the channel, the bias core was doubled and the park switches were
-resized, and were not repeated.
+These runs sit outside CI because no row of the specification reads them. They are run by make targets, and their
+results are kept here, failures too. Every channel figure comes from the tia core's extracted layout (capacitance
+only) with the other blocks as schematics. The gm/ID tables and the pair's gm/ID come from the kit's models and the
+schematic of A1. The supply events, the overload runs and the crossings were run on this release's cells (tree of
+commit f1da90d), and each section names its tree. The damping limit and the model records come from the cells of
+the previous release, before the command filter's delayed hold, the clamp switch, the wide tia_out switch and the
+overload hold, and were not repeated; neither were the gm/ID tables.
 
 Supply events (make supply-events)
 ----------------------------------
@@ -17,7 +16,7 @@ detectors in the channel. vdda and vddd rise over 2 us, pd falls at 5 us, the co
 the compensation test cell (10 Mohm, 100 pF). While the channel is ready, vdda dips to 2.0 V from 250 us to
 261 us (1 us edges); from 600 us to 900 us it ripples as a 40 kHz triangle between 2.70 and 3.05 V, across
 the monitor's trip points. The tia core is simulated from its extracted layout (capacitance only) and every
-other block from its schematic. Run on the tree of commit 721f50e (make supply-events, 21 December 2026); the
+other block from its schematic. Run on the tree of commit f1da90d (make supply-events, 21 December 2026); the
 excursion is the largest |in - vcmd| in each window:
 
 .. list-table::
@@ -32,27 +31,29 @@ excursion is the largest |in - vcmd| in each window:
      - wake-up after the dip, 300 to 590 us
      - ripple, 600 to 910 us
    * - typical
-     - 87.5 us
-     - 252.5 us
-     - 471.5 us
-     - 0.41 mV
-     - 48.8 mV
-     - 99.9 mV
-     - 46.6 mV
+     - 87.3 us
+     - 253.3 us
+     - 471.4 us
+     - 0.31 mV
+     - 47.5 mV
+     - 35.5 mV
+     - 47.1 mV
    * - slow_cold
-     - 87.5 us
-     - 252.5 us
-     - 471.5 us
-     - 1.52 mV
-     - 61.6 mV
-     - 107.7 mV
-     - 59.2 mV
+     - 87.3 us
+     - 252.3 us
+     - 471.3 us
+     - 1.56 mV
+     - 62.4 mV
+     - 32.8 mV
+     - 59.4 mV
 
 In the dip the monitor holds the level shifters within a microsecond, so the code is removed and the park
 switches close without the clock, and the sequencer goes to OFF through its synchroniser. The electrode then
-stays within 62 mV of vcmd, where without the monitor the same dip moved it by 1024 mV (typical) and 882 mV
-(slow_cold) in the previous release. The sequencer wakes the channel again only after vdda has been good for
-128 cycles; that wake-up moves the electrode by the wake excursion that signoff/pending lists (wake_excursion).
+stays within 63 mV of vcmd, where without the monitor the same dip moved it by 1024 mV (typical) and 882 mV
+(slow_cold) in an earlier release. The sequencer wakes the channel again only after vdda has been good for
+128 cycles. That wake-up moves the electrode by 33 to 36 mV, against 100 to 108 mV before the clamp switch and
+the wide tia_out switch (Design notes, Electrode kick at bias start). This bench has the compensation test cell on
+in where the wake bench has 10 pF, and its re-wake was not traced further.
 Under the ripple the bias enable stays low (at most 1.7 mV) and ready does not rise again until the ripple has
 ended, so the channel is not re-woken every 94 us; the electrode, parked, moves by up to 59 mV with the supply.
 
@@ -69,35 +70,35 @@ at 220 us, and dips it to 2.0 V from 450 us to 460 us while ready, with the same
      - largest excursion before 440 us
      - largest excursion from 440 to 750 us
    * - typical
-     - 295.5 us
-     - 452.5 us
-     - 671.5 us
-     - 497 mV, 5 ns into the run
-     - 212 mV, at 440 us
+     - 295.3 us
+     - 453.3 us
+     - 671.4 us
+     - 283 mV
+     - 168 mV
    * - slow_cold
-     - 297.5 us
-     - 452.5 us
-     - 671.5 us
-     - 497 mV, 86 ns into the run
-     - 343 mV, at 750 us
+     - 297.4 us
+     - 314.3 us
+     - 671.3 us
+     - 290 mV
+     - 243 mV
 
 The excursion before 440 us is the start from zero, where vcmd charges through its 1 kohm source ahead of the
-electrode. The largest excursion from 440 us is not in the dip: at typical it is the compensated membrane still
-recovering at 440 us from the time without vdda before 220 us, and at slow_cold it is the same recovery after the
-re-wake at 671.5 us, at the end of the window. The run does not print the excursion within the dip alone; the
-supply_events bench above does.
+electrode. The run does not print the excursion within the dip alone; the supply_events bench above does. At
+slow_cold ready fell at 314.3 us, 17 us after it rose and well before the dip, and rose again at 671.3 us, after
+the dip and the counted good time. On the previous release's cells it fell only in the dip.
 
 Codes beyond the damping limit (make overload)
 ----------------------------------------------
 Both benches run the whole channel from zero (uic) with the sequencer in d_cosim and the overload detector and
-supply monitor in the channel. pd falls at 5 us, ready rises at 87.55 us at every corner, and the sequencer
+supply monitor in the channel. pd falls at 5 us, ready rises at 87.3 us at every corner, and the sequencer
 applies the code with it. The tia core is simulated from its extracted layout (capacitance only) and every
-other block from its schematic. Run on the tree of commit 7794ce5 (make overload, 21 December 2026).
+other block from its schematic. Run on the tree of commit f1da90d (make overload, 21 December 2026).
 
 The bench overload_recovery applies code 511 into the compensation test cell (10 Mohm, 100 pF) with vcmd at
 vref, for 160 us. The compensation loop runs away from ready until clamp leaves the detector's window. The trip
 holds the code shifters at code 0 at once, and the sequencer, through its synchroniser, then drops ready and
-raises the flag. The project row overload_clamp_peak holds the largest clamp - vref after ready to 600 mV.
+raises the flag. The project row overload_clamp_peak holds the largest clamp - vref after ready to 600 mV, and
+overload_hold_stretch holds the time for which the hold outlasts its trip input to at least 5 us.
 
 .. list-table::
    :header-rows: 1
@@ -106,33 +107,36 @@ raises the flag. The project row overload_clamp_peak holds the largest clamp - v
      - detector trips
      - overload flag rises
      - largest clamp - vref after ready
+     - hold after the trip ends
      - electrode from vcmd, 150 to 160 us
      - ready and flag at the end
    * - typical
-     - 114.9 us
-     - 117.5 us
-     - 535.5 mV
-     - -0.054 mV
+     - 115.2 us
+     - 117.3 us
+     - 535.0 mV
+     - 9.7 us
+     - -0.089 mV
      - low, high
    * - slow_cold
-     - 114.9 us
-     - 117.5 us
-     - 527.7 mV
-     - -0.035 mV
+     - 115.0 us
+     - 117.3 us
+     - 527.8 mV
+     - 11.6 us
+     - -0.078 mV
      - low, high
    * - fast_hot
-     - 119.7 us
-     - 122.5 us
-     - 554.4 mV
-     - -0.070 mV
+     - 120.9 us
+     - 123.3 us
+     - 553.2 mV
+     - 7.6 us
+     - -0.113 mV
      - low, high
 
-Bit 8's shifter output stands at vdda 2.5 us after ready at every corner, so the code is applied at wake-up,
-and at the end the latch is clear and the code shifters' hold is released, because the sequencer's own code
-lines are low in HOLD. At fast_hot clamp stood at 476 mV when the detector's output rose and 542 mV 100 ns later,
-the kick of the code's removal. On the tree of commit 721f50e, where only the sequencer removed the code, the
-same code reached 1115, 1086 and 1088 mV at typical, slow_cold and fast_hot (a 300 us deck with a 50 mV
-command step at 120 us).
+Bit 8's shifter output stands at vdda 2.7 us after ready at every corner, so the code is applied at wake-up, and
+at the end the hold is released, because the sequencer's own code lines are low in HOLD. At fast_hot clamp stood
+at 476 mV when the detector's output rose and at 542 mV 100 ns later (tree of commit 7794ce5), the kick of the
+code's removal. On the tree of commit 721f50e, where only the sequencer removed the code, the same code reached
+1115, 1086 and 1088 mV at typical, slow_cold and fast_hot (a 300 us deck with a 50 mV command step at 120 us).
 
 The bench overload applies the code for 70 % at the corner into the same cell with 10 pF more at in, beside it,
 and steps vcmd by 50 mV at 120 us of a 300 us record. The 10 pF makes the compensation loop run away as in Design
@@ -151,42 +155,41 @@ typical with clamp 366 mV from vref, inside the clamp window, and imon at its ra
      - ready and flag at the end
    * - typical
      - 143
-     - 95.5 us
-     - 222 mV, -12 mV
+     - 98.3 us
+     - 223 mV, -13 mV
      - -1307 mV
-     - -0.10 mV
+     - -0.15 mV
      - low, high
    * - slow_cold
      - 108
-     - 96.6 us
-     - 169 mV, -8 mV
+     - 96.3 us
+     - 170 mV, -9 mV
      - -1313 mV
-     - -0.24 mV
+     - -0.29 mV
      - low, high
    * - fast_hot
      - 211
-     - 93.5 us
-     - 334 mV, -16 mV
+     - 94.3 us
+     - 337 mV, -18 mV
      - -1274 mV
-     - -0.12 mV
+     - -0.18 mV
      - low, high
 
-imon runs to A2's rail within a few microseconds of ready, the imon window trips, and the latch holds the code
+imon runs to A2's rail within a few microseconds of ready, the imon window trips, and the hold keeps the code
 shifters at code 0. The sequencer then drops ready and raises the flag, and the electrode returns to vcmd. The
-code at the shifters' outputs 1.5 us after ready equals the applied code at every corner, and at the end the latch
-is clear and the hold released. After the code's removal imon overshoots to at most 928 mV above vref while
-the loop recovers.
+code at the shifters' outputs 1.5 us after ready equals the applied code at every corner, and at the end the hold
+is released. After the code's removal imon overshoots to at most 930 mV above vref while the loop recovers.
 
-The runs below are the previous release's (before the detectors were in the channel) and were not repeated:
-they hold the code from bench sources through 1 kohm, with no sequencer, so nothing can remove it, and they
-show the channel that the detector protects.
-
-The compensation bench measures the transimpedance at 1 Hz about the ready state, then holds the channel ready with
-the code applied from bench sources through 1 kohm, lets it settle for 3 ms as its operating point, and steps the
-command by 50 mV at 200 us of a 1.7 ms record. overload_code_511 applies code 511, and overload_alpha_95 the code
-for alpha 0.95. The bench prints whether the channel was at rest in the ready state before the step, the largest
-excursion of clamp from vcmd after the step, and clamp's value at the end of the record. The tia core is simulated
-from its extracted layout (capacitance only) and every other block from its schematic.
+The compensation bench below holds the code from bench sources through 1 kohm, with no sequencer, so only the
+hold can remove it, and shows the channel that the detector protects. It measures the transimpedance at 1 Hz about
+the ready state, then holds the channel ready with the code applied, lets it settle for 3 ms as its operating
+point, and steps the command by 50 mV at 200 us of a 1.7 ms record. overload_code_511 applies code 511, and
+overload_alpha_95 the code for alpha 0.95. The bench prints whether the channel was at rest in the ready state
+before the step, the largest excursion of clamp from vcmd after the step, and clamp's value at the end of the
+record. On the tree of commit f1da90d overload_code_511 stopped at every corner in its operating point
+("Transient op failed, timestep too small"), and overload_alpha_95 at slow_cold 82 us after the step (timestep
+too small). The figures of the runs that stopped are those of the previous release, before the detectors were in
+the channel.
 
 .. list-table::
    :header-rows: 1
@@ -199,7 +202,7 @@ from its extracted layout (capacitance only) and every other block from its sche
      - clamp peak from vcmd
      - clamp at the end
      - overshoot
-   * - overload_code_511
+   * - overload_code_511, previous release
      - typical
      - 511
      - 2.50
@@ -207,7 +210,7 @@ from its extracted layout (capacitance only) and every other block from its sche
      - 706 mV
      - 704 mV
      - not printed
-   * - overload_code_511
+   * - overload_code_511, previous release
      - slow_cold
      - 511
      - 3.32
@@ -215,7 +218,7 @@ from its extracted layout (capacitance only) and every other block from its sche
      - 740 mV
      - 643 mV
      - not printed
-   * - overload_code_511
+   * - overload_code_511, previous release
      - fast_hot
      - 511
      - 1.70
@@ -228,10 +231,10 @@ from its extracted layout (capacitance only) and every other block from its sche
      - 195
      - 0.952
      - yes
-     - 406 mV
-     - 0.20 mV
-     - 27.9 %
-   * - overload_alpha_95
+     - 343 mV
+     - -0.10 mV
+     - 21.4 %
+   * - overload_alpha_95, previous release
      - slow_cold
      - 146
      - 0.947
@@ -244,19 +247,19 @@ from its extracted layout (capacitance only) and every other block from its sche
      - 286
      - 0.949
      - yes
-     - 444 mV
-     - -0.05 mV
-     - 14.0 %
+     - 458 mV
+     - -0.12 mV
+     - 11.5 %
 
-At code 511 the compensation loop has a gain above one, and the channel has no ready state at any corner. Clamp
-sits against one bound of the summer's diode limiter while the membrane charges through the access resistance, then
-flips to the other bound. In the records the flips came 0.93 ms apart at fast_hot, and only one flip fell inside
-the 1.7 ms record at typical and at slow_cold. The electrode follows clamp and moves by up to 0.83 V from vcmd, and
-imon is driven to the ends of its swing. The limiter bounds the excursion, but not at the planned 0.55 V; in
-the channel with the sequencer, the overload detector removes the code (above).
+At code 511 the compensation loop has a gain above one, and the channel has no ready state at any corner. In the
+previous release's records clamp sat against one bound of the summer's diode limiter while the membrane charges
+through the access resistance, then flips to the other bound. In the records the flips came 0.93 ms apart at
+fast_hot, and only one flip fell inside the 1.7 ms record at typical and at slow_cold. The electrode follows clamp
+and moves by up to 0.83 V from vcmd, and imon is driven to the ends of its swing. The limiter bounds the excursion,
+but not at the planned 0.55 V; in the channel with the sequencer, the overload detector removes the code (above).
 
-At alpha 0.95, past the damping limit, the channel is ready and the step rings. Clamp moves by up to 0.44 V from
-vcmd and ends within 0.5 mV of it, so the channel recovers without help.
+At alpha 0.95, past the damping limit, the channel is ready and the step rings. Clamp moves by up to 0.46 V from
+vcmd, inside the detector's window, and ends within 0.5 mV of it, so the channel recovers without help.
 
 Damping limit (make damping)
 ----------------------------
@@ -403,7 +406,9 @@ leakage are highest. The channel holds no HBT, and hbt is set with the transisto
 70 C, so its bench runs at 70 C at every crossing.
 
 Every figure below is from the tia core's extracted layout (capacitance only) with the other blocks as
-schematics, except startup, which simulates the bias cell alone.
+schematics, except startup, which simulates the bias cell alone. Run on the tree of commit f1da90d (make
+crossings, 21 December 2026), where every bench assembled by a command runs at the crossing's own supply
+(Design notes, Command benches at 3.3 V at every corner).
 
 .. list-table::
    :header-rows: 1
@@ -417,31 +422,31 @@ schematics, except startup, which simulates the bias cell alone.
      - limit
    * - startup
      - bias start-up to 2 %
-     - 10.00 us (missed)
-     - 2.03 us
-     - 2.48 us
+     - 3.64 us
+     - 3.06 us
+     - 3.44 us
      - 10.00 us (missed)
      - at most 10 us
    * - bandwidth
      - -3 dB bandwidth
      - 30.3 kHz
-     - 69.3 kHz
+     - 69.2 kHz
      - 69.1 kHz
      - 30.3 kHz
      - at least 10 kHz
    * - bandwidth
      - peaking
      - 0 dB
-     - 1.30 dB
-     - 1.32 dB
+     - 1.31 dB
+     - 1.33 dB
      - 0 dB
      - none
    * - noise
      - input noise, 10 Hz to 10 kHz, 10 pF
-     - 3.93 pA
-     - 4.85 pA
-     - 4.88 pA
-     - 3.90 pA
+     - 3.88 pA
+     - 4.80 pA
+     - 4.82 pA
+     - 3.86 pA
      - at most 8 pA (stretch 5)
    * - linearity
      - nonlinearity over +-20 nA
@@ -459,65 +464,63 @@ schematics, except startup, which simulates the bias cell alone.
      - 23.75 to 26.25 Mohm at typical only
    * - linearity
      - active supply current
-     - 163.1 uA
-     - 243.6 uA
-     - 254.2 uA
-     - 157.2 uA
+     - 167.5 uA
+     - 251.1 uA
+     - 261.9 uA
+     - 161.5 uA
      - at most 230 uA at typical only
    * - powerdown
      - power-down current at 70 C
-     - 0.0019 uA
-     - 0.048 uA
-     - 0.0017 uA
-     - 0.054 uA
+     - 0.0023 uA
+     - 0.052 uA
+     - 0.0020 uA
+     - 0.059 uA
      - at most 2 uA
    * - wake
      - wake-up to 1 %, 10 nA
-     - 88.1 us
+     - 53.3 us
+     - 42.6 us
      - 42.7 us
-     - 42.8 us
-     - 96.2 us
+     - 53.8 us
      - at most 100 us
    * - wake
      - electrode excursion while the bias starts
-     - 94 mV (missed)
-     - 177 mV (missed)
-     - 283 mV (missed)
-     - 81 mV (missed)
+     - 12.4 mV
+     - 22.6 mV (missed)
+     - 34.0 mV (missed)
+     - 14.4 mV
      - at most 20 mV (project row)
    * - stability
      - worst phase margin
-     - 58.6 deg (tia_reset)
-     - 53.7 deg (diffamp)
-     - 54.0 deg (diffamp)
-     - 56.1 deg (tia_reset)
+     - 60.4 deg (tia_reset)
+     - 53.6 deg (diffamp)
+     - 53.8 deg (diffamp)
+     - 59.3 deg (tia_reset)
      - at least 45 deg
 
 Every block works at every crossing, and the noise, bandwidth, linearity, power-down and stability rows hold with
 margin. The transimpedance and the bandwidth follow the rhigh corner of Rf, not the transistors.
 
-The bias start-up misses its 10 us at both crossings with 3.6 V at 0 C. The step runs start within 4.6 us, and
-the miss is in the ramped run, where the enable follows vdda over its 20 us ramp. While vdda rises at 0.18 V/us
-the bias lines carry about 2.1 % more than their final current, and they come within 2 % only when the ramp stops,
-10 us after the enable has passed half the supply. At 3.0 V the ramp is 0.15 V/us and the excess stays near 1 %.
-The same deck at slow_cold_high_supply with the ramp lengthened to 40 us gave 4.6 us.
+The wake-up holds at every crossing with at least 46 us to spare, since the command filter's hold lets go after
+the park switches open (Design notes, Wake-up tail from the command filter). The crossing where it came closest,
+fast_cold_high_passives (100.55 us on the tree of commit c9b157a), is kept in CI by signoff/wake_crossing.toml,
+with a row at the specification's 100 us and one at 90 us.
 
-The wake-up holds at both crossings with wcs passives and 3.6 V, but with 4 and 12 us to spare. After the first
-release (vcmd at the low end) imon passes its final value by 17 to 21 % about 33 us after pd falls, then decays
-with 28 to 37 us and is within 1 % only at 88 and 96 us. The decay is close to the command filter's time constant
-at wcs (200 kohm rhigh and 100 pF, about 28 us). With bcs passives the channel wakes in 43 us.
+The electrode excursion while the bias starts meets the project's 20 mV at two crossings and misses it at
+fast_hot_low_supply and slow_hot_low_passives, both hot with bcs passives and vdda at 3.0 V, where the peak comes
+3.5 to 4 us after pd falls, at A1's own start inside the drawn core. signoff/pending lists them.
 
-The electrode excursion while the bias starts misses the project's 20 mV row at every crossing, as it does at the
-sign-off corners. It is largest with bcs passives and hot (283 mV at slow_hot_low_passives).
+The bias start-up misses its 10 us at fast_cold_high_passives in the ramped run (10.0001 us), where the enable
+follows vdda over its 20 us ramp and the bias lines carry about 2 % more than their final current until the ramp
+ends. The step runs start within 3.7 us. slow_cold_high_supply, which missed in the same way before the bias
+core went to 2 uA, starts in 3.64 us (Design notes, Bias start on a rising supply). signoff/pending lists the
+miss.
 
-The active current reaches 254 uA at slow_hot_low_passives and 244 uA at fast_hot_low_supply. The specification
-sets its 230 uA at typical only. With bcs rppd in the beta multiplier each bias line carries 1.36 uA there
-(startup bench), against 0.87 uA at slow_cold_high_supply.
+The active current reaches 262 uA at slow_hot_low_passives and 251 uA at fast_hot_low_supply. The specification
+sets its 230 uA at typical only.
 
-The figures come from the signoff sim commands that make crossings runs, issued in two streams of one
-simulation each rather than by one call of the target. Run one at a time, the six short benches took 47 minutes
-for the four crossings. Stability took 17 minutes a
-crossing with the sparse solver and 4 minutes with KLU, which the configuration now sets.
+The figures come from one call of make crossings with CROSSING_JOBS=4, beside the runs of make overload and make
+supply-events on the same tree, 12 minutes in all on 8 cores.
 
 gm/ID (make gmid)
 -----------------
