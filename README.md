@@ -105,8 +105,8 @@ transfer bench):
 
     make typical
 
-The tests (pytest, then `signoff run` whole on signoff/tia.toml and on signoff/coepac.toml, every bench at
-every corner):
+The tests (pytest, then `signoff run` whole on signoff/tia.toml, on signoff/coepac.toml, every bench at every
+corner, and on signoff/wake_crossing.toml, the wake bench at the crossing where it came closest to its limit):
 
     make test
 
@@ -127,7 +127,7 @@ plots from the last `make test` and the damping and model records.
 | benches/ | ngspice decks; channel.inc holds the channel with the sequencer in d_cosim, ready.inc the channel held in its ready state for DC and AC decks, core.sp the tia core alone; sequencer/ holds the Icarus testbench and the behavioural channel model |
 | coepac/ | measurement code run after the decks (post.py, measure.py), the compensation, stability, model, flow, gm/ID and body-count command benches, ready.py (the start of every bench about the ready state), ready_deck.py (the ready-state deck of the stability, compensation and model benches), the datasheet's plot generator, and deck handling |
 | tests/ | pytest tests of the measurement code; faults/ holds the planted faults |
-| signoff/ | coepac.toml (benches, cells, faults, the project's rows), tia.toml (the drawn core), the locked limits files, and pending |
+| signoff/ | coepac.toml (benches, cells, faults, the project's rows), tia.toml (the drawn core), wake_crossing.toml (the wake bench at ff, 3.6 V, 0 C with wcs passives), the locked limits files, and pending |
 | records/ | crossings.toml, the crossing corners for make crossings, kept out of signoff/ so that CI does not run them |
 | doc/ | datasheet.rst and its plots datasheet_*.png (written by make datasheet), design_review.rst (review findings and the runs that cover them), design_notes.rst (failures met and their fixes), records.rst (recorded runs), gmid.png (written by make gmid), tia_layout.png, sequencer_routed.png (written by make sequencer-picture) |
 
