@@ -17,6 +17,10 @@ READY_TOLERANCE = 0.05
 REST_TOLERANCE = 0.1e-3
 CODE_BITS = 9
 BIAS_SHIFTER = "xdut.xshift_bias."
+# the step deck's operating point is a transient from the nodesets, which now and then blows up in its first steps
+# (nan on vref at typical in the CI run of commit 6dc8998, with the same deck running at 0.5 and 2 us steps to the
+# same membrane time constant, 324.92 us); a run that stops is repeated with the other steps
+STEP_OPERATING_POINTS = ["optran 0 0 0 1u 3m 0", "optran 0 0 0 0.5u 3m 0", "optran 0 0 0 2u 3m 0"]
 
 
 def transimpedance(bench):
@@ -54,6 +58,27 @@ def _net(ready, net):
 def with_lines(text, lines):
     cut = text.lower().index("\n.control")
     return text[:cut] + "\n" + "\n".join(lines) + text[cut:]
+
+
+def step_run(text, folder=None):
+    """Run the step deck, again with the other operating-point steps if it stops; the attempts are listed in a file."""
+    first = STEP_OPERATING_POINTS[0]
+    if first not in text:
+        raise deck.SimulationError(f"the step deck has no operating-point line '{first}'")
+    if folder is None:
+        _, _, folder = deck.environment_paths()
+    problems, record = [], Path(folder) / "compensation_step_attempts.txt"
+    for number, line in enumerate(STEP_OPERATING_POINTS, 1):
+        name = "compensation_step" if number == 1 else f"compensation_step_attempt{number}"
+        try:
+            deck.run(text.replace(first, line, 1), name, folder=folder)
+        except deck.SimulationError as error:
+            problems.append(f"{name} ({line}): {error}")
+            continue
+        record.write_text("".join(f"stopped: {problem}\n" for problem in problems) + f"ran: {name} ({line})\n")
+        return name
+    record.write_text("".join(f"stopped: {problem}\n" for problem in problems))
+    raise deck.SimulationError(f"no step run ran: {'; '.join(problems)}")
 
 
 def ready_state(path):
@@ -100,7 +125,7 @@ def main(arguments):
 
     # the code is applied from the start, so the step run begins in the settled ready state with that code
     text = deck.assemble(DECK, {"code": code, "tstep": f"{STEP_US}u", "tstop": f"{STOP_US}u"})
-    deck.run(with_lines(text, start_values(ready, code)), "compensation_step")
+    step_run(with_lines(text, start_values(ready, code)))
     record = folder / "compensation.txt"
     supply, drift, problems = ready_state(record)
     row = options.code is None and options.alpha == FRACTION

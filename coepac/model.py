@@ -316,7 +316,7 @@ def wake_run(bench, transimpedance):
 def transistor_step(bench, code, ready):
     """The compensation bench's step at the code, from the ready state; its membrane time constant and overshoot."""
     text = deck.assemble(compensation.DECK, {"code": code, "tstep": f"{compensation.STEP_US}u", "tstop": f"{compensation.STOP_US}u"})
-    deck.run(compensation.with_lines(text, compensation.start_values(ready, code)), "compensation_step", folder=bench.folder)
+    compensation.step_run(compensation.with_lines(text, compensation.start_values(ready, code)), bench.folder)
     record = bench.folder / "compensation.txt"
     _, _, problems = compensation.ready_state(record)
     if problems:

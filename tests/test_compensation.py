@@ -127,10 +127,11 @@ def run_main(tmp_path, monkeypatch, capsys, arguments, **record):
         monkeypatch.setenv(name, str(tmp_path / value))
     monkeypatch.setattr(compensation.ready_deck, "Bench", FakeBench)
     monkeypatch.setattr(compensation, "transimpedance", lambda bench: (25e6, READY))
-    monkeypatch.setattr(compensation.deck, "assemble", lambda path, params: f"code {params['code']}\n.control\n.endc\n")
+    monkeypatch.setattr(compensation.deck, "assemble",
+                        lambda path, params: f"code {params['code']}\n.control\noptran 0 0 0 1u 3m 0\n.endc\n")
     decks = []
 
-    def simulate(text, name):
+    def simulate(text, name, minutes=40, folder=None):
         decks.append(text)
         step_record(tmp_path / "compensation.txt", **record)
 
@@ -161,3 +162,36 @@ def test_main_overload_run_not_at_rest_prints_no_step_figures(tmp_path, monkeypa
     assert (figures["ready"], figures["code"]) == (0, 511)
     assert figures["membrane_drift_mv"] == pytest.approx(2, rel=0.01)
     assert "tau_membrane_us" not in figures and "overshoot_pct" not in figures
+
+
+STEP_DECK = "step\n.control\noptran 0 0 0 1u 3m 0\nrun\n.endc\n.end\n"
+
+
+def test_a_step_run_that_stops_is_run_again_with_other_steps(tmp_path, monkeypatch):
+    calls = []
+
+    def run(text, name, minutes=40, folder=None):
+        calls.append((text, name))
+        if len(calls) < 3:
+            raise compensation.deck.SimulationError("Transient op failed, timestep too small")
+        return ""
+
+    monkeypatch.setattr(compensation.deck, "run", run)
+    assert compensation.step_run(STEP_DECK, tmp_path) == "compensation_step_attempt3"
+    assert ["optran 0 0 0 1u 3m 0" in text for text, _ in calls] == [True, False, False]
+    assert "optran 0 0 0 0.5u 3m 0" in calls[1][0] and "optran 0 0 0 2u 3m 0" in calls[2][0]
+    attempts = (tmp_path / "compensation_step_attempts.txt").read_text().splitlines()
+    assert [line.split(":")[0] for line in attempts] == ["stopped", "stopped", "ran"]
+
+
+def test_a_step_run_that_always_stops_is_an_error(tmp_path, monkeypatch):
+    monkeypatch.setattr(compensation.deck, "run",
+                        lambda *arguments, **options: (_ for _ in ()).throw(compensation.deck.SimulationError("nan")))
+    with pytest.raises(compensation.deck.SimulationError, match="no step run ran"):
+        compensation.step_run(STEP_DECK, tmp_path)
+    assert (tmp_path / "compensation_step_attempts.txt").read_text().count("stopped") == 3
+
+
+def test_a_step_deck_without_its_operating_point_line_is_an_error(tmp_path):
+    with pytest.raises(compensation.deck.SimulationError, match="operating-point line"):
+        compensation.step_run("step\n.control\nrun\n.endc\n", tmp_path)
