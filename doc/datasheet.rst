@@ -400,8 +400,12 @@ synchroniser.
      - switches closed
      - 2
 
-The wake-up to within 1 % of the final output is therefore about 18 cycles of counting plus the settling of the
-headstage after the reset switch opens: 50.7, 55.2 and 42.7 us at the three corners (wake bench).
+Two steps of the wake-up follow the bias without the clock. About 5 us after bias_ok rises, a switch ten times the
+park switch's width lets go of tia_out, which it holds through A1's own start, and A3 reaches clamp through its
+switch, having started on its own feedback; both close again with the park switches. About 4 us after the park
+switches open, the command filter's hold lets go of the filter capacitor, which has followed the vcmd port until
+then. The wake-up to within 1 % of the final output is therefore about 18 cycles of counting plus the settling of
+the headstage after the reset switch opens: WAKE_FIGURES at typical, slow_cold and fast_hot (wake bench, CI_RUN).
 
 Overload and supply faults
 --------------------------
