@@ -540,3 +540,13 @@ than 0.1 mV apart at its end. The offset bench's ten samples gave the same clamp
 (-2.157 to +1.945 mV, 3 sigma); three of its ten starts stopped at the first setting and ran at the next
 (coepac/ready.py lists each attempt in the run folder). A larger largest step (2 or 5 us) stopped every start at
 about 3 us, and a start of 100 us instead of 200 us saved 4 % (most of a start's time is its first 100 us).
+
+Compensation step's operating point at typical
+----------------------------------------------
+In the clean-clone CI run of commit 6dc8998 the compensation step at typical stopped in its operating point, a
+3 ms transient from the nodesets in 1 us steps, with "timestep too small" and nan on vref from its first steps,
+in the compensation bench and in the model bench alike; slow_cold and fast_hot ran. The same deck ran with 0.5
+us and with 2 us steps, and with a Newton iteration ahead of the transient, each to a membrane time constant of
+324.92 us with no overshoot (copies of that run's deck, typical). The bench now runs the step again with 0.5 us,
+then 2 us steps when a run stops, and lists each attempt in compensation_step_attempts.txt in its run folder, as
+the ready-state starts do.
