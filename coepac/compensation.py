@@ -20,7 +20,7 @@ BIAS_SHIFTER = "xdut.xshift_bias."
 # the step deck's operating point is a transient from the nodesets, which now and then blows up in its first steps
 # (nan on vref at typical in the CI run of commit 6dc8998, with the same deck running at 0.5 and 2 us steps to the
 # same membrane time constant, 324.92 us); a run that stops is repeated with the other steps
-STEP_OPERATING_POINTS = ["optran 0 0 0 1u 3m 0", "optran 0 0 0 0.5u 3m 0", "optran 0 0 0 2u 3m 0"]
+STEP_OPERATING_POINTS = ["optran 0 0 0 1u 2m 0", "optran 0 0 0 0.5u 2m 0", "optran 0 0 0 2u 2m 0"]
 
 
 def transimpedance(bench):

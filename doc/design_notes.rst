@@ -550,3 +550,26 @@ us and with 2 us steps, and with a Newton iteration ahead of the transient, each
 324.92 us with no overshoot (copies of that run's deck, typical). The bench now runs the step again with 0.5 us,
 then 2 us steps when a run stops, and lists each attempt in compensation_step_attempts.txt in its run folder, as
 the ready-state starts do.
+
+CI over its CPU budget, again
+-----------------------------
+The clean-clone CI run of commit 4bd0b17, alone on the machine, passed in 1330 s but took 113.6 CPU minutes: every
+run was about a quarter slower with eight simulations at once than in a run of the same benches with two (transfer
+at 11.7 minutes for the three corners against 9.0), so the CPU time of a CI run depends on how many runs share the
+machine. Four changes followed, each checked against that run's figures:
+
+- The planted fault on the start-up leg is caught by a row on the startup bench, the bias cell's own current with
+  its enable low (at most 10 nA, 0.093 nA at worst), in place of the channel's power-down bench. The patched copy
+  read 80,926 nA at typical and 89,711 nA at fast_hot (startup bench on the bias cell's schematic).
+- The wake deck gives each wake-up 145 us before pd rises again, in place of 195 us (41.97 us and 13.56 mV at
+  typical, against 42.2 us and 13.6 mV in the helper runs of the change that added the clamp switch).
+- The compensated fraction is measured in the offset deck, from the same start, in place of a bench of its own
+  with ten starts of its own: the clamp offset (-2.864305 against -2.864306 mV) and the compensated fraction (68.211
+  to 72.414 %) came out the same (offset bench, 10 samples, typical).
+- The compensation step's operating point is a 2 ms transient in place of 3 ms. The membrane time constant moved by
+  at most 0.06 us (324.90, 332.90 and 314.9 us against 324.924, 332.908 and 314.963 us), and the membrane drifts
+  by at most 6 uV before the step, against the 100 uV allowed (compensation bench at the three corners).
+
+A first attempt to make the ready-state starts cheaper, a 40 us ramp ahead of the 20 us one, ran seven of eight
+starts that had stopped in the CI run, but one mismatch sample's start then crawled for more than six minutes
+without stopping, so the starts keep the order of that run.

@@ -128,7 +128,7 @@ def run_main(tmp_path, monkeypatch, capsys, arguments, **record):
     monkeypatch.setattr(compensation.ready_deck, "Bench", FakeBench)
     monkeypatch.setattr(compensation, "transimpedance", lambda bench: (25e6, READY))
     monkeypatch.setattr(compensation.deck, "assemble",
-                        lambda path, params: f"code {params['code']}\n.control\noptran 0 0 0 1u 3m 0\n.endc\n")
+                        lambda path, params: f"code {params['code']}\n.control\n{compensation.STEP_OPERATING_POINTS[0]}\n.endc\n")
     decks = []
 
     def simulate(text, name, minutes=40, folder=None):
@@ -164,7 +164,7 @@ def test_main_overload_run_not_at_rest_prints_no_step_figures(tmp_path, monkeypa
     assert "tau_membrane_us" not in figures and "overshoot_pct" not in figures
 
 
-STEP_DECK = "step\n.control\noptran 0 0 0 1u 3m 0\nrun\n.endc\n.end\n"
+STEP_DECK = f"step\n.control\n{compensation.STEP_OPERATING_POINTS[0]}\nrun\n.endc\n.end\n"
 
 
 def test_a_step_run_that_stops_is_run_again_with_other_steps(tmp_path, monkeypatch):
@@ -178,8 +178,9 @@ def test_a_step_run_that_stops_is_run_again_with_other_steps(tmp_path, monkeypat
 
     monkeypatch.setattr(compensation.deck, "run", run)
     assert compensation.step_run(STEP_DECK, tmp_path) == "compensation_step_attempt3"
-    assert ["optran 0 0 0 1u 3m 0" in text for text, _ in calls] == [True, False, False]
-    assert "optran 0 0 0 0.5u 3m 0" in calls[1][0] and "optran 0 0 0 2u 3m 0" in calls[2][0]
+    first, second, third = compensation.STEP_OPERATING_POINTS
+    assert [first in text for text, _ in calls] == [True, False, False]
+    assert second in calls[1][0] and third in calls[2][0] and " 1u " in first and " 0.5u " in second
     attempts = (tmp_path / "compensation_step_attempts.txt").read_text().splitlines()
     assert [line.split(":")[0] for line in attempts] == ["stopped", "stopped", "ran"]
 
