@@ -562,7 +562,7 @@ machine. Four changes followed, each checked against that run's figures:
   its enable low (at most 10 nA, 0.093 nA at worst), in place of the channel's power-down bench. The patched copy
   read 80,926 nA at typical and 89,711 nA at fast_hot (startup bench on the bias cell's schematic).
 - The wake deck gives each wake-up 145 us before pd rises again, in place of 195 us (41.97 us and 13.56 mV at
-  typical, against 42.2 us and 13.6 mV in the helper runs of the change that added the clamp switch).
+  typical, against 42.2 us and 13.6 mV with the longer deck on the tree of commit 6b0acda).
 - The compensated fraction is measured in the offset deck, from the same start, in place of a bench of its own
   with ten starts of its own: the clamp offset (-2.864305 against -2.864306 mV) and the compensated fraction (68.211
   to 72.414 %) came out the same (offset bench, 10 samples, typical).
