@@ -29,49 +29,52 @@ drawn by `layout/tia.py`, and every channel bench simulates its extraction.
 
 ## Results
 
-The figures below were printed by `signoff run signoff/coepac.toml` and `signoff run signoff/tia.toml` in the
-clean-clone CI run of commit 9ee03f2 on 2026-12-21. In every channel bench the tia core is its Magic extraction
-(capacitance only) and the other blocks are schematics with junction areas and estimated wire loads. signoff's
-own lines call every row of this kind-models configuration "on the schematic", but each run's netlist holds the
-extracted core. The transient benches run the whole channel from a supply ramp with the sequencer in d_cosim
-under Icarus, and the small-signal decks hold the channel in its ready state (benches/ready.inc), reached by a
-plain transient from zero whose end state they take as nodesets (coepac/ready.py). The model rows
-compare the Verilog-A model, fitted in the same run, with the transistors. `signoff sim signoff/coepac.toml BENCH
---corner CORNER` repeats one bench.
+The figures below were printed by `signoff run` on signoff/coepac.toml, signoff/tia.toml and
+signoff/wake_crossing.toml in the clean-clone CI run of commit 04411c9 on 2026-12-21, which ended SIGNOFF PASS on
+all three. In every channel bench the tia core is its Magic extraction (capacitance only) and the other blocks are
+schematics with junction areas and estimated wire loads. signoff's own lines call every row of this kind-models
+configuration "on the schematic", but each run's netlist holds the extracted core. The transient benches run the
+whole channel from a supply ramp with the sequencer in d_cosim under Icarus, and the small-signal decks hold the
+channel in its ready state (benches/ready.inc), reached by a plain transient from zero whose end state they take as
+nodesets (coepac/ready.py). The model rows compare the Verilog-A model, fitted in the same run, with the
+transistors. `signoff sim signoff/coepac.toml BENCH --corner CORNER` repeats one bench.
 
 | row | limit | typical | slow_cold | fast_hot | bench | source |
 |---|---|---|---|---|---|---|
-| transimpedance | 23.75 to 26.25 Mohm | 25.00 | (33.22) | (16.98) | transfer | extracted core |
-| full-scale error at +-20 nA, vcmd at both ends | at most 1 % | 0.0008 | 0.070 | 0.0013 | transfer | extracted core |
-| active supply current, vdda and vddd | at most 230 uA | 198.8 | (164.7) | (253.4) | transfer | extracted core |
+| transimpedance | 23.75 to 26.25 Mohm | 25.00 | (33.21) | (16.98) | transfer | extracted core |
+| full-scale error at +-20 nA, vcmd at both ends | at most 1 % | 0.0010 | 0.069 | 0.0024 | transfer | extracted core |
+| active supply current, vdda and vddd | at most 230 uA | 199.4 | (165.2) | (254.1) | transfer | extracted core |
 | input noise, 10 Hz to 10 kHz, 10 pF (.noise estimate) | at most 8 pA (stretch 5) | 4.20 | 3.89 | 4.79 | noise | extracted core |
-| -3 dB bandwidth | at least 10 kHz | 44.7 | 30.3 | 69.3 | bandwidth | extracted core |
-| membrane time constant, code for 70 % | at most 400 us | 324.6 | 332.8 | 314.6 | compensation | extracted core |
+| -3 dB bandwidth | at least 10 kHz | 44.7 | 30.3 | 69.4 | bandwidth | extracted core |
+| membrane time constant, code for 70 % | at most 400 us | 324.9 | 332.9 | 314.9 | compensation | extracted core |
 | membrane overshoot | at most 5 % | 0 | 0 | 0 | compensation | extracted core |
-| wake-up to 1 %, 10 nA, vcmd at both ends | at most 100 us | 54.4 | 72.5 | 43.0 | wake | extracted core |
-| power-down current at 70 C | at most 2 uA | 0.011 | 0.0020 | 0.058 | powerdown | extracted core |
-| worst phase margin | at least 45 deg | 57.5 | 60.9 | 53.7 | stability | extracted core |
+| wake-up to 1 %, 10 nA, vcmd at both ends | at most 100 us | 42.0 | 53.8 | 42.4 | wake | extracted core |
+| power-down current at 70 C | at most 2 uA | 0.011 | 0.0020 | 0.059 | powerdown | extracted core |
+| worst phase margin | at least 45 deg | 57.3 | 60.7 | 53.6 | stability | extracted core |
 | bias start-up to 2 % | at most 10 us | 2.79 | 3.61 | 2.83 | startup | schematic (bias cell) |
-| nonlinearity over +-20 nA (stretch) | at most 0.2 % FS | 0.044 | 0.087 | 0.017 | linearity | extracted core |
-| model against transistors, membrane time constant | at most 10 % | 0.052 | 0.101 | 0.040 | model | model against extracted core |
+| nonlinearity over +-20 nA (stretch) | at most 0.2 % FS | 0.044 | 0.088 | 0.016 | linearity | extracted core |
+| model against transistors, membrane time constant | at most 10 % | 0.093 | 0.057 | 0.074 | model | model against extracted core |
 | sequencer bench failures and unknown outputs | 0 and 0 | 0 and 0 | | | sequencer | Icarus (RTL) |
 | sequencer routing violations, worst setup and hold slack | 0, at least 0, at least 0 | 0, 19.67 ns, 0.068 ns | | | flow | stock OpenROAD flow, slow and fast Liberty, 5 % derate |
-| electrode kick at wake-up (project row) | at most 20 mV | 110 (missed) | 118 (missed) | 134 (missed) | wake | extracted core |
+| electrode kick at wake-up (project row) | at most 20 mV | 13.6 | 14.3 | 17.2 | wake | extracted core |
+| wake-up at ff, 3.6 V, 0 C with wcs passives (wake_crossing.toml) | at most 100 us, and 90 us (project row) | 53.8 | | | wake | extracted core |
 | bias start-up, slow_cold at 3.6 V (project row) | at most 10 us | | 3.64 | | startup | schematic (bias cell) |
-| model's membrane time constant (project row) | at most 400 us | 324.4 | 332.4 | 314.5 | model | model |
-| overload detector trip, clamp - vref (project rows) | 340 to 550 mV | +455.1, -455.4 | +454.1, -454.5 | +457.0, -456.5 | overload_detector | schematic (cell alone) |
+| bias cell's own current with bias_en low (project row) | at most 10 nA | 0.0018 | 0.000097 | 0.093 | startup | schematic (bias cell) |
+| model's membrane time constant (project row) | at most 400 us | 324.6 | 332.7 | 314.7 | model | model |
+| overload detector trip, clamp - vref (project rows) | 340 to 550 mV | +455.1, -455.4 | +454.1, -454.5 | +457.1, -456.5 | overload_detector | schematic (cell alone) |
 | overload trips at +-20 nA, vcmd at both ends, detector in the channel (project row) | 0 | 0 | 0 | 0 | transfer | extracted core |
+| clamp - vref after code 511 from ready (project row) | at most 600 mV | 535.0 | 527.8 | 553.2 | overload_recovery | extracted core |
+| overload hold after the trip ends (project row) | at least 5 us | 9.7 | 11.6 | 7.6 | overload_recovery | extracted core |
 | supply monitor trip, falling and rising (project rows) | 2.75 to 3.0 V, at most 3.0 V | 2.875, 2.924 | 2.874, 2.923 | 2.876, 2.925 | vdda_monitor | schematic (cell alone) |
 | supply monitor falling trip, 10 mismatch samples (project row) | 2.75 to 3.0 V | 2.871 to 2.890 | | | vdda_monitor | schematic (cell alone) |
 | supply monitor, dip start to good falling (project row) | at most 0.5 us | 0.32 | 0.17 | 0.44 | vdda_monitor | schematic (cell alone) |
 
-Figures in parentheses are printed beside rows that the specification sets at typical only. The one missed
-project row, the electrode kick at wake-up, comes from the review of the first landing and stays in
-`signoff/pending` with its figures. The bias start slow and cold at 3.6 V, missed in the last release, is met
-since the bias core runs at 2 uA (Design notes, Bias start on a rising supply). The overload detector and the
-supply monitor meet their rows as cells and are in the channel; the benches about the ready state start from a
-plain transient for them (Design notes, Detectors and the transient operating point). The datasheet,
-doc/datasheet.rst, gives the same figures with their minimum and maximum over the corners.
+Figures in parentheses are printed beside rows that the specification sets at typical only. Every row is met. The
+electrode kick at wake-up, missed in the last release, meets its 20 mV at the three corners since A3 reaches clamp
+through a switch and a wide switch holds tia_out while the bias starts (Design notes, Electrode kick at bias
+start); it still misses at two crossings of the specification's ranges, which signoff/pending lists beside the
+bias start at one crossing and the project's own open items. The datasheet, doc/datasheet.rst, gives the same
+figures with their minimum and maximum over the corners.
 
 ### Other figures that the benches print
 
@@ -79,11 +82,14 @@ doc/datasheet.rst, gives the same figures with their minimum and maximum over th
 |---|---|---|---|---|---|
 | gm/ID of A1's input pair | 13.6 /V | 15.3 /V | 11.6 /V | gmid | schematic opamp_ln |
 | drain current of each pair device | 8.28 uA | 6.82 uA | 10.58 uA | gmid | schematic opamp_ln |
-| TIA loop, reset loop and loop with the test cell, phase margin | 77.3, 57.9, 102.6 deg | 83.9, 61.2, 106.1 deg | 65.4, 54.8, 97.3 deg | stability | extracted core |
+| TIA loop, reset loop and loop with the test cell, phase margin | 77.3, 59.6, 102.4 deg | 83.8, 62.7, 106.0 deg | 65.4, 56.6, 97.0 deg | stability | extracted core |
 | compensation loop's peak gain at 70 % | 0.696 | 0.698 | 0.699 | stability | extracted core |
-| clamp against vcmd at both ends of its range | 0.19 mV | 0.30 mV | 0.26 mV | transfer | extracted core |
-| A2 load at +20 nA (estimated from node voltages) | 12.0 uA | 16.1 uA | 8.0 uA | transfer | extracted core |
+| clamp against vcmd at both ends of its range | 0.26 mV | 0.44 mV | 0.31 mV | transfer | extracted core |
+| A2 load at +20 nA, the larger of the two vcmd ends (estimated from node voltages) | 13.0 uA | 17.1 uA | 9.0 uA | transfer | extracted core |
 | bias block's own power-down current at 70 C | 0.016 nA | 0.0051 nA | 0.093 nA | powerdown | extracted core |
+| clamp offset, 10 mismatch samples (mean +- 3 sigma) | -2.86 to +2.01 mV | | | offset | extracted core |
+| compensated share of 10 Mohm at the code for 70 %, 10 mismatch samples (mean +- 3 sigma) | 68.2 to 72.4 % | | | offset | extracted core |
+| imon at no input as input current, vcmd at vref - 0.2 V and + 0.2 V, 10 mismatch samples (mean +- 3 sigma) | -120 to +127 pA, -36 to +85 pA | | | diffamp_error | extracted core |
 
 The gm/ID of the pair is about 55 % of the 4 um PMOS's weak-inversion value at each corner (Recorded runs,
 gm/ID), so the pair sits in moderate inversion, with an inversion coefficient near 1.6. The runs kept outside CI
@@ -154,13 +160,14 @@ channel bias_ok, overload and vdda_ok in and monitor_en out, as in `rtl/sequence
 
 ## Run time
 
-The clean-clone CI run of commit 8920fa5, alone on the machine, took 878 s (15 minutes) on 8 cores and 89.0 CPU
-minutes (87.8 minutes of user time and 1.2 of system time, printed by `.ci/run`), and printed the same figures
-as the run of commit 9ee03f2 that the tables above come from. The CPU time of the same benches moved a lot
-between runs on this machine: 70.6 CPU minutes for commit 51c5f13, 106.5 for 3078259, 110.1 for 9ee03f2 (over
-the 100 that CI may take) and 89.0 for 8920fa5, with every bench slower or faster together, so the margin to
-the budget is small (Design notes, CI over its CPU budget). In the run of 9ee03f2 the channel's rows took 12.3
-minutes and its planted faults 5, signoff/tia.toml under a minute; the longest single runs were the transfer
-bench, about 6.5 minutes a corner, and the wake bench, about 4 minutes a corner, with the other benches sharing
-the cores. Each bench about the ready state first runs its start, a 200 us transient from zero. From the CPU
-time, 2 cores would need about 45 to 60 minutes; that was not run.
+The clean-clone CI run of commit 04411c9, alone on the machine with an empty HOME, took 966 s (16 minutes) on 8
+cores and 83.9 CPU minutes (82.8 minutes of user time and 1.1 of system time, printed by `.ci/run`). The five
+benches that took the most time, read from the times of the files in their run folders (each run is one ngspice
+thread, so its wall time stands for its CPU time), were the transfer bench (9.4 minutes for the three corners),
+diffamp_error (8.6 minutes for its ten mismatch samples, two starts each), offset (8.1 minutes for ten samples),
+the wake bench (7.8 minutes) and the model bench (7.3 minutes); the planted faults took 4.2 minutes, most of it
+the model bench rerun for mdac_bit3_short. The CPU time of the same benches depends on how many runs share the
+machine: the run of commit 4bd0b17, with the same benches but for the four changes in Design notes, CI over its CPU
+budget, again, took 113.6 CPU minutes, and earlier releases' runs took 70.6 to 110.1 (Design notes, CI over its CPU
+budget). The margin to the 100 CPU minutes that CI may take is therefore about 16 minutes, short of the 20 that
+the pipette benches are expected to need. From the CPU time, 2 cores would need about 45 minutes; that was not run.
