@@ -147,7 +147,8 @@ CI run named under the table. In the channel benches the tia core is its extract
 only) and every other block is a schematic with junction areas and estimated wire loads; the transient benches
 run the whole channel with the sequencer in d_cosim. The corners are typical (tt, 3.3 V, 27 C), slow_cold
 (ss, 3.0 V, 0 C, wcs passives) and fast_hot (ff, 3.6 V, 70 C, bcs passives); the minimum and maximum columns
-are the extremes over these three. The run is the clean-clone CI run of commit 9ee03f2 on 2026-12-21.
+are the extremes over these three. The run is the clean-clone CI run of commit 04411c9 on 2026-12-21, in which
+signoff/coepac.toml, signoff/tia.toml and signoff/wake_crossing.toml each ended SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -162,19 +163,19 @@ are the extremes over these three. The run is the clean-clone CI run of commit 9
    * - transimpedance Z
      - 16.98 Mohm
      - 25.00 Mohm
-     - 33.22 Mohm
+     - 33.21 Mohm
      - 23.75 to 26.25 Mohm at typical
      - transfer, extracted core
    * - full-scale error at +-20 nA, vcmd at both ends
      -
-     - 0.0008 %
-     - 0.070 %
+     - 0.0010 %
+     - 0.069 %
      - at most 1 %
      - transfer, extracted core
    * - nonlinearity over +-20 nA, best-fit line
-     - 0.017 % FS
+     - 0.016 % FS
      - 0.044 % FS
-     - 0.087 % FS
+     - 0.088 % FS
      - at most 0.2 % FS (stretch)
      - linearity, extracted core
    * - input noise, 10 Hz to 10 kHz, 10 pF at in
@@ -186,19 +187,19 @@ are the extremes over these three. The run is the clean-clone CI run of commit 9
    * - -3 dB bandwidth, 10 pF at in
      - 30.3 kHz
      - 44.7 kHz
-     - 69.3 kHz
+     - 69.4 kHz
      - at least 10 kHz
      - bandwidth, extracted core
    * - peaking of the transimpedance
      - 0 dB
      - 0.30 dB
-     - 1.30 dB
+     - 1.28 dB
      -
      - bandwidth, extracted core
    * - compensated membrane time constant, code for 70 % of 10 Mohm
-     - 314.6 us
-     - 324.6 us
-     - 332.8 us
+     - 314.9 us
+     - 324.9 us
+     - 332.9 us
      - at most 400 us
      - compensation, extracted core
    * - membrane overshoot in the same run
@@ -208,39 +209,51 @@ are the extremes over these three. The run is the clean-clone CI run of commit 9
      - at most 5 %
      - compensation, extracted core
    * - compensated fraction at the code for 70 %, mismatch (mean +- 3 sigma, 10 samples)
-     - 69.03 %
-     - 70.56 %
-     - 72.09 %
+     - 68.21 %
+     - 70.31 %
+     - 72.41 %
      -
-     - compensation_fraction, extracted core, typical
+     - offset, extracted core, typical
    * - wake-up, pd falling to within 1 % of the final output, 10 nA
-     - 43.0 us
-     - 54.4 us
-     - 72.5 us
+     - 42.0 us
+     - 42.0 us
+     - 53.8 us
      - at most 100 us
      - wake, extracted core, sequencer
+   * - wake-up at ff, 3.6 V, 0 C with wcs passives
+     -
+     - 53.8 us
+     -
+     - at most 100 us, and 90 us (project row)
+     - wake, extracted core, signoff/wake_crossing.toml
    * - electrode excursion at wake-up
-     - 110 mV
-     - 110 mV
-     - 134 mV
-     - at most 20 mV (project row, missed)
+     - 13.6 mV
+     - 13.6 mV
+     - 17.2 mV
+     - at most 20 mV (project row)
      - wake, extracted core
    * - active supply current, vdda and vddd
-     - 164.7 uA
-     - 198.8 uA
-     - 253.4 uA
+     - 165.2 uA
+     - 199.4 uA
+     - 254.1 uA
      - at most 230 uA at typical
      - transfer, extracted core
    * - power-down supply current at 70 C
      - 0.0020 uA
      - 0.011 uA
-     - 0.058 uA
+     - 0.059 uA
      - at most 2 uA
      - powerdown, extracted core
+   * - bias cell's own current with bias_en low
+     - 0.000097 nA
+     - 0.0018 nA
+     - 0.093 nA
+     - at most 10 nA (project row)
+     - startup, schematic bias cell
    * - worst phase margin of the feedback loops
-     - 53.7 deg
-     - 57.5 deg
-     - 60.9 deg
+     - 53.6 deg
+     - 57.3 deg
+     - 60.7 deg
      - at least 45 deg
      - stability, extracted core
    * - bias start-up to within 2 %
@@ -256,33 +269,33 @@ are the extremes over these three. The run is the clean-clone CI run of commit 9
      - at most 10 us (project row)
      - startup, schematic bias cell
    * - clamp offset, mismatch (mean +- 3 sigma, 10 samples)
-     - -2.16 mV
-     - -0.11 mV
-     - +1.95 mV
+     - -2.86 mV
+     - -0.43 mV
+     - +2.01 mV
      - reported, no trim
      - offset, extracted core, typical
    * - imon at no input as input current, vcmd at vref - 0.2 V and + 0.2 V, mismatch (3 sigma range)
-     - -122 pA
+     - -120 pA
      -
-     - +128 pA
+     - +127 pA
      - reported
      - diffamp_error, extracted core, typical
    * - model against transistors, membrane time constant
-     - 0.040 %
-     - 0.052 %
-     - 0.101 %
+     - 0.057 %
+     - 0.093 %
+     - 0.093 %
      - at most 10 %
      - model, model against extracted core
    * - model's membrane time constant
-     - 314.5 us
-     - 324.4 us
-     - 332.4 us
+     - 314.7 us
+     - 324.6 us
+     - 332.7 us
      - at most 400 us (project row)
      - model
    * - model's integrated input noise (transistors beside it)
-     - 3.90 pA (3.89)
+     - 3.89 pA (3.89)
      - 4.20 pA (4.20)
-     - 4.79 pA (4.80)
+     - 4.79 pA (4.79)
      -
      - model
    * - overload detector trip, clamp - vref (cell alone)
@@ -297,6 +310,18 @@ are the extremes over these three. The run is the clean-clone CI run of commit 9
      - 0
      - 0 (project row)
      - transfer, extracted core
+   * - clamp - vref after code 511 from ready, until the hold removes the code
+     - 527.8 mV
+     - 535.0 mV
+     - 553.2 mV
+     - at most 600 mV (project row)
+     - overload_recovery, extracted core, sequencer
+   * - overload hold after its trip ends
+     - 7.6 us
+     - 9.7 us
+     - 11.6 us
+     - at least 5 us (project row)
+     - overload_recovery, extracted core, sequencer
    * - supply monitor trip, falling and rising (cell alone)
      - 2.874 / 2.923 V
      - 2.875 / 2.924 V
@@ -338,7 +363,8 @@ Main curves
 -----------
 
 Each plot is drawn by ``make datasheet`` (coepac/datasheet.py) from the files that the benches wrote in the CI
-run named above, and from the recorded runs of make damping and make model-records.
+run named above, and from the recorded runs of make damping and make model-records. The damping plot is that of
+the previous release's cells and records, which were not run again on this release's cells.
 
 .. image:: datasheet_transimpedance.png
 
@@ -405,7 +431,8 @@ park switch's width lets go of tia_out, which it holds through A1's own start, a
 switch, having started on its own feedback; both close again with the park switches. About 4 us after the park
 switches open, the command filter's hold lets go of the filter capacitor, which has followed the vcmd port until
 then. The wake-up to within 1 % of the final output is therefore about 18 cycles of counting plus the settling of
-the headstage after the reset switch opens: WAKE_FIGURES at typical, slow_cold and fast_hot (wake bench, CI_RUN).
+the headstage after the reset switch opens: 42.0, 53.8 and 42.4 us at typical, slow_cold and fast_hot (wake bench,
+CI run of commit 04411c9).
 
 Overload and supply faults
 --------------------------
@@ -520,7 +547,9 @@ against alpha, the full noise spectrum, linearity in fine steps) are in the refe
 Open items
 ----------
 
-The items that this release does not meet are listed in signoff/pending with their figures: the electrode kick
-at wake-up (109 to 138 mV against the project's 20 mV), the bias start slow and cold at 3.6 V (10.0007 us
-against 10 us), the early bias_ok, the peaking at fast_hot, and the
-parasitic-capacitance compensation, which follows later.
+Every row of the specification and every project row is met at the three corners. signoff/pending lists what is
+still open: the electrode kick at wake-up at two crossings of the specification's ranges (22.6 mV at ff, 3.0 V,
+70 C with bcs passives and 34.0 mV at ss, 3.0 V, 70 C with bcs passives, against the project's 20 mV), the bias
+start at ff, 3.6 V, 0 C with wcs passives (10.0001 us against 10 us, with vdda ramped over 20 us), the early
+bias_ok, the peaking at fast_hot (1.28 dB), and the parasitic-capacitance compensation, which follows later
+(make crossings, Recorded runs, and the CI run above).
