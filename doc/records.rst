@@ -85,7 +85,11 @@ at 220 us, and dips it to 2.0 V from 450 us to 460 us while ready, with the same
 The excursion before 440 us is the start from zero, where vcmd charges through its 1 kohm source ahead of the
 electrode. The run does not print the excursion within the dip alone; the supply_events bench above does. At
 slow_cold ready fell at 314.3 us, 17 us after it rose and well before the dip, and rose again at 671.3 us, after
-the dip and the counted good time. On the previous release's cells it fell only in the dip.
+the dip and the counted good time. A copy of the deck that recorded the detectors (slow_cold, stopped at 340 us,
+not kept) showed the overload path at work: the test cell's membrane, left charged while vdda was absent, still
+drew about 26 nA when the code applied at ready, imon stood 0.89 V below vref, beyond the imon window's 0.85 V, and
+the hold removed the code at 312 us, after which the sequencer raised the flag and dropped ready. On the previous
+release's cells, without the imon window, ready fell only in the dip.
 
 Codes beyond the damping limit (make overload)
 ----------------------------------------------
