@@ -91,10 +91,12 @@ figures with their minimum and maximum over the corners.
 | compensated share of 10 Mohm at the code for 70 %, 10 mismatch samples (mean +- 3 sigma) | 68.2 to 72.4 % | | | offset | extracted core |
 | imon at no input as input current, vcmd at vref - 0.2 V and + 0.2 V, 10 mismatch samples (mean +- 3 sigma) | -120 to +127 pA, -36 to +85 pA | | | diffamp_error | extracted core |
 
-The gm/ID of the pair is about 55 % of the 4 um PMOS's weak-inversion value at each corner (Recorded runs,
-gm/ID), so the pair sits in moderate inversion, with an inversion coefficient near 1.6. The runs kept outside CI
-(supply events, codes beyond the damping limit, the damping limit at three corners, the crossings and the gm/ID
-tables) are in the reference manual's Recorded runs, failures too.
+The clamp offset's 3-sigma range, -2.86 to +2.01 mV, is wider than the -2.16 to +1.95 mV of the last release, whose
+cells had neither the clamp switch nor the overload blocks; the cause was not traced. The gm/ID of the pair is
+about 55 % of the 4 um PMOS's weak-inversion value at each corner (Recorded runs, gm/ID), so the pair sits in
+moderate inversion, with an inversion coefficient near 1.6. The runs kept outside CI (supply events, codes beyond
+the damping limit, the damping limit at three corners, the crossings and the gm/ID tables) are in the reference
+manual's Recorded runs, failures too.
 
 ## Running
 
