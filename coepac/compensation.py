@@ -67,18 +67,9 @@ def step_run(text, folder=None):
         raise deck.SimulationError(f"the step deck has no operating-point line '{first}'")
     if folder is None:
         _, _, folder = deck.environment_paths()
-    problems, record = [], Path(folder) / "compensation_step_attempts.txt"
-    for number, line in enumerate(STEP_OPERATING_POINTS, 1):
-        name = "compensation_step" if number == 1 else f"compensation_step_attempt{number}"
-        try:
-            deck.run(text.replace(first, line, 1), name, folder=folder)
-        except deck.SimulationError as error:
-            problems.append(f"{name} ({line}): {error}")
-            continue
-        record.write_text("".join(f"stopped: {problem}\n" for problem in problems) + f"ran: {name} ({line})\n")
-        return name
-    record.write_text("".join(f"stopped: {problem}\n" for problem in problems))
-    raise deck.SimulationError(f"no step run ran: {'; '.join(problems)}")
+    names = ["compensation_step"] + [f"compensation_step_attempt{number}" for number in range(2, len(STEP_OPERATING_POINTS) + 1)]
+    attempts = [(name, line, text.replace(first, line, 1)) for name, line in zip(names, STEP_OPERATING_POINTS)]
+    return deck.first_that_runs(attempts, Path(folder) / "compensation_step_attempts.txt", "no step run ran")
 
 
 def ready_state(path):

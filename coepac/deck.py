@@ -37,6 +37,22 @@ def assemble(path, params=None, root=None):
     return "\n".join(lines[:cut] + corner + extra + lines[cut:]) + "\n"
 
 
+def first_that_runs(attempts, record, what, minutes=40):
+    """Run (name, setting, text) attempts in turn until one runs, and return its name. Each attempt keeps its own
+    deck and log, and the attempts are listed in the file record, because a bench's output holds only figures."""
+    problems = []
+    for name, setting, text in attempts:
+        try:
+            run(text, name, minutes, Path(record).parent)
+        except SimulationError as error:
+            problems.append(f"{name} ({setting}): {error}")
+            continue
+        Path(record).write_text("".join(f"stopped: {problem}\n" for problem in problems) + f"ran: {name} ({setting})\n")
+        return name
+    Path(record).write_text("".join(f"stopped: {problem}\n" for problem in problems))
+    raise SimulationError(f"{what}: {'; '.join(problems)}")
+
+
 def subckt_names(text):
     """Names of the subcircuits that a netlist defines, in lower case."""
     return {match.lower() for match in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}

@@ -109,21 +109,13 @@ def start_state(text, name, folder=None, minutes=30):
     """Run the start deck made from a bench deck and return its end state."""
     if folder is None:
         _, _, folder = deck.environment_paths()
-    # each attempt keeps its own deck and log, and the attempts are listed in NAME_attempts.txt, because the
-    # bench's output must hold only its figures
-    problems, record = [], Path(folder) / f"{name}_attempts.txt"
+    attempts = []
     for number, (ramp_us, tolerance) in enumerate(ATTEMPTS, 1):
         attempt = name if number == 1 else f"{name}_attempt{number}"
         setting = f"ramp {ramp_us:g} us, {tolerance or 'tolerance of the header'}"
-        try:
-            deck.run(ramped(text, attempt, ramp_us, tolerance), attempt, minutes, folder)
-        except deck.SimulationError as error:
-            problems.append(f"{attempt} ({setting}): {error}")
-            continue
-        record.write_text("".join(f"stopped: {problem}\n" for problem in problems) + f"ran: {attempt} ({setting})\n")
-        return read_state(Path(folder) / f"{attempt}.ic")
-    record.write_text("".join(f"stopped: {problem}\n" for problem in problems))
-    raise deck.SimulationError(f"{name}: no start ran: {'; '.join(problems)}")
+        attempts.append((attempt, setting, ramped(text, attempt, ramp_us, tolerance)))
+    ran = deck.first_that_runs(attempts, Path(folder) / f"{name}_attempts.txt", f"{name}: no start ran", minutes)
+    return read_state(Path(folder) / f"{ran}.ic")
 
 
 def nodesets(state):
