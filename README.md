@@ -163,13 +163,15 @@ channel bias_ok, overload and vdda_ok in and monitor_en out, as in `rtl/sequence
 ## Run time
 
 The clean-clone CI run of commit 04411c9, alone on the machine with an empty HOME, took 966 s (16 minutes) on 8
-cores and 83.9 CPU minutes (82.8 minutes of user time and 1.1 of system time, printed by `.ci/run`). The five
-benches that took the most time, read from the times of the files in their run folders (each run is one ngspice
-thread, so its wall time stands for its CPU time), were the transfer bench (9.4 minutes for the three corners),
-diffamp_error (8.6 minutes for its ten mismatch samples, two starts each), offset (8.1 minutes for ten samples),
-the wake bench (7.8 minutes) and the model bench (7.3 minutes); the planted faults took 4.2 minutes, most of it
-the model bench rerun for mdac_bit3_short. The CPU time of the same benches depends on how many runs share the
-machine: the run of commit 4bd0b17, with the same benches but for the four changes in Design notes, CI over its CPU
-budget, again, took 113.6 CPU minutes, and earlier releases' runs took 70.6 to 110.1 (Design notes, CI over its CPU
-budget). The margin to the 100 CPU minutes that CI may take is therefore about 16 minutes, short of the 20 that
-the pipette benches are expected to need. From the CPU time, 2 cores would need about 45 minutes; that was not run.
+cores and 83.9 CPU minutes (82.8 minutes of user time and 1.1 of system time, printed by `.ci/run`). The run of
+commit 8cfe1a8, which only moves the start and step retries into one helper, took 974 s and 80.5 CPU minutes (79.5
+user, 1.1 system) and printed the same figures to every digit. The five benches that took the most time, read from
+the times of the files in their run folders of the run of 04411c9 (each run is one ngspice thread, so its wall time
+stands for its CPU time), were the transfer bench (9.4 minutes for the three corners), diffamp_error (8.6 minutes
+for its ten mismatch samples, two starts each), offset (8.1 minutes for ten samples), the wake bench (7.8 minutes)
+and the model bench (7.3 minutes); the planted faults took 4.2 minutes, most of it the model bench rerun for
+mdac_bit3_short. The CPU time of the same benches depends on how many runs share the machine: the run of commit
+4bd0b17, with the same benches but for the four changes in Design notes, CI over its CPU budget, again, took 113.6
+CPU minutes, and earlier releases' runs took 70.6 to 110.1 (Design notes, CI over its CPU budget). The margin to
+the 100 CPU minutes that CI may take is therefore about 16 minutes, short of the 20 that the pipette benches are
+expected to need. From the CPU time, 2 cores would need about 45 minutes; that was not run.
