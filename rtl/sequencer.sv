@@ -8,11 +8,15 @@ module sequencer (
     input  logic       overload,
     input  logic       vdda_ok,
     input  logic [8:0] code,
+    input  logic [7:0] cp_code,
+    input  logic       filter_fast,
     output logic       monitor_en,
     output logic       bias_en,
     output logic       reset_n,
     output logic       park_n,
     output logic [8:0] code_out,
+    output logic [7:0] cp_code_out,
+    output logic       filter_fast_out,
     output logic       ready,
     output logic       overload_flag
 );
@@ -20,21 +24,24 @@ module sequencer (
     localparam int SYNC_STAGES = 2;
     localparam int BIAS_MIN_CYCLES = 16;
     localparam int BIAS_OK_CYCLES = 8;
+    localparam int APPLY_CYCLES = 4;
     localparam int SETTLE_CYCLES = 64;
     localparam int DROP_CYCLES = 8;
-    localparam int CLOSE_CYCLES = 2;
     // vdda must stay good this long after a supply fault before the channel wakes again,
     // so ripple across the monitor's trip point cannot re-wake it
     localparam int GOOD_CYCLES = 128;
 
-    typedef enum logic [2:0] {
+    typedef enum logic [3:0] {
         OFF,
         BIAS,
+        APPLY,
         SETTLE,
         READY,
+        GLIDE,
         HOLD,
         DROP,
-        CLOSE
+        CLOSE,
+        CLEAR
     } state_t;
 
     state_t state, state_next;
@@ -46,6 +53,7 @@ module sequencer (
     logic pd_s, ok_s, overload_s, good_s;
     logic good_long;
     logic open_next;
+    logic [7:0] cp_next;
     logic pd_last;
     logic [1:0] reset_sync;
     logic rst_n_s;
@@ -124,6 +132,16 @@ module sequencer (
                     state_next = CLOSE;
                     count_next = '0;
                 end else if (count >= 7'(BIAS_MIN_CYCLES - 1) && ok_run == BIAS_OK_CYCLES[3:0] && good_s) begin
+                    state_next = APPLY;
+                    count_next = '0;
+                end
+            end
+            // cp_code is applied with the reset switch still closed, so the charge of its first step flows through it
+            APPLY: begin
+                if (pd_s || !ok_s) begin
+                    state_next = CLOSE;
+                    count_next = '0;
+                end else if (count == 7'(APPLY_CYCLES - 1)) begin
                     state_next = SETTLE;
                     count_next = '0;
                 end
@@ -133,7 +151,10 @@ module sequencer (
                     state_next = DROP;
                     count_next = '0;
                 end else if (count == 7'(SETTLE_CYCLES - 1)) begin
-                    state_next = READY;
+                    if (cp_code == cp_code_out)
+                        state_next = READY;
+                    else
+                        state_next = GLIDE;
                     count_next = '0;
                 end
             end
@@ -143,6 +164,19 @@ module sequencer (
                     state_next = DROP;
                 else if (overload_s)
                     state_next = HOLD;
+                else if (cp_code != cp_code_out)
+                    state_next = GLIDE;
+            end
+            // a new cp_code is taken one step a cycle with the code removed, because a larger step
+            // injects more charge than the headstage can hold
+            GLIDE: begin
+                count_next = '0;
+                if (pd_s || !ok_s)
+                    state_next = DROP;
+                else if (overload_s)
+                    state_next = HOLD;
+                else if (cp_code == cp_code_out)
+                    state_next = READY;
             end
             // overload: the code is removed and the channel stays awake with ready low until pd
             HOLD: begin
@@ -156,11 +190,14 @@ module sequencer (
                     count_next = '0;
                 end
             end
+            // one cycle each: the switches close, then cp_code goes to 0 in one step, then the bias stops
             CLOSE: begin
-                if (count == 7'(CLOSE_CYCLES - 1)) begin
-                    state_next = OFF;
-                    count_next = '0;
-                end
+                state_next = CLEAR;
+                count_next = '0;
+            end
+            CLEAR: begin
+                state_next = OFF;
+                count_next = '0;
             end
             default: begin
                 state_next = CLOSE;
@@ -188,9 +225,21 @@ module sequencer (
         end
     end
 
-    assign open_next = state_next == SETTLE || state_next == READY || state_next == HOLD || state_next == DROP;
+    assign open_next = state_next == SETTLE || state_next == READY || state_next == GLIDE || state_next == HOLD
+        || state_next == DROP;
 
-    // overload flag, read in READY and DROP, kept until pd next rises
+    // applied cp_code: taken whole with the switches closed, glided while open, cleared with them closed
+    always_comb begin
+        cp_next = cp_code_out;
+        if (state_next == OFF || state_next == CLEAR)
+            cp_next = '0;
+        else if (state_next == APPLY && state == BIAS)
+            cp_next = cp_code;
+        else if (state_next == GLIDE && state == GLIDE)
+            cp_next = cp_code > cp_code_out ? cp_code_out + 8'd1 : cp_code_out - 8'd1;
+    end
+
+    // overload flag, read in READY, GLIDE and DROP, kept until pd next rises
     always_ff @(posedge clk or negedge rst_n_s) begin
         if (!rst_n_s)
             pd_last <= 1'b1;
@@ -203,7 +252,7 @@ module sequencer (
             overload_flag <= 1'b0;
         else if (pd_s && !pd_last)
             overload_flag <= 1'b0;
-        else if (overload_s && (state == READY || state == DROP))
+        else if (overload_s && (state == READY || state == GLIDE || state == DROP))
             overload_flag <= 1'b1;
     end
 
@@ -215,6 +264,8 @@ module sequencer (
             reset_n <= 1'b0;
             park_n <= 1'b0;
             code_out <= '0;
+            cp_code_out <= '0;
+            filter_fast_out <= 1'b0;
             ready <= 1'b0;
         end else begin
             monitor_en <= !pd_s || state_next != OFF;
@@ -222,6 +273,8 @@ module sequencer (
             reset_n <= open_next;
             park_n <= open_next;
             code_out <= state_next == READY && !overload_s ? code : '0;
+            cp_code_out <= cp_next;
+            filter_fast_out <= filter_fast && cp_next != 0;
             ready <= state_next == READY && !overload_s;
         end
     end
