@@ -610,3 +610,9 @@ cp_code 1 an offset above 16 uV already misses 1 % of 1/128, and the row read 29
 0.1 % bound at code 0 (cpamp bench, typical). A level shift between the first stage and the second stage that would
 remove the difference (a 1 uA pmos source into x and an nmos sink from the mirror) brought the offset to 55 uV but
 raised the noise at 1 kHz from 17.3 to 24.5 nV/rtHz, because both sources feed x directly, and it was removed.
+
+The step bench misses at fast_hot. A 10 mV step of clamp, with the tia core holding `in` behind a 10 pF electrode
+and Cinj from vinj to `in`, overshoots by 41.8 % at cp_code 0 and by 13.9 % at cp_code 255, against 10 % (cpamp
+bench, fast_hot, schematic A5 and cpdac, extracted tia core). No row holds the step yet. The second stage needs more
+gm or a compensation that does not depend on it, for example the miller current returned through the mirror's
+degenerated source.
