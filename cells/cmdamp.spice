@@ -1,16 +1,35 @@
-.subckt cmdamp vcmd vref cmd ib ib_buf en_n park_n vdda vss
+.subckt cmdamp vcmd vref cmd ib ib_buf en_n park_n fast fast_n vdda vss
 
 * command filter
 * 200 kohm as two mdac units in series, high so that the capacitor stays at 100 pF
 Xfilter_a vcmd filter_a vss rhigh w=0.5u l=30.78u
 * second half of the filter resistor
 Xfilter_b filter_a filtered vss rhigh w=0.5u l=30.78u
-* 100 pF for a 20 us time constant
-Xfilter filtered vss cap_cmim w=258.2u l=258.2u
+* 4.5 pF alone in fast mode. the buffer, A4 and the summer add about 1.2 us, so clamp's 63 % time
+* is 2.3 us at typical
+Xfilter filtered vss cap_cmim w=54.77u l=54.77u
+* the other 95.5 pF, joined in slow mode for 20 us
+Xreserve reserve vss cap_cmim w=252.32u l=252.32u
+
+* filter_fast
+* slow mode joins the reserve to the filter node. what the pair's channel and overlap charges leave
+* lands on the 4.5 pF when it opens, about 0.15 mV at vref - 0.2 V
+Xjoin_n filtered fast_n reserve vss sg13_hv_nmos w=1u l=0.6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* complement for the upper end of the vcmd range
+Xjoin_p filtered fast reserve vdda sg13_hv_pmos w=1.6u l=0.5u ng=1 ad=0.54p as=0.54p pd=3.88u ps=3.88u
+* fast mode charges the reserve from vcmd with the filter node's own time constant, so both sit at vcmd
+* at rest and neither mode change steps clamp. about 9 kohm, so that with the switch the reserve follows
+* within 1 % of the filter node's time constant
+Xcharge vcmd charge vss rhigh w=0.5u l=2.65u
+* wide for a low on-resistance, its charge lands on the reserve and the vcmd port only
+Xcharge_n charge fast reserve vss sg13_hv_nmos w=4u l=0.6u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* complement for the upper end of the vcmd range
+Xcharge_p charge fast_n reserve vdda sg13_hv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
 * filter hold
 * holds the capacitor at vcmd until the park switches open, because the buffer's
-* pair kicks it through its gate capacitance when the bias starts
+* pair kicks it through its gate capacitance when the bias starts. the reserve is held with it, through
+* the join switch in slow mode (forced in power-down) or its own charge path in fast mode
 Xhold_n vcmd hold filtered vss sg13_hv_nmos w=1u l=0.6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * complement for the upper end of the vcmd range
 Xhold_p vcmd hold_n filtered vdda sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -37,19 +56,21 @@ Xinvert_p hold_n hold vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p 
 Xinvert_n hold_n hold vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * buffer
-Xbuffer filtered buffered buffered ib_buf en_n vdda vss opamp
+Xbuffer filtered buffered buffered ib_buf en_n vdda vss opamp_cmd
 
 * A4, gain -2 about vref
-Xa4 vref negative cmd ib en_n vdda vss opamp
-* 20 kohm input, the unit of the gain network
-Xinput buffered negative vss rppd w=1u l=77.11u
-* 40 kohm feedback as two units in series
-Xfeedback_a cmd feedback vss rppd w=1u l=77.11u
+Xa4 vref negative cmd ib en_n vdda vss opamp_cmd
+* 50 kohm input, the unit of the gain network. high, so that A4 carries at most 8 uA at typical
+Xinput buffered negative vss rppd w=1u l=194.4u
+* 100 kohm feedback as two units in series
+Xfeedback_a cmd feedback vss rppd w=1u l=194.4u
 * second feedback unit
-Xfeedback_b feedback negative vss rppd w=1u l=77.11u
+Xfeedback_b feedback negative vss rppd w=1u l=194.4u
 
 * wire loads
 Xcw_filtered filtered vss cparasitic c=5f
+Xcw_reserve reserve vss cparasitic c=5f
+Xcw_charge charge vss cparasitic c=2f
 Xcw_buffered buffered vss cparasitic c=5f
 Xcw_negative negative vss cparasitic c=2f
 Xcw_cmd cmd vss cparasitic c=10f

@@ -28,7 +28,7 @@ Xtia in clamp tia_out ib_tia en_n rst rst_open vdda vss tia
 Xdiffamp clamp tia_out vref imon ib_diff en_n vdda vss diffamp
 Xmdac imon sum vref c0 c0_n c1 c1_n c2 c2_n c3 c3_n c4 c4_n c5 c5_n c6 c6_n c7 c7_n c8 c8_n vdda vss mdac
 Xsummer sum cmd clamp vref ib_sum en_n started started_n vdda vss summer
-Xcmdamp vcmd vref cmd ib_cmd ib_buf en_n park_open vdda vss cmdamp
+Xcmdamp vcmd vref cmd ib_cmd ib_buf en_n park_open vss vdda vdda vss cmdamp
 
 * detectors
 Xoverload clamp vref ib_over en_n over_clamp vdda vss overload
