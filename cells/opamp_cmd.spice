@@ -21,8 +21,8 @@ Xload stage1 mirror vss vss sg13_hv_nmos w=8u l=24u ng=1 ad=2.72p as=2.72p pd=16
 * output stage
 * 12 uA at the mirror's gate voltage, so the systematic offset stays near zero
 Xdrive out stage1 vss vss sg13_hv_nmos w=5.6u l=4u ng=1 ad=1.9p as=1.9p pd=11.88u ps=11.88u
-* 12 uA load, twelve units. A4 sources up to 10.4 uA at fast_hot with vcmd at vref - 0.2 V, because
-* the summer's rhigh command resistor is 25 % low there
+* 12 uA load, twelve units. A4 sources up to 10.2 uA at fast_hot with vcmd at vref - 0.2 V, because
+* the summer's rhigh command resistor is about 30 % low there
 Xsource out ib vdda vdda sg13_hv_pmos w=24u l=4u ng=12 ad=4.56p as=5.16p pd=28.56u ps=33.16u
 
 * miller compensation

@@ -573,3 +573,60 @@ machine. Four changes followed, each checked against that run's figures:
 A first attempt to make the ready-state starts cheaper, a 40 us ramp ahead of the 20 us one, ran seven of eight
 starts that had stopped in the CI run, but one mismatch sample's start then crawled for more than six minutes
 without stopping, so the starts keep the order of that run.
+
+Command amplifier current
+-------------------------
+The command buffer and A4 drew 58.1 uA at typical (cmdamp bench on the earlier cells, schematic), because both
+used opamp with its 20 uA output stage. They now share opamp_cmd, with a 6 uA tail and a 12 uA output stage, and
+A4's gain network is raised to 50 kohm in and 100 kohm of feedback, so they draw 38.1 uA (cmdamp bench,
+schematic, typical) and the channel 178.8 uA against 199.4 uA (transfer bench, extracted core, typical). A 10 uA
+output stage with the 8 uA tail would also have fitted the current, but A4 sources 10.2 uA at fast_hot with vcmd
+at vref - 0.2 V, where the summer's rhigh command resistor is about 30 % low, and that leaves 1.8 uA in its drive
+device even with 12 uA (operating point of the cmdamp bench's circuit, schematic, fast_hot). The tail gave up the
+current instead. The higher gain network costs noise on clamp. A4's resistors rose from 31.4 to 49.8 nV/rtHz there, which
+is above the 20 and 40 kohm bound that the design review set for A4 (R4). Clamp's density with the summer in the
+bench rose as follows (cmdamp bench, schematic, slow mode).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 1 kHz, earlier cells
+     - 1 kHz, opamp_cmd
+     - 10 kHz, earlier cells
+     - 10 kHz, opamp_cmd
+   * - typical
+     - 101.7 nV/rtHz
+     - 107.4 nV/rtHz
+     - 75.9 nV/rtHz
+     - 83.1 nV/rtHz
+   * - slow_cold
+     - 103.2 nV/rtHz
+     - 108.5 nV/rtHz
+     - 72.6 nV/rtHz
+     - 79.8 nV/rtHz
+   * - fast_hot
+     - 102.4 nV/rtHz
+     - 108.9 nV/rtHz
+     - 81.1 nV/rtHz
+     - 88.6 nV/rtHz
+
+Command path delay in the fast filter mode
+------------------------------------------
+With 10 pF left on the filter node in fast mode (200 kohm by 10 pF), clamp's 63 % time after a 50 mV step came
+out at 3.36 us at typical against the 2.5 us row, although the filter node itself reached it in 2.1 us. The
+buffer, A4 at its noise gain of 3 and the summer add group delays of 0.23, 0.68 and 0.25 us at 10 kHz (ac run of
+the cmdamp bench's circuit, schematic, typical). A 5 pF Miller capacitor in opamp_cmd brought the three to
+0.71 us but left the buffer 52.3 degrees at typical and 47.3 degrees at fast_hot (stability bench), so opamp_cmd
+keeps 10 pF. The filter node now keeps 3.4 pF in fast mode and the other 96.6 pF is switched out, which gives
+2.06, 2.38 and 1.84 us at typical, slow_cold and fast_hot (cmdamp bench, schematic). The filter's own share
+follows the rhigh and cap_cmim corners, 0.82 us at typical and 1.15 us at slow_cold.
+
+Operating point of the command amplifier bench
+----------------------------------------------
+The first cmdamp run at slow_cold read a 57 mV step on a mode change at vref + 0.2 V. Its operating point had
+failed, and the transient that ngspice ran in its place left the filter capacitor 70 mV short of vcmd, so the
+deck's resting value was still moving when the mode changed. Nodesets on the signal path moved the failure to
+vref - 0.2 V (15.9 mV). Every transient in the deck now starts parked for 10 us, so the filter hold sets both
+parts of the capacitor to vcmd whatever the operating point left, and the step reads 0.14 mV there (cmdamp bench,
+schematic, slow_cold).
