@@ -576,14 +576,14 @@ without stopping, so the starts keep the order of that run.
 
 Command amplifier current
 -------------------------
-The command buffer and A4 drew 58.1 uA at typical (cmdamp bench on the earlier cells, schematic), because both
-used opamp with its 20 uA output stage. They now share opamp_cmd, with a 6 uA tail and a 12 uA output stage, and
-A4's gain network is raised to 50 kohm in and 100 kohm of feedback, so they draw 38.1 uA (cmdamp bench,
-schematic, typical) and the channel 178.8 uA against 199.4 uA (transfer bench, extracted core, typical). A 10 uA
-output stage with the 8 uA tail would also have fitted the current, but A4 sources 10.2 uA at fast_hot with vcmd
-at vref - 0.2 V, where the summer's rhigh command resistor is about 30 % low, and that leaves 1.8 uA in its drive
-device even with 12 uA (operating point of the cmdamp bench's circuit, schematic, fast_hot). The tail gave up the
-current instead. The higher gain network costs noise on clamp. A4's resistors rose from 31.4 to 49.8 nV/rtHz there, which
+The command buffer and A4 drew 58.1 uA at typical (cmdamp bench on the earlier cells, schematic), because both used
+opamp with its 20 uA output stage. They now share opamp_cmd, with a 6 uA tail and a 12 uA output stage, and A4's
+gain network is raised to 50 kohm in and 100 kohm of feedback, so they draw 38.1 uA (cmdamp bench, schematic,
+typical) and the channel 178.8 uA against 199.4 uA (transfer bench, extracted core, typical). A 10 uA output stage
+with the 8 uA tail would also have fitted the current, but A4 sources 10.2 uA at fast_hot with vcmd at vref - 0.2
+V, where the summer's rhigh command resistor is about 30 % low, and that leaves 1.8 uA in its drive device even
+with 12 uA (operating point of the cmdamp bench's circuit, schematic, fast_hot). The tail gave up the current
+instead. The higher gain network costs noise on clamp. A4's resistors rose from 31.4 to 49.8 nV/rtHz there, which
 is above the 20 and 40 kohm bound that the design review set for A4 (R4). Clamp's density with the summer in the
 bench rose as follows (cmdamp bench, schematic, slow mode).
 
@@ -611,6 +611,10 @@ bench rose as follows (cmdamp bench, schematic, slow mode).
      - 81.1 nV/rtHz
      - 88.6 nV/rtHz
 
+In the channel the command path's share of the input noise at fast_hot rose from 2.36 to 2.67 pA, and the total
+from 4.79 to 4.95 pA, against the 8 pA limit and inside the 5 pA stretch row by 0.05 pA (noise bench, extracted
+core, fast_hot).
+
 Command path delay in the fast filter mode
 ------------------------------------------
 With 10 pF left on the filter node in fast mode (200 kohm by 10 pF), clamp's 63 % time after a 50 mV step came
@@ -620,7 +624,10 @@ the cmdamp bench's circuit, schematic, typical). A 5 pF Miller capacitor in opam
 0.71 us but left the buffer 52.3 degrees at typical and 47.3 degrees at fast_hot (stability bench), so opamp_cmd
 keeps 10 pF. The filter node now keeps 3.4 pF in fast mode and the other 96.6 pF is switched out, which gives
 2.06, 2.38 and 1.84 us at typical, slow_cold and fast_hot (cmdamp bench, schematic). The filter's own share
-follows the rhigh and cap_cmim corners, 0.82 us at typical and 1.15 us at slow_cold.
+follows the rhigh and cap_cmim corners, 0.82 us at typical and 1.15 us at slow_cold. With the 10 pF Miller
+capacitor the buffer keeps 70.5, 73.5 and 65.9 degrees and A4 85.6, 86.5 and 84.6 degrees at typical, slow_cold
+and fast_hot with filter_fast low (stability bench, extracted core). With filter_fast tied high in a copy of the
+channel, the buffer keeps 74.5 and 69.1 degrees at typical and fast_hot; slow_cold was not run in that mode.
 
 Operating point of the command amplifier bench
 ----------------------------------------------
