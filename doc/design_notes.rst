@@ -680,3 +680,22 @@ deck's resting value was still moving when the mode changed. Nodesets on the sig
 vref - 0.2 V (15.9 mV). Every transient in the deck now starts parked for 10 us, so the filter hold sets both
 parts of the capacitor to vcmd whatever the operating point left, and the step reads 0.14 mV there (cmdamp bench,
 schematic, slow_cold).
+
+A seventh bias line
+-------------------
+A5 takes its own 1 uA line from the bias cell. With a seventh output mirror on the soft start's node and the
+soft-start capacitor cut to keep its time constant, the bias start with vdda ramped over 20 us to 3.6 V at
+slow_cold took 10.0006 us against 10 us (startup bench, bias cell's schematic): the lines stayed 2.04 % above
+their final current until the ramp ended, where six lines had stayed 1.93 % above it. The rising vdda drives
+every line's drain, and the mirrors' gate-drain capacitance couples that into the soft start's node through its
+330 kohm. Halving the resistor to 165 kohm and raising the capacitor to 1.1 pF keeps the time constant and halves
+the coupled offset, and the ramped start then takes 2.96 us (startup bench, schematic, slow_cold at 3.6 V). A
+quarter-size seventh mirror alone also took 10 us.
+
+A shorter transfer bench
+------------------------
+The transfer bench's current levels are 80 us long and read over their last 20 us, ten time constants of the tia
+at slow_cold, and the readings after vcmd moves wait 150 us, seven and a half command-filter time constants, so
+the run ends at 940 us in place of 1200 us. At typical the shortened deck and the earlier one printed the same
+active current (217.37 uA), transimpedance (24.981 Mohm), full-scale error (0.15633 %) and clamp error
+(1.062 mV) to every printed digit on the same cells (transfer bench, extracted core, A5's first cut).
