@@ -30,7 +30,7 @@ Cdc_ol inn_ol 0 1
 * cinj, far plate on an ac ground
 Xcinj_ol vref vinj_ol cap_cmim w=70.7u l=70.7u
 
-* gain at clamp = vref + 0.2 V, codes 0, 1, 128 and 255
+* gain from two clamp levels, vref + 0.2 V and vref - 0.2 V, codes 0, 1, 128 and 255
 Vclamp_g clamp_g 0 {vref_level + 0.2}
 Vdd_g vdd_g 0 {vdd}
 Ib_g0 ib_g0 0 1u
@@ -91,7 +91,9 @@ Xa5_pd vcmd_pd fb_pd vinj_pd ib_pd vdd_pd vdd_pd 0 cpamp
 Xdac_pd vinj_pd fb_pd vref 0 vdd_pd 0 vdd_pd 0 vdd_pd 0 vdd_pd 0 vdd_pd 0 vdd_pd 0 vdd_pd 0 vdd_pd vdd_pd 0 cpdac
 Rpark_pd vinj_pd vcmd_pd 400k
 
-* stability: the tia with a 10 pF electrode holds in, cinj from vinj to in, a 10 mV step of clamp, codes 0 and 255
+* stability: the tia with a 10 pF electrode holds in, cinj from vinj to in, a 10 mV step of clamp, codes 0 and 255.
+* the tia is the extracted core, and the transient steps at most 10 ns, which moved the overshoot by 0.2 points
+* against 2 ns steps at a third of the run time
 Vstep clamp_source 0 pwl(0 {vref_level + 0.2} 5u {vref_level + 0.2} 5.01u {vref_level + 0.21})
 Vdd_s vdd_s 0 {vdd}
 Rclamp_s1 clamp_source clamp_s1 1k
@@ -115,29 +117,30 @@ Xcinj_s3 in_s3 vinj_s3 cap_cmim w=70.7u l=70.7u
 
 .control
 op
-let gain_0 = (v(vinj_g0) - v(vref)) / (v(clamp_g) - v(vref)) - 1
-let gain_1 = (v(vinj_g1) - v(vref)) / (v(clamp_g) - v(vref)) - 1
-let gain_128 = (v(vinj_g128) - v(vref)) / (v(clamp_g) - v(vref)) - 1
-let gain_255 = (v(vinj_g255) - v(vref)) / (v(clamp_g) - v(vref)) - 1
-print gain_0 gain_1 gain_128 gain_255
-* code 0 is held to 0.1 % of G = 1, the others to 1 % of cp_code/128
-let error_0 = 100 * abs(gain_0) / 0.1
-let error_1 = 100 * abs(gain_1 / (1/128) - 1)
-let error_128 = 100 * abs(gain_128 / (128/128) - 1)
-let error_255 = 100 * abs(gain_255 / (255/128) - 1)
-print error_0 error_1 error_128 error_255
-let gain_error_pct = max(max(error_0 / 10, error_1), max(error_128, error_255))
 let gain_top = (v(vinj_top) - v(vref)) / (v(clamp_top) - v(vref)) - 1
 let gain_bottom = (v(vinj_bottom) - v(vref)) / (v(clamp_bottom) - v(vref)) - 1
 let swing_error_pct = max(100 * abs(gain_top / (255/128) - 1), 100 * abs(gain_bottom / (255/128) - 1))
 print v(vinj_top) v(vinj_bottom) swing_error_pct
-print gain_error_pct
 let idd_ua = -i(Vdd_q) * 1e6
 print idd_ua
 let pd_leak_na = -i(Vdd_pd) * 1e9
 let pd_vinj_mv = (v(vinj_pd) - v(vcmd_pd)) * 1e3
 print pd_leak_na pd_vinj_mv
 print v(xa5_q.x) v(xa5_q.mirror) v(vinj_q) v(clamp_q)
+
+* gain as the slope between the two clamp levels, so that A5's offset drops out
+dc Vclamp_g 1.2 1.6 0.4
+let gain_0 = (v(vinj_g0)[1] - v(vinj_g0)[0]) / 0.4 - 1
+let gain_1 = (v(vinj_g1)[1] - v(vinj_g1)[0]) / 0.4 - 1
+let gain_128 = (v(vinj_g128)[1] - v(vinj_g128)[0]) / 0.4 - 1
+let gain_255 = (v(vinj_g255)[1] - v(vinj_g255)[0]) / 0.4 - 1
+print gain_0 gain_1 gain_128 gain_255
+let error_1 = 100 * abs(gain_1 / (1/128) - 1)
+let error_128 = 100 * abs(gain_128 / (128/128) - 1)
+let error_255 = 100 * abs(gain_255 / (255/128) - 1)
+let gain_error_pct = max(error_1, max(error_128, error_255))
+let unity_error_ppm = 1e6 * abs(gain_0)
+print error_1 error_128 error_255 gain_error_pct unity_error_ppm
 
 * gain-bandwidth as the gain times frequency at 100 kHz, on the first-order slope of both. A1's own
 * 0 dB crossing is not comparable: its zero resistor lifts the slope to a plateau near 4 above about
@@ -191,7 +194,7 @@ let cpdac_noise_nv = onoise_spectrum[40] * 1e9
 print cpdac_noise_nv
 
 option klu
-tran 2n 15u
+tran 10n 15u
 let step_1 = v(vinj_s1) - v(vref)
 let step_3 = v(vinj_s3) - v(vref)
 meas tran start_1 avg step_1 from=4u to=5u
@@ -204,6 +207,7 @@ let overshoot_g1_pct = 100 * (peak_1 - end_1) / (end_1 - start_1)
 let overshoot_g3_pct = 100 * (peak_3 - end_3) / (end_3 - start_3)
 let step_g1_mv = (end_1 - start_1) * 1e3
 let step_g3_mv = (end_3 - start_3) * 1e3
-print step_g1_mv step_g3_mv overshoot_g1_pct overshoot_g3_pct
+let overshoot_pct = max(overshoot_g1_pct, overshoot_g3_pct)
+print step_g1_mv step_g3_mv overshoot_g1_pct overshoot_g3_pct overshoot_pct
 .endc
 .end

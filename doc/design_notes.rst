@@ -616,3 +616,43 @@ and Cinj from vinj to `in`, overshoots by 41.8 % at cp_code 0 and by 13.9 % at c
 bench, fast_hot, schematic A5 and cpdac, extracted tia core). No row holds the step yet. The second stage needs more
 gm or a compensation that does not depend on it, for example the miller current returned through the mirror's
 degenerated source.
+
+Pipette-capacitance amplifier A5: the step into Cinj, second cut
+-----------------------------------------------------------------
+The second stage now runs at 24 uA (twenty-four output source units, a 12 um by 2 um nmos), within a budget of 46 uA
+for A5 and the cpdac. A wider nmos near weak inversion was tried first and rejected: its gate sits near 0.7 V, so x
+falls onto the mirror's degenerated source (0.61 V at fast_hot), the load leaves saturation and the flicker ratio
+rose to 1.89 (24 um by 2 um, copy of the cpamp bench's deck, fast_hot, schematic).
+
+Returning the miller current through the load's degenerated source (indirect compensation, no zero resistor) made
+things worse: the open-loop gain peaked near 22 MHz with negative phase (fast_hot, schematic). The pair's 1000 um of
+drain still loads x, and above gm/Cc of the load the returned current no longer grows, so the loop inside the two
+stages has two integrators. A pmos cascode that would take the pair's drains off x has no room at clamp = 1.06 V,
+where the tail sits at 1.595 V and the mirror at 1.416 V (fast_hot). An nmos cascode under the pair leaves the pair's
+drains on x and was not built.
+
+With the tia core holding `in`, the step rings near 1.3 MHz, well below A5's own crossing, and the open-loop phase
+margin into a grounded Cinj does not predict it. A larger zero resistor helps up to a point. Peaking of vinj over
+clamp at cp_code 0, from an ac run of the step bench (fast_hot, schematic A5 and cpdac, extracted tia core):
+
+======================  ==================  ================  ==========
+Zero resistor, Cc       Open-loop margin    Closed-loop peak  GBW ratio
+======================  ==================  ================  ==========
+21 kohm, 4.5 pF         42.7 deg            2.93 dB           1.71
+16 kohm, 4.5 pF         36.8 deg            4.24 dB           1.71
+26 kohm, 4.5 pF         38.6 deg            2.13 dB           1.71
+21 kohm, 4.9 pF         44.9 deg            2.73 dB           1.59
+34 kohm, 4.9 pF         24.4 deg            1.27 dB           1.59
+47 kohm, 4.9 pF         2.5 deg             0.73 dB           1.60
+62 kohm, 4.9 pF         -12.2 deg           4.83 dB           1.61
+======================  ==================  ================  ==========
+
+The 21 kohm, 4.5 pF step overshot by 28.8 % at cp_code 0 and 3.2 % at cp_code 255 (10 ns largest step; 28.98 % with
+2 ns). The cell keeps 34 kohm and 4.9 pF. It does not meet the 10 % overshoot at fast_hot, and 47 kohm, which comes
+closer, leaves almost no margin with Cinj on a hard ground, so it was not taken. The step needs more second-stage gm
+than the budget gives, or x relieved of the pair's drains.
+
+The gain row is now taken from two clamp levels, vref + 0.2 V and vref - 0.2 V, so that the offset drops out. It
+still misses at cp_code 1 by 2.7 to 3.4 % against 1 %, and reads 214 to 279 ppm at cp_code 0 (schematic A5 and cpdac,
+the three corners). Codes 128 and 255 are within 0.07 %. The common excess of about 2.4e-4 at every code is A5's
+offset moving with the clamp level (a common-mode rejection near 72 dB), because x and the mirror sit 0.6 V apart.
