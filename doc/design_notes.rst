@@ -648,9 +648,13 @@ Zero resistor, Cc       Open-loop margin    Closed-loop peak  GBW ratio
 ======================  ==================  ================  ==========
 
 The 21 kohm, 4.5 pF step overshot by 28.8 % at cp_code 0 and 3.2 % at cp_code 255 (10 ns largest step; 28.98 % with
-2 ns). The cell keeps 34 kohm and 4.9 pF. It does not meet the 10 % overshoot at fast_hot, and 47 kohm, which comes
-closer, leaves almost no margin with Cinj on a hard ground, so it was not taken. The step needs more second-stage gm
-than the budget gives, or x relieved of the pair's drains.
+2 ns). The cell keeps 34 kohm and 4.9 pF. Its step overshoots by 11.8 % at cp_code 0 and 0.41 % at cp_code 255 at
+fast_hot, and by 8.2 % and 0.10 % at typical (cpamp bench, schematic A5 and cpdac, extracted tia core). It still misses
+the 10 % at fast_hot, and slow_cold has not been run. 47 kohm would come closer, but leaves almost no margin with Cinj
+on a hard ground, so it was not taken. The step needs more second-stage gm than the budget gives, or x relieved of
+the pair's drains. In the same runs the gain-bandwidth ratio read 1.59 (fast_hot) and 1.64 (typical), the white noise
+14.17 and 12.50 nV/rtHz, the flicker ratio 1.399 and 1.398, the current 45.74 and 45.52 uA, and the power-down
+current 0.259 and 0.0022 nA.
 
 The gain row is now taken from two clamp levels, vref + 0.2 V and vref - 0.2 V, so that the offset drops out. It
 still misses at cp_code 1 by 2.7 to 3.4 % against 1 %, and reads 214 to 279 ppm at cp_code 0 (schematic A5 and cpdac,
