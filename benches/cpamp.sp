@@ -1,4 +1,4 @@
-Coepac cpamp: A5 with the cpdac, gain-bandwidth against A1, noise, stability into Cinj, gain, current, power-down
+Coepac cpamp: A5 with the cpdac, gain-bandwidth against A1, noise, gain, current, power-down
 .include ../cells/opamp_ln.spice
 .include ../cells/cpdac.spice
 .include ../cells/cpamp.spice
@@ -28,7 +28,7 @@ Xdac_ol vinj_ol fb_ol vref 0 high 0 high 0 high 0 high 0 high 0 high 0 high 0 hi
 Rdc_ol fb_ol inn_ol 1g
 Cdc_ol inn_ol 0 1
 * cinj, far plate on an ac ground
-Xcinj_ol vref vinj_ol cap_cmim w=70.7u l=70.7u
+Xcinj_ol vref vinj_ol cap_cmim w=74.8u l=74.8u
 
 * gain from two clamp levels, vref + 0.2 V and vref - 0.2 V, codes 0, 1, 128 and 255
 Vclamp_g clamp_g 0 {vref_level + 0.2}
@@ -91,30 +91,6 @@ Xa5_pd vcmd_pd fb_pd vinj_pd ib_pd vdd_pd vdd_pd 0 cpamp
 Xdac_pd vinj_pd fb_pd vref 0 vdd_pd 0 vdd_pd 0 vdd_pd 0 vdd_pd 0 vdd_pd 0 vdd_pd 0 vdd_pd 0 vdd_pd vdd_pd 0 cpdac
 Rpark_pd vinj_pd vcmd_pd 400k
 
-* stability: the tia with a 10 pF electrode holds in, cinj from vinj to in, a 10 mV step of clamp, codes 0 and 255.
-* the tia is the extracted core, and the transient steps at most 10 ns, which moved the overshoot by 0.2 points
-* against 2 ns steps at a third of the run time
-Vstep clamp_source 0 pwl(0 {vref_level + 0.2} 5u {vref_level + 0.2} 5.01u {vref_level + 0.21})
-Vdd_s vdd_s 0 {vdd}
-Rclamp_s1 clamp_source clamp_s1 1k
-Ib_t1 ib_t1 0 1u
-Xtia_s1 in_s1 clamp_s1 out_s1 ib_t1 0 0 vdd_s vdd_s 0 tia
-Celectrode_s1 in_s1 0 10p
-Cdiff_s1 out_s1 0 2p
-Ib_s1 ib_s1 0 1u
-Xa5_s1 clamp_s1 fb_s1 vinj_s1 ib_s1 0 vdd_s 0 cpamp
-Xdac_s1 vinj_s1 fb_s1 vref 0 vdd_s 0 vdd_s 0 vdd_s 0 vdd_s 0 vdd_s 0 vdd_s 0 vdd_s 0 vdd_s vdd_s 0 cpdac
-Xcinj_s1 in_s1 vinj_s1 cap_cmim w=70.7u l=70.7u
-Rclamp_s3 clamp_source clamp_s3 1k
-Ib_t3 ib_t3 0 1u
-Xtia_s3 in_s3 clamp_s3 out_s3 ib_t3 0 0 vdd_s vdd_s 0 tia
-Celectrode_s3 in_s3 0 10p
-Cdiff_s3 out_s3 0 2p
-Ib_s3 ib_s3 0 1u
-Xa5_s3 clamp_s3 fb_s3 vinj_s3 ib_s3 0 vdd_s 0 cpamp
-Xdac_s3 vinj_s3 fb_s3 vref vdd_s 0 vdd_s 0 vdd_s 0 vdd_s 0 vdd_s 0 vdd_s 0 vdd_s 0 vdd_s 0 vdd_s 0 cpdac
-Xcinj_s3 in_s3 vinj_s3 cap_cmim w=70.7u l=70.7u
-
 .control
 op
 let gain_top = (v(vinj_top) - v(vref)) / (v(clamp_top) - v(vref)) - 1
@@ -135,12 +111,13 @@ let gain_1 = (v(vinj_g1)[1] - v(vinj_g1)[0]) / 0.4 - 1
 let gain_128 = (v(vinj_g128)[1] - v(vinj_g128)[0]) / 0.4 - 1
 let gain_255 = (v(vinj_g255)[1] - v(vinj_g255)[0]) / 0.4 - 1
 print gain_0 gain_1 gain_128 gain_255
-let error_1 = 100 * abs(gain_1 / (1/128) - 1)
-let error_128 = 100 * abs(gain_128 / (128/128) - 1)
-let error_255 = 100 * abs(gain_255 / (255/128) - 1)
-let gain_error_pct = max(error_1, max(error_128, error_255))
+* in steps of cp_code, 1/128 of G each
+let error_1 = abs(128 * gain_1 - 1)
+let error_128 = abs(128 * gain_128 - 128)
+let error_255 = abs(128 * gain_255 - 255)
+let gain_error_steps = max(error_1, max(error_128, error_255))
 let unity_error_ppm = 1e6 * abs(gain_0)
-print error_1 error_128 error_255 gain_error_pct unity_error_ppm
+print error_1 error_128 error_255 gain_error_steps unity_error_ppm
 
 * gain-bandwidth as the gain times frequency at 100 kHz, on the first-order slope of both. A1's own
 * 0 dB crossing is not comparable: its zero resistor lifts the slope to a plateau near 4 above about
@@ -193,21 +170,5 @@ setplot noise7
 let cpdac_noise_nv = onoise_spectrum[40] * 1e9
 print cpdac_noise_nv
 
-option klu
-tran 10n 15u
-let step_1 = v(vinj_s1) - v(vref)
-let step_3 = v(vinj_s3) - v(vref)
-meas tran start_1 avg step_1 from=4u to=5u
-meas tran peak_1 max step_1 from=5u to=15u
-meas tran end_1 avg step_1 from=13u to=15u
-meas tran start_3 avg step_3 from=4u to=5u
-meas tran peak_3 max step_3 from=5u to=15u
-meas tran end_3 avg step_3 from=13u to=15u
-let overshoot_g1_pct = 100 * (peak_1 - end_1) / (end_1 - start_1)
-let overshoot_g3_pct = 100 * (peak_3 - end_3) / (end_3 - start_3)
-let step_g1_mv = (end_1 - start_1) * 1e3
-let step_g3_mv = (end_3 - start_3) * 1e3
-let overshoot_pct = max(overshoot_g1_pct, overshoot_g3_pct)
-print step_g1_mv step_g3_mv overshoot_g1_pct overshoot_g3_pct overshoot_pct
 .endc
 .end

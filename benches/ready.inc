@@ -21,6 +21,7 @@ Vout3 s_out3 0 {vddd*(floor(code/8)-2*floor(code/16))}
 Vout2 s_out2 0 {vddd*(floor(code/4)-2*floor(code/8))}
 Vout1 s_out1 0 {vddd*(floor(code/2)-2*floor(code/4))}
 Vout0 s_out0 0 {vddd*(code-2*floor(code/2))}
+.param cp_code=0 filter_fast=0
 Vcp7 s_cp7 0 {vddd*(floor(cp_code/128)-2*floor(cp_code/256))}
 Vcp6 s_cp6 0 {vddd*(floor(cp_code/64)-2*floor(cp_code/128))}
 Vcp5 s_cp5 0 {vddd*(floor(cp_code/32)-2*floor(cp_code/64))}

@@ -5,21 +5,20 @@
 Xfilter_a vcmd filter_a vss rhigh w=0.5u l=30.78u
 * second half of the filter resistor
 Xfilter_b filter_a filtered vss rhigh w=0.5u l=30.78u
-* 3.4 pF alone in fast mode, because the buffer, A4 and the summer add about 1.25 us to the filter's own
-* time constant at clamp (Design notes, Command path delay in the fast filter mode)
-Xfilter filtered vss cap_cmim w=47.61u l=47.61u
-* the other 96.6 pF, joined in slow mode for 20 us
-Xreserve reserve vss cap_cmim w=253.77u l=253.77u
+* 10 pF alone in fast mode, 2 us with the resistor
+Xfilter filtered vss cap_cmim w=81.6u l=81.6u
+* the other 90 pF, joined in slow mode for 20 us
+Xreserve reserve vss cap_cmim w=244.9u l=244.9u
 
 * filter_fast
 * slow mode joins the reserve to the filter node. what the pair's channel and overlap charges leave
-* lands on the 3.4 pF when it opens
+* lands on the 10 pF when it opens
 Xjoin_n filtered fast_n reserve vss sg13_hv_nmos w=1u l=0.6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * complement for the upper end of the vcmd range
 Xjoin_p filtered fast reserve vdda sg13_hv_pmos w=1.6u l=0.5u ng=1 ad=0.54p as=0.54p pd=3.88u ps=3.88u
 * fast mode charges the reserve from vcmd with the filter node's own time constant, so both sit at vcmd
-* at rest and neither mode change steps clamp. about 6.5 kohm, 8.5 kohm with the switch
-Xcharge vcmd charge vss rhigh w=0.5u l=1.92u
+* at rest and neither mode change steps clamp. about 20 kohm, 22 kohm with the switch
+Xcharge vcmd charge vss rhigh w=0.5u l=6.15u
 * wide for a low on-resistance, its charge lands on the reserve and the vcmd port only
 Xcharge_n charge fast reserve vss sg13_hv_nmos w=4u l=0.6u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * complement for the upper end of the vcmd range

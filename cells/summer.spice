@@ -22,6 +22,12 @@ Xreplica_a feedback_a vdda sum vss sg13_hv_nmos w=8u l=0.6u ng=1 ad=2.72p as=2.7
 * replica for the second half
 Xreplica_b feedback_b vdda sum vss sg13_hv_nmos w=8u l=0.6u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
+* lag capacitor
+* 20 pF across rsf, a 1 us lag in the summer. above the tia loop's crossover A1 can no longer hold in at clamp
+* against the injection capacitor and the electrode, and clamp then leaks into imon; at code 511 that leak took the
+* summer's loop to 21.5 degrees at fast_hot (Design notes, Pipette-capacitance compensation, first cut in the channel)
+Xlag a3_out sum cap_cmim w=115.5u l=115.5u
+
 * command resistor
 * r_c 100 kohm, one mdac unit
 Xcommand cmd command vss rhigh w=0.5u l=30.78u

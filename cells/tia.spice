@@ -9,9 +9,11 @@ Xrf in out clamp out rf_array
 Xcf in out cap_cmim w=12.85u l=12.85u
 
 * pipette-capacitance injection
-* 7.5 pf, so a5's gain of 1 to 3 covers 0 to 15 pf while vinj stays within 0.38 to 2.42 v at full clamp swing.
+* 8.4 pf, so a5's gain of 1 to 3 still covers 15 pf with the capacitor 10 % low (cap bcs, fast_hot), where
+* 7.5 pf left 1.6 pf of a 15 pf pipette uncompensated at full cp_code (Design notes, Injection capacitor at the
+* capacitor corners)
 * top plate on in, because the bottom plate's larger parasitic then sits on the driven vinj
-Xinj in vinj cap_cmim w=70.65u l=70.65u
+Xinj in vinj cap_cmim w=74.8u l=74.8u
 
 * reset gate
 * 3 um keeps the closed gate near 1.3 kohm, so with a1's 4.5 pf miller capacitor the reset loop

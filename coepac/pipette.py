@@ -1,7 +1,8 @@
-"""Pipette-capacitance compensation benches: cp_trim chooses cp_code as a user would, and compensation_pipette
-steps the test cell behind 10 pF with that code and the series-resistance code for 70 %.
+"""Pipette-capacitance compensation: the trim chooses cp_code as a user would, in the cell-attached state, and the
+step then drives the test cell behind the pipette with that code and the series-resistance code for 70 %.
 
-Run as command benches: python3 -m coepac.pipette trim, python3 -m coepac.pipette step [--fast-corner CORNER].
+Run as command benches: python3 -m coepac.pipette trim (the trim alone), python3 -m coepac.pipette step
+[--fast-corner CORNER] (the trim, then the step, in one run).
 """
 import argparse
 import math
@@ -13,10 +14,7 @@ import numpy as np
 
 from coepac import compensation, deck, loopgain, measure, post, ready_deck
 
-CINJ_F = 7.5e-12
 CP_CODES = 256
-# G = 1 + cp_code / 128, so one step of cp_code stands for Cinj / 128
-STEP_F = CINJ_F / 128
 PIPETTE_PF = 10
 # the cell-attached state of the trim: the pipette and a 1 Gohm seal to the bath
 SEAL = "Rseal in vref 1g"
@@ -41,14 +39,15 @@ def corner_bench(name):
     return ready_deck.Bench(name, Path.cwd(), header, netlist, folder, os.environ.get("SIGNOFF_CORNER", "unknown corner"))
 
 
-def sweep(bench, name, electrode, load, command=ready_deck.COMMAND, raw=None):
-    """Complex v(imon) and v(in) over SWEEP about the ready state, with the operating point checked."""
+def sweep(bench, name, electrode, load, command=ready_deck.COMMAND, raw=None, cp_code=0):
+    """Complex v(imon) and v(in) over SWEEP about the ready state at this cp_code, with the operating point checked."""
     lets, names = bench.op_vectors()
     write = ["setplot op1", "set filetype=ascii", f"write {raw}"] if raw else ["setplot op1"]
     control = [f"ac {SWEEP}", "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt v(imon) v(in)",
                *write, *lets, f"print {names}"]
-    log = bench.simulate(name, bench.deck(name.replace("_", " "), electrode=electrode, load=load, command=command,
-                                         control=control))
+    text = bench.deck(name.replace("_", " "), electrode=electrode, load=load, command=command, control=control,
+                      cp_code=cp_code, start=compensation.coded(bench.start, 0, cp_code) if cp_code else None)
+    log = bench.simulate(name, text)
     bench.check_op(bench.read_op(log, bench.folder / f"{name}.log"), f"{name} run")
     _, frequency, vectors = loopgain.read_wrdata(bench.folder / f"{name}.txt")
     where = str(bench.folder / f"{name}.txt")
@@ -101,12 +100,20 @@ class Trim:
         self.frequency, self.impedance_sweep = frequency, imon
         self.transimpedance, self.tau = transfer(frequency, imon)
         self.ready = ready_deck.read_node_voltages(self.bench.folder / "trim_op.raw")
-        frequency, imon, v_in = sweep(self.bench, "trim_capacitance", self.attached, [],
-                                      command="Vcmd vcmd_source 0 dc {vref_level} ac 1")
-        if len(frequency) != len(self.frequency) or np.any(np.abs(frequency / self.frequency - 1) > 1e-9):
-            raise TrimError("the two small-signal runs have different frequencies")
-        self.capacitance = capacitance(frequency, self.impedance_sweep, imon, v_in)
+        # the capacitance at in at cp_code 0 and 128 gives the corner's own step, because Cinj follows the
+        # capacitor corners by +-10 %
+        self.capacitance, at_half = (self.capacitance_at(code) for code in (0, TRIM_CODES[1]))
+        self.step_f = (self.capacitance - at_half) / TRIM_CODES[1]
+        if self.step_f <= 0:
+            raise TrimError(f"cp_code {TRIM_CODES[1]} does not lower the capacitance at in")
         self.window = WINDOW_TAU * self.tau
+
+    def capacitance_at(self, cp_code):
+        frequency, imon, v_in = sweep(self.bench, f"trim_capacitance_{cp_code}", self.attached, [],
+                                      command="Vcmd vcmd_source 0 dc {vref_level} ac 1", cp_code=cp_code)
+        if len(frequency) != len(self.frequency) or np.any(np.abs(frequency / self.frequency - 1) > 1e-9):
+            raise TrimError("the small-signal runs have different frequencies")
+        return capacitance(frequency, self.impedance_sweep, imon, v_in)
 
     def step(self, cp_code):
         """Charge after a 10 mV command step at this cp_code, filter_fast low."""
@@ -129,7 +136,7 @@ class Trim:
         low, high = (self.step(code) for code in TRIM_CODES)
         code = zero_code(low, high)
         residual = self.step(code)
-        expected = self.capacitance / STEP_F
+        expected = self.capacitance / self.step_f
         return {
             "transimpedance_mohm": self.transimpedance / 1e6,
             "tau_z_us": self.tau * 1e6,
@@ -138,6 +145,7 @@ class Trim:
             "cp_code": code,
             "residual_pct": abs(residual / low) * 100,
             "capacitance_pf": self.capacitance * 1e12,
+            "injection_step_ff": self.step_f * 1e15,
             "expected_code": expected,
             "code_error_steps": abs(code - expected),
         }
@@ -178,9 +186,9 @@ def step_main(arguments):
     if not 0 < code < 512:
         raise TrimError(f"a transimpedance of {trim.transimpedance / 1e6:.3g} Mohm gives code {code}")
     cp_code = min(CP_CODES - 1, max(0, figures["cp_code"] + options.cp_offset))
-    print(f"trimmed_cp_code = {figures['cp_code']}")
+    for name, value in figures.items():
+        print(f"trim_{name} = {value:.6g}")
     print(f"cp_code = {cp_code}")
-    print(f"trim_residual_pct = {figures['residual_pct']:.6g}")
     print(f"code = {code}")
     if not options.fast_only:
         result = step(bench, trim, code, cp_code, 0, "pipette_step")

@@ -17,6 +17,7 @@ LOOPS = {
     "cmdamp": ("cmdamp", "Xa4", "out"),
     "buffer": ("cmdamp", "Xbuffer", "out"),
     "compensation": ("coepac", "Xdiffamp", "imon"),
+    "cpamp": ("coepac", "Xcpamp", "out"),
 }
 
 # run: loop, set-up
@@ -31,6 +32,8 @@ RUNS = {
     "buffer": ("buffer", "ready"),
     "compensation": ("compensation", "cell"),
     "pipette": ("compensation", "pipette"),
+    "cpamp_0": ("cpamp", "ready"),
+    "cpamp_255": ("cpamp", "pipette"),
 }
 
 # in a flat extracted parent the loop breaks at its amplifier's output devices on this net, leaving the
@@ -179,6 +182,7 @@ def main():
         "pm_summer_deg": min(margins["summer_0"], margins["summer_511"]),
         "pm_cmdamp_deg": margins["cmdamp"],
         "pm_buffer_deg": margins["buffer"],
+        "pm_cpamp_deg": min(margins["cpamp_0"], margins["cpamp_255"]),
         "comp_loop_peak_gain": peaks["compensation"],
         "comp_loop_pm_deg": margins["compensation"],
         "pipette_loop_peak_gain": peaks["pipette"],
@@ -198,7 +202,7 @@ if __name__ == "__main__":
         print(f"stability: {error}", file=sys.stderr)
         sys.exit(1)
     order = ["pm_tia_deg", "pm_tia_cell_deg", "pm_tia_reset_deg", "pm_diffamp_deg", "pm_summer_deg", "pm_cmdamp_deg",
-             "pm_buffer_deg", "comp_loop_peak_gain", "comp_loop_pm_deg", "pipette_loop_peak_gain", "pipette_loop_gm_db",
+             "pm_buffer_deg", "pm_cpamp_deg", "comp_loop_peak_gain", "comp_loop_pm_deg", "pipette_loop_peak_gain", "pipette_loop_gm_db",
              "phase_margin_deg", "transimpedance_mohm_dc",
              "idd_ua", "code_70", "tia_extracted"]
     for name in order:

@@ -331,8 +331,8 @@ def build():
     y = feedback_string(x0 + 4.0, y + 1.0)
 
     # injection capacitor above the string, where the in track already runs up to its pin
-    capacitor(x0 + 6.0, y + 4.0, 70.65, "in", "vinj")
-    y += 4.0 + 70.65 + 2.0
+    capacitor(x0 + 6.0, y + 4.0, 74.8, "in", "vinj")
+    y += 4.0 + 74.8 + 2.0
 
     # channel tracks and port labels
     for net in TRACKS:
