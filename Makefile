@@ -2,7 +2,7 @@ PYTHON ?= python3
 SEQUENCER_VVP = build/sequencer/sequencer.vvp
 SEQUENCER_TB_VVP = build/sequencer/sequencer_tb.vvp
 
-.PHONY: all rtl sequencer test typical supply-events overload damping model-records crossings gmid layout flow sequencer-picture datasheet clean
+.PHONY: all rtl sequencer test typical supply-events overload damping model-records pipette crossings gmid layout flow sequencer-picture datasheet clean
 
 all: rtl
 
@@ -38,6 +38,11 @@ damping: layout
 # the model's long records at each corner, fitted in the same run
 model-records: rtl layout
 	-signoff sim signoff/coepac.toml model_records --corner typical,slow_cold,fast_hot -j 2 --out build/signoff/model_records
+
+# pipette-capacitance compensation beyond CI: the trim alone, the fast filter at every corner, 15 pF, the noise with cp_code set,
+# and a cp_code one step either side of the trimmed one
+pipette: rtl layout
+	-signoff sim signoff/coepac.toml cp_trim pipette_fast pipette_15pf pipette_noise pipette_code_below pipette_code_above --corner typical,slow_cold,fast_hot -j 2 --out build/signoff/pipette
 
 # the specification's crossings, the shortest bench of each block at each; misses are recorded, so make goes on
 CROSSINGS = slow_cold_high_supply,fast_hot_low_supply,slow_hot_low_passives,fast_cold_high_passives

@@ -41,8 +41,8 @@ Xsummer sum cmd clamp vref ib_sum en_n started started_n vdda vss summer
 Xcmdamp vcmd vref cmd ib_cmd ib_buf en_n park_open fast fast_n vdda vss cmdamp
 
 * pipette-capacitance compensation
-Xcpamp clamp cp_feedback vinj ib_cp en_n vdda vss cpamp
-Xcpdac vinj cp_feedback vref p0 p0_n p1 p1_n p2 p2_n p3 p3_n p4 p4_n p5 p5_n p6 p6_n p7 p7_n vdda vss cpdac
+Xcpamp clamp cp_feedback cp_out ib_cp en_n vdda vss cpamp
+Xcpdac cp_out cp_feedback vref p0 p0_n p1 p1_n p2 p2_n p3 p3_n p4 p4_n p5 p5_n p6 p6_n p7 p7_n vdda vss cpdac
 
 * detectors
 Xoverload clamp vref ib_over en_n over_clamp vdda vss overload
@@ -51,7 +51,7 @@ Xhold over_clamp over_range code0 code1 code2 code3 code4 code5 code6 code7 code
 Xmonitor vref mon_en mon_en_n good vdda vss vdda_monitor
 
 * power-down holds
-Xpark tia_out clamp imon vinj vcmd vref park park_open ok started started_n vdda vss park
+Xpark tia_out clamp imon vinj cp_out vcmd vref park park_open ok started started_n vdda vss park
 
 * wire loads between blocks
 * in is kept short because every fF there is read as electrode current by the compensation loop
@@ -64,5 +64,6 @@ Xcw_cmd cmd vss cparasitic c=10f
 Xcw_vref vref vss cparasitic c=30f
 Xcw_vcmd vcmd vss cparasitic c=20f
 Xcw_vinj vinj vss cparasitic c=20f
+Xcw_cp_out cp_out vss cparasitic c=10f
 Xcw_cp_feedback cp_feedback vss cparasitic c=10f
 .ends

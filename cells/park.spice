@@ -1,4 +1,4 @@
-.subckt park tia_out clamp imon vinj vcmd vref park park_n ok started started_n vdda vss
+.subckt park tia_out clamp imon vinj cp_out vcmd vref park park_n ok started started_n vdda vss
 
 * tia_out to vcmd
 * about 7 kohm worst case at ss near 1.9 V, small for low port capacitance
@@ -53,19 +53,29 @@ XMP3 imon park_n vref vdda sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.
 
 * vinj to vcmd
 * about 400 kohm, so the injection capacitor's lower plate moves slowly enough at a supply fault for in to
-* follow through the closed reset switch. a5 drives vinj against it from the moment cp_code is applied,
-* while the park is still closed, and carries at most 2.5 ua into it
+* follow through the closed reset switch. a5 drives vinj against it from its start until the park opens,
+* and carries at most 2.5 ua into it
 Xinj_r vinj inj_park vss rhigh w=0.5u l=123.5u
 * rated length, small: the resistor sets the current
 XMN4 inj_park park vcmd vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * complement for the upper end of the vcmd range
 XMP4 inj_park park_n vcmd vdda sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
+* a5 to vinj once its start is over
+* a5's output stage sources its full current while its first stage comes up, and through the 400 kohm that
+* pushed vinj, and through the injection capacitor the electrode, by 41 mV at slow_cold (Design notes, Electrode
+* kick from A5's start). a5 settles as a follower on its own feedback, taken before this switch, and reaches vinj
+* when started rises. about 1 kohm, so the pole with the injection capacitor lies far above the loops'
+Xinj_connect_n cp_out started vinj vss sg13_hv_nmos w=4u l=0.6u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* complement for the upper end of the vinj range
+Xinj_connect_p cp_out started_n vinj vdda sg13_hv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+
 Xcw_tia_out tia_out vss cparasitic c=2f
 Xcw_clamp clamp vss cparasitic c=2f
 Xcw_imon imon vss cparasitic c=2f
 Xcw_vcmd vcmd vss cparasitic c=2f
 Xcw_vinj vinj vss cparasitic c=2f
+Xcw_cp_out cp_out vss cparasitic c=2f
 Xcw_vref vref vss cparasitic c=2f
 Xcw_park park vss cparasitic c=5f
 Xcw_park_n park_n vss cparasitic c=5f

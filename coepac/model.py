@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares, nnls
 
-from coepac import compensation, deck, measure, post, ready_deck
+from coepac import compensation, deck, measure, pipette, post, ready_deck
 
 MODEL = "model/coepac.va"
 SEQUENCER = "rtl/sequencer.sv"
@@ -26,6 +26,8 @@ MEMBRANE_F = 100e-12
 TAU_A = ACCESS_OHM * MEMBRANE_F
 FRACTION = compensation.FRACTION
 PROBE_CODES = (64, 256)
+# the channel honours filter_fast only with cp_code not 0; this code compensates about 8 pF of the 10 pF electrode
+FAST_CP_CODE = 128
 # K Z / R stays below one up to code 511 at every corner
 DAC_LOAD_OHM = 100e6
 NOISE_SWEEP = "dec 10 1 100k"
@@ -262,14 +264,19 @@ def dac_run(bench, codes):
     return gains
 
 
-def command_run(bench):
-    """Clamp after a small command step, code 0."""
+def command_run(bench, filter_fast=0):
+    """Clamp after a small command step, code 0; the fast filter needs a cp_code that is not 0."""
     at, stop = COMMAND_AT_US, COMMAND_STOP_US
+    cp_code = FAST_CP_CODE if filter_fast else 0
+    name = "model_command_fast" if filter_fast else "model_command"
     control = [f"alter @vcmd[pwl] = [ 0 {VREF} {at}u {VREF} {at + 0.1}u {VREF + COMMAND_STEP} ]",
-               f"tran 1u {stop}u", "set wr_singlescale", "set wr_vecnames", "wrdata model_command.txt v(xdut.clamp) v(vcmd)"]
+               f"tran {0.1 if filter_fast else 1}u {stop}u", "set wr_singlescale", "set wr_vecnames",
+               f"wrdata {name}.txt v(xdut.clamp) v(vcmd)"]
     load = ["Itest 0 in dc 0", ".save v(xdut.clamp) v(vcmd)"]
-    _run(bench, "model_command", bench.deck("command step", load=load, control=control))
-    time, (clamp, command) = _table(bench.folder / "model_command.txt", "time", "v(xdut.clamp)", "v(vcmd)")
+    start = compensation.coded(bench.start, 0, cp_code) if cp_code else None
+    _run(bench, name, bench.deck("command step" + (", fast filter" if filter_fast else ""), load=load, control=control,
+                                 cp_code=cp_code, filter_fast=filter_fast, start=start))
+    time, (clamp, command) = _table(bench.folder / f"{name}.txt", "time", "v(xdut.clamp)", "v(vcmd)")
     t_step = (at + 0.05) * 1e-6
     rest = time < t_step - 0.05e-6
     if np.ptp(clamp[rest]) > 0.01 * COMMAND_STEP:
@@ -339,10 +346,11 @@ def write_card(folder, corner, parameters):
     (folder / CARD).write_text("\n".join(lines) + "\n")
 
 
-def model_deck(title, sources, load, control):
+def model_deck(title, sources, load, control, cp_code=0, filter_fast=0):
     lines = [f"Coepac model: {title}", f'.include "{CARD}"',
              f"Vref vref_source 0 {VREF}", "Rref vref_source vref 10", "Rcmd vcmd_source vcmd 1k",
-             *sources, f"Ncoepac in imon vcmd vref code pd {CARD_NAME}", "Cadc imon 0 10p", *load,
+             f"Vcp_code cp_code 0 {cp_code}", f"Vfilter_fast filter_fast 0 {filter_fast}",
+             *sources, f"Ncoepac in imon vcmd vref code cp_code filter_fast pd {CARD_NAME}", "Cadc imon 0 10p", *load,
              ".option reltol=1e-4", ".control", f"pre_osdi {OSDI}", "set wr_singlescale", "set wr_vecnames",
              *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -352,11 +360,12 @@ def _cell():
     return [f"Raccess in membrane {ACCESS_OHM:g}", f"Cmembrane membrane vref {MEMBRANE_F:g}", "Rmembrane membrane vref 10g"]
 
 
-def model_step(folder, code, name="model_compensation"):
+def model_step(folder, code, name="model_compensation", cp_code=0, pipette=()):
     step, stop = compensation.STEP_US, compensation.STOP_US
     sources = [f"Vcmd vcmd_source 0 pwl(0 {VREF} {step}u {VREF} {step + 0.1}u {VREF + 0.05})", f"Vcode code 0 {code}", "Vpd pd 0 0"]
     control = [f"tran 1u {stop}u", f"wrdata {name}.txt v(membrane) v(vcmd) v(imon) v(in)"]
-    deck.run(model_deck(f"50 mV command step into the test cell, code {code}", sources, _cell(), control), name, folder=folder)
+    title = f"50 mV command step into the test cell, code {code}" + (f", pipette at cp_code {cp_code}" if pipette else "")
+    deck.run(model_deck(title, sources, [*_cell(), *pipette], control, cp_code=cp_code), name, folder=folder)
     return post.compensation(folder / f"{name}.txt")
 
 
@@ -438,12 +447,20 @@ def fit(bench, root, clock):
 
     with clock.part("command"):
         tau_cmd, command_gain = command_run(bench)
+        tau_cmd_fast, _ = command_run(bench, filter_fast=1)
+
+    # the injection's step from the capacitance at in at two cp_codes
+    with clock.part("injection"):
+        at_zero, at_probe = (pipette.capacitance_at(bench, [f"Celectrode in 0 {ELECTRODE_F:g}"], code, frequency, response)
+                             for code in (0, pipette.TRIM_CODES[1]))
+    cp_step = (at_zero - at_probe) / pipette.TRIM_CODES[1]
 
     with clock.part("wake"):
         wake_tau = wake_run(bench, transimpedance)
     delay = wake_delay((root / SEQUENCER).read_text())
 
-    card = {"z": transimpedance, "tau_z": tau_z, "g_dac": gain, "tau_cmd": tau_cmd,
+    card = {"z": transimpedance, "tau_z": tau_z, "g_dac": gain, "tau_cmd": tau_cmd, "tau_cmd_fast": tau_cmd_fast,
+            "cp_step": cp_step,
             "rf_noise": current, "rf_noise_corner": current_corner, "en_white": voltage, "en_flicker": voltage_corner,
             "wake_delay": delay, "wake_tau": wake_tau}
     figures = {
@@ -454,6 +471,9 @@ def fit(bench, root, clock):
         "dac_gain": gain,
         **{f"dac_gain_{probe}": value / (probe / 512) for probe, value in zip(codes, gains)},
         "tau_cmd_us": tau_cmd * 1e6,
+        "tau_cmd_fast_us": tau_cmd_fast * 1e6,
+        "cp_step_ff": cp_step * 1e15,
+        "capacitance_pf": at_zero * 1e12,
         "command_gain": command_gain,
         "rf_noise_fa": current * 1e15,
         "rf_noise_corner_hz": current_corner,
@@ -474,6 +494,9 @@ def agreement(bench, root, clock, corner):
         compile_model(root, folder)
         write_card(folder, corner, card)
         model = model_step(folder, figures["code"])
+        # the test cell behind 10 pF, with the cp_code that stands for the capacitance at in
+        cp_code = min(pipette.CP_CODES - 1, round(figures["capacitance_pf"] * 1e-12 / card["cp_step"]))
+        pipette_case = model_step(folder, figures["code"], "model_pipette", cp_code, [f"Cpipette in 0 {ELECTRODE_F:g}"])
         frequency, density = model_noise(folder)
         model_wake_us = model_wake(folder, _vddd())
     with clock.part("transistor_step"):
@@ -488,6 +511,9 @@ def agreement(bench, root, clock, corner):
         "tau_error_pct": 100 * abs(tau - measured) / measured,
         **figures,
         "model_wake_us": model_wake_us,
+        "pipette_cp_code": cp_code,
+        "pipette_tau_membrane_us": pipette_case["tau_membrane_us"],
+        "pipette_overshoot_pct": pipette_case["overshoot_pct"],
         "noise_rms_pa": measure.integrated_rms(frequency, density, *BAND_HZ) * 1e12,
     }
 

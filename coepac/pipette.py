@@ -20,11 +20,19 @@ PIPETTE_PF = 10
 SEAL = "Rseal in vref 1g"
 TRIM_CODES = (0, 128)
 TRIM_STEP_V = 10e-3
+# the window holds the whole capacitive transient, five time constants of the tia and five of clamp's own rise
+# through the command filter: over the first 5 tau_z alone the electrode's charge, which follows clamp only through
+# the tia's loop, lagged the injection's and the trim over-compensated by 2.6 steps at typical (Design notes,
+# Trim window)
 WINDOW_TAU = 5
 TRIM_STEP_US = 20
-TRIM_TAIL_US = 5
+# the first run's record, long enough for clamp's rise at slow_cold (30 us), sets the window of the others
+FIRST_RUN_US = 300
+# the seal's current after the transient, read over this tail and taken off the window's charge
+TRIM_TAIL_US = 20
 CAPACITANCE_HZ = 1e3
 SWEEP = "dec 20 1 1meg"
+AC_COMMAND = "Vcmd vcmd_source 0 dc {vref_level} ac 1"
 DECK = "benches/compensation.sp"
 STEP_US = 200
 STOP_US = 1200
@@ -64,17 +72,27 @@ def transfer(frequency, imon):
     return low, 1 / (2 * math.pi * corner)
 
 
-def capacitance(frequency, impedance, imon, v_in, at=CAPACITANCE_HZ):
-    """Capacitance that draws current from in as in moves: -Im(I / v(in)) / omega, with I = imon / Z."""
-    pick = lambda values: np.interp(at, frequency, values.real) + 1j * np.interp(at, frequency, values.imag)
-    admittance = pick(imon) / (pick(impedance) * pick(v_in))
+def capacitance(frequency, imon, v_in, z_frequency, impedance, at=CAPACITANCE_HZ):
+    """Capacitance that draws current from in as in moves: -Im(I / v(in)) / omega, with I = imon / Z, each sweep
+    read at the one frequency."""
+    def pick(scale, values):
+        return np.interp(at, scale, values.real) + 1j * np.interp(at, scale, values.imag)
+    admittance = pick(frequency, imon) / (pick(z_frequency, impedance) * pick(frequency, v_in))
     return -admittance.imag / (2 * math.pi * at)
 
 
-def charge(t, imon, step_time, window, transimpedance):
-    """Charge of imon's transient over the window after the step, from its level over the 10 us before it."""
+def capacitance_at(bench, electrode, cp_code, z_frequency, impedance, prefix="capacitance"):
+    """Capacitance at in with the command driven at CAPACITANCE_HZ, at this cp_code."""
+    frequency, imon, v_in = sweep(bench, f"{prefix}_{cp_code}", electrode, [], command=AC_COMMAND, cp_code=cp_code)
+    return capacitance(frequency, imon, v_in, z_frequency, impedance)
+
+
+def charge(t, imon, step_time, window, transimpedance, tail=TRIM_TAIL_US * 1e-6):
+    """Charge of imon's transient over the window after the step, from its level over the 10 us before it, less the
+    steady current that the tail after the window carries (the seal's)."""
     base = measure.average(t, imon, step_time - 10e-6, step_time)
-    return measure.average(t, imon - base, step_time, step_time + window) * window / transimpedance
+    leak = measure.average(t, imon - base, step_time + window, step_time + window + tail)
+    return (measure.average(t, imon - base, step_time, step_time + window) - leak) * window / transimpedance
 
 
 def zero_code(charge_low, charge_high, codes=TRIM_CODES):
@@ -106,30 +124,34 @@ class Trim:
         self.step_f = (self.capacitance - at_half) / TRIM_CODES[1]
         if self.step_f <= 0:
             raise TrimError(f"cp_code {TRIM_CODES[1]} does not lower the capacitance at in")
-        self.window = WINDOW_TAU * self.tau
+        self.window = None
 
     def capacitance_at(self, cp_code):
-        frequency, imon, v_in = sweep(self.bench, f"trim_capacitance_{cp_code}", self.attached, [],
-                                      command="Vcmd vcmd_source 0 dc {vref_level} ac 1", cp_code=cp_code)
-        if len(frequency) != len(self.frequency) or np.any(np.abs(frequency / self.frequency - 1) > 1e-9):
-            raise TrimError("the small-signal runs have different frequencies")
-        return capacitance(frequency, self.impedance_sweep, imon, v_in)
+        return capacitance_at(self.bench, self.attached, cp_code, self.frequency, self.impedance_sweep, "trim_capacitance")
 
     def step(self, cp_code):
-        """Charge after a 10 mV command step at this cp_code, filter_fast low."""
+        """Charge after a 10 mV command step at this cp_code, filter_fast low; the first run sets the window."""
         name = f"trim_{cp_code}"
-        stop = TRIM_STEP_US * 1e-6 + self.window + TRIM_TAIL_US * 1e-6
+        step_time = TRIM_STEP_US * 1e-6
+        stop = step_time + (FIRST_RUN_US * 1e-6 if self.window is None else self.window + TRIM_TAIL_US * 1e-6)
         command = (f"Vcmd vcmd_source 0 pwl(0 {{vref_level}} {TRIM_STEP_US}u {{vref_level}} {TRIM_STEP_US + 0.1}u "
                    f"{{vref_level+{TRIM_STEP_V}}})")
         control = [f"tran 0.05u {stop * 1e6:.6g}u", "set wr_singlescale", "set wr_vecnames",
-                   f"wrdata {name}.txt v(imon) v(vcmd)"]
+                   f"wrdata {name}.txt v(imon) v(vcmd) v(xdut.clamp)"]
         start = compensation.coded(self.bench.start, 0, cp_code)
         text = self.bench.deck(f"trim at cp_code {cp_code}", cp_code=cp_code, filter_fast=0, electrode=self.attached,
                                command=command, start=start, control=control)
         self.bench.simulate(name, text)
         table = post.read_table(self.bench.folder / f"{name}.txt", "time")
         t = table["time"]
-        return charge(t, post.column(table, "v(imon)", name), TRIM_STEP_US * 1e-6, self.window, self.transimpedance)
+        if self.window is None:
+            clamp = post.column(table, "v(xdut.clamp)", name)
+            before = measure.average(t, clamp, step_time - 10e-6, step_time)
+            self.tau_clamp = measure.step_time_constant(t, clamp, step_time, before, before + TRIM_STEP_V)
+            self.window = WINDOW_TAU * (self.tau + self.tau_clamp)
+            if step_time + self.window + TRIM_TAIL_US * 1e-6 > t[-1]:
+                raise TrimError(f"clamp rises with {self.tau_clamp * 1e6:.3g} us, too slow for the first run's record")
+        return charge(t, post.column(table, "v(imon)", name), step_time, self.window, self.transimpedance)
 
     def run(self):
         self.measure_channel()
@@ -140,6 +162,8 @@ class Trim:
         return {
             "transimpedance_mohm": self.transimpedance / 1e6,
             "tau_z_us": self.tau * 1e6,
+            "tau_clamp_us": self.tau_clamp * 1e6,
+            "window_us": self.window * 1e6,
             "charge_uncompensated_fc": low * 1e15,
             f"charge_at_{TRIM_CODES[1]}_fc": high * 1e15,
             "cp_code": code,
@@ -151,8 +175,18 @@ class Trim:
         }
 
 
-def trim_main():
-    figures = Trim(corner_bench("cp_trim")).run()
+def trim_main(arguments):
+    parser = argparse.ArgumentParser(prog="python3 -m coepac.pipette trim")
+    parser.add_argument("--neighbours", action="store_true", help="also step at the trimmed cp_code - 1 and + 1")
+    options = parser.parse_args(arguments)
+    trim = Trim(corner_bench("cp_trim"))
+    figures = trim.run()
+    if options.neighbours:
+        uncompensated = figures["charge_uncompensated_fc"] * 1e-15
+        for offset, label in ((-1, "below"), (1, "above")):
+            code = figures["cp_code"] + offset
+            if 0 <= code < CP_CODES:
+                figures[f"residual_{label}_pct"] = 100 * trim.step(code) / abs(uncompensated)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
@@ -171,6 +205,16 @@ def step(bench, trim, code, cp_code, filter_fast, name):
     return post.compensation(record)
 
 
+def noise(bench, pipette_line, cp_code):
+    """Input-referred noise, 10 Hz to 10 kHz, with the pipette at in and this cp_code (.noise estimate)."""
+    control = ["option sparse", "noise v(imon) Itest dec 20 10 10k 1", "setplot noise1", "set wr_singlescale",
+               "set wr_vecnames", "wrdata pipette_noise.txt inoise_spectrum"]
+    text = bench.deck(f"noise at cp_code {cp_code}", cp_code=cp_code, electrode=[pipette_line], load=["Itest 0 in dc 0 ac 1"],
+                      start=compensation.coded(bench.start, 0, cp_code), control=control)
+    bench.simulate("pipette_noise", text)
+    return post.noise(bench.folder / "pipette_noise.txt")["input_rms_pa"]
+
+
 def step_main(arguments):
     parser = argparse.ArgumentParser(prog="python3 -m coepac.pipette step")
     parser.add_argument("--fast-corner", action="append", default=[],
@@ -178,6 +222,7 @@ def step_main(arguments):
     parser.add_argument("--fast-only", action="store_true", help="the fast command filter's step alone")
     parser.add_argument("--pipette-pf", type=float, default=PIPETTE_PF, help="pipette capacitance at in")
     parser.add_argument("--cp-offset", type=int, default=0, help="steps added to the trimmed cp_code")
+    parser.add_argument("--noise", action="store_true", help="the input noise at the trimmed cp_code in place of the step")
     options = parser.parse_args(arguments)
     bench = corner_bench("compensation_pipette")
     trim = Trim(bench, options.pipette_pf)
@@ -190,6 +235,9 @@ def step_main(arguments):
         print(f"trim_{name} = {value:.6g}")
     print(f"cp_code = {cp_code}")
     print(f"code = {code}")
+    if options.noise:
+        print(f"noise_rms_pa = {noise(bench, trim.pipette, cp_code):.6g}")
+        return
     if not options.fast_only:
         result = step(bench, trim, code, cp_code, 0, "pipette_step")
         print(f"tau_membrane_us = {result['tau_membrane_us']:.6g}")
@@ -203,7 +251,7 @@ def step_main(arguments):
 if __name__ == "__main__":
     try:
         if sys.argv[1:2] == ["trim"]:
-            trim_main()
+            trim_main(sys.argv[2:])
         elif sys.argv[1:2] == ["step"]:
             step_main(sys.argv[2:])
         else:

@@ -33,7 +33,7 @@ RUNS = {
     "compensation": ("compensation", "cell"),
     "pipette": ("compensation", "pipette"),
     "cpamp_0": ("cpamp", "ready"),
-    "cpamp_255": ("cpamp", "pipette"),
+    "cpamp_255": ("cpamp", "full_gain"),
 }
 
 # in a flat extracted parent the loop breaks at its amplifier's output devices on this net, leaving the
@@ -80,6 +80,10 @@ class Bench(ready_deck.Bench):
         # positive feedback above unity, so the channel would have no ready state to linearize
         if name == "pipette":
             return {"code": self.code_70, "cp_code": PIPETTE_CP_CODE, "electrode": PIPETTE, "start": self.start,
+                    "operating_point": ready_deck.TRANSIENT_OP_FROM_START}
+        # A5 at full gain into the pipette, with no series-resistance code, so that its own loop is what is broken
+        if name == "full_gain":
+            return {"cp_code": PIPETTE_CP_CODE, "electrode": PIPETTE, "start": self.start,
                     "operating_point": ready_deck.TRANSIENT_OP_FROM_START}
         if name == "full_scale_cell":
             return {"code": 511, "electrode": cell(self.transimpedance_ohm * 511 / 512 / 0.7), **at_rest}

@@ -574,6 +574,32 @@ A first attempt to make the ready-state starts cheaper, a 40 us ramp ahead of th
 starts that had stopped in the CI run, but one mismatch sample's start then crawled for more than six minutes
 without stopping, so the starts keep the order of that run.
 
+Pipette-capacitance compensation, first cut in the channel
+-----------------------------------------------------------
+The first cut of pipette-capacitance compensation in the channel had A5's first cut, Cinj of 7.5 pF drawn in the
+tia core above the Rf string, a seventh bias line, vinj parked at vcmd through 400 kohm, the cp_code and
+filter_fast level shifters, the trim in its own bench over the first 5 tau_z, and the pipette loop's gain margin in
+the stability bench. What ran on it:
+
+- signoff/tia.toml passed whole with Cinj drawn (DRC, LVS, extraction, core bench, body counts, layout faults), but
+  the core bench's peaking rose to 1.25 dB at typical and 3.04 dB at fast_hot, because Cinj adds 7.5 pF to `in`
+  and so lowers the TIA loop's damping (core bench, extracted core, vinj tied to clamp through 100 ohm).
+- The trim worked at typical: cp_code 0 and 128 gave -45.90 and -12.19 fC, the line pointed at 174, and the check
+  run left 0.27 % of the uncompensated charge, against 171.9 for the 10.07 pF measured at `in` at 1 kHz, so the
+  code row (at most 2 steps) missed by 0.1 step (cp_trim bench, typical, extracted core).
+- The channel drew 217.4 uA at typical with A5's first cut (transfer bench, extracted core, typical, on the
+  shortened deck of A shorter transfer bench).
+- The stability bench at fast_hot missed: the summer's loop at code 511 with the full-scale cell kept 21.5 degrees
+  against the 45 degree row, and the pipette loop (15 pF, cp_code 255, code 211) had a gain margin of -13.4 dB with a
+  peak loop gain of 4.7. With a smaller lead capacitor in the cpdac the summer's loop kept 11.5 degrees, and with
+  vinj tied to clamp through about 1 kohm in place of A5 it kept 32.9 degrees, with the reset loop at 45.8 degrees
+  (stability bench, fast_hot, extracted core, copies of the channel).
+
+The last run shows that Cinj hurts the code 511 loop even with no lag in A5. Near the summer loop's crossover
+(about 0.5 MHz) A1's open-loop gain is about 8, so `in` follows clamp with an error of an eighth of the output's
+swing, and Cinj carries that error's current into the TIA, where the code feeds it back. A faster A5 cannot remove
+it. The fixes are in the notes that follow.
+
 Pipette-capacitance amplifier A5: noise
 ---------------------------------------
 A5 is a two-stage amplifier in the style of A1 (pmos pair, degenerated nmos mirror, miller stage into Cinj). A first
@@ -690,15 +716,20 @@ their final current until the ramp ended, where six lines had stayed 1.93 % abov
 every line's drain, and the mirrors' gate-drain capacitance couples that into the soft start's node through its
 330 kohm. Halving the resistor to 165 kohm and raising the capacitor to 1.1 pF keeps the time constant and halves
 the coupled offset, and the ramped start then takes 2.96 us (startup bench, schematic, slow_cold at 3.6 V). A
-quarter-size seventh mirror alone also took 10 us.
+quarter-size seventh mirror alone also took 10 us. At the crossing of ff, 3.6 V, 0 C and wcs passives, where the
+six-line cell with 330 kohm took 10.0001 us, the ramped start now takes 2.95 us (startup bench, schematic, signoff
+sim of records/crossings.toml).
 
 A shorter transfer bench
 ------------------------
-The transfer bench's current levels are 80 us long and read over their last 20 us, ten time constants of the tia
-at slow_cold, and the readings after vcmd moves wait 150 us, seven and a half command-filter time constants, so
-the run ends at 940 us in place of 1200 us. At typical the shortened deck and the earlier one printed the same
-active current (217.37 uA), transimpedance (24.981 Mohm), full-scale error (0.15633 %) and clamp error
-(1.062 mV) to every printed digit on the same cells (transfer bench, extracted core, A5's first cut).
+The transfer bench was shortened to 940 us: 80 us current levels read over their last 20 us, and readings 150 us
+after vcmd moves, taken as seven and a half time constants of a 20 us command filter. The clean-clone CI run of
+commit 14991e3 then failed the full-scale row at slow_cold, 3.09 % against 1 %, with clamp 5.9 mV short of vcmd at
+the top of its range (transfer bench, extracted core). The command filter's time constant at slow_cold is 30.3 us
+(cmdamp bench, schematic), so 150 us is only five of them, and the electrode's 10 pF still drew the filter's tail
+through the +-2 nA readings. A comparison of the two decks on one tree had not caught it, because the deck taken
+as the earlier one was the shortened one already. The bench is back to its 1200 us with readings 250 us after vcmd
+moves, and the CPU time must be found elsewhere.
 
 Pipette-capacitance amplifier A5: the step into Cinj, second cut
 -----------------------------------------------------------------
@@ -743,3 +774,92 @@ The gain row is now taken from two clamp levels, vref + 0.2 V and vref - 0.2 V, 
 still misses at cp_code 1 by 2.7 to 3.4 % against 1 %, and reads 214 to 279 ppm at cp_code 0 (schematic A5 and cpdac,
 the three corners). Codes 128 and 255 are within 0.07 %. The common excess of about 2.4e-4 at every code is A5's
 offset moving with the clamp level (a common-mode rejection near 72 dB), because x and the mirror sit 0.6 V apart.
+
+Injection capacitor at the capacitor corners
+--------------------------------------------
+With Cinj at 7.5 pF the pipette loop at fast_hot (15 pF at `in`, cp_code 255, code 211) had a loop gain rising as
+a differentiator from 0.078 at 1 kHz, the mark of about 1.8 pF left uncompensated (stability bench, fast_hot,
+extracted core). fast_hot takes the capacitor corner bcs, where cap_cmim is 10 % low, so full cp_code injects
+0.9 x 7.5 pF x 1.99 = 13.4 pF. Cinj is now 8.4 pF (74.8 um square), which still reaches 15 pF there, and the loop
+gain at 1 kHz fell to 0.0098 (same bench, Cinj 8.4 pF). One step of cp_code is then 59, 66 and 72 fF at
+fast_hot, typical and slow_cold.
+
+A lag across the summer's feedback
+----------------------------------
+A 20 pF cap_cmim across rsf puts a 1 us lag into the summer, for command and compensation alike, so that the
+compensation path falls off above the tia loop's crossover, where A1 can no longer hold `in` at clamp against
+Cinj and the electrode. The summer's loop at code 511 went from 21.5 to 85.2 degrees at fast_hot (stability bench,
+extracted core, Cinj 7.5 pF with A5's first cut; 85.2 degrees again with Cinj 8.4 pF and A5's second cut). A 3 us
+and a 5 us lag (60 and 100 pF) were tried for the pipette loop below and gave 76.1 and 74.3 degrees there, with
+the membrane time constant at slow_cold 344.7 us with 5 us (compensation bench, extracted core). The lag adds to
+the command path, so the 2 us mode's 63 % time at clamp is the filter's 2 us plus about 1.25 us of the buffer, A4
+and the summer plus the lag; the 2.5 us row that the 3.4 pF split had met was dropped, and the fast mode keeps
+the specified 90 % split (10 pF of 100 pF, with the reserve charged through about 22 kohm).
+
+Gain margin of the pipette loop
+-------------------------------
+The stability row on the loop through A5 and Cinj (15 pF at `in`, cp_code 255, the code for 70 %) asks for 6 dB
+and has not been met. Its loop gain peaks near 40 to 60 kHz, not where A5 lags. With Cp compensated, the current
+into `in` is (Cp + Cinj) times the rate of clamp - in, and clamp - in is A1's error, so the compensation path sees
+the tia's own closed-loop resonance with 23.4 pF at `in`: its natural frequency sqrt(omega_A1 / (Rf C)) is about
+45 kHz at fast_hot and its Q about 1.5, because Rf Cf (tau_z, 2.3 us there) is the loop's only damping. The
+attempts so far (stability bench, extracted core, copies of the channel):
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - typical
+     - slow_cold
+     - fast_hot
+   * - first cut, Cinj 7.5 pF, no lag
+     -
+     -
+     - -13.4 dB
+   * - Cinj 8.4 pF, 1 us lag
+     - 0.22 dB
+     - 0.52 dB
+     - -4.10 dB
+   * - Cinj 8.4 pF, 3 us lag
+     -
+     -
+     - -3.67 dB
+   * - Cinj 8.4 pF, 5 us lag
+     -
+     -
+     - -2.54 dB
+
+A lag long enough for 6 dB (some tens of us) would take alpha_max below the 0.7 that the specification's test
+uses, and a damper on the tia needs a larger Cf or a faster A1, both fixed by the specification or by the reset
+loop. The channel keeps the 1 us lag, and the row stays open in signoff/pending with its figures. The same
+resonance is seen by the specification's test cell with 10 pF behind it: the compensated membrane settles without
+overshoot at every corner (compensation_pipette bench), so the margin row is stricter than the step.
+
+Trim window
+-----------
+Over the first 5 tau_z after the 10 mV step, the trim chose cp_code 156 at typical and 175 at fast_hot where the
+capacitance at `in` at 1 kHz stood for 153.4 and 171.7, 2.6 and 3.3 steps over, against the row's 2 (pipette bench,
+extracted core). The 20 us command filter leaves only about half of the step's charge inside that window, and the
+electrode's share, which follows clamp only through the tia's loop, lags the injection's share, which follows
+clamp through A5 at once, so the line through cp_code 0 and 128 crosses zero late. The window now holds the whole
+transient, five time constants of the tia and five of clamp's own rise (188.5 us at slow_cold), and the seal's
+steady current, read over 20 us after it, is taken off, as a user's leak subtraction would. At slow_cold the trim
+then chose 139 against 139.5 (same bench).
+
+Electrode kick from A5's start
+------------------------------
+With A5 driving vinj from the moment the bias rose, the wake bench read an electrode kick of 41.3 mV at slow_cold
+against the 20 mV row, and a wake-up of 74.7 us (wake bench, extracted core). A5's output stage sources its full
+current while its first stage comes up, and through the 400 kohm park that moved vinj, and through Cinj the
+electrode. A5 now settles as a follower on its own feedback, taken before a switch in cells/park.spice, and
+reaches vinj when started rises, about 5 us after bias_ok and before cp_code is applied. The kick is 14.4 mV at
+slow_cold and 13.9 mV at typical. The wake-up stays at 74.7 us at slow_cold and 62.6 us at typical, against 55.4
+and 45.6 us without Cinj (wake bench, extracted core), because the reset switch's release now settles against
+8.4 pF more at `in`.
+
+A model state that crawled
+--------------------------
+The model's injection written as cp_step V(cp_code) V(wake) ddt(clamp) made ngspice crawl at a step of about a
+nanosecond after the wake-up in the model's own test (tau_cmd of 1 ns, pd falling at 5 us), although cp_code was 0:
+ngspice's truncation error still watched ddt's state, clamp, which the 1 ns filter moved at once. The whole charge
+is now under ddt, cp_step V(cp_code) V(wake) (clamp - vref), so that at cp_code 0 it is no state at all.

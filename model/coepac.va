@@ -1,10 +1,10 @@
 `include "disciplines.vams"
 
-module coepac(in, imon, vcmd, vref, code, pd);
+module coepac(in, imon, vcmd, vref, code, cp_code, filter_fast, pd);
     inout in;
     output imon;
-    input vcmd, vref, code, pd;
-    electrical in, imon, vcmd, vref, code, pd;
+    input vcmd, vref, code, cp_code, filter_fast, pd;
+    electrical in, imon, vcmd, vref, code, cp_code, filter_fast, pd;
 
     // state nodes, each held by 1 S so that its voltage is the state
     electrical filtered, reading, noise, wake;
@@ -19,8 +19,11 @@ module coepac(in, imon, vcmd, vref, code, pd);
     parameter real tau_z = 4e-6 from (0:inf);
     // mDAC gain against code/512
     parameter real g_dac = 1.0 from (0:inf);
-    // command filter
+    // command filter, slow and fast
     parameter real tau_cmd = 20e-6 from (0:inf);
+    parameter real tau_cmd_fast = 2e-6 from (0:inf);
+    // pipette-capacitance injection, Cinj (G - 1) per step of cp_code
+    parameter real cp_step = 65.6e-15 from [0:inf);
     // current noise at the input (A/rtHz) and its flicker corner
     parameter real rf_noise = 26e-15 from [0:inf);
     parameter real rf_noise_corner = 0 from [0:inf);
@@ -34,7 +37,7 @@ module coepac(in, imon, vcmd, vref, code, pd);
     parameter real limit = 0.55 from (0:inf);
     parameter real pd_threshold = 0.6;
 
-    real awake, stage, gate, k, swing, bound, clamp, hold;
+    real awake, stage, gate, k, swing, bound, clamp, hold, tau_filter, inject;
 
     analog begin
         // wake-up
@@ -51,8 +54,9 @@ module coepac(in, imon, vcmd, vref, code, pd);
         gate = 0.5 * (1 + tanh((V(delay6) - 0.5) / 20m));
         I(wake) <+ V(wake) - gate + ddt(wake_tau * V(wake));
 
-        // command filter
-        I(filtered) <+ V(filtered) - V(vcmd) + ddt(tau_cmd * V(filtered));
+        // command filter; filter_fast (0 or 1) is held through a run
+        tau_filter = tau_cmd + (tau_cmd_fast - tau_cmd) * V(filter_fast);
+        I(filtered) <+ V(filtered) - V(vcmd) + ddt(tau_filter * V(filtered));
 
         // summer: command less the mDAC's share of imon - vref, limited about vref
         // the limiter is x / (1 + (x/limit)^32)^(1/32), flat to 1 ppm over the clamp's range of +-0.34 V
@@ -71,8 +75,13 @@ module coepac(in, imon, vcmd, vref, code, pd);
         I(rf) <+ white_noise(rf_noise * rf_noise, "rf");
         I(rf) <+ flicker_noise(rf_noise * rf_noise * rf_noise_corner, 1, "rf_flicker");
 
-        // tia: the electrode current with one pole, scaled to volts
-        I(reading) <+ V(reading) - z * I(held) + ddt(tau_z * V(reading));
+        // injection: Cinj (G - 1) d(clamp)/dt into in, which the tia then does not carry. the whole charge is
+        // under ddt, so that at cp_code 0 it is no state at all, and it is taken from vref, so that the wake-up's
+        // ramp of V(wake) carries none with vcmd at vref (the channel passes the first step through the reset switch)
+        inject = ddt(cp_step * V(cp_code) * V(wake) * (clamp - V(vref)));
+
+        // tia: the electrode current less the injection, with one pole, scaled to volts
+        I(reading) <+ V(reading) - z * (I(held) + inject) + ddt(tau_z * V(reading));
         V(imon) <+ V(vref) + V(wake) * V(reading);
 
         // voltage noise source

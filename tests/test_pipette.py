@@ -28,7 +28,10 @@ def test_capacitance_of_a_known_load():
     impedance = one_pole(frequency, 25e6, 40e3)
     v_in = np.full(frequency.size, 0.9 * np.exp(0.1j))
     imon = impedance * (-2j * np.pi * frequency * 10.3e-12) * v_in
-    assert pipette.capacitance(frequency, impedance, imon, v_in) == pytest.approx(10.3e-12, rel=1e-3)
+    assert pipette.capacitance(frequency, imon, v_in, frequency, impedance) == pytest.approx(10.3e-12, rel=1e-3)
+    # the transimpedance may come from a sweep of its own
+    other = np.logspace(0, 6, 241)
+    assert pipette.capacitance(frequency, imon, v_in, other, one_pole(other, 25e6, 40e3)) == pytest.approx(10.3e-12, rel=2e-3)
 
 
 def test_charge_of_an_exponential_transient():
@@ -37,7 +40,15 @@ def test_charge_of_an_exponential_transient():
     current = np.where(t >= step, total / tau * np.exp(-(t - step) / tau), 0)
     imon = 1.4 + z * current
     assert pipette.charge(t, imon, step, 100e-6, z) == pytest.approx(total, rel=1e-3)
-    assert pipette.charge(t, imon, step, tau, z) == pytest.approx(total * (1 - math.exp(-1)), rel=1e-2)
+    assert pipette.charge(t, imon, step, tau, z, tail=tau) == pytest.approx(
+        total * (1 - math.exp(-1)) - total / tau * (math.exp(-1) - math.exp(-2)) * tau, rel=1e-2)
+
+
+def test_charge_leaves_out_the_steady_current():
+    t = np.linspace(0, 200e-6, 20001)
+    step, tau, total, z, seal = 50e-6, 4e-6, 50e-15, 25e6, 10e-12
+    current = np.where(t >= step, total / tau * np.exp(-(t - step) / tau) + seal, 0)
+    assert pipette.charge(t, 1.4 + z * current, step, 100e-6, z) == pytest.approx(total, rel=1e-3)
 
 
 def test_charge_needs_the_record_before_the_step():

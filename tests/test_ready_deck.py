@@ -112,7 +112,7 @@ def test_deck_options(tmp_path):
                       operating_point=ready_deck.TRANSIENT_OP_RESET, control=["print gain"])
     lines = text.splitlines()
     assert lines[0] == "Coepac model: mDAC gain at typical"
-    assert ".param code=143 vref_level=1.4 reset_open=0" in lines
+    assert ".param code=143 cp_code=0 filter_fast=0 vref_level=1.4 reset_open=0" in lines
     assert lines.index("Celectrode in 0 10p") + 1 == lines.index("Itest 0 in dc 0 ac 1")
     assert "+ v(cell)=1.3" in lines and "+ v(in)=1.4" not in lines
     assert lines[-5:] == [".control", ready_deck.TRANSIENT_OP_RESET, "print gain", ".endc", ".end"]
@@ -123,7 +123,7 @@ def test_deck_defaults_are_the_ready_state(tmp_path):
     bench = tree(tmp_path)
     bench.start = {"in": 1.4}
     lines = bench.deck("plain").splitlines()
-    assert ".param code=0 vref_level=1.4 reset_open=1" in lines
+    assert ".param code=0 cp_code=0 filter_fast=0 vref_level=1.4 reset_open=1" in lines
     assert lines[-4:] == [".control", ready_deck.TRANSIENT_OP_READY, ".endc", ".end"]
 
 
