@@ -65,22 +65,23 @@ Rout3 s_out3 out3 1k
 Rout2 s_out2 out2 1k
 Rout1 s_out1 out1 1k
 Rout0 s_out0 out0 1k
-Rcp7 s_cp7 cp7 1k
-Rcp6 s_cp6 cp6 1k
-Rcp5 s_cp5 cp5 1k
-Rcp4 s_cp4 cp4 1k
-Rcp3 s_cp3 cp3 1k
-Rcp2 s_cp2 cp2 1k
-Rcp1 s_cp1 cp1 1k
-Rcp0 s_cp0 cp0 1k
-Rfast s_fast fast 1k
+* cp_code and filter_fast leave the sequencer but reach no channel input yet
+Ccp7 s_cp7 0 20f
+Ccp6 s_cp6 0 20f
+Ccp5 s_cp5 0 20f
+Ccp4 s_cp4 0 20f
+Ccp3 s_cp3 0 20f
+Ccp2 s_cp2 0 20f
+Ccp1 s_cp1 0 20f
+Ccp0 s_cp0 0 20f
+Cfast s_fast 0 20f
 Cready ready 0 20f
 Cbias_ok bias_ok 0 20f
 Coverload overload 0 20f
 Cvdda_ok vdda_ok 0 20f
 Coverload_flag overload_flag 0 20f
 
-Xdut in imon vcmd vref monitor_en bias_en reset_n park_n out0 out1 out2 out3 out4 out5 out6 out7 out8 cp0 cp1 cp2 cp3 cp4 cp5 cp6 cp7 fast bias_ok overload vdda_ok vdda vddd 0 coepac
+Xdut in imon vcmd vref monitor_en bias_en reset_n park_n out0 out1 out2 out3 out4 out5 out6 out7 out8 bias_ok overload vdda_ok vdda vddd 0 coepac
 
 * ADC sampling load on imon
 Cadc imon 0 10p

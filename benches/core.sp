@@ -33,10 +33,7 @@ Xpark_n out 0 vcmd 0 sg13_hv_nmos w=1u l=0.6u ng=1 ad=0.34p as=0.34p pd=2.68u ps
 Xpark_p out vdda vcmd vdda sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Cwire out 0 20f
 
-* a5 at cp_code 0 follows clamp, so the injection capacitor's lower plate moves with clamp
-Rinj clamp_source vinj 100
-
-Xdut in clamp out vinj ib en_n rst rst_n vdda 0 tia
+Xdut in clamp out ib en_n rst rst_n vdda 0 tia
 
 .control
 op

@@ -11,7 +11,7 @@ Ven en_source 0 pwl(0 0 10u 0 10.1u {vdd})
 Ven_n en_n_source 0 pwl(0 {vdd} 10u {vdd} 10.1u 0)
 Ren en_source en 1k
 Ren_n en_n_source en_n 1k
-Xbias en en_n bias_ok ib1 ib2 ib3 ib4 ib5 ib6 ib7 vdda 0 bias
+Xbias en en_n bias_ok ib1 ib2 ib3 ib4 ib5 ib6 vdda 0 bias
 Cbias_ok bias_ok 0 20f
 
 * the other lines into diodes like the amplifiers' own
@@ -19,7 +19,6 @@ Xload2 ib2 ib2 vdda vdda sg13_hv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.
 Xload3 ib3 ib3 vdda vdda sg13_hv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xload4 ib4 ib4 vdda vdda sg13_hv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xload5 ib5 ib5 vdda vdda sg13_hv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xload7 ib7 ib7 vdda vdda sg13_hv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * clamp from an op-amp-like source: ramps of 1 mV/us through each trip point and back, then a
 * 0.6 V step with a 0.2 us edge

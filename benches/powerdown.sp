@@ -25,14 +25,13 @@ Itest 0 in 10n
 Vdda_bias vdda_bias 0 {vdd}
 Vbias_off bias_off 0 0
 Vbias_on bias_on 0 {vdd}
-Xbias_alone bias_off bias_on bias_ok_alone ib1 ib2 ib3 ib4 ib5 ib6 ib7 vdda_bias 0 bias
+Xbias_alone bias_off bias_on bias_ok_alone ib1 ib2 ib3 ib4 ib5 ib6 vdda_bias 0 bias
 Xload1 ib1 ib1 vdda_bias vdda_bias sg13_hv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 Xload2 ib2 ib2 vdda_bias vdda_bias sg13_hv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 Xload3 ib3 ib3 vdda_bias vdda_bias sg13_hv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 Xload4 ib4 ib4 vdda_bias vdda_bias sg13_hv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 Xload5 ib5 ib5 vdda_bias vdda_bias sg13_hv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 Xload6 ib6 ib6 vdda_bias vdda_bias sg13_hv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-Xload7 ib7 ib7 vdda_bias vdda_bias sg13_hv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 Cok_alone bias_ok_alone 0 20f
 
 .save ready i(Vdda) i(Vddd) i(Vdda_bias)

@@ -1,6 +1,6 @@
 * whole channel held in the ready state: the level-shifter inputs are driven from
 * bench sources through 1 kohm, because a DC or AC analysis gives the sequencer no clock edge
-* the bench gives the parameters code, cp_code, filter_fast and vref_level, the source vcmd_source and the load on in
+* the bench gives the parameters code and vref_level, the source vcmd_source and the load on in
 
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
@@ -21,16 +21,6 @@ Vout3 s_out3 0 {vddd*(floor(code/8)-2*floor(code/16))}
 Vout2 s_out2 0 {vddd*(floor(code/4)-2*floor(code/8))}
 Vout1 s_out1 0 {vddd*(floor(code/2)-2*floor(code/4))}
 Vout0 s_out0 0 {vddd*(code-2*floor(code/2))}
-Vcp7 s_cp7 0 {vddd*(floor(cp_code/128)-2*floor(cp_code/256))}
-Vcp6 s_cp6 0 {vddd*(floor(cp_code/64)-2*floor(cp_code/128))}
-Vcp5 s_cp5 0 {vddd*(floor(cp_code/32)-2*floor(cp_code/64))}
-Vcp4 s_cp4 0 {vddd*(floor(cp_code/16)-2*floor(cp_code/32))}
-Vcp3 s_cp3 0 {vddd*(floor(cp_code/8)-2*floor(cp_code/16))}
-Vcp2 s_cp2 0 {vddd*(floor(cp_code/4)-2*floor(cp_code/8))}
-Vcp1 s_cp1 0 {vddd*(floor(cp_code/2)-2*floor(cp_code/4))}
-Vcp0 s_cp0 0 {vddd*(cp_code-2*floor(cp_code/2))}
-* the channel honours filter_fast only while cp_code is not 0, as the sequencer does
-Vfast s_fast 0 {vddd*filter_fast*min(cp_code, 1)}
 
 Rmonitor_en s_monitor_en monitor_en 1k
 Rbias_en s_bias_en bias_en 1k
@@ -45,20 +35,11 @@ Rout3 s_out3 out3 1k
 Rout2 s_out2 out2 1k
 Rout1 s_out1 out1 1k
 Rout0 s_out0 out0 1k
-Rcp7 s_cp7 cp7 1k
-Rcp6 s_cp6 cp6 1k
-Rcp5 s_cp5 cp5 1k
-Rcp4 s_cp4 cp4 1k
-Rcp3 s_cp3 cp3 1k
-Rcp2 s_cp2 cp2 1k
-Rcp1 s_cp1 cp1 1k
-Rcp0 s_cp0 cp0 1k
-Rfast s_fast fast 1k
 Cbias_ok bias_ok 0 20f
 Coverload overload 0 20f
 Cvdda_ok vdda_ok 0 20f
 
-Xdut in imon vcmd vref monitor_en bias_en reset_n park_n out0 out1 out2 out3 out4 out5 out6 out7 out8 cp0 cp1 cp2 cp3 cp4 cp5 cp6 cp7 fast bias_ok overload vdda_ok vdda vddd 0 coepac
+Xdut in imon vcmd vref monitor_en bias_en reset_n park_n out0 out1 out2 out3 out4 out5 out6 out7 out8 bias_ok overload vdda_ok vdda vddd 0 coepac
 
 * ADC sampling load on imon
 Cadc imon 0 10p

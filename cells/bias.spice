@@ -1,4 +1,4 @@
-.subckt bias bias_en bias_en_n bias_ok ib1 ib2 ib3 ib4 ib5 ib6 ib7 vdda vss
+.subckt bias bias_en bias_en_n bias_ok ib1 ib2 ib3 ib4 ib5 ib6 vdda vss
 
 * beta multiplier core
 * the core runs at 2 uA and each output unit copies half of it: at 1 uA the core's current rose 1.7 % with
@@ -36,20 +36,19 @@ XMO4 ib4 nbo vss vss sg13_hv_nmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8
 XMO5 ib5 nbo vss vss sg13_hv_nmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * overload detector's line, same W/L at a quarter of the gate so the soft start keeps its pace
 XMO6 ib6 nbo vss vss sg13_hv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* a5's line, same as XMO1
-XMO7 ib7 nbo vss vss sg13_hv_nmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * soft start
 * the core overshoots about fourteen times on start-up, which surged every amplifier and moved the
-* electrode by up to 1 V behind the closed park switches. about 165 kohm and 1.1 pF ahead of the
+* electrode by up to 1 V behind the closed park switches. about 165 kohm and 1.2 pF ahead of the
 * output mirrors let the lines rise without overshoot, within 5 us at every corner. the resistor is
-* kept low because a rising vdda couples into nbo through the seven mirrors' gate-drain capacitance:
-* at 330 kohm the lines ran 2 % high until a 20 us ramp to 3.6 V ended (Design notes, A seventh bias line)
+* kept low because a rising vdda couples into nbo through the mirrors' gate-drain capacitance: at
+* 330 kohm the lines ran about 2 % high until a 20 us ramp to 3.6 V ended (Design notes, Bias lines on
+* a rising supply)
 Xsoft_a nb soft_a vss rhigh w=0.5u l=25u
 * same as Xsoft_a
 Xsoft_b soft_a nbo vss rhigh w=0.5u l=25u
-* 1.1 pF with the output mirrors' own gates
-Xsoft_cap nbo vss cap_cmim w=27.5u l=27.5u
+* 1.2 pF with the output mirrors' own gates
+Xsoft_cap nbo vss cap_cmim w=28.3u l=28.3u
 
 * start-up detector
 * one unit of the two-unit pmos, half the core current into det
@@ -109,8 +108,6 @@ XMQ7 ib4 bias_en vdda vdda sg13_hv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1
 XMQ8 ib5 bias_en vdda vdda sg13_hv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * same as XMQ4
 XMQ10 ib6 bias_en vdda vdda sg13_hv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* same as XMQ4
-XMQ11 ib7 bias_en vdda vdda sg13_hv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * wire loads, larger on the lines that leave the block
 Xcw_nb nb vss cparasitic c=2f
@@ -126,5 +123,4 @@ Xcw_ib3 ib3 vss cparasitic c=20f
 Xcw_ib4 ib4 vss cparasitic c=20f
 Xcw_ib5 ib5 vss cparasitic c=20f
 Xcw_ib6 ib6 vss cparasitic c=20f
-Xcw_ib7 ib7 vss cparasitic c=20f
 .ends

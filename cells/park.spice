@@ -1,4 +1,4 @@
-.subckt park tia_out clamp imon vinj vcmd vref park park_n ok started started_n vdda vss
+.subckt park tia_out clamp imon vcmd vref park park_n ok started started_n vdda vss
 
 * tia_out to vcmd
 * about 7 kohm worst case at ss near 1.9 V, small for low port capacitance
@@ -51,21 +51,10 @@ XMN3 imon park vref vss sg13_hv_nmos w=1u l=0.6u ng=1 ad=0.34p as=0.34p pd=2.68u
 * 2 um, rated length: imon is the output, not the electrode
 XMP3 imon park_n vref vdda sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* vinj to vcmd
-* about 400 kohm, so the injection capacitor's lower plate moves slowly enough at a supply fault for in to
-* follow through the closed reset switch. a5 drives vinj against it from the moment cp_code is applied,
-* while the park is still closed, and carries at most 2.5 ua into it
-Xinj_r vinj inj_park vss rhigh w=0.5u l=123.5u
-* rated length, small: the resistor sets the current
-XMN4 inj_park park vcmd vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* complement for the upper end of the vcmd range
-XMP4 inj_park park_n vcmd vdda sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-
 Xcw_tia_out tia_out vss cparasitic c=2f
 Xcw_clamp clamp vss cparasitic c=2f
 Xcw_imon imon vss cparasitic c=2f
 Xcw_vcmd vcmd vss cparasitic c=2f
-Xcw_vinj vinj vss cparasitic c=2f
 Xcw_vref vref vss cparasitic c=2f
 Xcw_park park vss cparasitic c=5f
 Xcw_park_n park_n vss cparasitic c=5f

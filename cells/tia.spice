@@ -1,4 +1,4 @@
-.subckt tia in clamp out vinj ib en_n rst rst_n vdda vss
+.subckt tia in clamp out ib en_n rst rst_n vdda vss
 
 * amplifier
 Xa1 clamp in out ib en_n vdda vss opamp_ln
@@ -7,11 +7,6 @@ Xa1 clamp in out ib en_n vdda vss opamp_ln
 Xrf in out clamp out rf_array
 * 0.25 pf, sets the 25 khz pole with the 25 mohm string
 Xcf in out cap_cmim w=12.85u l=12.85u
-
-* pipette-capacitance injection
-* 7.5 pf, so a5's gain of 1 to 3 covers 0 to 15 pf while vinj stays within 0.38 to 2.42 v at full clamp swing.
-* top plate on in, because the bottom plate's larger parasitic then sits on the driven vinj
-Xinj in vinj cap_cmim w=70.65u l=70.65u
 
 * reset gate
 * 3 um keeps the closed gate near 1.3 kohm, so with a1's 4.5 pf miller capacitor the reset loop

@@ -16,7 +16,6 @@ READY_TOLERANCE = 0.05
 # membrane drift allowed over the record before the step, 0.2 % of the 50 mV step
 REST_TOLERANCE = 0.1e-3
 CODE_BITS = 9
-CP_CODE_BITS = 8
 BIAS_SHIFTER = "xdut.xshift_bias."
 # the step deck's operating point is a transient from the nodesets, which now and then blows up in its first steps
 # (nan on vref at typical in the CI run of commit 6dc8998, with the same deck running at 0.5 and 2 us steps to the
@@ -30,24 +29,23 @@ def transimpedance(bench):
     return impedance, ready_deck.read_node_voltages(bench.folder / "compensation_op.raw")
 
 
-def start_values(ready, code, cp_code=0):
-    """Nodesets for the step run: the ready state at code 0 with the codes' bits set, and the membrane at rest on in."""
-    values = coded(ready, code, cp_code)
+def start_values(ready, code):
+    """Nodesets for the step run: the ready state at code 0 with the code's bits set, and the membrane at rest on in."""
+    values = coded(ready, code)
     values["membrane"] = _net(ready, "in")
     return [".nodeset"] + [f"+ v({net})={volts:.6g}" for net, volts in values.items()]
 
 
-def coded(ready, code, cp_code=0):
-    """Node voltages of the ready state at code 0 and cp_code 0 with the codes' bits set."""
+def coded(ready, code):
+    """Node voltages of the ready state at code 0 with the code's bits set."""
     values = dict(ready)
     # a set bit's shifter and nets take the values of the bias enable's, whose input is high in the ready state
-    bits = [(bit, "out", "c", "code") for bit in range(CODE_BITS) if code >> bit & 1]
-    bits += [(bit, "cp", "p", "cp") for bit in range(CP_CODE_BITS) if cp_code >> bit & 1]
-    for bit, port, line, shifter in bits:
-        values |= {f"s_{port}{bit}": _net(ready, "s_bias_en"), f"{port}{bit}": _net(ready, "bias_en"),
-                   f"xdut.{line}{bit}": _net(ready, "xdut.en"), f"xdut.{line}{bit}_n": _net(ready, "xdut.en_n")}
-        values |= {f"xdut.xshift_{shifter}{bit}.{net.removeprefix(BIAS_SHIFTER)}": volts
-                   for net, volts in ready.items() if net.startswith(BIAS_SHIFTER)}
+    for bit in range(CODE_BITS):
+        if code >> bit & 1:
+            values |= {f"s_out{bit}": _net(ready, "s_bias_en"), f"out{bit}": _net(ready, "bias_en"),
+                       f"xdut.c{bit}": _net(ready, "xdut.en"), f"xdut.c{bit}_n": _net(ready, "xdut.en_n")}
+            values |= {f"xdut.xshift_code{bit}.{net.removeprefix(BIAS_SHIFTER)}": volts
+                       for net, volts in ready.items() if net.startswith(BIAS_SHIFTER)}
     return values
 
 
@@ -62,16 +60,16 @@ def with_lines(text, lines):
     return text[:cut] + "\n" + "\n".join(lines) + text[cut:]
 
 
-def step_run(text, folder=None, name="compensation_step"):
+def step_run(text, folder=None):
     """Run the step deck, again with the other operating-point steps if it stops; the attempts are listed in a file."""
     first = STEP_OPERATING_POINTS[0]
     if first not in text:
         raise deck.SimulationError(f"the step deck has no operating-point line '{first}'")
     if folder is None:
         _, _, folder = deck.environment_paths()
-    names = [name] + [f"{name}_attempt{number}" for number in range(2, len(STEP_OPERATING_POINTS) + 1)]
-    attempts = [(attempt, line, text.replace(first, line, 1)) for attempt, line in zip(names, STEP_OPERATING_POINTS)]
-    return deck.first_that_runs(attempts, Path(folder) / f"{name}_attempts.txt", "no step run ran")
+    names = ["compensation_step"] + [f"compensation_step_attempt{number}" for number in range(2, len(STEP_OPERATING_POINTS) + 1)]
+    attempts = [(name, line, text.replace(first, line, 1)) for name, line in zip(names, STEP_OPERATING_POINTS)]
+    return deck.first_that_runs(attempts, Path(folder) / "compensation_step_attempts.txt", "no step run ran")
 
 
 def ready_state(path):

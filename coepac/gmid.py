@@ -208,14 +208,14 @@ def pair_deck(header, netlist, schematic, corner):
              "Ven_n en_n 0 0",
              "Vline vdda line 0",
              f"Vclamp clamp 0 {VREF}",
-             "Xbias en en_n bias_ok ib1 ib2 ib3 ib4 ib5 ib6 ib7 vdda 0 bias",
+             "Xbias en en_n bias_ok ib1 ib2 ib3 ib4 ib5 ib6 vdda 0 bias",
              "Cbias_ok bias_ok 0 20f",
              # the overload detector's line into its own 2 um by 4 um diode, outside the ammeter
              "Xload6 ib6 ib6 vdda vdda sg13_hv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u",
              # A1 as a follower: the tia's in equals its output while no current flows in Rf
              "Xa1 clamp out out ib1 en_n vdda 0 opamp_ln"]
     # the other lines feed the 2 um by 4 um reference diodes of the other amplifiers
-    for line in (2, 3, 4, 5, 7):
+    for line in range(2, 6):
         lines.append(f"Xload{line} ib{line} ib{line} line line sg13_hv_pmos w=2u l=4u ng=1 "
                      "ad=0.68p as=0.68p pd=4.68u ps=4.68u")
     lets = []

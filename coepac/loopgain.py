@@ -230,25 +230,6 @@ def phase_margin(frequency, gain):
     return 180 + crossover(frequency, gain)[1]
 
 
-def gain_margin_db(frequency, gain):
-    """-20 log10 |T| where T crosses the negative real axis (T = -1 is the edge of instability), the worst crossing;
-    with no crossing, -20 log10 of the peak |T|, which bounds it from below."""
-    _check_sweep(frequency, gain)
-    worst = None
-    for index in range(len(gain) - 1):
-        a, b = gain[index], gain[index + 1]
-        if a.real >= 0 or b.real >= 0 or (a.imag > 0) == (b.imag > 0) and a.imag != 0:
-            continue
-        share = a.imag / (a.imag - b.imag) if a.imag != b.imag else 0.0
-        magnitude = math.exp(math.log(abs(a)) + share * (math.log(abs(b)) - math.log(abs(a))))
-        worst = magnitude if worst is None else max(worst, magnitude)
-    if worst is None:
-        worst = peak_gain(gain)
-    if worst <= 0:
-        raise LoopError("|T| is zero at every point")
-    return -20 * math.log10(worst)
-
-
 def peak_gain(gain):
     if not gain:
         raise LoopError("no points")

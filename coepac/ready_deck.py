@@ -17,7 +17,6 @@ TRANSIENT_OP_RESET = "optran 1 0 0 1u 100u 0"
 TAG = "probe"
 NGSPICE_MINUTES = 30
 ELECTRODE = ["Celectrode in 0 10p"]
-COMMAND = "Vcmd vcmd_source 0 {vref_level}"
 
 OP_PROBES = {
     "in": "v(in)",
@@ -72,8 +71,8 @@ class Bench:
             self.start_from(ready.start_state(self._text("ready start"), "ready_start", self.folder, NGSPICE_MINUTES))
         return self._text(title, **options)
 
-    def _text(self, title, *, control=(), code=0, cp_code=0, filter_fast=0, reset_open=1, electrode=ELECTRODE, load=(), start=None,
-              probe=None, command=COMMAND, operating_point=TRANSIENT_OP_READY):
+    def _text(self, title, *, control=(), code=0, reset_open=1, electrode=ELECTRODE, load=(), start=None, probe=None,
+              operating_point=TRANSIENT_OP_READY):
         netlist = self.netlist
         if probe and probe[0] in self.supplied:
             netlist = self.folder / f"netlist_{probe[0]}_{TAG}.spice"
@@ -90,8 +89,8 @@ class Bench:
                 lines.append(f'.include "{self.root / "cells" / f"{name}.spice"}"')
         # read in, not included, so that the start deck can ramp its sources
         lines += [self._read(self.ready),
-                  f".param code={code} cp_code={cp_code} filter_fast={filter_fast} vref_level={VREF} reset_open={reset_open}",
-                  command,
+                  f".param code={code} vref_level={VREF} reset_open={reset_open}",
+                  "Vcmd vcmd_source 0 {vref_level}",
                   *electrode, *load]
         lines += self._nodeset(self.start if start is None else start)
         lines += [".option keepopinfo", ".control", operating_point, *control, ".endc", ".end"]

@@ -30,18 +30,11 @@ RUNS = {
     "cmdamp": ("cmdamp", "ready"),
     "buffer": ("buffer", "ready"),
     "compensation": ("compensation", "cell"),
-    "pipette": ("compensation", "pipette"),
 }
 
 # in a flat extracted parent the loop breaks at its amplifier's output devices on this net, leaving the
 # switches gated by these nets and the capacitors to these far nets on the load side
 FLAT_BREAK = {"tia": ("out", ("rst", "rst_n"), ("in",))}
-
-
-# the loop through A5 and the injection capacitor (cells/cpamp.spice, cells/cpdac.spice): 15 pF of pipette
-# behind a 1 Gohm seal, compensated at full cp_code, so that A5's lag is the largest part of what is left
-PIPETTE = ["Celectrode in 0 15p", "Rseal in vref 1g"]
-PIPETTE_CP_CODE = 255
 
 
 def cell(series):
@@ -75,9 +68,6 @@ class Bench(ready_deck.Bench):
             return {"code": self.code_70, "electrode": cell(10e6), **at_rest}
         # full scale compensates 70 % of a larger cell: a bare electrode would make the compensation loop
         # positive feedback above unity, so the channel would have no ready state to linearize
-        if name == "pipette":
-            return {"code": self.code_70, "cp_code": PIPETTE_CP_CODE, "electrode": PIPETTE, "start": self.start,
-                    "operating_point": ready_deck.TRANSIENT_OP_FROM_START}
         if name == "full_scale_cell":
             return {"code": 511, "electrode": cell(self.transimpedance_ohm * 511 / 512 / 0.7), **at_rest}
         raise BenchError(f"unknown set-up {name}")
@@ -155,10 +145,6 @@ def main():
         if run == "tia":
             figures["idd_ua"] = op["idd"] * 1e6
         peaks[run] = loopgain.peak_gain(gain)
-        if run == "pipette":
-            margins[run] = loopgain.gain_margin_db(frequency, gain)
-            summary.append(f"{run}: peak |T| {peaks[run]:.4g}, gain margin {margins[run]:.2f} dB")
-            continue
         if run == "compensation" and peaks[run] < 1:
             margins[run] = 999
             summary.append(f"{run}: peak |T| {peaks[run]:.4g}, no crossing")
@@ -181,8 +167,6 @@ def main():
         "pm_buffer_deg": margins["buffer"],
         "comp_loop_peak_gain": peaks["compensation"],
         "comp_loop_pm_deg": margins["compensation"],
-        "pipette_loop_peak_gain": peaks["pipette"],
-        "pipette_loop_gm_db": margins["pipette"],
     }
     figures["phase_margin_deg"] = min(value for name, value in figures.items() if name.startswith("pm_"))
     # 1 when the tia loops ran on the drawn core's extraction, 0 on its schematic
@@ -198,8 +182,7 @@ if __name__ == "__main__":
         print(f"stability: {error}", file=sys.stderr)
         sys.exit(1)
     order = ["pm_tia_deg", "pm_tia_cell_deg", "pm_tia_reset_deg", "pm_diffamp_deg", "pm_summer_deg", "pm_cmdamp_deg",
-             "pm_buffer_deg", "comp_loop_peak_gain", "comp_loop_pm_deg", "pipette_loop_peak_gain", "pipette_loop_gm_db",
-             "phase_margin_deg", "transimpedance_mohm_dc",
+             "pm_buffer_deg", "comp_loop_peak_gain", "comp_loop_pm_deg", "phase_margin_deg", "transimpedance_mohm_dc",
              "idd_ua", "code_70", "tia_extracted"]
     for name in order:
         print(f"{name} = {results[name]:.6g}")

@@ -574,6 +574,45 @@ A first attempt to make the ready-state starts cheaper, a 40 us ramp ahead of th
 starts that had stopped in the CI run, but one mismatch sample's start then crawled for more than six minutes
 without stopping, so the starts keep the order of that run.
 
+Pipette-capacitance compensation, first cut in the channel
+-----------------------------------------------------------
+A first cut of pipette-capacitance compensation was built and run in the channel and then kept out of it, because
+it breaks the stability row. It is kept on the branch pipette-first-cut: A5 (cells/cpamp.spice) and its gain
+network (cells/cpdac.spice) with a block bench (benches/cpamp.sp), Cinj (7.5 pF cap_cmim, top plate on `in`) drawn
+in the tia core above the Rf string, a seventh bias line, vinj parked at vcmd through 400 kohm, the cp_code and
+filter_fast level shifters, the trim and pipette benches (coepac/pipette.py) and the pipette loop's gain margin in
+the stability bench.
+
+What ran on that branch:
+
+- signoff/tia.toml passed whole with Cinj drawn (DRC, LVS, extraction, core bench, body counts, layout faults), but
+  the core bench's peaking rose to 1.25 dB at typical and 3.04 dB at fast_hot, because Cinj adds 7.5 pF to `in`
+  and so lowers the TIA loop's damping (core bench, extracted core, vinj tied to clamp through 100 ohm).
+- The trim worked at typical: cp_code 0 and 128 gave -45.90 and -12.19 fC, the line pointed at 174, and the check
+  run left 0.27 % of the uncompensated charge, against 171.9 for the 10.07 pF measured at `in` at 1 kHz, so the
+  code row (at most 2 steps) missed by 0.1 step (cp_trim bench, typical, extracted core).
+- The channel drew 217.4 uA at typical with A5's first cut, and the full-scale error rose from 0.0010 % to 0.156 %
+  (transfer bench, extracted core, typical), not traced.
+- The stability bench at fast_hot missed: the summer's loop at code 511 with the full-scale cell kept 21.5 degrees
+  against the 45 degree row, and the pipette loop (15 pF, cp_code 255, code 211) had a gain margin of -13.4 dB with a
+  peak loop gain of 4.7. With a smaller lead capacitor in the cpdac the summer's loop kept 11.5 degrees, and with
+  vinj tied to clamp through about 1 kohm in place of A5 it kept 32.9 degrees, with the reset loop at 45.8 degrees
+  (stability bench, fast_hot, extracted core, copies of the channel).
+
+The last run shows that Cinj hurts the code 511 loop even with no lag in A5. Near the summer loop's crossover
+(about 0.5 MHz) A1's open-loop gain is about 8, so `in` follows clamp with an error of an eighth of the output's
+swing, and Cinj carries that error's current into the TIA, where the code feeds it back. A faster A5 cannot remove
+it. A5 at 6.7 MHz with a well-damped step is the first need, and the loop at full code then needs a fix of its own
+(for example a faster A1 at that frequency, or a code-dependent limit on the summer's bandwidth), which is open.
+
+A second cut of A5 on the same branch runs its second stage at 24 uA (12/2 um drive, 24 source units) with a 4.9 pF
+Miller capacitor and 34 kohm in series. A 10 mV clamp step then overshoots by 11.8 % at cp_code 0 at fast_hot and
+8.2 % at typical, against 10 % (cpamp bench read from its logs, schematic A5, extracted tia core), at 45.7 uA. G is
+now read from two clamp levels, and every code carries an excess of about 2.4e-4 from A5's common-mode rejection
+(about 72 dB), which misses 1 % of a step at cp_code 1. A telescopic cascode had no room at clamp = 1.06 V, and the
+Miller current returned through the mirror's degenerated source rang near 22 MHz. These are the second of the
+attempts at A5 that this item counts; slow_cold was not run on the second cut.
+
 Pipette-capacitance amplifier A5: noise
 ---------------------------------------
 A5 is a two-stage amplifier in the style of A1 (pmos pair, degenerated nmos mirror, miller stage into Cinj). A first
@@ -681,16 +720,18 @@ vref - 0.2 V (15.9 mV). Every transient in the deck now starts parked for 10 us,
 parts of the capacitor to vcmd whatever the operating point left, and the step reads 0.14 mV there (cmdamp bench,
 schematic, slow_cold).
 
-A seventh bias line
--------------------
-A5 takes its own 1 uA line from the bias cell. With a seventh output mirror on the soft start's node and the
-soft-start capacitor cut to keep its time constant, the bias start with vdda ramped over 20 us to 3.6 V at
-slow_cold took 10.0006 us against 10 us (startup bench, bias cell's schematic): the lines stayed 2.04 % above
-their final current until the ramp ended, where six lines had stayed 1.93 % above it. The rising vdda drives
-every line's drain, and the mirrors' gate-drain capacitance couples that into the soft start's node through its
-330 kohm. Halving the resistor to 165 kohm and raising the capacitor to 1.1 pF keeps the time constant and halves
-the coupled offset, and the ramped start then takes 2.96 us (startup bench, schematic, slow_cold at 3.6 V). A
-quarter-size seventh mirror alone also took 10 us.
+Bias lines on a rising supply
+-----------------------------
+A seventh output mirror for A5 on the soft start's node (branch pipette-first-cut), with the soft-start capacitor cut
+to keep its time constant, made the bias start with vdda ramped over 20 us to 3.6 V at slow_cold take 10.0006 us
+against 10 us (startup bench, bias cell's schematic): the lines stayed 2.04 % above their final current until the
+ramp ended, where six lines had stayed 1.93 % above it. The rising vdda drives every line's drain, and the mirrors'
+gate-drain capacitance couples that into the soft start's node through its 330 kohm. A quarter-size seventh mirror
+also took 10 us. Halving the resistor to 165 kohm and doubling the capacitor keeps the time constant and halves the
+coupled offset. With seven lines the ramped start then took 2.96 us, and the cell keeps the change with its six
+lines: 3.06 us at slow_cold with 3.6 V, and 3.09 us at the crossing of ff, 3.6 V, 0 C and wcs passives, where the
+earlier cell took 10.0001 us (startup bench, schematic, signoff sim of signoff/coepac.toml and records/crossings.toml
+on the tree of this change).
 
 A shorter transfer bench
 ------------------------
@@ -698,4 +739,5 @@ The transfer bench's current levels are 80 us long and read over their last 20 u
 at slow_cold, and the readings after vcmd moves wait 150 us, seven and a half command-filter time constants, so
 the run ends at 940 us in place of 1200 us. At typical the shortened deck and the earlier one printed the same
 active current (217.37 uA), transimpedance (24.981 Mohm), full-scale error (0.15633 %) and clamp error
-(1.062 mV) to every printed digit on the same cells (transfer bench, extracted core, A5's first cut).
+(1.062 mV) to every printed digit on the same cells (transfer bench, extracted core, the channel with A5's first cut
+on the branch pipette-first-cut).

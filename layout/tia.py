@@ -25,10 +25,10 @@ METALS = [M1, M2, M3, M4, M5]
 CUTS = [VIA1, VIA2, VIA3, VIA4]
 PIN = {M2: (10, 2), M3: (30, 2)}
 
-PORTS = ["in", "clamp", "out", "vinj", "ib", "en_n", "rst", "rst_n", "vdda", "vss"]
+PORTS = ["in", "clamp", "out", "ib", "en_n", "rst", "rst_n", "vdda", "vss"]
 
 # channel tracks from the rows outward, in four tracks away from out
-TRACKS = ["x", "d2", "s3", "s4", "nz", "tail", "ib", "en_n", "rst", "rst_n", "in", "clamp", "vss", "vdda", "out", "vinj"]
+TRACKS = ["x", "d2", "s3", "s4", "nz", "tail", "ib", "en_n", "rst", "rst_n", "in", "clamp", "vss", "vdda", "out"]
 TRACK_PITCH = 1.0
 BUS_PITCH = 1.0
 BUS_WIDTH = 0.5
@@ -329,10 +329,6 @@ def build():
 
     # feedback string
     y = feedback_string(x0 + 4.0, y + 1.0)
-
-    # injection capacitor above the string, where the in track already runs up to its pin
-    capacitor(x0 + 6.0, y + 4.0, 70.65, "in", "vinj")
-    y += 4.0 + 70.65 + 2.0
 
     # channel tracks and port labels
     for net in TRACKS:

@@ -235,31 +235,3 @@ def test_break_terminals_refuses_two_nets():
         loopgain.break_terminals(FLAT, [("X0", 1), ("X0", 2)])
     with pytest.raises(LoopError):
         loopgain.break_terminals(FLAT, [])
-
-
-# gain margin at the negative real axis
-
-def test_gain_margin_three_poles():
-    # K / (1 + jf/f0)^3 reaches -180 degrees at f0 tan(60 deg), where |T| = K / 8
-    frequency = sweep(400, 100.0, 5)
-    gain = [2 / (1 + 1j * f / 1e4) ** 3 for f in frequency]
-    assert loopgain.gain_margin_db(frequency, gain) == pytest.approx(20 * math.log10(4), abs=0.01)
-
-
-def test_gain_margin_without_crossing_is_the_peak():
-    frequency = sweep(100, 1.0, 6)
-    gain = [-0.5 / (1 + 1j * f / 1e3) for f in frequency]
-    assert loopgain.gain_margin_db(frequency, gain) == pytest.approx(20 * math.log10(2), abs=1e-4)
-
-
-@pytest.mark.parametrize("first, second", [(0.3, 0.6), (0.6, 0.3)])
-def test_gain_margin_takes_the_worst_crossing(first, second):
-    frequency = [1.0, 2.0, 3.0, 4.0, 5.0]
-    gain = [complex(-first, 0.1), complex(-first, -0.1), complex(0.2, 0), complex(-second, -0.1), complex(-second, 0.1)]
-    margin = loopgain.gain_margin_db(frequency, gain)
-    assert margin == pytest.approx(-20 * math.log10(max(abs(complex(first, 0.1)), abs(complex(second, 0.1)))), abs=1e-9)
-
-
-def test_gain_margin_refuses_a_bad_sweep():
-    with pytest.raises(loopgain.LoopError):
-        loopgain.gain_margin_db([2.0, 1.0], [complex(-1, 0), complex(-1, 0)])
