@@ -410,9 +410,12 @@ synchroniser.
    * - bias_en rises
      - pd falls (synchroniser)
      - 2
-   * - park and reset switches open
+   * - cp_code applied
      - bias_en, once bias_ok has been high for 8 cycles and vdda_ok is high
      - at least 16
+   * - park and reset switches open
+     - cp_code applied
+     - 4
    * - code applied, ready rises
      - switches open
      - 64
@@ -422,22 +425,33 @@ synchroniser.
    * - reset and park switches close
      - code removed
      - 8
-   * - bias_en falls
+   * - cp_code to 0
      - switches closed
-     - 2
+     - 1
+   * - bias_en falls
+     - cp_code to 0
+     - 1
+
+cp_code (0 to 255) and filter_fast are the sequencer's inputs for pipette-capacitance compensation. The sequencer
+applies cp_code while the reset switch is still closed and honours filter_fast only while the applied cp_code is
+not 0. A new cp_code while ready is taken with the code removed: ready falls, the applied cp_code glides one step a
+cycle to the new value, and the code and ready return on the cycle after. Power-down and a loss of bias_ok take
+cp_code to 0 in one step with the switches closed, without a glide. The channel itself has no pipette-capacitance
+compensation yet (signoff/pending), so cp_code and filter_fast reach no channel input, and the command filter
+stays at 20 us.
 
 Two steps of the wake-up follow the bias without the clock. About 5 us after bias_ok rises, a switch ten times the
 park switch's width lets go of tia_out, which it holds through A1's own start, and A3 reaches clamp through its
 switch, having started on its own feedback; both close again with the park switches. About 4 us after the park
 switches open, the command filter's hold lets go of the filter capacitor, which has followed the vcmd port until
-then. The wake-up to within 1 % of the final output is therefore about 18 cycles of counting plus the settling of
+then. The wake-up to within 1 % of the final output is therefore about 22 cycles of counting plus the settling of
 the headstage after the reset switch opens: 42.0, 53.8 and 42.4 us at typical, slow_cold and fast_hot (wake bench,
 CI run of commit 04411c9).
 
 Overload and supply faults
 --------------------------
 
-The sequencer reads an overload input in READY and DROP. In READY an overload removes the code, drops ready,
+The sequencer reads an overload input in READY, during a glide of cp_code, and in DROP. In READY or a glide an overload removes the code, drops ready,
 keeps the channel awake with its switches open and raises overload_flag, which stays high until pd next rises.
 After a supply fault (vdda_ok falling in any state past BIAS) it goes to OFF at once, and it wakes again only after
 vdda_ok has been high for 128 consecutive cycles, so ripple across the supply monitor's trip point cannot re-wake
@@ -486,7 +500,7 @@ Area
      - 43,151 um2 (152.1 um by 283.6 um)
      - drawn, layout/tia.py, signoff/tia.toml
    * - sequencer
-     - 10,582 um2 of core, 247 cells
+     - 16,841 um2 of core, 487 cells
      - stock OpenROAD flow (flow bench)
    * - the other blocks
      - not drawn

@@ -591,8 +591,8 @@ What ran on that branch:
 - The trim worked at typical: cp_code 0 and 128 gave -45.90 and -12.19 fC, the line pointed at 174, and the check
   run left 0.27 % of the uncompensated charge, against 171.9 for the 10.07 pF measured at `in` at 1 kHz, so the
   code row (at most 2 steps) missed by 0.1 step (cp_trim bench, typical, extracted core).
-- The channel drew 217.4 uA at typical with A5's first cut, and the full-scale error rose from 0.0010 % to 0.156 %
-  (transfer bench, extracted core, typical), not traced.
+- The channel drew 217.4 uA at typical with A5's first cut (transfer bench, extracted core, typical, on the
+  shortened deck of A shorter transfer bench).
 - The stability bench at fast_hot missed: the summer's loop at code 511 with the full-scale cell kept 21.5 degrees
   against the 45 degree row, and the pipette loop (15 pF, cp_code 255, code 211) had a gain margin of -13.4 dB with a
   peak loop gain of 4.7. With a smaller lead capacitor in the cpdac the summer's loop kept 11.5 degrees, and with
@@ -735,9 +735,11 @@ on the tree of this change).
 
 A shorter transfer bench
 ------------------------
-The transfer bench's current levels are 80 us long and read over their last 20 us, ten time constants of the tia
-at slow_cold, and the readings after vcmd moves wait 150 us, seven and a half command-filter time constants, so
-the run ends at 940 us in place of 1200 us. At typical the shortened deck and the earlier one printed the same
-active current (217.37 uA), transimpedance (24.981 Mohm), full-scale error (0.15633 %) and clamp error
-(1.062 mV) to every printed digit on the same cells (transfer bench, extracted core, the channel with A5's first cut
-on the branch pipette-first-cut).
+The transfer bench was shortened to 940 us: 80 us current levels read over their last 20 us, and readings 150 us
+after vcmd moves, taken as seven and a half time constants of a 20 us command filter. The clean-clone CI run of
+commit 14991e3 then failed the full-scale row at slow_cold, 3.09 % against 1 %, with clamp 5.9 mV short of vcmd at
+the top of its range (transfer bench, extracted core). The command filter's time constant at slow_cold is 30.3 us
+(cmdamp bench, schematic), so 150 us is only five of them, and the electrode's 10 pF still drew the filter's tail
+through the +-2 nA readings. A comparison of the two decks on one tree had not caught it, because the deck taken
+as the earlier one was the shortened one already. The bench is back to its 1200 us with readings 250 us after vcmd
+moves, and the CPU time must be found elsewhere.

@@ -294,3 +294,56 @@ Review of the release with the detectors
      - low
      - The README and the datasheet take every figure from the clean-clone CI run that they name.
      - the README's results and the datasheet's characteristics
+
+Review of pipette-capacitance compensation
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering run
+   * - R14
+     - A5's lag leaves a residual (Cp + Cinj) jf/f_A5 on `in`, a negative conductance above the TIA's closure. At
+       fast_hot, code 211, 15 pF and cp_code 255, a 3 MHz A5 brings the loop through A2, the mDAC, A3, A5 and Cinj
+       to a gain of about 0.94 at 0 degrees near 160 kHz.
+     - high
+     - A5's gain-bandwidth at least 1.5 times A1's, and a gain-margin row on the pipette loop. Not met: with A5's
+       first cut in the channel the pipette loop's gain margin was -13.4 dB at fast_hot, and the summer's loop at
+       code 511 fell to 21.5 degrees; with vinj tied to clamp in place of A5 it still kept only 32.9 degrees, so
+       Cinj's current from A1's own error at about 0.5 MHz is part of the fault (Design notes, Pipette-capacitance
+       compensation, first cut in the channel). A5, the cpdac and Cinj stay on the branch pipette-first-cut.
+     - stability bench at fast_hot on copies of the channel (recorded in Design notes); signoff/pending,
+       capacitance_compensation
+   * - R15
+     - A glide of cp_code at power-down keeps the channel biased through the power-down bench's window.
+     - high
+     - No glide at power-down or on a loss of bias_ok: the code goes to 0, the reset and park switches close 8
+       cycles later, cp_code_out goes to 0 one cycle after that, and bias_en falls on the next cycle.
+     - the sequencer bench's power-down, glide and bias_ok cases (row sequencer_bench); the flow's rows
+   * - R16
+     - At a supply fault, zeroing cp_code and parking vinj through a park-sized switch kicks `in` by about 78 mV.
+     - medium
+     - The channel's analog hold leaves cp_code alone; vinj is parked through about 400 kohm. The sequencer side
+       is built (a supply fault takes cp_code_out to 0 together with bias_en); the analog side is on the branch
+       pipette-first-cut and not in the channel.
+     - the sequencer bench's supply-fault cases; make supply-events with cp_code set was not run
+   * - R17
+     - A trim with filter_fast high gives the run at cp_code 0 a different filter from the others and bends the
+       line, 4.8 pF over-compensated.
+     - medium
+     - The trim keeps filter_fast low in every run (coepac/pipette.py on the branch pipette-first-cut). In the
+       channel the 2 us filter is not wired yet, and the sequencer honours filter_fast only while cp_code_out is
+       not 0.
+     - cp_trim at typical on the branch: 0.27 % residual (Design notes); the sequencer bench's filter_fast cases
+   * - R18
+     - The pipette benches as first planned add about 70 CPU minutes to a run that already takes 89 to 145.
+     - medium
+     - The pipette benches run one step per corner with the fast filter at typical only. A transfer bench
+       shortened to 940 us failed the full-scale row at slow_cold and went back to 1200 us (Design notes, A shorter
+       transfer bench). The pipette benches are not in CI while the compensation is out of the channel.
+     - the clean-clone CI run's time and CPU minutes in the README

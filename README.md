@@ -127,7 +127,7 @@ plots from the last `make test` and the damping and model records.
 
 | path | contents |
 |---|---|
-| cells/ | one subcircuit a file: bias, opamp_ln (A1), opamp (A3, A4, command buffer), opamp_out (A2), rf_array, tia, diffamp, mdac, summer, cmdamp, lshift, dshift, park, overload (the overload detector's window on clamp), overload_range (its window on imon), overload_hold (the code hold), vdda_monitor (the supply monitor) and the channel top coepac |
+| cells/ | one subcircuit a file: bias, opamp_ln (A1), opamp (A3), opamp_cmd (A4 and the command buffer), opamp_out (A2), rf_array, tia, diffamp, mdac, summer, cmdamp, lshift, dshift, park, overload (the overload detector's window on clamp), overload_range (its window on imon), overload_hold (the code hold), vdda_monitor (the supply monitor) and the channel top coepac |
 | layout/tia.py | the drawn tia core, on the kit's PCells; writes build/layout/tia.gds and, with --png, doc/tia_layout.png |
 | rtl/sequencer.sv | wake-up and power-down sequencer, with the overload and supply-fault handling |
 | model/coepac.va | Verilog-A model of the channel, fitted at each corner by the model bench (coepac/model.py) |
@@ -155,8 +155,12 @@ plots from the last `make test` and the damping and model records.
 | vdda_ok | 1.2 V logic out | | low while vdda is below about 2.875 V (2.924 V rising); while low, the channel's level shifters hold the code, park, reset and bias enable at their power-down state without the clock |
 | vdda, vddd, vss | supply | 3.3 V, 1.2 V, 0 V | vdda is rated 3.0 to 3.6 V; devices with the full rail across a gate use the kit's rated lengths |
 
-The sequencer's own ports are clk (1 MHz), rst_n, pd, code[8:0], ready and overload_flag, and toward the
-channel bias_ok, overload and vdda_ok in and monitor_en out, as in `rtl/sequencer.sv`. The datasheet
+The sequencer's own ports are clk (1 MHz), rst_n, pd, code[8:0], cp_code[7:0], filter_fast, ready and
+overload_flag, and toward the channel bias_ok, overload and vdda_ok in and monitor_en out, as in
+`rtl/sequencer.sv`. cp_code and filter_fast are sequenced for pipette-capacitance compensation (applied with the
+reset switch closed, changed by a glide with the code removed, cleared without a glide at power-down), but the
+channel has no pipette-capacitance compensation yet, so they reach no channel input and the command filter's 2 us
+mode in cmdamp stays off (signoff/pending). The datasheet
 (doc/datasheet.rst) gives the timing and how to choose the code.
 
 
