@@ -41,8 +41,10 @@ model-records: rtl layout
 
 # pipette-capacitance compensation beyond CI: the trim alone, the fast filter at every corner, 15 pF, the noise with cp_code set,
 # and a cp_code one step either side of the trimmed one
+PIPETTE_JOBS ?= 2
+
 pipette: rtl layout
-	-signoff sim signoff/coepac.toml cp_trim pipette_fast pipette_15pf pipette_noise pipette_code_below pipette_code_above --corner typical,slow_cold,fast_hot -j 2 --out build/signoff/pipette
+	-signoff sim signoff/coepac.toml cp_trim pipette_fast pipette_15pf pipette_noise pipette_code_below pipette_code_above --corner typical,slow_cold,fast_hot -j $(PIPETTE_JOBS) --out build/signoff/pipette
 
 # the specification's crossings, the shortest bench of each block at each; misses are recorded, so make goes on
 CROSSINGS = slow_cold_high_supply,fast_hot_low_supply,slow_hot_low_passives,fast_cold_high_passives
@@ -74,7 +76,7 @@ sequencer-picture: $(FLOW_GDS)
 	$${PYTHON_EXE:-python3} flow/picture.py $(FLOW_GDS) doc/sequencer_routed.png
 
 # the datasheet's plots, doc/datasheet_*.png, drawn from the last signoff run of signoff/coepac.toml
-# (make test) and the runs of make damping and make model-records
+# (make test) and the runs of make damping, make model-records and make pipette
 datasheet:
 	$(PYTHON) -m coepac.datasheet --out doc
 

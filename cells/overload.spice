@@ -9,22 +9,22 @@ Xenable_p en en_n vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd
 Xenable_n en en_n vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * high-side divider of clamp
-* lengths of 9 and 28 units of 100 kohm put high_tap at vref for clamp at vref + 0.45 V. both thresholds are
+* lengths of 9 and 30 units of 100 kohm put high_tap at vref for clamp at vref + 0.42 V. both thresholds are
 * ratios of one resistor type times vref, so they hold over the corners. in power-down the dividers
 * are cut at the top, so clamp and vref carry no load and both taps start from vss at wake-up
 Xconnect_high clamp en_n high_top vdda sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xhigh_top high_top high_tap vss rhigh w=0.5u l=277.02u
-Xhigh_bottom high_tap high_foot vss rhigh w=0.5u l=861.84u
+Xhigh_bottom high_tap high_foot vss rhigh w=0.5u l=923.4u
 * one more unit while over is high, so clamp must fall about 16 mV below the trip to release it
 Xrh_hyst high_foot vss vss rhigh w=0.5u l=30.78u
 Xhyst_high high_foot over_n vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * low-side divider of vref
-* lengths of 9 and 19 units of 400 kohm put low_tap at vref - 0.45 V. 11.2 Mohm keeps the load on the shared
+* lengths of 9 and 21 units of 400 kohm put low_tap at vref - 0.42 V. 12 Mohm keeps the load on the shared
 * vref under 0.2 uA at fast_hot, where rhigh is lowest
 Xconnect_low vref en_n low_top vdda sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xlow_top low_top low_tap vss rhigh w=0.5u l=1108.08u
-Xlow_bottom low_tap low_foot vss rhigh w=0.5u l=2339.28u
+Xlow_bottom low_tap low_foot vss rhigh w=0.5u l=2585.52u
 * one more unit while over is high, so clamp must rise about 16 mV above the trip to release it
 Xvl_hyst low_foot vss vss rhigh w=0.5u l=123.12u
 Xhyst_low low_foot over_n vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u

@@ -23,10 +23,11 @@ Xreplica_a feedback_a vdda sum vss sg13_hv_nmos w=8u l=0.6u ng=1 ad=2.72p as=2.7
 Xreplica_b feedback_b vdda sum vss sg13_hv_nmos w=8u l=0.6u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
 * lag capacitor
-* 20 pF across rsf, a 1 us lag in the summer. above the tia loop's crossover A1 can no longer hold in at clamp
+* 10 pF across rsf, a 0.5 us lag in the summer. above the tia loop's crossover A1 can no longer hold in at clamp
 * against the injection capacitor and the electrode, and clamp then leaks into imon; at code 511 that leak took the
-* summer's loop to 21.5 degrees at fast_hot (Design notes, Pipette-capacitance compensation, first cut in the channel)
-Xlag a3_out sum cap_cmim w=115.5u l=115.5u
+* summer's loop to 21.5 degrees at fast_hot. 1 us gave 85 degrees but let clamp run 19 mV further after an
+* overload (Design notes, A lag across the summer's feedback)
+Xlag a3_out sum cap_cmim w=81.6u l=81.6u
 
 * command resistor
 * r_c 100 kohm, one mdac unit

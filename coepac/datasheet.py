@@ -116,6 +116,28 @@ def damping(sources, axes):
     axes.set_title("Damping limit, dashed: 1 - 2 sqrt(tau_z/tau_a)")
 
 
+def pipette_trim(run, axes):
+    """imon after the trim's 10 mV step at typical: cp_code 0, the trimmed code and one step either side."""
+    folder = Path(run) / "spec" / "cp_trim" / "typical"
+    log = folder / "command.log"
+    if not log.is_file():
+        raise ValueError(f"{log} is missing; the trim plot is drawn from a finished make pipette")
+    chosen = int(figure_of(log, "cp_code"))
+    for code, colour in ((0, "tab:gray"), (chosen - 1, "tab:orange"), (chosen, "tab:blue"), (chosen + 1, "tab:green")):
+        path = folder / f"trim_{code}.txt"
+        if not path.is_file():
+            raise ValueError(f"{path} is missing")
+        table = post.read_table(path, "time")
+        time = table["time"]
+        imon = post.column(table, "v(imon)", path)
+        base = imon[time < 19e-6][-1]
+        keep = (time > 15e-6) & (time < 120e-6)
+        axes.plot((time[keep] - 20e-6) * 1e6, (imon[keep] - base) * 1e3, color=colour, label=f"cp_code {code}")
+    axes.set_xlabel("time after the step (us)")
+    axes.set_ylabel("imon - rest (mV)")
+    axes.set_title("Trim: 10 mV step, 10 pF and 1 Gohm seal, typical")
+
+
 PLOTS = {"transimpedance": transimpedance, "noise_density": noise_density, "compensated_step": compensated_step,
          "wake": wake}
 
@@ -141,11 +163,13 @@ def main(arguments):
     parser.add_argument("--damping", nargs="+", default=["build/signoff/damping", "build/signoff/damping_95"],
                         help="the runs of make damping")
     parser.add_argument("--model-records", default="build/signoff/model_records", help="the run of make model-records")
+    parser.add_argument("--pipette", default="build/signoff/pipette", help="the run of make pipette")
     parser.add_argument("--out", default="doc")
     options = parser.parse_args(arguments)
     for name, plot in PLOTS.items():
         print(draw(name, plot, options.run, options.out))
     print(draw("damping", damping, (options.damping, options.model_records), options.out))
+    print(draw("pipette_trim", pipette_trim, options.pipette, options.out))
 
 
 if __name__ == "__main__":

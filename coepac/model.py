@@ -35,6 +35,8 @@ BAND_HZ = (10, 10e3)
 CURRENT_FIT_HZ = (1, 10e3)
 COMMAND_STEP = 10e-3
 COMMAND_AT_US, COMMAND_STOP_US = 5, 250
+# the fast filter settles in a few microseconds
+COMMAND_FAST_STOP_US = 65
 WAKE_AT_US, WAKE_STOP_US = 5, 80
 MODEL_WAKE_STOP_US = 200
 WAKE_INPUT = 10e-9
@@ -266,7 +268,7 @@ def dac_run(bench, codes):
 
 def command_run(bench, filter_fast=0):
     """Clamp after a small command step, code 0; the fast filter needs a cp_code that is not 0."""
-    at, stop = COMMAND_AT_US, COMMAND_STOP_US
+    at, stop = COMMAND_AT_US, COMMAND_FAST_STOP_US if filter_fast else COMMAND_STOP_US
     cp_code = FAST_CP_CODE if filter_fast else 0
     name = "model_command_fast" if filter_fast else "model_command"
     control = [f"alter @vcmd[pwl] = [ 0 {VREF} {at}u {VREF} {at + 0.1}u {VREF + COMMAND_STEP} ]",

@@ -133,7 +133,8 @@ class Trim:
         """Charge after a 10 mV command step at this cp_code, filter_fast low; the first run sets the window."""
         name = f"trim_{cp_code}"
         step_time = TRIM_STEP_US * 1e-6
-        stop = step_time + (FIRST_RUN_US * 1e-6 if self.window is None else self.window + TRIM_TAIL_US * 1e-6)
+        # a microsecond past the tail, so that the tail's end lies inside the record whatever the rounding
+        stop = step_time + (FIRST_RUN_US * 1e-6 if self.window is None else self.window + (TRIM_TAIL_US + 1) * 1e-6)
         command = (f"Vcmd vcmd_source 0 pwl(0 {{vref_level}} {TRIM_STEP_US}u {{vref_level}} {TRIM_STEP_US + 0.1}u "
                    f"{{vref_level+{TRIM_STEP_V}}})")
         control = [f"tran 0.05u {stop * 1e6:.6g}u", "set wr_singlescale", "set wr_vecnames",

@@ -2,7 +2,7 @@ import os
 import sys
 from pathlib import Path
 
-from coepac import deck, loopgain, ready_deck
+from coepac import compensation, deck, loopgain, ready_deck
 from coepac.loopgain import LoopError
 from coepac.ready_deck import BenchError
 
@@ -79,12 +79,11 @@ class Bench(ready_deck.Bench):
         # full scale compensates 70 % of a larger cell: a bare electrode would make the compensation loop
         # positive feedback above unity, so the channel would have no ready state to linearize
         if name == "pipette":
-            return {"code": self.code_70, "cp_code": PIPETTE_CP_CODE, "electrode": PIPETTE, "start": self.start,
-                    "operating_point": ready_deck.TRANSIENT_OP_FROM_START}
+            return {"code": self.code_70, "cp_code": PIPETTE_CP_CODE, "electrode": PIPETTE,
+                    "start": compensation.coded(self.start, self.code_70, PIPETTE_CP_CODE)}
         # A5 at full gain into the pipette, with no series-resistance code, so that its own loop is what is broken
         if name == "full_gain":
-            return {"cp_code": PIPETTE_CP_CODE, "electrode": PIPETTE, "start": self.start,
-                    "operating_point": ready_deck.TRANSIENT_OP_FROM_START}
+            return {"cp_code": PIPETTE_CP_CODE, "electrode": PIPETTE, "start": compensation.coded(self.start, 0, PIPETTE_CP_CODE)}
         if name == "full_scale_cell":
             return {"code": 511, "electrode": cell(self.transimpedance_ohm * 511 / 512 / 0.7), **at_rest}
         raise BenchError(f"unknown set-up {name}")

@@ -5,7 +5,9 @@ Coepac is one whole-cell patch-clamp headstage channel, placed under one well of
 chip in IHP SG13G2. It holds the electrode at a command potential, converts the electrode current of up to
 +-20 nA into a voltage on imon with a transimpedance of 25 Mohm, and corrects the voltage drop across the
 access resistance by series-resistance compensation: a 9-bit mDAC feeds a share of the current reading back
-into the command in positive feedback. Between protocol sweeps the channel powers down to leakage, and a
+into the command in positive feedback. The pipette's own capacitance, which that loop would otherwise read as
+current, is cancelled first by an injection capacitor driven at 1 to 3 times the clamp potential, set by an 8-bit
+cp_code. Between protocol sweeps the channel powers down to leakage, and a
 SystemVerilog sequencer wakes it in a counted number of 1 MHz cycles.
 
 Block diagram
@@ -21,11 +23,14 @@ Block diagram
     clamp ---[+]                                                                                        |
       |                                                          A2 difference amp (clamp - tia_out) ---+--> imon
       |                                                                                                 |
-      +---- A3 summing amp (RSf 50 k, diode limiter) <---- mDAC 9 bit, rhigh branches, steered <---------+
-                ^
-                +---- R_c 100 k <---- A4 (gain -2 about vref) <---- buffer <---- 200 k / 100 pF <---- vcmd
+      +---- A3 summing amp (RSf 50 k, 0.5 us lag, limiter) <---- mDAC 9 bit, rhigh branches, steered <------+
+      |         ^
+      |         +---- R_c 100 k <---- A4 (gain -2 about vref) <---- buffer <---- 200 k / 100 pF or 10 pF <---- vcmd
+      |
+      +---- A5, G = 1 + cp_code/128 (cpdac) ---- vinj ----||---- in      Cinj 8.4 pF, in the tia core
 
-    pd, code[8:0] --> sequencer (1 MHz) --> level shifters --> bias enable, reset and park switches, mDAC code
+    pd, code[8:0], cp_code[7:0], filter_fast --> sequencer (1 MHz) --> level shifters --> bias enable, reset and
+    park switches, mDAC code, cp_code, filter_fast
     bias start-up detector --> bias_ok --> sequencer
 
 With I_in the current flowing into in, imon = vref + Z I_in, where Z is the transimpedance (Rf with the
@@ -54,8 +59,9 @@ Ports
    * - vcmd
      - analog in
      - vref +- 0.2 V
-     - command potential, at most 20 nV/rtHz; the holding potential between sweeps. Loaded only by a
-       200 kohm filter into a buffer's gate
+     - command potential, at most 20 nV/rtHz; the holding potential between sweeps. Loaded by a 200 kohm
+       filter into a buffer's gate, and with filter_fast by about 22 kohm more into the filter's 90 pF
+       reserve, which then follows vcmd with the filter's 2 us (about 2 uA for a 50 mV step)
    * - vref
      - analog in
      - 1.4 V
@@ -76,6 +82,15 @@ Ports
      - 1.2 V logic in
      - 0 to 511
      - compensation code, applied on one clock edge while ready
+   * - cp_code[7:0]
+     - 1.2 V logic in
+     - 0 to 255
+     - pipette-capacitance code, G = 1 + cp_code/128; one step cancels Cinj/128, 59 to 72 fF over the
+       corners. Taken while ready by a glide with the code removed (see Sequencer timing)
+   * - filter_fast
+     - 1.2 V logic in
+     -
+     - command filter at 2 us instead of 20 us, honoured only while the applied cp_code is not 0
    * - ready
      - 1.2 V logic out
      -
@@ -410,9 +425,12 @@ synchroniser.
    * - bias_en rises
      - pd falls (synchroniser)
      - 2
-   * - park and reset switches open
+   * - cp_code applied
      - bias_en, once bias_ok has been high for 8 cycles and vdda_ok is high
      - at least 16
+   * - park and reset switches open
+     - cp_code applied
+     - 4
    * - code applied, ready rises
      - switches open
      - 64
@@ -422,22 +440,32 @@ synchroniser.
    * - reset and park switches close
      - code removed
      - 8
-   * - bias_en falls
+   * - cp_code to 0
      - switches closed
-     - 2
+     - 1
+   * - bias_en falls
+     - cp_code to 0
+     - 1
+
+cp_code (0 to 255) and filter_fast are the sequencer's inputs for pipette-capacitance compensation. The sequencer
+applies cp_code while the reset switch is still closed and honours filter_fast only while the applied cp_code is
+not 0. A new cp_code while ready is taken with the code removed: ready falls, the applied cp_code glides one step a
+cycle to the new value, and the code and ready return on the cycle after. Power-down and a loss of bias_ok take
+cp_code to 0 in one step with the switches closed, without a glide. In the channel A5 reaches vinj about 5 us after bias_ok,
+before cp_code is applied, so the first step's charge flows through the closed reset switch.
 
 Two steps of the wake-up follow the bias without the clock. About 5 us after bias_ok rises, a switch ten times the
 park switch's width lets go of tia_out, which it holds through A1's own start, and A3 reaches clamp through its
 switch, having started on its own feedback; both close again with the park switches. About 4 us after the park
 switches open, the command filter's hold lets go of the filter capacitor, which has followed the vcmd port until
-then. The wake-up to within 1 % of the final output is therefore about 18 cycles of counting plus the settling of
+then. The wake-up to within 1 % of the final output is therefore about 22 cycles of counting plus the settling of
 the headstage after the reset switch opens: 42.0, 53.8 and 42.4 us at typical, slow_cold and fast_hot (wake bench,
 CI run of commit 04411c9).
 
 Overload and supply faults
 --------------------------
 
-The sequencer reads an overload input in READY and DROP. In READY an overload removes the code, drops ready,
+The sequencer reads an overload input in READY, during a glide of cp_code, and in DROP. In READY or a glide an overload removes the code, drops ready,
 keeps the channel awake with its switches open and raises overload_flag, which stays high until pd next rises.
 After a supply fault (vdda_ok falling in any state past BIAS) it goes to OFF at once, and it wakes again only after
 vdda_ok has been high for 128 consecutive cycles, so ripple across the supply monitor's trip point cannot re-wake
@@ -470,8 +498,26 @@ constant (3.6, 5.3 and 2.3 us, 1/(2 pi f3db)) and tau_a = Rs Cm; for 10 Mohm and
 
 Compensation needs the access resistance in the path. With the electrode's own capacitance uncompensated the
 loop's gain at high frequency is (code/512) Z C / tau_z, which passes 1 from about code 8 with 10 pF, so the
-pipette capacitance must be compensated before the series resistance. The channel has no capacitance
-compensation yet.
+pipette capacitance must be compensated before the series resistance.
+
+Choosing cp_code
+----------------
+
+cp_code is chosen in the cell-attached state, with the seal formed and the code at 0, and filter_fast must be low
+for every run of the trim: the sequencer honours filter_fast only while cp_code is not 0, so a trim with it high
+would give the run at cp_code 0 a different filter from the others and bend the line. Step vcmd by 10 mV and
+integrate imon's transient, from its level before the step, over five time constants of the transimpedance and
+five of clamp's own rise (about 130 us at typical and 190 us at slow_cold), and take off the seal's steady current
+read just after. Do this at cp_code 0 and 128. The charge falls linearly with cp_code, so the code where the line
+through the two crosses zero is the trim, and a third run at it gives the residual. One step of cp_code cancels
+59 fF at fast_hot, 66 fF at typical and 72 fF at slow_cold (Cinj follows the capacitor corners), so the range is 0
+to 15 pF at every corner. A new cp_code while ready is taken by a glide with the code removed, so trim with the
+code at 0 and set the code afterwards.
+
+The 2 us command filter (filter_fast) lowers the floor under the compensated membrane time constant, and it is
+for use only with the pipette compensated: with cp_code at 0 the sequencer keeps the 20 us filter, because a fast
+command step into an uncompensated pipette draws more current than Rf can carry. The summer's 0.5 us lag adds to
+both filters.
 
 Area
 ----

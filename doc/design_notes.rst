@@ -696,7 +696,9 @@ keeps 10 pF. The filter node now keeps 3.4 pF in fast mode and the other 96.6 pF
 follows the rhigh and cap_cmim corners, 0.82 us at typical and 1.15 us at slow_cold. With the 10 pF Miller
 capacitor the buffer keeps 70.5, 73.5 and 65.9 degrees and A4 85.6, 86.5 and 84.6 degrees at typical, slow_cold
 and fast_hot with filter_fast low (stability bench, extracted core). With filter_fast tied high in a copy of the
-channel, the buffer keeps 74.5, 77.7 and 69.1 degrees and A4 86.7, 87.5 and 85.7 degrees.
+channel, the buffer keeps 74.5, 77.7 and 69.1 degrees and A4 86.7, 87.5 and 85.7 degrees. The summer's 1 us lag
+later put 3.14 us on that figure at typical (cmdamp bench, schematic), and the fast mode went back to the specified
+10 pF of 100 pF (Design notes, A lag across the summer's feedback).
 
 Operating point of the command amplifier bench
 ----------------------------------------------
@@ -786,7 +788,7 @@ fast_hot, typical and slow_cold.
 
 A lag across the summer's feedback
 ----------------------------------
-A 20 pF cap_cmim across rsf puts a 1 us lag into the summer, for command and compensation alike, so that the
+A cap_cmim across rsf puts a lag into the summer, for command and compensation alike, so that the
 compensation path falls off above the tia loop's crossover, where A1 can no longer hold `in` at clamp against
 Cinj and the electrode. The summer's loop at code 511 went from 21.5 to 85.2 degrees at fast_hot (stability bench,
 extracted core, Cinj 7.5 pF with A5's first cut; 85.2 degrees again with Cinj 8.4 pF and A5's second cut). A 3 us
@@ -795,6 +797,14 @@ the membrane time constant at slow_cold 344.7 us with 5 us (compensation bench, 
 the command path, so the 2 us mode's 63 % time at clamp is the filter's 2 us plus about 1.25 us of the buffer, A4
 and the summer plus the lag; the 2.5 us row that the 3.4 pF split had met was dropped, and the fast mode keeps
 the specified 90 % split (10 pF of 100 pF, with the reserve charged through about 22 kohm).
+
+The clean-clone CI run of commit 06a7d88 then missed the overload row: with the 1 us lag and Cinj, clamp ran to
+618.8 mV at fast_hot and 600.3 mV at typical after code 511, against 600 mV (overload_recovery bench, extracted
+core; 553.2 and 535.0 mV without them). The lag went to 0.5 us (10 pF), which kept the summer's loop at code 511 at
+56.0 degrees and brought fast_hot to 601.8 mV, and the overload detector's window went from 455 to 420 mV either
+side (9 to 30 and 9 to 21 units in its dividers), still between the legitimate 340 mV and the limiter. Clamp then
+peaks at 558.4 mV at fast_hot and 543.4 mV at typical, with the detector tripping at 427.1 and -426.3 mV at
+fast_hot (overload_recovery and overload_detector benches, copies of the channel).
 
 Gain margin of the pipette loop
 -------------------------------
@@ -831,7 +841,7 @@ attempts so far (stability bench, extracted core, copies of the channel):
 
 A lag long enough for 6 dB (some tens of us) would take alpha_max below the 0.7 that the specification's test
 uses, and a damper on the tia needs a larger Cf or a faster A1, both fixed by the specification or by the reset
-loop. The channel keeps the 1 us lag, and the row stays open in signoff/pending with its figures. The same
+loop. The channel keeps a 0.5 us lag (Design notes, A lag across the summer's feedback), and the row stays open in signoff/pending with its figures. The same
 resonance is seen by the specification's test cell with 10 pF behind it: the compensated membrane settles without
 overshoot at every corner (compensation_pipette bench), so the margin row is stricter than the step.
 
@@ -863,3 +873,9 @@ The model's injection written as cp_step V(cp_code) V(wake) ddt(clamp) made ngsp
 nanosecond after the wake-up in the model's own test (tau_cmd of 1 ns, pd falling at 5 us), although cp_code was 0:
 ngspice's truncation error still watched ddt's state, clamp, which the 1 ns filter moved at once. The whole charge
 is now under ddt, cp_step V(cp_code) V(wake) (clamp - vref), so that at cp_code 0 it is no state at all.
+
+A5's flicker at slow_cold
+-------------------------
+The same CI run read A5's noise at 1 kHz at 1.411 times its white level at slow_cold, against 1.41 (cpamp bench,
+schematic). The pair went from 1000 to 1120 um, and the ratio fell to 1.389 with 11.39 nV/rtHz white and a
+gain-bandwidth 1.71 times A1's (same bench, slow_cold).

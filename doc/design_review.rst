@@ -294,3 +294,55 @@ Review of the release with the detectors
      - low
      - The README and the datasheet take every figure from the clean-clone CI run that they name.
      - the README's results and the datasheet's characteristics
+
+Review of pipette-capacitance compensation
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering run
+   * - R14
+     - A5's lag leaves a residual (Cp + Cinj) jf/f_A5 on `in`, a negative conductance above the TIA's closure. At
+       fast_hot, code 211, 15 pF and cp_code 255, a 3 MHz A5 brings the loop through A2, the mDAC, A3, A5 and Cinj
+       to a gain of about 0.94 at 0 degrees near 160 kHz.
+     - high
+     - A5 at 1.6 to 1.75 times A1's gain-bandwidth (row cpamp_gbw_ratio). The loop's gain margin is printed and
+       held to 6 dB, and misses: its peak sits at the tia's own resonance with 23.4 pF at `in`, near 45 kHz, not at
+       A5's lag (Design notes, Gain margin of the pipette loop). Cinj also took the summer's loop at code 511 to
+       21.5 degrees, which a 0.5 us lag across rsf restores (Design notes, A lag across the summer's feedback).
+     - row pipette_loop_gain_margin (stability at every corner), in signoff/pending with its figures; row
+       stability (every loop, A5's own included)
+   * - R15
+     - A glide of cp_code at power-down keeps the channel biased through the power-down bench's window.
+     - high
+     - No glide at power-down or on a loss of bias_ok: the code goes to 0, the reset and park switches close 8
+       cycles later, cp_code_out goes to 0 one cycle after that, and bias_en falls on the next cycle.
+     - the sequencer bench's power-down, glide and bias_ok cases (row sequencer_bench); powerdown at every corner
+   * - R16
+     - At a supply fault, zeroing cp_code and parking vinj through a park-sized switch kicks `in` by about 78 mV.
+     - medium
+     - The channel's analog hold leaves cp_code alone, vinj is parked through about 400 kohm, and A5 reaches vinj
+       through a switch that opens with started, which falls with park, so vinj then moves only through the
+       400 kohm. A5's second-stage gate has the same slow hold as A1's.
+     - the sequencer bench's supply-fault cases; make supply-events with cp_code set was not run
+   * - R17
+     - A trim with filter_fast high gives the run at cp_code 0 a different filter from the others and bends the
+       line, 4.8 pF over-compensated.
+     - medium
+     - Every trim run keeps filter_fast low (coepac/pipette.py), and its window holds the whole transient (Design
+       notes, Trim window).
+     - rows cp_trim_residual and cp_trim_code (compensation_pipette at every corner)
+   * - R18
+     - The pipette benches as first planned add about 70 CPU minutes to a run that already takes 89 to 145.
+     - medium
+     - One pipette run per corner (the trim, then the slow filter's step with a 1 ms record) and the fast filter's
+       step at typical; the fast filter at every corner, 15 pF, the noise with cp_code set and a cp_code one step
+       either side go to make pipette. A transfer bench shortened to 940 us failed the full-scale row at slow_cold
+       and went back to 1200 us (Design notes, A shorter transfer bench).
+     - the clean-clone CI run's time and CPU minutes in the README

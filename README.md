@@ -3,7 +3,8 @@
 Coepac is one whole-cell patch-clamp headstage channel, a hard macro for a planar patch-clamp array chip with
 one channel under each well. It holds the electrode at a command potential, reads the electrode current of up to
 +-20 nA as a voltage, and corrects the drop across the access resistance by series-resistance compensation
-through a 9-bit mDAC in positive feedback. Between protocol sweeps it powers down, and a SystemVerilog sequencer
+through a 9-bit mDAC in positive feedback, after the pipette's own capacitance has been cancelled by an injection
+capacitor driven through an 8-bit gain. Between protocol sweeps it powers down, and a SystemVerilog sequencer
 wakes it in a counted number of 1 MHz cycles. It is built in IHP SG13G2 with sg13_hv devices on a 3.0 to 3.6 V
 supply over 0 to 70 C.
 
@@ -16,15 +17,19 @@ supply over 0 to 70 C.
  clamp ---[+]                                                                                       |
    |                                                           A2 difference amp (clamp - tia_out) -+--> imon
    |                                                                                                |
-   +---- A3 summing amp (RSf 50 k, diode limiter) <---- mDAC 9 bit, rhigh branches, steered <--------+
-             ^
-             +---- R_c 100 k <---- A4 (gain -2 about vref) <---- buffer <---- 200 k / 100 pF <---- vcmd
+   +---- A3 summing amp (RSf 50 k, 0.5 us lag, diode limiter) <---- mDAC 9 bit, rhigh branches <---+
+   |         ^
+   |         +---- R_c 100 k <---- A4 (gain -2 about vref) <---- buffer <---- 200 k / 100 pF or 10 pF <---- vcmd
+   |
+   +---- A5, G = 1 + cp_code/128 (cpdac) ---- vinj ----||---- in       Cinj 8.4 pF, drawn in the tia core
 ```
 
-With I_in the current into `in`, imon = vref + Rf I_in and clamp = vcmd - (code/512) Rf I_in. The blocks are
+With I_in the current into `in`, imon = vref + Rf I_in and clamp = vcmd - (code/512) Rf I_in. vinj = vref +
+G (clamp - vref), so Cinj carries Cinj (G - 1) d(clamp)/dt into `in`, which cancels the pipette's capacitance at
+the cp_code that a trim chooses. The blocks are
 hand-written SPICE subcircuits in `cells/`, one block a file, the sequencer is `rtl/sequencer.sv`, and the
-testbenches are plain ngspice decks in `benches/`. The tia core (A1, the Rf string, Cf and the reset switch) is
-drawn by `layout/tia.py`, and every channel bench simulates its extraction.
+testbenches are plain ngspice decks in `benches/`. The tia core (A1, the Rf string, Cf, Cinj and the reset switch)
+is drawn by `layout/tia.py`, and every channel bench simulates its extraction.
 
 
 ## Results
@@ -119,7 +124,7 @@ corner, and on signoff/wake_crossing.toml, the wake bench at the crossing where 
     make test
 
 The recorded runs are `make supply-events`, `make overload`, `make damping`, `make model-records`, `make
-crossings` and `make gmid`. `make flow` runs the sequencer through the stock OpenROAD flow on its own, `make
+pipette`, `make crossings` and `make gmid`. `make flow` runs the sequencer through the stock OpenROAD flow on its own, `make
 sequencer-picture` draws doc/sequencer_routed.png from its result, and `make datasheet` draws the datasheet's
 plots from the last `make test` and the damping and model records.
 
@@ -127,13 +132,13 @@ plots from the last `make test` and the damping and model records.
 
 | path | contents |
 |---|---|
-| cells/ | one subcircuit a file: bias, opamp_ln (A1), opamp (A3, A4, command buffer), opamp_out (A2), rf_array, tia, diffamp, mdac, summer, cmdamp, lshift, dshift, park, overload (the overload detector's window on clamp), overload_range (its window on imon), overload_hold (the code hold), vdda_monitor (the supply monitor) and the channel top coepac |
+| cells/ | one subcircuit a file: bias, opamp_ln (A1), opamp (A3), opamp_cmd (A4 and the command buffer), opamp_out (A2), cpamp (A5) and cpdac (its gain network), rf_array, tia, diffamp, mdac, summer, cmdamp, lshift, dshift, park, overload (the overload detector's window on clamp), overload_range (its window on imon), overload_hold (the code hold), vdda_monitor (the supply monitor) and the channel top coepac |
 | layout/tia.py | the drawn tia core, on the kit's PCells; writes build/layout/tia.gds and, with --png, doc/tia_layout.png |
 | rtl/sequencer.sv | wake-up and power-down sequencer, with the overload and supply-fault handling |
 | model/coepac.va | Verilog-A model of the channel, fitted at each corner by the model bench (coepac/model.py) |
 | flow/ | the stock OpenROAD flow's configuration, constraints and hooks for the sequencer, and the picture script |
 | benches/ | ngspice decks; channel.inc holds the channel with the sequencer in d_cosim, ready.inc the channel held in its ready state for DC and AC decks, core.sp the tia core alone; sequencer/ holds the Icarus testbench and the behavioural channel model |
-| coepac/ | measurement code run after the decks (post.py, measure.py), the compensation, stability, model, flow, gm/ID and body-count command benches, ready.py (the start of every bench about the ready state), ready_deck.py (the ready-state deck of the stability, compensation and model benches), the datasheet's plot generator, and deck handling |
+| coepac/ | measurement code run after the decks (post.py, measure.py), the compensation, pipette (trim and pipette step), stability, model, flow, gm/ID and body-count command benches, ready.py (the start of every bench about the ready state), ready_deck.py (the ready-state deck of the stability, compensation and model benches), the datasheet's plot generator, and deck handling |
 | tests/ | pytest tests of the measurement code; faults/ holds the planted faults |
 | signoff/ | coepac.toml (benches, cells, faults, the project's rows), tia.toml (the drawn core), wake_crossing.toml (the wake bench at ff, 3.6 V, 0 C with wcs passives), the locked limits files, and pending |
 | records/ | crossings.toml, the crossing corners for make crossings, kept out of signoff/ so that CI does not run them |
@@ -145,18 +150,21 @@ plots from the last `make test` and the damping and model records.
 |---|---|---|---|
 | in | analog | clamp +- 1 mV | electrode node |
 | imon | analog out | vref +- 0.7 V | current monitor, vref + Rf I_in, vref in power-down; drives a 10 pF ADC load |
-| vcmd | analog in | vref +- 0.2 V | command potential, loaded only by a 200 kohm filter into a buffer's gate |
+| vcmd | analog in | vref +- 0.2 V | command potential, loaded by a 200 kohm filter into a buffer's gate; with the 2 us filter also by about 22 kohm into the filter's 90 pF reserve, which follows vcmd |
 | vref | analog in | 1.4 V | bath potential, shared by all wells. Each channel sinks or sources up to 15 uA through it (the mDAC's unused branches at imon = vref +- 0.7 V, and A2's reference leg), so its source resistance must stay below 67 ohm divided by the number of channels to keep the bath within 1 mV |
 | bias_en, reset_n, park_n | 1.2 V logic in | | from the sequencer; all low in power-down |
 | code0 to code8 | 1.2 V logic in | | gated compensation code from the sequencer |
+| cp0 to cp7 | 1.2 V logic in | | pipette-capacitance code from the sequencer, G = 1 + cp_code/128 |
+| filter_fast | 1.2 V logic in | | 2 us command filter in place of 20 us, from the sequencer, which asserts it only while cp_code is not 0 |
 | bias_ok | 1.2 V logic out | | high while the bias runs |
 | monitor_en | 1.2 V logic in | | from the sequencer; enables the supply monitor, which rests at "vdda low" while off |
 | overload | 1.2 V logic out | | high while clamp is more than about 455 mV from vref (overload detector). While a code is applied, a trip of that window, or imon more than about 850 mV from vref, also holds the code's level shifters at code 0 without the clock and keeps overload high for at least 5 us after the trip ends, longer than the sequencer needs to remove the code |
 | vdda_ok | 1.2 V logic out | | low while vdda is below about 2.875 V (2.924 V rising); while low, the channel's level shifters hold the code, park, reset and bias enable at their power-down state without the clock |
 | vdda, vddd, vss | supply | 3.3 V, 1.2 V, 0 V | vdda is rated 3.0 to 3.6 V; devices with the full rail across a gate use the kit's rated lengths |
 
-The sequencer's own ports are clk (1 MHz), rst_n, pd, code[8:0], ready and overload_flag, and toward the
-channel bias_ok, overload and vdda_ok in and monitor_en out, as in `rtl/sequencer.sv`. The datasheet
+The sequencer's own ports are clk (1 MHz), rst_n, pd, code[8:0], cp_code[7:0], filter_fast, ready and
+overload_flag, and toward the channel bias_ok, overload and vdda_ok in and monitor_en out, as in
+`rtl/sequencer.sv`. The datasheet
 (doc/datasheet.rst) gives the timing and how to choose the code.
 
 
