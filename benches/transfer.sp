@@ -17,21 +17,21 @@ Vddd vddd 0 pwl(0 0 2u {vddd})
 * pd released at 5 us
 Vpd pd 0 pwl(0 {vddd} 5u {vddd} 5.005u 0)
 
-* vcmd at the low end of its range, then at the high end from 550 us
-Vcmd vcmd_source 0 pwl(0 {vref_level-0.2} 550u {vref_level-0.2} 550.1u {vref_level+0.2})
+* vcmd at the low end of its range, then at the high end from 470 us
+Vcmd vcmd_source 0 pwl(0 {vref_level-0.2} 470u {vref_level-0.2} 470.1u {vref_level+0.2})
 
-* electrode: 10 pF and the test current, 100 us levels after wake-up.
-* the readings wait 250 us after vcmd moves, because the electrode capacitance
-* draws current while clamp follows the 20 us command filter
+* electrode: 10 pF and the test current, 80 us levels after wake-up, each read over its last 20 us.
+* the readings wait 250 us after vcmd moves, eight time constants of the command filter at slow_cold,
+* because the electrode capacitance draws current while clamp follows it
 Celectrode in 0 10p
 Itest 0 in pwl(0 0 150u 0
-+ 150.1u 2n 250u 2n 250.1u -2n 350u -2n 350.1u 20n 450u 20n 450.1u -20n 550u -20n
-+ 550.1u 0 800u 0
-+ 800.1u 2n 900u 2n 900.1u -2n 1000u -2n 1000.1u 20n 1100u 20n 1100.1u -20n 1200u -20n)
++ 150.1u 2n 230u 2n 230.1u -2n 310u -2n 310.1u 20n 390u 20n 390.1u -20n 470u -20n
++ 470.1u 0 720u 0
++ 720.1u 2n 800u 2n 800.1u -2n 880u -2n 880.1u 20n 960u 20n 960.1u -20n 1040u -20n)
 
 .option method=gear reltol=1e-4
 .save imon xdut.clamp vcmd vref ready overload overload_flag xdut.xdiffamp.negative i(Vdda) i(Vddd)
-.tran 0.2u 1200u uic
+.tran 0.2u 1040u uic
 
 .control
 run
@@ -43,20 +43,20 @@ print idd_ua
 meas tran ready_at when v(ready)=0.6 rise=1
 meas tran clamp_low avg v(xdut.clamp) from=110u to=150u
 meas tran vcmd_low avg v(vcmd) from=110u to=150u
-meas tran clamp_high avg v(xdut.clamp) from=760u to=800u
-meas tran vcmd_high avg v(vcmd) from=760u to=800u
+meas tran clamp_high avg v(xdut.clamp) from=680u to=720u
+meas tran vcmd_high avg v(vcmd) from=680u to=720u
 let clamp_error_mv = max(abs(clamp_low - vcmd_low), abs(clamp_high - vcmd_high)) * 1e3
 print clamp_error_mv
 
-* readings, last 40 us of each level
-meas tran low_p2 avg v(imon) from=210u to=250u
-meas tran low_m2 avg v(imon) from=310u to=350u
-meas tran low_p20 avg v(imon) from=410u to=450u
-meas tran low_m20 avg v(imon) from=510u to=550u
-meas tran high_p2 avg v(imon) from=860u to=900u
-meas tran high_m2 avg v(imon) from=960u to=1000u
-meas tran high_p20 avg v(imon) from=1060u to=1100u
-meas tran high_m20 avg v(imon) from=1160u to=1200u
+* readings, last 20 us of each level
+meas tran low_p2 avg v(imon) from=210u to=230u
+meas tran low_m2 avg v(imon) from=290u to=310u
+meas tran low_p20 avg v(imon) from=370u to=390u
+meas tran low_m20 avg v(imon) from=450u to=470u
+meas tran high_p2 avg v(imon) from=780u to=800u
+meas tran high_m2 avg v(imon) from=860u to=880u
+meas tran high_p20 avg v(imon) from=940u to=960u
+meas tran high_m20 avg v(imon) from=1020u to=1040u
 
 let slope_low = (low_p2 - low_m2) / 4n
 let slope_high = (high_p2 - high_m2) / 4n
@@ -73,20 +73,20 @@ let fullscale_error_pct = 100 * max(max(abs(error_low_p), abs(error_low_m)), max
 print fullscale_error_pct
 
 * current that A2 sources at +20 nA: mDAC, own feedback leg, estimated from node voltages
-meas tran vref_p20_low avg v(vref) from=410u to=450u
-meas tran neg_p20_low avg v(xdut.xdiffamp.negative) from=410u to=450u
-meas tran vref_p20_high avg v(vref) from=1060u to=1100u
-meas tran neg_p20_high avg v(xdut.xdiffamp.negative) from=1060u to=1100u
+meas tran vref_p20_low avg v(vref) from=370u to=390u
+meas tran neg_p20_low avg v(xdut.xdiffamp.negative) from=370u to=390u
+meas tran vref_p20_high avg v(vref) from=940u to=960u
+meas tran neg_p20_high avg v(xdut.xdiffamp.negative) from=940u to=960u
 let a2_load_low_ua = ((low_p20 - vref_p20_low) / 50k + (low_p20 - neg_p20_low) / 200k) * 1e6
 let a2_load_high_ua = ((high_p20 - vref_p20_high) / 50k + (high_p20 - neg_p20_high) / 200k) * 1e6
 print a2_load_low_ua a2_load_high_ua
 * the overload detector stays quiet at full scale with vcmd at both ends: its output before the
 * synchroniser from ready to the end, and the sequencer's flag
 let clamp_off_mv = abs(v(xdut.clamp) - v(vref)) * 1e3
-meas tran overload_max max v(overload) from=100u to=1200u
-meas tran flag_max max v(overload_flag) from=0 to=1200u
+meas tran overload_max max v(overload) from=100u to=1040u
+meas tran flag_max max v(overload_flag) from=0 to=1040u
 let overload_tripped = (overload_max gt 0.5) + (flag_max gt 0.5)
 print overload_tripped
-meas tran clamp_peak_mv max clamp_off_mv from=100u to=1200u
+meas tran clamp_peak_mv max clamp_off_mv from=100u to=1040u
 .endc
 .end

@@ -26,8 +26,10 @@ TRIM_STEP_V = 10e-3
 # Trim window)
 WINDOW_TAU = 5
 TRIM_STEP_US = 20
-# the first run's record, long enough for clamp's rise at slow_cold (30 us), sets the window of the others
-FIRST_RUN_US = 300
+# the first run's record, long enough for clamp's rise at slow_cold (32 us), sets the window of the others
+FIRST_RUN_US = 250
+# the transient's largest step, a tenth of the fastest tia time constant
+TRIM_STEP_NS = 200
 # the seal's current after the transient, read over this tail and taken off the window's charge
 TRIM_TAIL_US = 20
 CAPACITANCE_HZ = 1e3
@@ -137,7 +139,7 @@ class Trim:
         stop = step_time + (FIRST_RUN_US * 1e-6 if self.window is None else self.window + (TRIM_TAIL_US + 1) * 1e-6)
         command = (f"Vcmd vcmd_source 0 pwl(0 {{vref_level}} {TRIM_STEP_US}u {{vref_level}} {TRIM_STEP_US + 0.1}u "
                    f"{{vref_level+{TRIM_STEP_V}}})")
-        control = [f"tran 0.05u {stop * 1e6:.6g}u", "set wr_singlescale", "set wr_vecnames",
+        control = [f"tran {TRIM_STEP_NS}n {stop * 1e6:.6g}u", "set wr_singlescale", "set wr_vecnames",
                    f"wrdata {name}.txt v(imon) v(vcmd) v(xdut.clamp)"]
         start = compensation.coded(self.bench.start, 0, cp_code)
         text = self.bench.deck(f"trim at cp_code {cp_code}", cp_code=cp_code, filter_fast=0, electrode=self.attached,

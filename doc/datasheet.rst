@@ -472,7 +472,7 @@ vdda_ok has been high for 128 consecutive cycles, so ripple across the supply mo
 the channel. These cases are checked by the sequencer's Icarus testbench.
 
 The overload detector and the supply monitor (cells/vdda_monitor.spice, tripping at 2.875 V falling and 2.924
-V rising) are in the channel. The detector watches clamp against vref with a window 455 mV either side
+V rising) are in the channel. The detector watches clamp against vref with a window about 425 mV either side
 (cells/overload.spice) and, while a code is applied, imon against vref with a window 850 mV either side
 (cells/overload_range.spice), which sees A1 leave its linear range when clamp itself stays inside its window.
 A trip acts without the clock: the hold (cells/overload_hold.spice) holds the code's level shifters at code 0

@@ -826,6 +826,10 @@ attempts so far (stability bench, extracted core, copies of the channel):
      -
      -
      - -13.4 dB
+   * - Cinj 8.4 pF, 0.5 us lag (the channel; CI run of commit fec88a8)
+     - -0.26 dB
+     - -0.16 dB
+     - -4.05 dB
    * - Cinj 8.4 pF, 1 us lag
      - 0.22 dB
      - 0.52 dB
@@ -841,7 +845,8 @@ attempts so far (stability bench, extracted core, copies of the channel):
 
 A lag long enough for 6 dB (some tens of us) would take alpha_max below the 0.7 that the specification's test
 uses, and a damper on the tia needs a larger Cf or a faster A1, both fixed by the specification or by the reset
-loop. The channel keeps a 0.5 us lag (Design notes, A lag across the summer's feedback), and the row stays open in signoff/pending with its figures. The same
+loop. The channel keeps a 0.5 us lag (Design notes, A lag across the summer's feedback), and the row stays open
+in signoff/pending with its figures. The same
 resonance is seen by the specification's test cell with 10 pF behind it: the compensated membrane settles without
 overshoot at every corner (compensation_pipette bench), so the margin row is stricter than the step.
 
@@ -879,3 +884,26 @@ A5's flicker at slow_cold
 The same CI run read A5's noise at 1 kHz at 1.411 times its white level at slow_cold, against 1.41 (cpamp bench,
 schematic). The pair went from 1000 to 1120 um, and the ratio fell to 1.389 with 11.39 nV/rtHz white and a
 gain-bandwidth 1.71 times A1's (same bench, slow_cold).
+
+Ringing of the tia with Cinj at in
+----------------------------------
+Cinj's lower plate follows clamp, so for the tia loop Cinj is 8.4 pF more at `in`, and the loop with the 10 pF
+electrode is now less damped: the transimpedance peaks by 0.61, 1.37 and 2.67 dB at slow_cold, typical and
+fast_hot against 0, 0.30 and 1.28 dB before (bandwidth bench, extracted core, CI run of commit fec88a8), and after a
+5 nA step imon rings near 50 kHz, still 3 mV off its final value 40 us later at typical (linearity deck with imon
+written out, typical). The linearity bench reads each of its 50 us levels over the last 20 us, so the ringing
+shows there as a nonlinearity of 0.23 % FS at typical and 0.32 % at slow_cold against the 0.2 % stretch row, where
+the channel without Cinj read 0.044 and 0.088 % (linearity bench, extracted core, CI runs of commits fec88a8 and
+14991e3), and the wake-up, which waits for imon to stay within 1 %, grew by about 17 us at typical. The noise,
+bandwidth and wake rows hold. A faster A1 would damp it (Q falls as the square root of A1's gain-bandwidth), at
+the cost of the reset loop's margin; it is not done, and signoff/pending lists the peaking.
+
+CPU time of the pipette benches
+-------------------------------
+The clean-clone CI run of commit fec88a8 passed in 1199 s but took 103.6 CPU minutes (102.4 user, 1.2 system)
+against 100. Three cuts followed. The trim's transient takes 0.2 us steps in place of 0.05 us, with its first run
+250 us long in place of 300 us. The model bench's step of clamp with the fast filter runs 60 us after the step in
+place of 245 us. The transfer bench's levels are 80 us long and read over their last 20 us, with the 250 us wait
+after vcmd moves kept, so it ends at 1040 us (A shorter transfer bench). A 1 ms operating point for the pipette
+step in place of 2 ms was tried and dropped: the membrane still moved 0.31 mV at typical and 1.26 mV at slow_cold
+before the step, and the bench's rest check stopped it (compensation_pipette bench, extracted core).

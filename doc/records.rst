@@ -517,8 +517,10 @@ fast_hot_low_supply and slow_hot_low_passives, both hot with bcs passives and vd
 The bias start-up misses its 10 us at fast_cold_high_passives in the ramped run (10.0001 us), where the enable
 follows vdda over its 20 us ramp and the bias lines carry about 2 % more than their final current until the ramp
 ends. The step runs start within 3.7 us. slow_cold_high_supply, which missed in the same way before the bias
-core went to 2 uA, starts in 3.64 us (Design notes, Bias start on a rising supply). signoff/pending lists the
-miss.
+core went to 2 uA, starts in 3.64 us (Design notes, Bias start on a rising supply). A later run of the startup
+bench alone at fast_cold_high_passives, on the cell with the seventh line and the 165 kohm soft start, started in
+2.95 us in the ramped run and 3.71 us in the step runs (Design notes, A seventh bias line). The crossings were not
+run again on the channel with pipette-capacitance compensation, so the other figures above are the earlier tree's.
 
 The active current reaches 262 uA at slow_hot_low_passives and 251 uA at fast_hot_low_supply. The specification
 sets its 230 uA at typical only.

@@ -158,7 +158,7 @@ plots from the last `make test` and the damping and model records.
 | filter_fast | 1.2 V logic in | | 2 us command filter in place of 20 us, from the sequencer, which asserts it only while cp_code is not 0 |
 | bias_ok | 1.2 V logic out | | high while the bias runs |
 | monitor_en | 1.2 V logic in | | from the sequencer; enables the supply monitor, which rests at "vdda low" while off |
-| overload | 1.2 V logic out | | high while clamp is more than about 455 mV from vref (overload detector). While a code is applied, a trip of that window, or imon more than about 850 mV from vref, also holds the code's level shifters at code 0 without the clock and keeps overload high for at least 5 us after the trip ends, longer than the sequencer needs to remove the code |
+| overload | 1.2 V logic out | | high while clamp is more than about 425 mV from vref (overload detector). While a code is applied, a trip of that window, or imon more than about 850 mV from vref, also holds the code's level shifters at code 0 without the clock and keeps overload high for at least 5 us after the trip ends, longer than the sequencer needs to remove the code |
 | vdda_ok | 1.2 V logic out | | low while vdda is below about 2.875 V (2.924 V rising); while low, the channel's level shifters hold the code, park, reset and bias enable at their power-down state without the clock |
 | vdda, vddd, vss | supply | 3.3 V, 1.2 V, 0 V | vdda is rated 3.0 to 3.6 V; devices with the full rail across a gate use the kit's rated lengths |
 
