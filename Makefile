@@ -80,11 +80,15 @@ sequencer-picture: $(FLOW_GDS)
 datasheet:
 	$(PYTHON) -m coepac.datasheet --out doc
 
+# six simulations at once on the 8-core CI machine, to keep its CPU time down; with eight at once the runs of
+# commits fec88a8 and 3dea29b took 103.6 and 107.5 CPU minutes (Design notes, CPU time of the pipette benches)
+SIGNOFF_JOBS ?= 6
+
 test: rtl layout
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/tia.toml
-	signoff run signoff/coepac.toml
-	signoff run signoff/wake_crossing.toml
+	signoff run -j $(SIGNOFF_JOBS) signoff/tia.toml
+	signoff run -j $(SIGNOFF_JOBS) signoff/coepac.toml
+	signoff run -j $(SIGNOFF_JOBS) signoff/wake_crossing.toml
 
 clean:
 	rm -rf build

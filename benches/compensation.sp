@@ -7,7 +7,7 @@ Coepac compensation: 50 mV command step into the test cell from the settled read
 .include ../cells/coepac.spice
 
 .param vdd=3.3 vddd=1.2
-.param code=143 vref_level=1.4 reset_open=1 tstep=200u tstop=1700u
+.param code=143 vref_level=1.4 reset_open=1 tstep=200u tstop=1200u
 
 * the command steps by 50 mV at tstep, through the 1 kohm of ready.inc
 Vcmd vcmd_source 0 pwl(0 {vref_level} {tstep} {vref_level} {tstep+100n} {vref_level+0.05})

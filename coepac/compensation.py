@@ -11,7 +11,8 @@ DECK = "benches/compensation.sp"
 ACCESS_OHM = 10e6
 FRACTION = 0.7
 STEP_US = 200
-STOP_US = 1700
+# a 1 ms record after the step, three compensated membrane time constants, as the pipette step takes it
+STOP_US = 1200
 READY_TOLERANCE = 0.05
 # membrane drift allowed over the record before the step, 0.2 % of the 50 mV step
 REST_TOLERANCE = 0.1e-3

@@ -337,6 +337,84 @@ signoff/coepac.toml, signoff/tia.toml and signoff/wake_crossing.toml each ended 
      - 11.6 us
      - at least 5 us (project row)
      - overload_recovery, extracted core, sequencer
+   * - trim residual charge, 10 pF and 1 Gohm seal, share of the uncompensated charge
+     - x
+     - x
+     - x
+     - at most 5 % (project row)
+     - compensation_pipette, extracted core
+   * - trimmed cp_code against the capacitance at in over the corner's step
+     - x
+     - x
+     - x
+     - at most 2 steps (project row)
+     - compensation_pipette, extracted core
+   * - trimmed cp_code for 10 pF
+     - x
+     - x
+     - x
+     -
+     - compensation_pipette, extracted core
+   * - membrane time constant behind 10 pF, trimmed cp_code, code for 70 %
+     - x
+     - x
+     - x
+     - at most 400 us (project row)
+     - compensation_pipette, extracted core
+   * - membrane overshoot in the same run
+     - x
+     - x
+     - x
+     - at most 5 % (project row)
+     - compensation_pipette, extracted core
+   * - the same with the 2 us filter, membrane time constant
+     -
+     - x
+     -
+     - at most 400 us (project row)
+     - compensation_pipette, extracted core, typical
+   * - gain margin of the pipette loop, 15 pF, cp_code 255, code for 70 %
+     - x
+     - x
+     - x
+     - at least 6 dB (project row, open)
+     - stability, extracted core
+   * - A5 gain-bandwidth over A1's
+     - x
+     - x
+     - x
+     - at least 1.5 (project row)
+     - cpamp, schematic
+   * - A5 input noise, white and at 1 kHz over white
+     - x
+     - x
+     - x
+     - at most 15 nV/rtHz, 1.41 (project rows)
+     - cpamp, schematic
+   * - A5 and cpdac supply current
+     - x
+     - x
+     - x
+     - at most 46 uA at typical (project row)
+     - cpamp, schematic
+   * - cpdac gain error over cp_code 1, 128 and 255
+     - x
+     - x
+     - x
+     - at most 0.5 step (project row)
+     - cpamp, schematic
+   * - clamp 63 % time after a 50 mV command step, 20 us and 2 us filter
+     - x
+     - x
+     - x
+     -
+     - cmdamp, schematic with the summer
+   * - clamp step when the filter mode changes at rest
+     - x
+     - x
+     - x
+     - at most 1 mV (project row)
+     - cmdamp, schematic with the summer
    * - supply monitor trip, falling and rising (cell alone)
      - 2.874 / 2.923 V
      - 2.875 / 2.924 V
@@ -408,7 +486,12 @@ tau_z from the model's fit and tau_a = 1 ms.
 
 .. image:: tia_layout.png
 
-The drawn tia core (layout/tia.py), 152.1 um by 283.6 um.
+The drawn tia core (layout/tia.py), 153.1 um by 364.4 um, with Cinj at the top above the Rf string.
+
+.. image:: datasheet_pipette_trim.png
+
+imon after the trim's 10 mV command step at typical with 10 pF at in behind a 1 Gohm seal, at cp_code 0, at the
+trimmed code and one step either side (cp_trim bench of make pipette, extracted core).
 
 Sequencer timing
 ----------------
@@ -528,11 +611,11 @@ Area
    * - block
      - area
      - source
-   * - tia core (A1, Rf string, Cf, reset switch)
-     - 43,151 um2 (152.1 um by 283.6 um)
+   * - tia core (A1, Rf string, Cf, Cinj, reset switch)
+     - 55,809 um2 (153.1 um by 364.4 um)
      - drawn, layout/tia.py, signoff/tia.toml
    * - sequencer
-     - 10,582 um2 of core, 247 cells
+     - 16,841 um2 of core, 487 cells
      - stock OpenROAD flow (flow bench)
    * - the other blocks
      - not drawn
@@ -542,9 +625,11 @@ Model
 -----
 
 model/coepac.va is a Verilog-A model of the channel for OpenVAF, written without events. Its ports are in,
-imon, vcmd, vref, code (a voltage whose value is the code) and pd. It carries the transimpedance and its pole
-tau_z, the mDAC gain, the command filter's pole, the summer's limiter, Rf's current noise and A1's input voltage
-noise (white and flicker) between clamp and in, and a continuous wake-up ramp after pd falls. The model bench
+imon, vcmd, vref, code and cp_code (voltages whose values are the codes), filter_fast (0 or 1, held through a
+run) and pd. It carries the transimpedance and its pole tau_z, the mDAC gain, the command filter's two poles, the
+summer's limiter, the pipette-capacitance injection cp_step cp_code d(clamp)/dt into in, Rf's current noise and
+A1's input voltage noise (white and flicker) between clamp and in, and a continuous wake-up ramp after pd falls.
+It leaves out the summer's 0.5 us lag and the tia's resonance with Cinj at in. The model bench
 fits its card at each corner from short simulations of the transistors and compares the model's compensated
 membrane time constant with the transistors' in the same run.
 
@@ -569,10 +654,14 @@ The fitted cards of the CI run named under the electrical characteristics:
      - 0.99973
      - 0.99994
      - 0.99956
-   * - command filter pole tau_cmd
-     - 21.33 us
-     - 30.81 us
-     - 13.45 us
+   * - command filter pole tau_cmd, and tau_cmd_fast with filter_fast
+     - TCMD_T
+     - TCMD_S
+     - TCMD_F
+   * - injection per step of cp_code, cp_step
+     - CPS_T
+     - CPS_S
+     - CPS_F
    * - input current noise (white)
      - 25.6 fA/rtHz
      - 21.2 fA/rtHz
@@ -593,9 +682,8 @@ against alpha, the full noise spectrum, linearity in fine steps) are in the refe
 Open items
 ----------
 
-Every row of the specification and every project row is met at the three corners. signoff/pending lists what is
-still open: the electrode kick at wake-up at two crossings of the specification's ranges (22.6 mV at ff, 3.0 V,
-70 C with bcs passives and 34.0 mV at ss, 3.0 V, 70 C with bcs passives, against the project's 20 mV), the bias
-start at ff, 3.6 V, 0 C with wcs passives (10.0001 us against 10 us, with vdda ramped over 20 us), the early
-bias_ok, the peaking at fast_hot (1.28 dB), and the parasitic-capacitance compensation, which follows later
-(make crossings, Recorded runs, and the CI run above).
+Every row of the specification is met at the three corners, and every project row but the pipette loop's gain
+margin (-4.05 dB at fast_hot against 6 dB), which signoff/pending lists with its attempts. It also lists the
+electrode kick at wake-up at two crossings of the specification's ranges (make crossings, on the channel before
+pipette-capacitance compensation), the early bias_ok, the peaking and ringing of the transimpedance with Cinj at in
+(2.67 dB at fast_hot), and the model's agreement on the pipette case, which the model bench does not compute.

@@ -907,3 +907,12 @@ place of 245 us. The transfer bench's levels are 80 us long and read over their 
 after vcmd moves kept, so it ends at 1040 us (A shorter transfer bench). A 1 ms operating point for the pipette
 step in place of 2 ms was tried and dropped: the membrane still moved 0.31 mV at typical and 1.26 mV at slow_cold
 before the step, and the bench's rest check stopped it (compensation_pipette bench, extracted core).
+
+The clean-clone CI run of commit 3dea29b, with those three cuts, passed in 1233 s but took 107.5 CPU minutes
+(106.2 user, 1.3 system): the cuts were smaller than the spread between runs. The planted fault on the mDAC reran
+the model bench at all three corners (8.8 minutes of the total), and the ten mismatch samples of diffamp_error,
+with two starts each, took 10.5 and 12.6 minutes in the two runs. Two more changes followed. The compensation
+step's record ends 1 ms after the step in place of 1.5 ms, in the compensation and model benches, as in the
+pipette step. The tests run signoff with six simulations at once in place of eight (SIGNOFF_JOBS in the Makefile),
+because the same runs took more CPU time with more of them sharing the machine in the earlier runs (Design notes,
+CI over its CPU budget, again).
