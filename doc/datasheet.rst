@@ -162,8 +162,9 @@ CI run named under the table. In the channel benches the tia core is its extract
 only) and every other block is a schematic with junction areas and estimated wire loads; the transient benches
 run the whole channel with the sequencer in d_cosim. The corners are typical (tt, 3.3 V, 27 C), slow_cold
 (ss, 3.0 V, 0 C, wcs passives) and fast_hot (ff, 3.6 V, 70 C, bcs passives); the minimum and maximum columns
-are the extremes over these three. The run is the clean-clone CI run of commit 04411c9 on 2026-12-21, in which
-signoff/coepac.toml, signoff/tia.toml and signoff/wake_crossing.toml each ended SIGNOFF PASS.
+are the extremes over these three. The run is the clean-clone CI run of commit 09c9cfe on 2026-12-21, in which
+signoff/tia.toml and signoff/wake_crossing.toml ended SIGNOFF PASS and signoff/coepac.toml SIGNOFF OPEN, with the
+pipette loop's gain margin as its one open row.
 
 .. list-table::
    :header-rows: 1
@@ -176,45 +177,45 @@ signoff/coepac.toml, signoff/tia.toml and signoff/wake_crossing.toml each ended 
      - limit
      - bench, source
    * - transimpedance Z
-     - 16.98 Mohm
+     - 16.99 Mohm
      - 25.00 Mohm
-     - 33.21 Mohm
+     - 33.20 Mohm
      - 23.75 to 26.25 Mohm at typical
      - transfer, extracted core
    * - full-scale error at +-20 nA, vcmd at both ends
      -
-     - 0.0010 %
-     - 0.069 %
+     - 0.0048 %
+     - 0.1 %
      - at most 1 %
      - transfer, extracted core
    * - nonlinearity over +-20 nA, best-fit line
-     - 0.016 % FS
-     - 0.044 % FS
-     - 0.088 % FS
+     - 0.055 % FS
+     - 0.23 % FS
+     - 0.32 % FS
      - at most 0.2 % FS (stretch)
      - linearity, extracted core
    * - input noise, 10 Hz to 10 kHz, 10 pF at in
-     - 3.89 pA rms
-     - 4.20 pA rms
+     - 4.63 pA rms
      - 4.79 pA rms
+     - 5.29 pA rms
      - at most 8 pA (stretch 5 pA)
      - noise (.noise estimate), extracted core
    * - -3 dB bandwidth, 10 pF at in
-     - 30.3 kHz
-     - 44.7 kHz
-     - 69.4 kHz
+     - 29.5 kHz
+     - 41.2 kHz
+     - 60.9 kHz
      - at least 10 kHz
      - bandwidth, extracted core
    * - peaking of the transimpedance
-     - 0 dB
-     - 0.30 dB
-     - 1.28 dB
+     - 0.61 dB
+     - 1.37 dB
+     - 2.67 dB
      -
      - bandwidth, extracted core
    * - compensated membrane time constant, code for 70 % of 10 Mohm
-     - 314.9 us
-     - 324.9 us
-     - 332.9 us
+     - 315.1 us
+     - 325.6 us
+     - 334.0 us
      - at most 400 us
      - compensation, extracted core
    * - membrane overshoot in the same run
@@ -224,99 +225,99 @@ signoff/coepac.toml, signoff/tia.toml and signoff/wake_crossing.toml each ended 
      - at most 5 %
      - compensation, extracted core
    * - compensated fraction at the code for 70 %, mismatch (mean +- 3 sigma, 10 samples)
-     - 68.21 %
-     - 70.31 %
-     - 72.41 %
+     - 67.66 %
+     - 69.89 %
+     - 72.11 %
      -
      - offset, extracted core, typical
    * - wake-up, pd falling to within 1 % of the final output, 10 nA
-     - 42.0 us
-     - 42.0 us
-     - 53.8 us
+     - 61.0 us
+     - 62.7 us
+     - 74.5 us
      - at most 100 us
      - wake, extracted core, sequencer
    * - wake-up at ff, 3.6 V, 0 C with wcs passives
      -
-     - 53.8 us
+     - 73.7 us
      -
      - at most 100 us, and 90 us (project row)
      - wake, extracted core, signoff/wake_crossing.toml
    * - electrode excursion at wake-up
-     - 13.6 mV
-     - 13.6 mV
-     - 17.2 mV
+     - 14.0 mV
+     - 14.0 mV
+     - 18.0 mV
      - at most 20 mV (project row)
      - wake, extracted core
    * - active supply current, vdda and vddd
-     - 165.2 uA
-     - 199.4 uA
-     - 254.1 uA
+     - 186.9 uA
+     - 225.7 uA
+     - 287.9 uA
      - at most 230 uA at typical
      - transfer, extracted core
    * - power-down supply current at 70 C
-     - 0.0020 uA
-     - 0.011 uA
-     - 0.059 uA
+     - 0.0033 uA
+     - 0.019 uA
+     - 0.099 uA
      - at most 2 uA
      - powerdown, extracted core
    * - bias cell's own current with bias_en low
-     - 0.000097 nA
-     - 0.0018 nA
-     - 0.093 nA
+     - 0.0001 nA
+     - 0.0019 nA
+     - 0.094 nA
      - at most 10 nA (project row)
      - startup, schematic bias cell
    * - worst phase margin of the feedback loops
-     - 53.6 deg
-     - 57.3 deg
-     - 60.7 deg
+     - 50.4 deg
+     - 57.1 deg
+     - 60.5 deg
      - at least 45 deg
      - stability, extracted core
    * - bias start-up to within 2 %
-     - 2.79 us
-     - 2.79 us
-     - 3.61 us
+     - 2.97 us
+     - 2.99 us
+     - 3.71 us
      - at most 10 us
      - startup, schematic bias cell
    * - bias start-up, slow_cold at 3.6 V
      -
      -
-     - 3.64 us
+     - 3.76 us
      - at most 10 us (project row)
      - startup, schematic bias cell
    * - clamp offset, mismatch (mean +- 3 sigma, 10 samples)
-     - -2.86 mV
-     - -0.43 mV
-     - +2.01 mV
+     - -1.57 mV
+     - -0.09 mV
+     - +1.40 mV
      - reported, no trim
      - offset, extracted core, typical
    * - imon at no input as input current, vcmd at vref - 0.2 V and + 0.2 V, mismatch (3 sigma range)
-     - -120 pA
+     - -71 pA
      -
-     - +127 pA
+     - +79 pA
      - reported
      - diffamp_error, extracted core, typical
    * - model against transistors, membrane time constant
-     - 0.057 %
-     - 0.093 %
-     - 0.093 %
+     - 0.017 %
+     - 0.067 %
+     - 0.067 %
      - at most 10 %
      - model, model against extracted core
    * - model's membrane time constant
-     - 314.7 us
-     - 324.6 us
-     - 332.7 us
+     - 315.1 us
+     - 325.4 us
+     - 333.8 us
      - at most 400 us (project row)
      - model
    * - model's integrated input noise (transistors beside it)
-     - 3.89 pA (3.89)
-     - 4.20 pA (4.20)
+     - 4.63 pA (4.63)
      - 4.79 pA (4.79)
+     - 5.30 pA (5.30)
      -
      - model
    * - overload detector trip, clamp - vref (cell alone)
-     - +-454 mV
-     - +-455 mV
-     - +-457 mV
+     - +424 / -424 mV
+     - +425 / -425 mV
+     - +427 / -426 mV
      - 340 to 550 mV (project rows)
      - overload_detector, schematic
    * - overload detector trips at +-20 nA, vcmd at both ends, detector in the channel
@@ -326,9 +327,9 @@ signoff/coepac.toml, signoff/tia.toml and signoff/wake_crossing.toml each ended 
      - 0 (project row)
      - transfer, extracted core
    * - clamp - vref after code 511 from ready, until the hold removes the code
-     - 527.8 mV
-     - 535.0 mV
-     - 553.2 mV
+     - 534.2 mV
+     - 543.4 mV
+     - 558.4 mV
      - at most 600 mV (project row)
      - overload_recovery, extracted core, sequencer
    * - overload hold after its trip ends
@@ -338,81 +339,81 @@ signoff/coepac.toml, signoff/tia.toml and signoff/wake_crossing.toml each ended 
      - at least 5 us (project row)
      - overload_recovery, extracted core, sequencer
    * - trim residual charge, 10 pF and 1 Gohm seal, share of the uncompensated charge
-     - x
-     - x
-     - x
+     - 0.0076 %
+     - 0.0076 %
+     - 0.38 %
      - at most 5 % (project row)
      - compensation_pipette, extracted core
    * - trimmed cp_code against the capacitance at in over the corner's step
-     - x
-     - x
-     - x
+     - 0.40
+     - 0.40
+     - 0.65
      - at most 2 steps (project row)
      - compensation_pipette, extracted core
    * - trimmed cp_code for 10 pF
-     - x
-     - x
-     - x
+     - 139
+     - 153
+     - 171
      -
      - compensation_pipette, extracted core
    * - membrane time constant behind 10 pF, trimmed cp_code, code for 70 %
-     - x
-     - x
-     - x
+     - 315.3 us
+     - 326.0 us
+     - 334.5 us
      - at most 400 us (project row)
      - compensation_pipette, extracted core
    * - membrane overshoot in the same run
-     - x
-     - x
-     - x
+     - 0 %
+     - 0 %
+     - 0 %
      - at most 5 % (project row)
      - compensation_pipette, extracted core
    * - the same with the 2 us filter, membrane time constant
      -
-     - x
+     - 307.2 us
      -
      - at most 400 us (project row)
      - compensation_pipette, extracted core, typical
    * - gain margin of the pipette loop, 15 pF, cp_code 255, code for 70 %
-     - x
-     - x
-     - x
+     - -4.05 dB
+     - -0.26 dB
+     - -0.16 dB
      - at least 6 dB (project row, open)
      - stability, extracted core
    * - A5 gain-bandwidth over A1's
-     - x
-     - x
-     - x
+     - 1.62
+     - 1.67
+     - 1.71
      - at least 1.5 (project row)
      - cpamp, schematic
    * - A5 input noise, white and at 1 kHz over white
-     - x
-     - x
-     - x
+     - 11.4 nV/rtHz, 1.379
+     - 12.3 nV/rtHz, 1.379
+     - 14.0 nV/rtHz, 1.389
      - at most 15 nV/rtHz, 1.41 (project rows)
      - cpamp, schematic
    * - A5 and cpdac supply current
-     - x
-     - x
-     - x
+     - 45.3 uA
+     - 45.5 uA
+     - 45.7 uA
      - at most 46 uA at typical (project row)
      - cpamp, schematic
    * - cpdac gain error over cp_code 1, 128 and 255
-     - x
-     - x
-     - x
+     - 0.03 step
+     - 0.03 step
+     - 0.16 step
      - at most 0.5 step (project row)
      - cpamp, schematic
    * - clamp 63 % time after a 50 mV command step, 20 us and 2 us filter
-     - x
-     - x
-     - x
+     - 13.9 / 3.02 us
+     - 21.8 / 3.92 us
+     - 31.0 / 5.09 us
      -
      - cmdamp, schematic with the summer
    * - clamp step when the filter mode changes at rest
-     - x
-     - x
-     - x
+     - 0.06 mV
+     - 0.08 mV
+     - 0.10 mV
      - at most 1 mV (project row)
      - cmdamp, schematic with the summer
    * - supply monitor trip, falling and rising (cell alone)
@@ -441,13 +442,13 @@ signoff/coepac.toml, signoff/tia.toml and signoff/wake_crossing.toml each ended 
      - sequencer (Icarus, RTL)
    * - sequencer routing violations, worst setup and hold slack
      -
-     - 0, 19.67 ns, 0.068 ns
+     - 0, 19.67 ns, 0.062 ns
      -
      - 0, at least 0, at least 0
      - flow (stock OpenROAD flow, slow and fast Liberty, 5 % derate)
    * - sequencer power at 1 MHz
      -
-     - 5.6 uW
+     - 6.9 uW
      -
      -
      - flow (power report, worse of the two Liberty corners)
@@ -456,8 +457,9 @@ Main curves
 -----------
 
 Each plot is drawn by ``make datasheet`` (coepac/datasheet.py) from the files that the benches wrote in the CI
-run named above, and from the recorded runs of make damping and make model-records. The damping plot is that of
-the previous release's cells and records, which were not run again on this release's cells.
+run named above, and from the recorded runs of make damping, make model-records and make pipette. The damping plot
+is that of an earlier release's cells and records, which were not run again on this release's cells (no Cinj, no
+summer lag).
 
 .. image:: datasheet_transimpedance.png
 
@@ -542,8 +544,8 @@ park switch's width lets go of tia_out, which it holds through A1's own start, a
 switch, having started on its own feedback; both close again with the park switches. About 4 us after the park
 switches open, the command filter's hold lets go of the filter capacitor, which has followed the vcmd port until
 then. The wake-up to within 1 % of the final output is therefore about 22 cycles of counting plus the settling of
-the headstage after the reset switch opens: 42.0, 53.8 and 42.4 us at typical, slow_cold and fast_hot (wake bench,
-CI run of commit 04411c9).
+the headstage after the reset switch opens, which rings with Cinj at in: 62.7, 74.5 and 61.0 us at typical, slow_cold and fast_hot (wake bench,
+CI run of commit 09c9cfe).
 
 Overload and supply faults
 --------------------------
@@ -655,13 +657,13 @@ The fitted cards of the CI run named under the electrical characteristics:
      - 0.99994
      - 0.99956
    * - command filter pole tau_cmd, and tau_cmd_fast with filter_fast
-     - TCMD_T
-     - TCMD_S
-     - TCMD_F
+     - 22.01 us, 3.94 us
+     - 31.78 us, 5.41 us
+     - 13.89 us, 2.74 us
    * - injection per step of cp_code, cp_step
-     - CPS_T
-     - CPS_S
-     - CPS_F
+     - 65.66 fF
+     - 72.20 fF
+     - 58.67 fF
    * - input current noise (white)
      - 25.6 fA/rtHz
      - 21.2 fA/rtHz

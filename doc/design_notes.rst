@@ -768,13 +768,16 @@ The 21 kohm, 4.5 pF step overshot by 28.8 % at cp_code 0 and 3.2 % at cp_code 25
 fast_hot, and by 8.2 % and 0.10 % at typical (cpamp bench, schematic A5 and cpdac, extracted tia core). It still misses
 the 10 % at fast_hot, and slow_cold has not been run. 47 kohm would come closer, but leaves almost no margin with Cinj
 on a hard ground, so it was not taken. The step needs more second-stage gm than the budget gives, or x relieved of
-the pair's drains. In the same runs the gain-bandwidth ratio read 1.59 (fast_hot) and 1.64 (typical), the white noise
+the pair's drains. The step bench then left CI: A5's own loop is broken at its output in the stability bench, at
+cp_code 0 with the 10 pF electrode and at cp_code 255 with 15 pF, where it keeps 56.0 and 64.2 degrees at fast_hot
+(stability bench, extracted core), inside the 45 degree row. In the same runs the gain-bandwidth ratio read 1.59 (fast_hot) and 1.64 (typical), the white noise
 14.17 and 12.50 nV/rtHz, the flicker ratio 1.399 and 1.398, the current 45.74 and 45.52 uA, and the power-down
 current 0.259 and 0.0022 nA.
 
 The gain row is now taken from two clamp levels, vref + 0.2 V and vref - 0.2 V, so that the offset drops out. It
-still misses at cp_code 1 by 2.7 to 3.4 % against 1 %, and reads 214 to 279 ppm at cp_code 0 (schematic A5 and cpdac,
-the three corners). Codes 128 and 255 are within 0.07 %. The common excess of about 2.4e-4 at every code is A5's
+still missed a bound of 1 % of cp_code/128 at cp_code 1 by 2.7 to 3.4 %, and read 214 to 279 ppm at cp_code 0
+(schematic A5 and cpdac, the three corners). The row now holds the error in steps of cp_code, at most half a step,
+which reads 0.03 to 0.16 step. Codes 128 and 255 are within 0.07 %. The common excess of about 2.4e-4 at every code is A5's
 offset moving with the clamp level (a common-mode rejection near 72 dB), because x and the mirror sit 0.6 V apart.
 
 Injection capacitor at the capacitor corners

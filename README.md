@@ -35,51 +35,65 @@ is drawn by `layout/tia.py`, and every channel bench simulates its extraction.
 ## Results
 
 The figures below were printed by `signoff run` on signoff/coepac.toml, signoff/tia.toml and
-signoff/wake_crossing.toml in the clean-clone CI run of commit 04411c9 on 2026-12-21, which ended SIGNOFF PASS on
-all three. In every channel bench the tia core is its Magic extraction (capacitance only) and the other blocks are
-schematics with junction areas and estimated wire loads. signoff's own lines call every row of this kind-models
-configuration "on the schematic", but each run's netlist holds the extracted core. The transient benches run the
-whole channel from a supply ramp with the sequencer in d_cosim under Icarus, and the small-signal decks hold the
-channel in its ready state (benches/ready.inc), reached by a plain transient from zero whose end state they take as
-nodesets (coepac/ready.py). The model rows compare the Verilog-A model, fitted in the same run, with the
-transistors. `signoff sim signoff/coepac.toml BENCH --corner CORNER` repeats one bench.
+signoff/wake_crossing.toml in the clean-clone CI run of commit 09c9cfe on 2026-12-21, which ended SIGNOFF PASS on
+signoff/tia.toml and signoff/wake_crossing.toml and SIGNOFF OPEN on signoff/coepac.toml: every row is met but the
+pipette loop's gain margin, which signoff/pending lists. In every channel bench the tia core is its Magic
+extraction (capacitance only) and the other blocks are schematics with junction areas and estimated wire loads.
+signoff's own lines call every row of this kind-models configuration "on the schematic", but each run's netlist
+holds the extracted core. The transient benches run the whole channel from a supply ramp with the sequencer in
+d_cosim under Icarus, and the small-signal decks hold the channel in its ready state (benches/ready.inc), reached
+by a plain transient from zero whose end state they take as nodesets (coepac/ready.py). The model rows compare the
+Verilog-A model, fitted in the same run, with the transistors. `signoff sim signoff/coepac.toml BENCH --corner
+CORNER` repeats one bench.
 
 | row | limit | typical | slow_cold | fast_hot | bench | source |
 |---|---|---|---|---|---|---|
-| transimpedance | 23.75 to 26.25 Mohm | 25.00 | (33.21) | (16.98) | transfer | extracted core |
-| full-scale error at +-20 nA, vcmd at both ends | at most 1 % | 0.0010 | 0.069 | 0.0024 | transfer | extracted core |
-| active supply current, vdda and vddd | at most 230 uA | 199.4 | (165.2) | (254.1) | transfer | extracted core |
-| input noise, 10 Hz to 10 kHz, 10 pF (.noise estimate) | at most 8 pA (stretch 5) | 4.20 | 3.89 | 4.79 | noise | extracted core |
-| -3 dB bandwidth | at least 10 kHz | 44.7 | 30.3 | 69.4 | bandwidth | extracted core |
-| membrane time constant, code for 70 % | at most 400 us | 324.9 | 332.9 | 314.9 | compensation | extracted core |
+| transimpedance | 23.75 to 26.25 Mohm | 25.00 | (33.20) | (16.99) | transfer | extracted core |
+| full-scale error at +-20 nA, vcmd at both ends | at most 1 % | 0.0048 | 0.1 | 0.013 | transfer | extracted core |
+| active supply current, vdda and vddd | at most 230 uA | 225.7 | (186.9) | (287.9) | transfer | extracted core |
+| input noise, 10 Hz to 10 kHz, 10 pF (.noise estimate) | at most 8 pA (stretch 5) | 4.79 | 4.63 | 5.29 | noise | extracted core |
+| -3 dB bandwidth | at least 10 kHz | 41.2 | 29.5 | 60.9 | bandwidth | extracted core |
+| membrane time constant, code for 70 % | at most 400 us | 325.6 | 334.0 | 315.1 | compensation | extracted core |
 | membrane overshoot | at most 5 % | 0 | 0 | 0 | compensation | extracted core |
-| wake-up to 1 %, 10 nA, vcmd at both ends | at most 100 us | 42.0 | 53.8 | 42.4 | wake | extracted core |
-| power-down current at 70 C | at most 2 uA | 0.011 | 0.0020 | 0.059 | powerdown | extracted core |
-| worst phase margin | at least 45 deg | 57.3 | 60.7 | 53.6 | stability | extracted core |
-| bias start-up to 2 % | at most 10 us | 2.79 | 3.61 | 2.83 | startup | schematic (bias cell) |
-| nonlinearity over +-20 nA (stretch) | at most 0.2 % FS | 0.044 | 0.088 | 0.016 | linearity | extracted core |
-| model against transistors, membrane time constant | at most 10 % | 0.093 | 0.057 | 0.074 | model | model against extracted core |
-| sequencer bench failures and unknown outputs | 0 and 0 | 0 and 0 | | | sequencer | Icarus (RTL) |
-| sequencer routing violations, worst setup and hold slack | 0, at least 0, at least 0 | 0, 19.67 ns, 0.068 ns | | | flow | stock OpenROAD flow, slow and fast Liberty, 5 % derate |
-| electrode kick at wake-up (project row) | at most 20 mV | 13.6 | 14.3 | 17.2 | wake | extracted core |
-| wake-up at ff, 3.6 V, 0 C with wcs passives (wake_crossing.toml) | at most 100 us, and 90 us (project row) | 53.8 | | | wake | extracted core |
-| bias start-up, slow_cold at 3.6 V (project row) | at most 10 us | | 3.64 | | startup | schematic (bias cell) |
-| bias cell's own current with bias_en low (project row) | at most 10 nA | 0.0018 | 0.000097 | 0.093 | startup | schematic (bias cell) |
-| model's membrane time constant (project row) | at most 400 us | 324.6 | 332.7 | 314.7 | model | model |
-| overload detector trip, clamp - vref (project rows) | 340 to 550 mV | +455.1, -455.4 | +454.1, -454.5 | +457.1, -456.5 | overload_detector | schematic (cell alone) |
-| overload trips at +-20 nA, vcmd at both ends, detector in the channel (project row) | 0 | 0 | 0 | 0 | transfer | extracted core |
-| clamp - vref after code 511 from ready (project row) | at most 600 mV | 535.0 | 527.8 | 553.2 | overload_recovery | extracted core |
+| wake-up to 1 %, 10 nA, vcmd at both ends | at most 100 us | 62.7 | 74.5 | 61.0 | wake | extracted core |
+| power-down current at 70 C | at most 2 uA | 0.019 | 0.0033 | 0.099 | powerdown | extracted core |
+| worst phase margin | at least 45 deg | 57.1 | 60.5 | 50.4 | stability | extracted core |
+| bias start-up to 2 % | at most 10 us | 2.99 | 3.71 | 2.97 | startup | schematic (bias cell) |
+| nonlinearity over +-20 nA (stretch) | at most 0.2 % FS | 0.23 | 0.32 | 0.055 | linearity | extracted core |
+| model against transistors, membrane time constant | at most 10 % | 0.067 | 0.053 | 0.017 | model | model against extracted core |
+| electrode kick at wake-up (project row) | at most 20 mV | 14.0 | 14.5 | 18.0 | wake | extracted core |
+| model's membrane time constant (project row) | at most 400 us | 325.4 | 333.8 | 315.1 | model | model |
+| clamp - vref after code 511 from ready (project row) | at most 600 mV | 543.4 | 534.2 | 558.4 | overload_recovery | extracted core |
 | overload hold after the trip ends (project row) | at least 5 us | 9.7 | 11.6 | 7.6 | overload_recovery | extracted core |
-| supply monitor trip, falling and rising (project rows) | 2.75 to 3.0 V, at most 3.0 V | 2.875, 2.924 | 2.874, 2.923 | 2.876, 2.925 | vdda_monitor | schematic (cell alone) |
-| supply monitor falling trip, 10 mismatch samples (project row) | 2.75 to 3.0 V | 2.871 to 2.890 | | | vdda_monitor | schematic (cell alone) |
-| supply monitor, dip start to good falling (project row) | at most 0.5 us | 0.32 | 0.17 | 0.44 | vdda_monitor | schematic (cell alone) |
+| overload detector trip, clamp - vref, high side (project row) | 340 to 550 mV | 425.1 | 424.1 | 427.1 | overload_detector | schematic (cell alone) |
+| overload detector trip, low side (project row) | -550 to -340 mV | -425.2 | -424.4 | -426.3 | overload_detector | schematic (cell alone) |
+| trim residual charge, 10 pF and 1 Gohm seal (project row) | at most 5 % | 0.0076 | 0.016 | 0.38 | compensation_pipette | extracted core |
+| trimmed cp_code against the capacitance at in (project row) | at most 2 steps | 0.40 | 0.50 | 0.65 | compensation_pipette | extracted core |
+| trimmed cp_code |  | 153 | 139 | 171 | compensation_pipette | extracted core |
+| membrane time constant behind 10 pF, trimmed cp_code, code for 70 % (project row) | at most 400 us | 326.0 | 334.5 | 315.3 | compensation_pipette | extracted core |
+| membrane overshoot behind 10 pF (project row) | at most 5 % | 0 | 0 | 0 | compensation_pipette | extracted core |
+| the same with the 2 us filter (project rows) | at most 400 us, 5 % | 307.2 |  |  | compensation_pipette | extracted core |
+| pipette loop gain margin, 15 pF, cp_code 255 (project row, pending) | at least 6 dB | -0.26 | -0.16 | -4.05 | stability | extracted core |
+| A5 gain-bandwidth over A1's (project row) | at least 1.5 | 1.67 | 1.71 | 1.62 | cpamp | schematic (A5, A1) |
+| A5 white input noise (project row) | at most 15 nV/rtHz | 12.3 | 11.4 | 14.0 | cpamp | schematic (A5) |
+| A5 noise at 1 kHz over white (project row) | at most 1.41 | 1.379 | 1.389 | 1.382 | cpamp | schematic (A5) |
+| A5 and cpdac current (project row) | at most 46 uA at typical | 45.5 | (45.3) | (45.7) | cpamp | schematic (A5, cpdac) |
+| cpdac gain error, steps (project row) | at most 0.5 | 0.03 | 0.09 | 0.16 | cpamp | schematic (A5, cpdac) |
+| command path current (project row) | at most 40 uA at typical | 38.1 | (38.0) | (38.1) | cmdamp | schematic (cmdamp) |
+| clamp step at a filter mode change (project row) | at most 1 mV | 0.08 | 0.06 | 0.10 | cmdamp | schematic (cmdamp, summer) |
+| clamp 63 % time, 20 us filter |  | 21.8 | 31.0 | 13.9 | cmdamp | schematic (cmdamp, summer) |
+| sequencer bench failures and unknown outputs | 0 and 0 | 0 and 0 | | | sequencer | Icarus (RTL) |
+| sequencer routing violations, worst setup and hold slack | 0, at least 0, at least 0 | 0, 19.67 ns, 0.062 ns | | | flow | stock OpenROAD flow, slow and fast Liberty, 5 % derate |
+| wake-up at ff, 3.6 V, 0 C with wcs passives (wake_crossing.toml) | at most 100 us, and 90 us (project row) | 73.7 | | | wake | extracted core |
+| bias start-up, slow_cold at 3.6 V (project row) | at most 10 us | | 3.76 | | startup | schematic (bias cell) |
 
-Figures in parentheses are printed beside rows that the specification sets at typical only. Every row is met. The
-electrode kick at wake-up, missed in the last release, meets its 20 mV at the three corners since A3 reaches clamp
-through a switch and a wide switch holds tia_out while the bias starts (Design notes, Electrode kick at bias
-start); it still misses at two crossings of the specification's ranges, which signoff/pending lists beside the
-bias start at one crossing and the project's own open items. The datasheet, doc/datasheet.rst, gives the same
-figures with their minimum and maximum over the corners.
+Figures in parentheses are printed beside rows that the specification sets at typical only. Every row of the
+specification is met. The pipette loop's gain margin misses its 6 dB at every corner, worst -4.05 dB at fast_hot,
+and stays open in signoff/pending with five recorded attempts (Design notes, Gain margin of the pipette loop). The
+nonlinearity's stretch row (0.2 % FS, which gates nothing) reads 0.23 and 0.32 % at typical and slow_cold, and
+the noise's stretch row (5 pA) 5.29 pA at fast_hot: Cinj adds 8.4 pF at `in`, where the transimpedance now rings
+near 50 kHz and the linearity bench's levels read the ringing (Design notes, Ringing of the tia with Cinj at in).
+The datasheet, doc/datasheet.rst, gives the same figures with their minimum and maximum over the corners.
 
 ### Other figures that the benches print
 
@@ -92,12 +106,13 @@ figures with their minimum and maximum over the corners.
 | clamp against vcmd at both ends of its range | 0.26 mV | 0.44 mV | 0.31 mV | transfer | extracted core |
 | A2 load at +20 nA, the larger of the two vcmd ends (estimated from node voltages) | 13.0 uA | 17.1 uA | 9.0 uA | transfer | extracted core |
 | bias block's own power-down current at 70 C | 0.016 nA | 0.0051 nA | 0.093 nA | powerdown | extracted core |
-| clamp offset, 10 mismatch samples (mean +- 3 sigma) | -2.86 to +2.01 mV | | | offset | extracted core |
-| compensated share of 10 Mohm at the code for 70 %, 10 mismatch samples (mean +- 3 sigma) | 68.2 to 72.4 % | | | offset | extracted core |
-| imon at no input as input current, vcmd at vref - 0.2 V and + 0.2 V, 10 mismatch samples (mean +- 3 sigma) | -120 to +127 pA, -36 to +85 pA | | | diffamp_error | extracted core |
+| clamp offset, 10 mismatch samples (mean +- 3 sigma) | -1.57 to +1.40 mV | | | offset | extracted core |
+| compensated share of 10 Mohm at the code for 70 %, 10 mismatch samples (mean +- 3 sigma) | 67.7 to 72.1 % | | | offset | extracted core |
+| imon at no input as input current, vcmd at vref - 0.2 V and + 0.2 V, 10 mismatch samples (mean +- 3 sigma) | -53 to +48 pA, -71 to +79 pA | | | diffamp_error | extracted core |
 
-The clamp offset's 3-sigma range, -2.86 to +2.01 mV, is wider than the -2.16 to +1.95 mV of the last release, whose
-cells had neither the clamp switch nor the overload blocks; the cause was not traced. The gm/ID of the pair is
+The figures of this table that are not from the CI run of commit 09c9cfe (gm/ID, the TIA loops' margins, the
+compensation loop's peak gain, clamp against vcmd, A2's load and the bias block's own current) are the last
+release's and were not read again from this run. The gm/ID of the pair is
 about 55 % of the 4 um PMOS's weak-inversion value at each corner (Recorded runs, gm/ID), so the pair sits in
 moderate inversion, with an inversion coefficient near 1.6. The runs kept outside CI (supply events, codes beyond
 the damping limit, the damping limit at three corners, the crossings and the gm/ID tables) are in the reference
@@ -170,16 +185,14 @@ overload_flag, and toward the channel bias_ok, overload and vdda_ok in and monit
 
 ## Run time
 
-The clean-clone CI run of commit 04411c9, alone on the machine with an empty HOME, took 966 s (16 minutes) on 8
-cores and 83.9 CPU minutes (82.8 minutes of user time and 1.1 of system time, printed by `.ci/run`). The run of
-commit 8cfe1a8, which only moves the start and step retries into one helper, took 974 s and 80.5 CPU minutes (79.5
-user, 1.1 system) and printed the same figures to every digit. The five benches that took the most time, read from
-the times of the files in their run folders of the run of 04411c9 (each run is one ngspice thread, so its wall time
-stands for its CPU time), were the transfer bench (9.4 minutes for the three corners), diffamp_error (8.6 minutes
-for its ten mismatch samples, two starts each), offset (8.1 minutes for ten samples), the wake bench (7.8 minutes)
-and the model bench (7.3 minutes); the planted faults took 4.2 minutes, most of it the model bench rerun for
-mdac_bit3_short. The CPU time of the same benches depends on how many runs share the machine: the run of commit
-4bd0b17, with the same benches but for the four changes in Design notes, CI over its CPU budget, again, took 113.6
-CPU minutes, and earlier releases' runs took 70.6 to 110.1 (Design notes, CI over its CPU budget). The margin to
-the 100 CPU minutes that CI may take is therefore 16 to 20 minutes in these two runs, about what the pipette
-benches are expected to need and no more. From the CPU time, 2 cores would need about 45 minutes; that was not run.
+The clean-clone CI run of commit 09c9cfe, with an empty HOME, took 1544 s (26 minutes) on 8 cores and 99.4 CPU
+minutes (98.2 minutes of user time and 1.2 of system time, printed by `.ci/run`), with signoff running six
+simulations at once (SIGNOFF_JOBS in the Makefile). For its last 9 minutes, the planted faults and the wake
+crossing, a run of make pipette with four simulations shared the machine. The margin to the 100 CPU minutes that CI
+may take is under one minute. The runs of commits fec88a8 and 3dea29b, with eight simulations at once and a 1.5 ms
+record after the compensation step, took 103.6 and 107.5 CPU minutes in 1199 and 1233 s (Design notes, CPU time of
+the pipette benches). The benches that took the most time in the run of 09c9cfe, read from the times of the files
+in their run folders (each run is one ngspice thread, so its wall time stands for its CPU time), were diffamp_error,
+the pipette bench (trim, slow-filter step at three corners and fast-filter step at typical), the model bench, the
+transfer bench and the wake bench; the planted faults rerun the model bench at three corners for mdac_bit3_short.
+From the CPU time, 2 cores would need about 50 minutes; that was not run.
