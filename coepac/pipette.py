@@ -35,9 +35,6 @@ TRIM_TAIL_US = 20
 CAPACITANCE_HZ = 1e3
 SWEEP = "dec 20 1 1meg"
 AC_COMMAND = "Vcmd vcmd_source 0 dc {vref_level} ac 1"
-DECK = "benches/compensation.sp"
-STEP_US = 200
-STOP_US = 1200
 
 
 class TrimError(RuntimeError):
@@ -196,8 +193,8 @@ def trim_main(arguments):
 
 def step(bench, trim, code, cp_code, filter_fast, name):
     """The 50 mV step into the test cell behind the pipette; membrane time constant and overshoot."""
-    text = deck.assemble(DECK, {"code": code, "cp_code": cp_code, "filter_fast": filter_fast,
-                                "tstep": f"{STEP_US}u", "tstop": f"{STOP_US}u"})
+    text = deck.assemble(compensation.DECK, {"code": code, "cp_code": cp_code, "filter_fast": filter_fast,
+                                             "tstep": f"{compensation.STEP_US}u", "tstop": f"{compensation.STOP_US}u"})
     text = text.replace("wrdata compensation.txt", f"wrdata {name}.txt")
     compensation.step_run(compensation.with_lines(text, [trim.pipette, *compensation.start_values(trim.ready, code, cp_code)]),
                           bench.folder, name)

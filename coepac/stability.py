@@ -42,7 +42,8 @@ FLAT_BREAK = {"tia": ("out", ("rst", "rst_n"), ("in",))}
 
 
 # the loop through A5 and the injection capacitor (cells/cpamp.spice, cells/cpdac.spice): 15 pF of pipette
-# behind a 1 Gohm seal, compensated at full cp_code, so that A5's lag is the largest part of what is left
+# behind a 1 Gohm seal, compensated at full cp_code. its gain peaks at the tia's own resonance with the pipette
+# and Cinj at in (Design notes, Gain margin of the pipette loop)
 PIPETTE = ["Celectrode in 0 15p", "Rseal in vref 1g"]
 PIPETTE_CP_CODE = 255
 
