@@ -35,9 +35,10 @@ damping: layout
 	-signoff sim signoff/coepac.toml damping_alpha_80 damping_alpha_85 damping_alpha_90 --corner typical,slow_cold,fast_hot -j 2 --out build/signoff/damping
 	-signoff sim signoff/coepac.toml damping_alpha_95 --corner fast_hot --out build/signoff/damping_95
 
-# the model's long records at each corner, fitted in the same run
+# the model's long records at each corner, fitted in the same run, and its agreement behind 10 pF with cp_code set
 model-records: rtl layout
 	-signoff sim signoff/coepac.toml model_records --corner typical,slow_cold,fast_hot -j 2 --out build/signoff/model_records
+	-signoff sim signoff/coepac.toml model_pipette --corner typical,slow_cold,fast_hot -j 2 --out build/signoff/model_pipette
 
 # pipette-capacitance compensation beyond CI: the trim alone, the fast filter at every corner, 15 pF, the noise with cp_code set,
 # and a cp_code one step either side of the trimmed one

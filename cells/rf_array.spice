@@ -1,9 +1,10 @@
 .subckt rf_array a b bn_a bn_b
 
 * in-side units, bodies follow clamp
-* each unit is 1/150 of 25.0 Mohm at 27 C, contacts included. the bodies of the in-side 60 %
-* follow clamp and those of the out-side 40 % the output, so that the string's own capacitance
-* neither peaks the response nor adds to Cf
+* each unit is 1/150 of 25.0 Mohm at 27 C, contacts included. the bodies of the in-side third
+* follow clamp and those of the out-side two thirds the output. their capacitance to the output
+* then damps the tia with Cinj and the 10 pF electrode at in, where 60 % on clamp peaked it by 2.7 dB at
+* fast_hot
 Xr1 a n1 bn_a rhigh w=0.5u l=51.37u
 Xr2 n1 n2 bn_a rhigh w=0.5u l=51.37u
 Xr3 n2 n3 bn_a rhigh w=0.5u l=51.37u
@@ -54,48 +55,48 @@ Xr47 n46 n47 bn_a rhigh w=0.5u l=51.37u
 Xr48 n47 n48 bn_a rhigh w=0.5u l=51.37u
 Xr49 n48 n49 bn_a rhigh w=0.5u l=51.37u
 Xr50 n49 n50 bn_a rhigh w=0.5u l=51.37u
-Xr51 n50 n51 bn_a rhigh w=0.5u l=51.37u
-Xr52 n51 n52 bn_a rhigh w=0.5u l=51.37u
-Xr53 n52 n53 bn_a rhigh w=0.5u l=51.37u
-Xr54 n53 n54 bn_a rhigh w=0.5u l=51.37u
-Xr55 n54 n55 bn_a rhigh w=0.5u l=51.37u
-Xr56 n55 n56 bn_a rhigh w=0.5u l=51.37u
-Xr57 n56 n57 bn_a rhigh w=0.5u l=51.37u
-Xr58 n57 n58 bn_a rhigh w=0.5u l=51.37u
-Xr59 n58 n59 bn_a rhigh w=0.5u l=51.37u
-Xr60 n59 n60 bn_a rhigh w=0.5u l=51.37u
-Xr61 n60 n61 bn_a rhigh w=0.5u l=51.37u
-Xr62 n61 n62 bn_a rhigh w=0.5u l=51.37u
-Xr63 n62 n63 bn_a rhigh w=0.5u l=51.37u
-Xr64 n63 n64 bn_a rhigh w=0.5u l=51.37u
-Xr65 n64 n65 bn_a rhigh w=0.5u l=51.37u
-Xr66 n65 n66 bn_a rhigh w=0.5u l=51.37u
-Xr67 n66 n67 bn_a rhigh w=0.5u l=51.37u
-Xr68 n67 n68 bn_a rhigh w=0.5u l=51.37u
-Xr69 n68 n69 bn_a rhigh w=0.5u l=51.37u
-Xr70 n69 n70 bn_a rhigh w=0.5u l=51.37u
-Xr71 n70 n71 bn_a rhigh w=0.5u l=51.37u
-Xr72 n71 n72 bn_a rhigh w=0.5u l=51.37u
-Xr73 n72 n73 bn_a rhigh w=0.5u l=51.37u
-Xr74 n73 n74 bn_a rhigh w=0.5u l=51.37u
-Xr75 n74 n75 bn_a rhigh w=0.5u l=51.37u
-Xr76 n75 n76 bn_a rhigh w=0.5u l=51.37u
-Xr77 n76 n77 bn_a rhigh w=0.5u l=51.37u
-Xr78 n77 n78 bn_a rhigh w=0.5u l=51.37u
-Xr79 n78 n79 bn_a rhigh w=0.5u l=51.37u
-Xr80 n79 n80 bn_a rhigh w=0.5u l=51.37u
-Xr81 n80 n81 bn_a rhigh w=0.5u l=51.37u
-Xr82 n81 n82 bn_a rhigh w=0.5u l=51.37u
-Xr83 n82 n83 bn_a rhigh w=0.5u l=51.37u
-Xr84 n83 n84 bn_a rhigh w=0.5u l=51.37u
-Xr85 n84 n85 bn_a rhigh w=0.5u l=51.37u
-Xr86 n85 n86 bn_a rhigh w=0.5u l=51.37u
-Xr87 n86 n87 bn_a rhigh w=0.5u l=51.37u
-Xr88 n87 n88 bn_a rhigh w=0.5u l=51.37u
-Xr89 n88 n89 bn_a rhigh w=0.5u l=51.37u
-Xr90 n89 n90 bn_a rhigh w=0.5u l=51.37u
-
 * out-side units, bodies follow the output
+Xr51 n50 n51 bn_b rhigh w=0.5u l=51.37u
+Xr52 n51 n52 bn_b rhigh w=0.5u l=51.37u
+Xr53 n52 n53 bn_b rhigh w=0.5u l=51.37u
+Xr54 n53 n54 bn_b rhigh w=0.5u l=51.37u
+Xr55 n54 n55 bn_b rhigh w=0.5u l=51.37u
+Xr56 n55 n56 bn_b rhigh w=0.5u l=51.37u
+Xr57 n56 n57 bn_b rhigh w=0.5u l=51.37u
+Xr58 n57 n58 bn_b rhigh w=0.5u l=51.37u
+Xr59 n58 n59 bn_b rhigh w=0.5u l=51.37u
+Xr60 n59 n60 bn_b rhigh w=0.5u l=51.37u
+Xr61 n60 n61 bn_b rhigh w=0.5u l=51.37u
+Xr62 n61 n62 bn_b rhigh w=0.5u l=51.37u
+Xr63 n62 n63 bn_b rhigh w=0.5u l=51.37u
+Xr64 n63 n64 bn_b rhigh w=0.5u l=51.37u
+Xr65 n64 n65 bn_b rhigh w=0.5u l=51.37u
+Xr66 n65 n66 bn_b rhigh w=0.5u l=51.37u
+Xr67 n66 n67 bn_b rhigh w=0.5u l=51.37u
+Xr68 n67 n68 bn_b rhigh w=0.5u l=51.37u
+Xr69 n68 n69 bn_b rhigh w=0.5u l=51.37u
+Xr70 n69 n70 bn_b rhigh w=0.5u l=51.37u
+Xr71 n70 n71 bn_b rhigh w=0.5u l=51.37u
+Xr72 n71 n72 bn_b rhigh w=0.5u l=51.37u
+Xr73 n72 n73 bn_b rhigh w=0.5u l=51.37u
+Xr74 n73 n74 bn_b rhigh w=0.5u l=51.37u
+Xr75 n74 n75 bn_b rhigh w=0.5u l=51.37u
+Xr76 n75 n76 bn_b rhigh w=0.5u l=51.37u
+Xr77 n76 n77 bn_b rhigh w=0.5u l=51.37u
+Xr78 n77 n78 bn_b rhigh w=0.5u l=51.37u
+Xr79 n78 n79 bn_b rhigh w=0.5u l=51.37u
+Xr80 n79 n80 bn_b rhigh w=0.5u l=51.37u
+Xr81 n80 n81 bn_b rhigh w=0.5u l=51.37u
+Xr82 n81 n82 bn_b rhigh w=0.5u l=51.37u
+Xr83 n82 n83 bn_b rhigh w=0.5u l=51.37u
+Xr84 n83 n84 bn_b rhigh w=0.5u l=51.37u
+Xr85 n84 n85 bn_b rhigh w=0.5u l=51.37u
+Xr86 n85 n86 bn_b rhigh w=0.5u l=51.37u
+Xr87 n86 n87 bn_b rhigh w=0.5u l=51.37u
+Xr88 n87 n88 bn_b rhigh w=0.5u l=51.37u
+Xr89 n88 n89 bn_b rhigh w=0.5u l=51.37u
+Xr90 n89 n90 bn_b rhigh w=0.5u l=51.37u
+
 Xr91 n90 n91 bn_b rhigh w=0.5u l=51.37u
 Xr92 n91 n92 bn_b rhigh w=0.5u l=51.37u
 Xr93 n92 n93 bn_b rhigh w=0.5u l=51.37u

@@ -6,6 +6,7 @@ import re
 import resource
 import subprocess
 import sys
+import types
 from pathlib import Path
 
 import numpy as np
@@ -74,7 +75,7 @@ def tia_pole(frequency, response):
     low = z[0].real
     if low <= 0:
         raise ValueError(f"the response starts at {low:.4g} ohm, not positive")
-    # with 10 pF at in the response is second order (A1's loop, peaking at fast_hot), and no single pole
+    # with 10 pF at in the response is second order (A1's loop), and no single pole
     # matches both its phase and its magnitude; the pole keeps the bandwidth, as the damping limit reads tau_z.
     # the -3 dB point is found on log scales, so a coarse log sweep still places it closely
     try:
@@ -520,6 +521,31 @@ def agreement(bench, root, clock, corner):
     }
 
 
+def pipette_agreement(bench, root, clock, corner):
+    """The model against the transistors on the test cell behind 10 pF, both at the model's cp_code."""
+    card, figures, ready, _ = fit(bench, root, clock)
+    folder = bench.folder
+    cp_code = min(pipette.CP_CODES - 1, round(figures["capacitance_pf"] * 1e-12 / card["cp_step"]))
+    with clock.part("model"):
+        compile_model(root, folder)
+        write_card(folder, corner, card)
+        model = model_step(folder, figures["code"], "model_pipette", cp_code, [f"Cpipette in 0 {ELECTRODE_F:g}"])
+    with clock.part("transistor_step"):
+        cell = types.SimpleNamespace(pipette=f"Cpipette in 0 {ELECTRODE_F:g}", ready=ready)
+        transistors = pipette.step(bench, cell, figures["code"], cp_code, 0, "pipette_step")
+
+    tau, measured = model["tau_membrane_us"], transistors["tau_membrane_us"]
+    return {
+        "cp_code": cp_code,
+        "tau_membrane_us": tau,
+        "overshoot_pct": model["overshoot_pct"],
+        "transistor_tau_us": measured,
+        "transistor_overshoot_pct": transistors["overshoot_pct"],
+        "tau_error_pct": 100 * abs(tau - measured) / measured,
+        **figures,
+    }
+
+
 def records(bench, root, clock, corner):
     card, figures, _, (noise_f, loaded) = fit(bench, root, clock)
     folder = bench.folder
@@ -581,15 +607,17 @@ def records(bench, root, clock, corner):
 
 def main(arguments):
     parser = argparse.ArgumentParser(prog="python3 -m coepac.model")
-    parser.add_argument("mode", nargs="?", choices=["agreement", "records"], default="agreement",
-                        help="agreement: the model against the transistors' compensation step; records: the model's tables")
+    parser.add_argument("mode", nargs="?", choices=["agreement", "pipette", "records"], default="agreement",
+                        help="agreement: the model against the transistors' compensation step; pipette: the same behind "
+                             "10 pF with cp_code set; records: the model's tables")
     options = parser.parse_args(arguments)
     header, netlist, folder = (path.resolve() for path in deck.environment_paths())
     corner = os.environ.get("SIGNOFF_CORNER", "unknown corner")
     root = Path.cwd()
     bench = ready_deck.Bench("model", root, header, netlist, folder, corner)
     clock = Clock()
-    figures = (agreement if options.mode == "agreement" else records)(bench, root, clock, corner)
+    mode = {"agreement": agreement, "pipette": pipette_agreement, "records": records}[options.mode]
+    figures = mode(bench, root, clock, corner)
     figures |= clock.figures()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -598,6 +626,6 @@ def main(arguments):
 if __name__ == "__main__":
     try:
         main(sys.argv[1:])
-    except (deck.SimulationError, ready_deck.BenchError, ValueError, OSError) as error:
+    except (deck.SimulationError, ready_deck.BenchError, pipette.TrimError, ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

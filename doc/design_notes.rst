@@ -899,7 +899,48 @@ shows there as a nonlinearity of 0.23 % FS at typical and 0.32 % at slow_cold ag
 the channel without Cinj read 0.044 and 0.088 % (linearity bench, extracted core, CI runs of commits fec88a8 and
 14991e3), and the wake-up, which waits for imon to stay within 1 %, grew by about 17 us at typical. The noise,
 bandwidth and wake rows hold. A faster A1 would damp it (Q falls as the square root of A1's gain-bandwidth), at
-the cost of the reset loop's margin; it is not done, and signoff/pending lists the peaking.
+the cost of the reset loop's margin and of current that the channel no longer has.
+
+The string's own capacitance damps it instead. Each rhigh unit's body is the n-well under it, and a body on the
+output adds a little feedback capacitance along the string, so the share of units whose well follows the output sets
+tau_z and with it the loop's damping. The share had been chosen for a flat response with the 10 pF electrode alone.
+With the bodies of the first N units on clamp and the rest on the output (bandwidth bench, schematic, typical /
+slow_cold / fast_hot where run, tree of commit b3f4d54):
+
+.. list-table::
+   :header-rows: 1
+
+   * - units on clamp
+     - bandwidth
+     - peaking
+   * - 90 (the channel before)
+     - 41.3 / 29.5 / 61.2 kHz
+     - 1.25 / 0.52 / 2.53 dB
+   * - 75
+     - - / 27.2 / 59.4 kHz
+     - - / 0.01 / 1.27 dB
+   * - 60
+     - 34.7 / 23.2 / 55.2 kHz
+     - 0 / 0 / 0.23 dB
+   * - 50 (kept)
+     - 30.3 / 20.0 / 50.4 kHz
+     - 0 / 0 / 0 dB
+   * - 45
+     - 27.9 / 18.4 / 47.3 kHz
+     - 0 / 0 / 0 dB
+   * - 0
+     - - / 9.8 / 22.5 kHz
+     - - / 0 / 0 dB
+
+The wake bench on the schematic at slow_cold took 75.7 us with 90 units on clamp, 49.3 us with 60, 59.8 us with
+50 and 64.8 us with 45, because the ringing had held imon outside its 1 % band and a longer tau_z then lengthens the
+settling again. Fifty units on clamp and a hundred on the output is the first split without peaking at any corner.
+layout/tia.py draws it as a row of 50 units over the clamp well and a row of 100 back over the output well, and the
+body counts of the extraction follow (rows rf_bodies_clamp and rf_bodies_out). On the extracted core the bandwidth
+is 30.1, 19.8 and 50.2 kHz with no peaking at any corner, the worst phase margin 57.1, 60.4 and 53.4 degrees, and
+the noise 4.79, 4.63 and 5.30 pA as before (bandwidth, stability and noise benches, typical / slow_cold / fast_hot,
+tree of the change). The project row bandwidth_peaking holds the peaking to 0.5 dB. The pipette loop's gain margin
+moves only to -0.64, -0.48 and -3.65 dB (Gain margin of the pipette loop).
 
 CPU time of the pipette benches
 -------------------------------

@@ -37,7 +37,8 @@ First review
      - The rhigh units carry about 0.8 pF along Rf. With every body on clamp the TIA peaks, with every body on
        tia_out slow_cold falls under 10 kHz.
      - high
-     - Bodies of the in-side 60 % of the units on clamp, of the out-side 40 % on tia_out.
+     - Bodies of the in-side 60 % of the units on clamp, of the out-side 40 % on tia_out. Once Cinj joined
+       `in`, a third on clamp and two thirds on tia_out (Design notes, Ringing of the tia with Cinj at in).
      - bandwidth at every corner prints peaking_db; stability prints A1's margin with 10 pF and the compensation
        loop's peak gain
    * - R4
@@ -151,12 +152,12 @@ Review of the first landing
        Sparse (the noise analysis alone stays on Sparse, which KLU cannot serve).
      - the clean-clone CI time in the README, Run time
    * - 3
-     - The split of Rf's bodies (in-side 60 % on clamp, out-side 40 % on tia_out) is real only if the layout
+     - The split of Rf's bodies (in-side units on clamp, out-side ones on tia_out) is real only if the layout
        draws two wells, and LVS does not compare resistor bodies.
      - high
-     - layout/tia.py draws an n-well under the 90 in-side units tied to clamp and one under the 60 out-side
-       units tied to the output. The bench bodies counts the body nets of the extraction.
-     - rows rf_bodies_clamp, rf_bodies_out and rf_bodies_other in signoff/tia.toml (90, 60 and 0); the planted
+     - layout/tia.py draws an n-well under the 50 in-side units tied to clamp and one under the 100 out-side
+       units tied to the output (90 and 60 before Cinj). The bench bodies counts the body nets of the extraction.
+     - rows rf_bodies_clamp, rf_bodies_out and rf_bodies_other in signoff/tia.toml (50, 100 and 0); the planted
        fault out_well_on_clamp must fail rf_bodies_out
    * - 4
      - The noise, bandwidth, linearity and offset benches reach their operating point through a transient, so

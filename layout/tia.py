@@ -229,24 +229,24 @@ def capacitor(x, y, side, top_net, bottom_net):
 
 
 def feedback_string(x0, y0):
-    """150 rhigh units, 90 over the clamp well from the left, then 60 back over the output well."""
+    """150 rhigh units, 50 over the clamp well to the right end, then 100 back over the output well."""
     unit = device("rhigh", w="0.5u", l="51.37u", b=0)
     pitch = 1.4
     pads = sorted(boxes(unit, M1), key=lambda b: b[1])
     bottom, upper = pads[0], pads[-1]
     y_second = y0 + 56.5
-    places = [(x0 + k * pitch, y0) for k in range(90)] + [(x0 + (89 - k) * pitch, y_second) for k in range(60)]
+    places = [(x0 + (50 + k) * pitch, y0) for k in range(50)] + [(x0 + (99 - k) * pitch, y_second) for k in range(100)]
     for x, y in places:
         top.add(gdstk.Reference(unit, (x, y)))
     for index in range(149):
-        if index == 89:
+        if index == 49:
             continue
         pad = upper if index % 2 == 0 else bottom
         (xa, ya), (xb, _) = places[index], places[index + 1]
         rect(M1, min(xa, xb) + pad[0], ya + pad[1], max(xa, xb) + pad[2], ya + pad[3])
 
-    # unit 90 to unit 91 around the right end
-    (xa, ya), (xb, yb) = places[89], places[90]
+    # unit 50 to unit 51 around the right end
+    (xa, ya), (xb, yb) = places[49], places[50]
     link_x = xa + 2.2
     rect(M1, xa + bottom[0], ya + bottom[1], link_x + 0.155, ya + bottom[3])
     rect(M1, xb + bottom[0], yb + bottom[1], link_x + 0.155, yb + bottom[3])
@@ -262,7 +262,7 @@ def feedback_string(x0, y0):
         to_track(net, x - 0.6, centre, 2)
 
     # the well under a unit is its body, so the in-side well is tied to clamp and the out-side one to out
-    for first, last, y, net in ((0, 89, y0, "clamp"), (149, 90, y_second, "out")):
+    for first, last, y, net in ((0, 49, y0, "clamp"), (149, 50, y_second, "out")):
         tap_x = places[first][0] - 2.6
         tap_y = y + 20.0
         rect(ACTIV, tap_x, tap_y, tap_x + 1.0, tap_y + 1.0)
