@@ -845,11 +845,18 @@ attempts so far (stability bench, extracted core, copies of the channel):
      -
      -
      - -2.54 dB
+   * - Cinj 8.4 pF, 0.5 us lag, 50 of Rf's 150 wells on clamp in place of 90 (the channel; Ringing of the tia
+       with Cinj at in)
+     - -0.64 dB
+     - -0.48 dB
+     - -3.65 dB
 
 A lag long enough for 6 dB (some tens of us) would take alpha_max below the 0.7 that the specification's test
 uses, and a damper on the tia needs a larger Cf or a faster A1, both fixed by the specification or by the reset
-loop. The channel keeps a 0.5 us lag (Design notes, A lag across the summer's feedback), and the row stays open
-in signoff/pending with its figures. The same
+loop. The share of Rf's wells on the output, which took the peaking of the tia's own response away, moves this
+margin by only +0.4 dB at fast_hot and -0.4 and -0.3 dB at typical and slow_cold (stability bench, extracted core,
+tree of the change). The channel keeps a 0.5 us lag (Design notes, A lag across the
+summer's feedback), and the row stays open in signoff/pending with its figures. The same
 resonance is seen by the specification's test cell with 10 pF behind it: the compensated membrane settles without
 overshoot at every corner (compensation_pipette bench), so the margin row is stricter than the step.
 
