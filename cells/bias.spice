@@ -56,7 +56,7 @@ Xsoft_cap nbo vss cap_cmim w=27.5u l=27.5u
 XMPD det pb vdda vdda sg13_hv_pmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * a sixteenth of the core current, so det rises only when the core runs
 XMND det nb vss vss sg13_hv_nmos w=0.5u l=8u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* 1.5 pF sets the bias_ok delay after the core starts
+* 1.5 pF holds the start-up kick on until the core runs
 XCD det vss cap_cmim w=31.6u l=31.6u
 
 * start-up leg
@@ -72,11 +72,38 @@ XMSD st det vss vss sg13_hv_nmos w=1u l=0.6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=
 * pulls pb down while det is low, a kick of about 60 uA for 0.1 us
 XMST pb st vss vss sg13_hv_nmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
+* line copy and supply detector
+* the lines' current climbs with vdda and on a rising supply comes within 2 % of its final value only near
+* 2.34 V, where det had long passed its threshold (Design notes, bias_ok ahead of the bias lines). sup rises
+* once vdda clears two long pmos diodes carrying a copy of a line, 2.43 to 2.48 V at the three corners
+* a quarter of an output unit on nbo, so the copy follows the soft start
+XMV3 sp2 nbo vss vss sg13_hv_nmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* long diode, about 1.2 V of |vgs| at every corner
+XMV1 sp1 sp1 vdda vdda sg13_hv_pmos w=0.5u l=20u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* same as XMV1, in its own well
+XMV2 sp2 sp2 sp1 sp1 sg13_hv_pmos w=0.5u l=20u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* copies the diodes' current into sup
+XMV4 sup sp1 vdda vdda sg13_hv_pmos w=0.5u l=20u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* a sixteenth of the core current, so sup rises once the diodes carry about half their share
+XMV5 sup nb vss vss sg13_hv_nmos w=0.5u l=8u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* holds sup high while bias_ok is high, so a supply dip drops bias_ok no sooner than before, rated length
+XMV6 sup okn vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* bias_ok timer
+* the same copy charges okt, so okt lags the lines rather than the core, whose current overshoots at the start
+XMVT okt sp1 vdda vdda sg13_hv_pmos w=0.5u l=20u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* 0.15 pF puts bias_ok 0.4 to 1.2 us after the lines settle, and within 5 us of bias_en
+XCT okt vss cap_cmim w=10u l=10u
+
 * bias_ok buffer
-* high threshold on det: strong pmos, weak nmos
-XMK1 okn det vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* weak nmos over two diodes, so det must also clear about three thresholds
-XMK2 okn det okd1 vss sg13_hv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* high threshold on okt: strong pmos, weak nmos
+XMK1 okn okt vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* weak nmos over two diodes, so okt must also clear about three thresholds
+XMK2 okn okt okd0 vss sg13_hv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* in series with XMK2, open until sup is high, rated length
+XMK8 okd0 sup okd1 vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* holds okn up while sup is low, rated length
+XMK9 okn sup vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * threshold diode
 XMK5 okd1 okd1 okd2 vss sg13_hv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * threshold diode
@@ -97,6 +124,10 @@ XMQ2 nb bias_en_n vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1
 XMQ9 nbo bias_en_n vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * det to vss, rated length
 XMQ3 det bias_en_n vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* sup to vss, rated length
+XMQ12 sup bias_en_n vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* okt to vss, rated length
+XMQ13 okt bias_en_n vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * ib1 to vdda, long, so the amplifiers' output sources fade over about a microsecond at a supply fault
 XMQ4 ib1 bias_en vdda vdda sg13_hv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * same as XMQ4
@@ -118,6 +149,8 @@ Xcw_nbo nbo vss cparasitic c=5f
 Xcw_pb pb vss cparasitic c=3f
 Xcw_nr nr vss cparasitic c=2f
 Xcw_det det vss cparasitic c=2f
+Xcw_sup sup vss cparasitic c=2f
+Xcw_okt okt vss cparasitic c=2f
 Xcw_st st vss cparasitic c=2f
 Xcw_ok bias_ok vss cparasitic c=10f
 Xcw_ib1 ib1 vss cparasitic c=20f
