@@ -919,3 +919,54 @@ step's record ends 1 ms after the step in place of 1.5 ms, in the compensation a
 pipette step. The tests run signoff with six simulations at once in place of eight (SIGNOFF_JOBS in the Makefile),
 because the same runs took more CPU time with more of them sharing the machine in the earlier runs (Design notes,
 CI over its CPU budget, again).
+
+bias_ok ahead of the bias lines
+-------------------------------
+bias_ok rose before every bias line was within 2 % of its final current. With vdda ramped from zero it rose
+2.97 us early at fast_hot and 0.50 us early at typical with 3.6 V, and after a step of the enable it led the
+slowest line by only 0.07 us at slow_cold and 0.10 us at typical with 3.0 V (startup bench on the bias cell's
+schematic, tree of commit b3f4d54). The sequencer's 16-cycle minimum after bias_en kept this out of the wake-up.
+
+There were two causes. On a rising supply the lines' current climbs with vdda, because the core's current does,
+and came within 2 % of its value at 3.6 V only once vdda passed about 2.34 V, at each of the three corners. det
+follows vdda there and cleared the buffer's threshold at about 1.75 V at fast_hot, with the lines 4.2 % low.
+After a step, det is charged from a copy of the core's current, which overshoots at once, while the lines follow
+the core through the soft start and its slow final approach, so det's delay did not follow the lines.
+
+A quarter of an output unit on nbo (XMV3) now draws a copy of a line through two long pmos diodes in series. A
+mirror of the upper diode against a sixteenth of the core current gives sup, which rises once vdda clears both
+diodes: at 2.48, 2.43 and 2.44 V at fast_hot, typical and slow_cold (DC sweep of the cell with sup's latch
+opened). A second mirror of the same diode charges 0.15 pF at okt, which takes det's place at the bias_ok buffer,
+and sup gates the buffer's pull-down and pull-up. While bias_ok is high a pmos holds sup high, so a supply dip
+drops bias_ok no sooner than before. det now only ends the start-up kick. With bias_en high the cell draws
+0.34 uA more at typical and 3.6 V (operating point of the cell with the bench's loads), and in power-down sup
+and okt are pulled to vss, so nothing is added there beyond leakage.
+
+The startup bench on the bias cell's schematic (commit c8e2864) then gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - bias_start_us
+     - bias_ok_margin_us
+     - bias_ok after the enable step
+   * - fast_hot, 3.0 / 3.3 / 3.6 V
+     - 3.13 / 2.86 / 2.89
+     - 0.75 / 0.79 / 0.93
+     - 2.30 / 2.26 / 2.35 us
+   * - typical, 3.0 / 3.3 / 3.6 V
+     - 3.26 / 2.93 / 2.91
+     - 0.43 / 0.51 / 0.65
+     - 3.27 / 3.34 / 3.48 us
+   * - slow_cold, 3.0 / 3.3 / 3.6 V
+     - 3.77 / 3.80 / 3.82
+     - 0.78 / 0.67 / 0.79
+     - 4.73 / 4.65 / 4.78 us
+
+The four crossings of records/crossings.toml gave margins of 0.75 to 1.17 us and a power-down current of at most
+0.11 nA, and bias_ok fell within 3 ns of the enable at every corner. With vdda ramped, bias_ok now rises 4.8 to
+9.7 us after the enable crosses half of vdda, up from 7.5 us at slow_cold with 3.0 V, because okt starts only
+once vdda clears the diodes. It still rises before the ramp ends. The project row bias_ok_after_lines holds the
+margin at zero or more. The wake bench at slow_cold read a wake-up of 75.4 us and an electrode kick of 14.4 mV
+(extracted core).
