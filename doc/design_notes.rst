@@ -929,7 +929,7 @@ schematic, tree of commit b3f4d54). The sequencer's 16-cycle minimum after bias_
 
 There were two causes. On a rising supply the lines' current climbs with vdda, because the core's current does,
 and came within 2 % of its value at 3.6 V only once vdda passed about 2.34 V, at each of the three corners. det
-follows vdda there and cleared the buffer's threshold at about 1.75 V at fast_hot, with the lines 4.2 % low.
+follows vdda there and cleared the buffer's threshold at about 1.8 V at fast_hot, with the lines 4.2 % low.
 After a step, det is charged from a copy of the core's current, which overshoots at once, while the lines follow
 the core through the soft start and its slow final approach, so det's delay did not follow the lines.
 
