@@ -1017,4 +1017,4 @@ The four crossings of records/crossings.toml gave margins of 0.75 to 1.17 us and
 9.7 us after the enable crosses half of vdda, up from 7.5 us at slow_cold with 3.0 V, because okt starts only
 once vdda clears the diodes. It still rises before the ramp ends. The project row bias_ok_after_lines holds the
 margin at zero or more. The wake bench at slow_cold read a wake-up of 75.4 us and an electrode kick of 14.4 mV
-(extracted core).
+(extracted core, commit c8e2864, with 90 of Rf's wells on clamp), against 74.5 us and 14.5 mV before.
