@@ -614,7 +614,7 @@ Area
      - area
      - source
    * - tia core (A1, Rf string, Cf, Cinj, reset switch)
-     - 55,809 um2 (153.1 um by 364.4 um)
+     - 59,111 um2 (162.2 um by 364.4 um)
      - drawn, layout/tia.py, signoff/tia.toml
    * - sequencer
      - 16,841 um2 of core, 487 cells
