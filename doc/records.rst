@@ -779,3 +779,34 @@ is below 1e-13 % of full scale on imon and 1.4e-6 % on the electrode at every co
 from the summer's limiter, which clamp does not reach in that range. The transistors' nonlinearity comes from the
 linearity bench (0.044, 0.087 and 0.017 % of full scale in the CI run of commit 51c5f13), which the model
 cannot show.
+
+The bench model_pipette (also run by make model-records) fits the model in the same way and then repeats the
+pipette case on both: the test cell behind 10 pF at `in`, the code for 70 % and the cp_code that the model's own
+injection step gives for the capacitance measured at `in`, the model against the transistors' step at the same two
+codes. Run on the tree of commit 41b9b9c (make model-records, 22 December 2026):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code, cp_code
+     - model
+     - transistors
+     - difference
+   * - typical
+     - 143, 153
+     - 326.06 us
+     - 326.89 us
+     - 0.25 %
+   * - slow_cold
+     - 108, 140
+     - 335.90 us
+     - 337.79 us
+     - 0.56 %
+   * - fast_hot
+     - 211, 172
+     - 315.95 us
+     - 316.16 us
+     - 0.07 %
+
+Neither shows an overshoot. The specification's 10 % for the model's agreement holds on the pipette case too.
