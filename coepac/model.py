@@ -168,6 +168,16 @@ def dac_gain(codes, gains):
     return float(np.sum(share * gains) / np.sum(share * share))
 
 
+def dac_fit_error(codes, gains, gain):
+    """Largest departure, in %, of the gains K at the codes from the one line K = gain code/512."""
+    codes, gains = np.asarray(codes, dtype=float), np.asarray(gains, dtype=float)
+    if codes.shape != gains.shape or codes.ndim != 1 or codes.size < 1:
+        raise ValueError("codes and gains must be equal 1-D arrays")
+    if not np.all(np.isfinite(gains)) or np.any(codes <= 0) or not gain > 0:
+        raise ValueError("every code and the fitted gain must be positive, and every gain finite")
+    return float(100 * np.max(np.abs(gains / (gain * codes / 512) - 1)))
+
+
 def wake_delay(text):
     """Mean time from pd falling to the reset switch opening, from the sequencer's counts."""
     counts = {name: int(value) for name, value in re.findall(r"localparam\s+int\s+(\w+)\s*=\s*(\d+)\s*;", text)}
@@ -472,6 +482,7 @@ def fit(bench, root, clock):
         "tau_z_us": tau_z * 1e6,
         "f3db_khz": f3db / 1e3,
         "dac_gain": gain,
+        "dac_fit_error_pct": dac_fit_error(codes, gains, gain),
         **{f"dac_gain_{probe}": value / (probe / 512) for probe, value in zip(codes, gains)},
         "tau_cmd_us": tau_cmd * 1e6,
         "tau_cmd_fast_us": tau_cmd_fast * 1e6,

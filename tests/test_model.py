@@ -208,6 +208,32 @@ def test_dac_gain_rejects_missing_gains():
         model.dac_gain([64, 143, 256], [0.125, 0.279])
 
 
+def test_dac_fit_error_of_one_code_off_the_line():
+    codes = np.array([64, 143, 256])
+    gains = 0.998 * codes / 512
+    assert model.dac_fit_error(codes, gains, 0.998) == pytest.approx(0, abs=1e-9)
+    gains[1] *= 1.02
+    assert model.dac_fit_error(codes, gains, 0.998) == pytest.approx(2.0, rel=1e-9)
+    assert model.dac_fit_error(codes, 2 * 0.998 * codes / 512, 0.998) == pytest.approx(100, rel=1e-9)
+
+
+def test_dac_fit_error_takes_the_larger_departure_in_either_order():
+    codes = np.array([64, 256])
+    low_first = np.array([0.97, 1.01]) * codes / 512
+    high_first = np.array([1.01, 0.97]) * codes / 512
+    assert model.dac_fit_error(codes, low_first, 1.0) == pytest.approx(3.0, rel=1e-9)
+    assert model.dac_fit_error(codes, high_first, 1.0) == pytest.approx(3.0, rel=1e-9)
+
+
+def test_dac_fit_error_rejects_garbled_input():
+    with pytest.raises(ValueError, match="equal"):
+        model.dac_fit_error([64, 143, 256], [0.125, 0.279], 1.0)
+    with pytest.raises(ValueError, match="finite"):
+        model.dac_fit_error([64, 143], [0.125, float("nan")], 1.0)
+    with pytest.raises(ValueError, match="positive"):
+        model.dac_fit_error([64, 143], [0.125, 0.279], 0.0)
+
+
 def test_code_for_70_percent():
     assert model.code_for(25.0e6) == 143
     assert model.code_for(33.2256e6) == 108
