@@ -268,11 +268,13 @@ vcmd, inside the detector's window, and ends within 0.5 mV of it, so the channel
 Damping limit (make damping)
 ----------------------------
 The compensation bench is run at every corner with the code for alpha 0.80, 0.85 and 0.90 of the 10 Mohm access
-resistance, and with 0.95 at fast_hot, where 0.90 is still overdamped. The specification's damping limit is
-alpha_max = 1 - 2 sqrt(tau_z/tau_a), with tau_a = 10 Mohm x 100 pF = 1 ms and tau_z = 1/(2 pi f3db) from the
-bandwidth bench at the same corner (CI run of commit 51c5f13). The measured limit lies between the last alpha with 0 % overshoot and the first
-with an overshoot above 0 %. Both benches simulate the tia core from its extracted layout (capacitance only) and
-every other block from its schematic. Run on the tree of commit 721f50e (make damping, 21 December 2026).
+resistance, and with 0.95 at fast_hot. The specification's damping limit is alpha_max = 1 - 2 sqrt(tau_z/tau_a),
+with tau_a = 10 Mohm x 100 pF = 1 ms and tau_z = 1/(2 pi f3db) from the bandwidth bench at the same corner and on
+the same tree. The measured limit lies between the last alpha with 0 % overshoot and the first with an overshoot
+above 0 %. Both benches simulate the tia core from its extracted layout (capacitance only) and every other block
+from its schematic. Run on the tree of commit 41b9b9c, with a third of Rf's wells on clamp (make damping, 22
+December 2026); the bandwidth figures are from the bench runs of the same cells in Design notes, Ringing of the tia
+with Cinj at in.
 
 .. list-table::
    :header-rows: 1
@@ -285,53 +287,53 @@ every other block from its schematic. Run on the tree of commit 721f50e (make da
    * - typical
      - 0.801
      - 164
-     - 224 us
+     - 230 us
      - 0 %
    * - typical
      - 0.850
      - 174
-     - 180 us
-     - 0 %
+     - 192 us
+     - 0.13 %
    * - typical
      - 0.899
      - 184
-     - 145 us
-     - 2.46 %
+     - 162 us
+     - 8.77 %
    * - slow_cold
      - 0.798
      - 123
-     - 241 us
+     - 251 us
      - 0 %
    * - slow_cold
      - 0.850
      - 131
-     - 199 us
-     - 0.008 %
+     - 216 us
+     - 2.79 %
    * - slow_cold
      - 0.902
      - 139
-     - 167 us
-     - 8.61 %
+     - 188 us
+     - 15.7 %
    * - fast_hot
      - 0.799
      - 241
-     - 216 us
+     - 218 us
      - 0 %
    * - fast_hot
      - 0.849
      - 256
-     - 167 us
+     - 172 us
      - 0 %
    * - fast_hot
      - 0.899
      - 271
-     - 124 us
-     - 0 %
+     - 137 us
+     - 2.47 %
    * - fast_hot
      - 0.949
      - 286
-     - 97 us
-     - 14.0 %
+     - 153 us
+     - 16.2 %
 
 .. list-table::
    :header-rows: 1
@@ -342,25 +344,26 @@ every other block from its schematic. Run on the tree of commit 721f50e (make da
      - alpha_max by the formula
      - alpha_max measured
    * - typical
-     - 44.7 kHz
-     - 3.56 us
-     - 0.881
-     - 0.850 to 0.899
-   * - slow_cold
-     - 30.3 kHz
-     - 5.26 us
+     - 30.1 kHz
+     - 5.29 us
      - 0.855
+     - 0.801 to 0.850
+   * - slow_cold
+     - 19.8 kHz
+     - 8.04 us
+     - 0.821
      - 0.798 to 0.850
    * - fast_hot
-     - 69.3 kHz
-     - 2.30 us
-     - 0.904
-     - 0.899 to 0.949
+     - 50.2 kHz
+     - 3.17 us
+     - 0.887
+     - 0.849 to 0.899
 
-At typical and at fast_hot the formula falls inside the measured interval. At slow_cold the overshoot at 0.850 is
-only 0.008 % (the membrane passes its final value by 45 uV), so the response there is close to critical damping,
-and the formula's 0.855 lies just above the interval. The bandwidth bench shows 1.30 dB of peaking at fast_hot, so
-the transimpedance there is not the single pole that the formula assumes.
+At slow_cold and at fast_hot the formula falls inside the measured interval. At typical the overshoot at 0.850
+is 0.13 %, so the response there is close to critical damping, and the formula's 0.855 lies just above the
+interval. The transimpedance shows no peaking at any corner with these cells, so it is closer to the single pole
+that the formula assumes than in the previous release, whose record (tree of commit 721f50e, 90 of Rf's wells on
+clamp, no Cinj) put alpha_max between 0.850 and 0.899 at typical and between 0.899 and 0.949 at fast_hot.
 
 Crossings (make crossings)
 --------------------------
