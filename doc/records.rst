@@ -4,10 +4,9 @@ Recorded runs
 These runs sit outside CI because no row of the specification reads them. They are run by make targets, and their
 results are kept here, failures too. Every channel figure comes from the tia core's extracted layout (capacitance
 only) with the other blocks as schematics. The gm/ID tables and the pair's gm/ID come from the kit's models and the
-schematic of A1. The supply events, the overload runs and the crossings were run on this release's cells (tree of
-commit f1da90d), and each section names its tree. The damping limit and the model records come from the cells of
-the previous release, before the command filter's delayed hold, the clamp switch, the wide tia_out switch and the
-overload hold, and were not repeated; neither were the gm/ID tables.
+schematic of A1. Each section names its tree. The damping limit, the model records and make pipette were run on
+this release's cells, with a third of Rf's wells on clamp; the supply events, the overload runs, the crossings and
+the gm/ID tables come from earlier trees, as their sections say.
 
 Supply events (make supply-events)
 ----------------------------------
@@ -702,8 +701,8 @@ Model records (make model-records)
 ----------------------------------
 The bench model_records fits the Verilog-A model at each corner from the same block simulations as the model
 bench (the channel with the tia core's extracted layout, capacitance only, and the other blocks as schematics),
-then sweeps the model alone. The run was made on the tree of commit 721f50e (make model-records, 21 December
-2026), with the detectors in the channel; its alpha table matched the previous release's to the digits shown.
+then sweeps the model alone. Run on the tree of commit 41b9b9c, with a third of Rf's wells on clamp (make
+model-records, 22 December 2026).
 
 The compensated membrane against alpha, test cell of 10 Mohm and 100 pF, 50 mV step. The formula's alpha_max =
 1 - 2 sqrt(tau_z/tau_a) uses the model's tau_z (the pole with the transistors' -3 dB point) and tau_a = 1 ms:
@@ -718,28 +717,27 @@ The compensated membrane against alpha, test cell of 10 Mohm and 100 pF, 50 mV s
      - first alpha with overshoot (tau, overshoot)
      - transistors (make damping)
    * - typical
-     - 3.563 us
-     - 0.881
-     - 0.884 (148.1 us)
-     - 0.903 (133.8 us, 0.67 %)
-     - between 0.85 and 0.90
-   * - slow_cold
-     - 5.258 us
+     - 5.289 us
      - 0.855
-     - 0.857 (187.0 us)
-     - 0.876 (172.2 us, 0.17 %)
+     - 0.859 (175.1 us)
+     - 0.879 (160.7 us, 0.33 %)
+     - between 0.80 and 0.85
+   * - slow_cold
+     - 8.042 us
+     - 0.821
+     - 0.831 (217.5 us)
+     - 0.850 (203.1 us, 0.23 %)
      - between 0.80 and 0.85
    * - fast_hot
-     - 2.294 us
-     - 0.904
-     - 0.905 (116.1 us)
-     - 0.925 (101.8 us, 1.27 %)
-     - between 0.90 and 0.95
+     - 3.173 us
+     - 0.887
+     - 0.889 (134.3 us)
+     - 0.902 (124.4 us, 0.12 %)
+     - between 0.85 and 0.90
 
-At 70 % the model gives 324.4, 332.4 and 314.5 us against the transistors' 324.6, 332.8 and 314.6 us. The
-model's limit sits within 0.02 of the formula at every corner. The transistors reach it at or below the
-formula, and at slow_cold below it, which the model's single pole does not follow; the runs here do not show
-which of the channel's further poles moves it.
+The model's limit sits within 0.03 of the formula at every corner. The transistors reach it at or below the
+formula, which the model's single pole does not follow; the runs here do not show which of the channel's further
+poles moves it. The full tables of each corner are in model_alpha.txt of its run folder.
 
 Input-referred noise density with 10 pF at in, in fA/rtHz, model beside the transistors' .noise run:
 
@@ -753,35 +751,35 @@ Input-referred noise density with 10 pF at in, in fA/rtHz, model beside the tran
    * - 1 Hz
      - 100.3 / 105.3
      - 74.3 / 77.7
-     - 153.7 / 162.6
+     - 153.9 / 162.6
    * - 10 Hz
      - 40.0 / 39.0
      - 30.9 / 30.2
      - 58.0 / 56.5
    * - 100 Hz
-     - 27.5 / 27.6
+     - 27.6 / 27.6
      - 22.5 / 22.6
      - 36.7 / 36.7
    * - 1 kHz
-     - 27.6 / 27.6
-     - 23.4 / 23.3
-     - 35.3 / 35.5
+     - 28.2 / 28.2
+     - 24.1 / 24.0
+     - 35.9 / 36.1
    * - 10 kHz
-     - 59.7 / 59.4
-     - 57.2 / 56.7
-     - 64.5 / 64.6
+     - 71.2 / 71.0
+     - 71.3 / 70.9
+     - 74.3 / 74.6
    * - 100 kHz
-     - 471 / 461
-     - 468 / 472
-     - 476 / 458
+     - 597 / 639
+     - 619 / 700
+     - 573 / 619
 
+From 10 Hz to 10 kHz the model gives 4.79, 4.64 and 5.30 pA rms against the transistors' 4.79, 4.63 and 5.30 pA.
 The full spectra, 1 Hz to 100 kHz, are in model_noise_spectrum.txt of each corner's run folder.
 
 The nonlinearity over +-20 nA in 0.1 nA steps, at code 0 and at the code for 70 % with vcmd at vref + 0.2 V,
 is below 1e-13 % of full scale on imon and 1.4e-6 % on the electrode at every corner: the model is linear apart
 from the summer's limiter, which clamp does not reach in that range. The transistors' nonlinearity comes from the
-linearity bench (0.044, 0.087 and 0.017 % of full scale in the CI run of commit 51c5f13), which the model
-cannot show.
+linearity bench, which the model cannot show.
 
 The bench model_pipette (also run by make model-records) fits the model in the same way and then repeats the
 pipette case on both: the test cell behind 10 pF at `in`, the code for 70 % and the cp_code that the model's own
