@@ -25,9 +25,11 @@ typical: rtl layout
 # recorded runs of the review findings R6 and R7; failures are recorded too
 supply-events: rtl layout
 	-signoff sim signoff/coepac.toml supply_events vdda_late --corner typical,slow_cold -j 2 --out build/signoff/supply_events
+	-signoff sim signoff/coepac.toml supply_events_pipette --corner typical,slow_cold -j 2 --out build/signoff/supply_events_pipette
 
 overload: rtl layout
 	-signoff sim signoff/coepac.toml overload_recovery overload --corner fast_hot,typical,slow_cold -j 2 --out build/signoff/overload
+	-signoff sim signoff/coepac.toml overload_pipette --corner fast_hot,typical,slow_cold -j 2 --out build/signoff/overload_pipette
 	-signoff sim signoff/coepac.toml overload_code_511 overload_alpha_95 --corner typical,slow_cold,fast_hot -j 2 --out build/signoff/overload_open
 
 # the damping limit at each corner: overshoot appears once alpha passes alpha_max
