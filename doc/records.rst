@@ -91,6 +91,104 @@ drew about 26 nA when the code applied at ready, imon stood 0.89 V below vref, b
 the hold removed the code at 312 us, after which the sequencer raised the flag and dropped ready. On the previous
 release's cells, without the imon window, ready fell only in the dip.
 
+Supply events with the pipette compensation (make supply-events)
+----------------------------------------------------------------
+The bench supply_events_pipette repeats supply_events with a 10 pF pipette capacitance from in to ground beside
+the test cell and cp_code at its trimmed value for 10 pF (153 at typical, 139 at slow_cold, 171 at fast_hot,
+picked by the corner's supply). vcmd sits at vref + 0.2 V, the top of the command range, where vinj stands
+furthest from vcmd, and the membrane starts at vcmd, so the cell is at rest when the dip comes. The sequencer
+applies cp_code at wake-up, and the vdda monitor's hold leaves it set. The tia core is simulated from its extracted
+layout (capacitance only) and every other block from its schematic. Run on the tree of commit 3fed56b (make
+supply-events at typical and slow_cold, and the same bench alone at fast_hot, 22 December 2026), with the windows
+of supply_events:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - cp_code
+     - ready rises
+     - ready falls in the dip
+     - ready again
+     - at rest before the dip, 230 to 249 us
+     - in the dip, 249 to 300 us
+     - wake-up after the dip, 300 to 590 us
+     - ripple, 600 to 910 us
+   * - typical
+     - 153
+     - 91.3 us
+     - 253.3 us
+     - 475.3 us
+     - 0.49 mV
+     - 68.9 mV
+     - 12.4 mV
+     - 59.5 mV
+   * - slow_cold
+     - 139
+     - 91.3 us
+     - 252.3 us
+     - 475.3 us
+     - 3.19 mV
+     - 78.0 mV
+     - 11.9 mV
+     - 67.8 mV
+   * - fast_hot
+     - 171
+     - 91.4 us
+     - 253.4 us
+     - 475.4 us
+     - 0.14 mV
+     - 72.3 mV
+     - 14.5 mV
+     - 59.4 mV
+
+cp_code reached the channel at every corner. The sum of the cp shifters' outputs, read against vdda, is the
+trimmed code while ready and again after the wake-up that follows the dip, and zero in the dip, where the sequencer
+has gone to OFF and cleared it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - cp_code at the shifters at 245 us, 258 us and 580 us
+     - vinj - vcmd at rest, 230 to 249 us
+     - largest abs(vinj - vcmd) in the dip, 249 to 300 us
+   * - typical
+     - 153, 0, 153
+     - 239 mV
+     - 268 mV
+   * - slow_cold
+     - 139, 0, 139
+     - 223 mV
+     - 237 mV
+   * - fast_hot
+     - 171, 0, 171
+     - 257 mV
+     - 303 mV
+
+The largest excursion in the dip comes 0.4 to 0.6 us after vdda starts to fall, as the monitor's hold acts and
+clamp falls to 102 to 128 mV below vcmd. vinj first rises by 14 to 46 mV beyond its rest value, then falls with
+clamp and goes on falling while vdda stands at 2.0 V, to 135 mV (typical), 140 mV (slow_cold) and 137 mV
+(fast_hot) below vcmd, until the sequencer stops the bias and clears cp_code 2.3 to 3.4 us after the dip starts.
+It then returns to vcmd through the park's 400 kohm. From 1.5 us after the dip starts, in stays within 7.5 mV of
+vcmd through that slide, held by the closed reset switch and the tia_out park. Ready rises again only after the
+ripple (1105.3 to 1111.4 us), the bias enable stays below 3.5 mV under the ripple, and the overload flag is low at
+the end at every corner.
+
+The supply_events bench, without the pipette and with cp_code 0 and vcmd at vref, was run at typical on the same
+tree for comparison. Ready rose at 91.3 us, fell at 253.3 us and rose again at 475.4 us, and the excursion was
+0.29 mV at rest, 94.2 mV in the dip, 27.5 mV at the wake-up and 84.7 mV under the ripple. These are larger than the
+figures above for commit f1da90d, which came before A5 and Cinj were placed in the channel, and the rise was not
+traced further. With the pipette and cp_code set the dip moved the electrode less, but the two benches differ in
+the pipette, cp_code and vcmd, and no run separates them. A copy of the new deck with cp_code 0 (typical, not kept)
+cannot make that comparison. The code for 70 % cannot carry the uncompensated 10 pF, as in the overload bench, so
+the overload hold took the channel out of ready at 106.3 us, before the dip.
+
+The first run of the deck started the membrane at vref. At typical the cell still drew about 20 nA when the code
+applied at ready, the overload flag rose, ready fell at 106.3 us with the electrode 255 mV from vcmd, and the dip
+found the channel in the hold (57.2 mV in the dip). The wake-up after the dip tripped the same way, with the
+electrode 249 mV from vcmd. The deck now starts the membrane at vcmd.
+
 Codes beyond the damping limit (make overload)
 ----------------------------------------------
 Both benches run the whole channel from zero (uic) with the sequencer in d_cosim and the overload detector and
@@ -264,6 +362,74 @@ but not at the planned 0.55 V; in the channel with the sequencer, the overload d
 
 At alpha 0.95, past the damping limit, the channel is ready and the step rings. Clamp moves by up to 0.46 V from
 vcmd, inside the detector's window, and ends within 0.5 mV of it, so the channel recovers without help.
+
+Overload with the pipette compensation (make overload)
+------------------------------------------------------
+The bench overload_pipette is the overload bench with a 10 pF pipette capacitance beside its cell and its 10 pF,
+and cp_code trimmed for the pipette (153 at typical, 139 at slow_cold, 171 at fast_hot). The pipette is
+compensated, and the overload bench's own 10 pF still makes the series-resistance loop run away, so the detector
+removes the code while cp_code stays set. vcmd steps by 50 mV at 120 us of a 300 us record, as in the overload
+bench. The tia core is simulated from its extracted layout (capacitance only) and every other block from its
+schematic. Run on the tree of commit 3fed56b (make overload, 22 December 2026):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code, cp_code
+     - ready rises
+     - detector trips
+     - overload flag rises
+     - clamp - vref after ready, highest and lowest
+     - imon - vref after ready, highest and lowest
+     - electrode from vcmd, 280 to 300 us
+     - vinj - vcmd, 280 to 300 us
+     - ready and flag at the end
+   * - typical
+     - 143, 153
+     - 91.4 us
+     - 101.0 us
+     - 103.3 us
+     - 206 mV, -1 mV
+     - 783 mV, -1310 mV
+     - -0.15 mV
+     - 58.5 mV
+     - low, high
+   * - slow_cold
+     - 108, 139
+     - 91.4 us
+     - 108.1 us
+     - 110.3 us
+     - 50 mV, -182 mV
+     - 1369 mV, -891 mV
+     - -0.30 mV
+     - 53.0 mV
+     - low, high
+   * - fast_hot
+     - 211, 171
+     - 91.4 us
+     - 97.7 us
+     - 100.3 us
+     - 50 mV, -376 mV
+     - 1236 mV, -615 mV
+     - -0.17 mV
+     - 58.7 mV
+     - low, high
+
+At every corner the code at the shifters' outputs 1.6 us after ready (93 us) equals the applied code, and cp_code
+at the cp shifters equals the trimmed code then and over the last 20 us. The hold therefore removed the
+series-resistance code alone, and the electrode ended back at vcmd with ready low and the flag high while vinj
+carried the compensation of the pipette for the 50 mV step. The hold is released at the end at every corner. The
+runaway went toward positive clamp at typical and toward negative clamp at slow_cold and fast_hot. Within 0.3 us
+of the trip vinj reached 405 mV above vcmd at typical and 343 mV and 838 mV below it at slow_cold and fast_hot,
+and the electrode 138 mV above and 123 mV and 238 mV below it. The 238 mV at fast_hot is the largest electrode
+excursion of the three runs. The overload bench records no electrode peak at fast_hot to set it against.
+
+The overload bench itself, run at typical on the same tree for comparison, gave ready at 91.3 us, the trip at
+102.8 us, the flag at 105.3 us, clamp - vref between 50 and -233 mV, imon - vref between 1396 and -899 mV, the
+electrode 130 mV below vcmd at the trip and 0.15 mV below it at the end, with ready low and the flag high. Its code
+at the shifters, read at 89 us, was 0, because on this tree ready rises at 91.3 us and not at 87.3 us as on the
+tree of commit f1da90d. The figures in the section above, and that bench's read time, belong to the older tree.
 
 Damping limit (make damping)
 ----------------------------
