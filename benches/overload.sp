@@ -44,7 +44,7 @@ meas tran imon_peak_mv max imon_mv from=88u to=300u
 meas tran imon_low_mv min imon_mv from=88u to=300u
 meas tran electrode_end_mv avg electrode_mv from=280u to=300u
 let shifted_sum = (v(xdut.c0) + 2*v(xdut.c1) + 4*v(xdut.c2) + 8*v(xdut.c3) + 16*v(xdut.c4) + 32*v(xdut.c5) + 64*v(xdut.c6) + 128*v(xdut.c7) + 256*v(xdut.c8)) / v(vdda)
-meas tran code_shifted find shifted_sum at=89u
+meas tran code_shifted find shifted_sum at=93u
 meas tran stretch_end avg v(xdut.xhold.stretched) from=280u to=300u
 meas tran hold_end avg v(xdut.code_hold_n) from=280u to=300u
 meas tran ready_end avg v(ready) from=280u to=300u

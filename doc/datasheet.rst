@@ -544,7 +544,7 @@ park switch's width lets go of tia_out, which it holds through A1's own start, a
 switch, having started on its own feedback; both close again with the park switches. About 4 us after the park
 switches open, the command filter's hold lets go of the filter capacitor, which has followed the vcmd port until
 then. The wake-up to within 1 % of the final output is therefore about 22 cycles of counting plus the settling of
-the headstage after the reset switch opens, which rings with Cinj at in: 62.7, 74.5 and 61.0 us at typical, slow_cold and fast_hot (wake bench,
+the headstage after the reset switch opens: 62.7, 74.5 and 61.0 us at typical, slow_cold and fast_hot (wake bench,
 CI run of commit 09c9cfe).
 
 Overload and supply faults

@@ -1018,3 +1018,10 @@ The four crossings of records/crossings.toml gave margins of 0.75 to 1.17 us and
 once vdda clears the diodes. It still rises before the ramp ends. The project row bias_ok_after_lines holds the
 margin at zero or more. The wake bench at slow_cold read a wake-up of 75.4 us and an electrode kick of 14.4 mV
 (extracted core, commit c8e2864, with 90 of Rf's wells on clamp), against 74.5 us and 14.5 mV before.
+
+Overload bench read the code before ready
+-----------------------------------------
+The overload bench reads the code at the level shifters at 89 us, just after ready rose in the release it was
+written for (87.3 us). With bias_ok waiting for the bias lines, ready rises at 91.3 us, so the bench printed
+code_shifted = 0 at typical although the code reached the shifters (overload bench, typical, extracted core,
+commit 3fed56b). It now reads the code at 93 us, as the overload_pipette bench does.
