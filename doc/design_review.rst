@@ -331,7 +331,8 @@ Review of pipette-capacitance compensation
      - The channel's analog hold leaves cp_code alone, vinj is parked through about 400 kohm, and A5 reaches vinj
        through a switch that opens with started, which falls with park, so vinj then moves only through the
        400 kohm. A5's second-stage gate has the same slow hold as A1's.
-     - the sequencer bench's supply-fault cases; make supply-events with cp_code set was not run
+     - the sequencer bench's supply-fault cases; make supply-events and make overload with cp_code set (Recorded
+       runs, Supply events with the pipette compensation)
    * - R17
      - A trim with filter_fast high gives the run at cp_code 0 a different filter from the others and bends the
        line, 4.8 pF over-compensated.
