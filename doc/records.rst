@@ -702,7 +702,8 @@ Pipette-capacitance compensation (make pipette)
 make pipette runs each of its benches at the three corners on the extracted core with the other blocks as
 schematics, each from its own ready state and its own trim (10 pF at `in` behind a 1 Gohm seal, 10 mV command
 steps, filter_fast low, the window holding the whole transient with the seal's current taken off). The runs below
-are one call of make pipette with PIPETTE_JOBS=4 on the tree of commit 09c9cfe.
+are one call of make pipette with PIPETTE_JOBS=2 on the tree of commit 41b9b9c, with a third of Rf's wells on
+clamp (22 December 2026).
 
 The trim (cp_trim, with the residual one step either side of the trimmed code, signed, as a share of the
 uncompensated charge):
@@ -718,22 +719,22 @@ uncompensated charge):
      - against the capacitance at in
    * - typical
      - 153
-     - 0.0076 %
-     - -0.66 %
-     - +0.65 %
-     - 0.40 step
+     - 0.039 %
+     - -0.69 %
+     - +0.61 %
+     - 0.50 step
    * - slow_cold
      - 139
-     - 0.016 %
-     - -0.70 %
-     - +0.74 %
-     - 0.50 step
+     - 0.0035 %
+     - -0.72 %
+     - +0.72 %
+     - 0.58 step
    * - fast_hot
      - 171
-     - 0.38 %
-     - -0.96 %
-     - +0.20 %
-     - 0.65 step
+     - 0.42 %
+     - -1.00 %
+     - +0.16 %
+     - 0.76 step
 
 The test cell behind the pipette with the trimmed code and the code for 70 %:
 
@@ -745,34 +746,32 @@ The test cell behind the pipette with the trimmed code and the code for 70 %:
      - slow_cold
      - fast_hot
    * - 2 us filter, membrane time constant (overshoot)
-     - 307.2 us (0 %)
-     - 306.5 us (0 %)
-     - 304.1 us (0 %)
+     - 308.1 us (0 %)
+     - 308.8 us (0 %)
+     - 304.4 us (0 %)
    * - 20 us filter, cp_code one step below
-     - 325.4 us (0 %)
-     - 333.8 us (0 %)
-     - 314.9 us (0 %)
+     - 326.2 us (0 %)
+     - 335.9 us (0 %)
+     - 315.1 us (0 %)
    * - 20 us filter, cp_code one step above
-     - 326.6 us (0 %)
-     - 335.3 us (0 %)
-     - 315.8 us (0 %)
+     - 327.6 us (0 %)
+     - 337.8 us (0 %)
+     - 316.2 us (0 %)
    * - 15 pF, trimmed cp_code (229, 208, 255)
-     - 325.9 us (0 %)
-     - 334.5 us (0 %)
+     - 326.9 us (0 %)
+     - 336.8 us (0 %)
      - stopped (see below)
 
 With 15 pF the trim reaches full scale at fast_hot, where one step is 59 fF and 255 steps 15.0 pF, and leaves
-1.06 % of the charge and 1.89 steps against the capacitance at `in`. The step's transient operating point there
-stopped at its first time point ("timestep too small", trouble with node vref) in the first two of its three
-attempts, and the third had not ended when this record was written. This is the case of the pipette loop's gain
-margin (-4.05 dB at fast_hot with 15 pF and the code for 70 %, signoff/pending): with the loop gain above one at
-its phase crossing there is no stable state with the code for 70 % to start from. An earlier call on the tree
-with a 1 us summer lag stopped the same way. The membrane's figures one step either side
-of the trim differ from the trimmed code's (325.95 us at typical in CI) by less than 1 us.
+1.10 % of the charge and 1.99 steps against the capacitance at `in`. The step's transient operating point there
+stopped ("timestep too small") in all three of its attempts, as in the record of the previous release. This is the
+case of the pipette loop's gain margin (-3.65 dB at fast_hot with 15 pF and the code for 70 %, signoff/pending):
+with the loop gain above one at its phase crossing there is no stable state with the code for 70 % to start from.
+The membrane's figures one step either side of the trim differ from the trimmed code's by less than 1 us.
 
 The input noise, 10 Hz to 10 kHz, with the 10 pF pipette compensated at the trimmed code (pipette_noise, .noise
-estimate) is 3.91 pA at typical, 3.82 pA at slow_cold and 5.04 pA at fast_hot, against 4.79, 4.63 and 5.29 pA at
-cp_code 0 in the CI run (noise bench): the injection cancels the clamp node's noise through the pipette, while A1's
+estimate) is 3.91 pA at typical, 3.82 pA at slow_cold and 5.04 pA at fast_hot, against 4.79, 4.63 and 5.30 pA at
+cp_code 0 (noise bench, same cells): the injection cancels the clamp node's noise through the pipette, while A1's
 and A5's own noise act through the pipette and Cinj together. fast_hot misses the 5 pA stretch figure by 0.04 pA.
 
 gm/ID (make gmid)
