@@ -1025,3 +1025,129 @@ The overload bench reads the code at the level shifters at 89 us, just after rea
 written for (87.3 us). With bias_ok waiting for the bias lines, ready rises at 91.3 us, so the bench printed
 code_shifted = 0 at typical although the code reached the shifters (overload bench, typical, extracted core,
 commit 3fed56b). It now reads the code at 93 us, as the overload_pipette bench does.
+
+Supply dip excursion after the pipette compensation
+---------------------------------------------------
+The supply_events bench at typical moved the electrode by 94.2 mV in the dip on commit 3fed56b, against 47.5 mV on
+commit f1da90d (Records, Supply events). To find the change behind it, copies of commit fa0d469 were made with one
+block taken back to f1da90d or replaced, and the bench was run on each at typical, with the tia core from its
+extracted layout (capacitance only) and every other block from its schematic. The run of commit f1da90d gave
+its recorded figures again. The copies also wrote out the nodes around the dip. None of them was kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tree
+     - in the dip, 249 to 300 us
+     - clamp, lowest
+     - vinj, lowest
+   * - commit fa0d469, unchanged
+     - 94.2 mV
+     - -126 mV
+     - -302 mV
+   * - commit f1da90d
+     - 47.5 mV
+     - -95 mV
+     - no Cinj
+   * - summer without its 10 pF lag
+     - 89.7 mV
+     - -125 mV
+     - -301 mV
+   * - cmdamp of f1da90d (opamp, 100 pF filter)
+     - 94.2 mV
+     - -127 mV
+     - -301 mV
+   * - bias of f1da90d with a seventh line
+     - 94.3 mV
+     - -126 mV
+     - -302 mV
+   * - Rf's wells split as on f1da90d (rf_array and the layout)
+     - 94.2 mV
+     - -127 mV
+     - -302 mV
+   * - A5's input from an ideal copy of clamp
+     - 96.0 mV
+     - -92 mV
+     - -305 mV
+   * - A5 and the cpdac replaced by an ideal unity follower of clamp
+     - 66.8 mV
+     - -91 mV
+     - -87 mV
+   * - the same, with the core's vinj port on in (Cinj shorted)
+     - 51.9 mV
+     - -92 mV
+     - -92 mV
+
+Levels are read against vcmd. A further copy with A5 and the cpdac removed and vinj held at vref left 8.4 pF at
+`in` that code 143 does not compensate, so the overload hold took the channel out of ready at 102.3 us and the
+dip found it parked. That run gives no comparison.
+
+Taken back one at a time, the command amplifier, the bias and the split of Rf's wells changed the figure by 0.1 mV
+or less, and the summer's lag by 4.5 mV. The rest comes from A5 driving vinj, and Cinj carrying its moves to `in`.
+At cp_code 0, A5 is a unity follower of clamp, and the tia answers a move of vinj against `in` with a move of
+tia_out many times larger, set by Cinj over the feedback capacitance. The node records of the unchanged copy show
+three steps:
+
+1. While vdda falls at 1.3 V/us and before the monitor trips (250.32 us, vdda 2.88 V), A5's output rises by
+   13 mV, and tia_out moves to 73 mV below vcmd, where it stood 49 mV above vcmd on f1da90d.
+2. The trip closes the reset switch, which pulls `in` toward tia_out.
+3. The bias lines go, and, as in the other amplifiers, A5's output source fades while its second-stage gate is
+   released over about a microsecond, so its output falls. vinj was 111 mV below vcmd at 250.40 us and 302 mV
+   below it at 251.5 us, and `in` followed through Cinj to its peak at 250.38 us.
+
+A5 stays on vinj until started falls at 259.1 us, 8.8 us after the trip, because started follows bias_ok through
+2.8 Mohm and 2.5 pF. For most of the dip the 400 kohm park of vinj, which was sized for a supply fault, is
+therefore overridden by A5 through the 1 kohm switch. A5's input pair also loads clamp. Clamp fell to 126 mV
+below vcmd, against 92 mV with A5's input driven from an ideal copy, but the peak at `in` did not change with it
+(96.0 mV).
+
+One change was tried on a copy and not taken into the cells. The inj_connect switches in cells/park.spice were gated
+by started and good through a NAND gate and an inverter (good as a new port of the park cell), so that A5 leaves
+vinj when the monitor trips and the wake-up is not affected. Runs on the extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench, corner
+     - copy
+     - in the dip
+     - wake-up after the dip
+     - ripple
+   * - supply_events, typical
+     - unchanged
+     - 94.2 mV
+     - 27.5 mV
+     - 84.9 mV
+   * - supply_events, typical
+     - switch opened by good
+     - 71.3 mV
+     - 27.4 mV
+     - 61.1 mV
+   * - supply_events, slow_cold
+     - unchanged
+     - 110.2 mV
+     - 26.0 mV
+     - 100.8 mV
+   * - supply_events, slow_cold
+     - switch opened by good
+     - 80.2 mV
+     - 25.9 mV
+     - 77.1 mV
+   * - supply_events_pipette, typical
+     - unchanged
+     - 68.9 mV
+     - 12.5 mV
+     - 59.4 mV
+   * - supply_events_pipette, typical
+     - switch opened by good
+     - 32.9 mV
+     - 12.5 mV
+     - 26.6 mV
+
+With the switch opened, the slide after the trip is gone, and from 250.6 us `in` stays within 24.8 mV of vcmd
+at typical (59.1 mV unchanged, 22.2 mV on f1da90d). Ready, cp_code and the overload flag were as on the unchanged
+copy. At slow_cold the unchanged copy moved the electrode by 110.2 mV in the dip, against 62.4 mV on f1da90d. In
+supply_events the peak now comes at the trip itself (250.35 us). vinj, left on Cinj alone, follows `in` as the
+reset switch pulls it toward tia_out, which still stands 73 mV below vcmd from step 1. A complete fix must also
+keep vinj still against the falling vdda before the monitor trips. The change was not run at fast_hot, nor with
+the wake, overload or compensation benches, and the cells are unchanged.
