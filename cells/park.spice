@@ -10,16 +10,46 @@ XMP1 tia_out park_n vcmd vdda sg13_hv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=1
 
 * tia_out to vcmd while the bias starts
 * a1's output pmos sources its full current for about a microsecond when the bias lines rise, before its
-* first stage lifts the second-stage gate, and a1 settles over a few microseconds more. ten times the width
-* of xmn1 and xmp1 holds tia_out, and so the electrode, through that. it opens well before the release,
-* while xmn1 and xmp1 still hold tia_out, so its charge leaves through them and not through the tia
-Xstrong_n tia_out started_n vcmd vss sg13_hv_nmos w=10u l=0.6u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
+* first stage lifts the second-stage gate, and a1 settles over a few microseconds more. the hold is graded,
+* because a stiffer hold also slows a1's settling, which it feeds into the vcmd port and the command filter.
+* xstrong is twice, and xstrong with xextra six times, the width that held it before (Design notes, Electrode
+* kick at the crossings)
+* opens with started, while xmn1 and xmp1 still hold tia_out, so its charge leaves through them
+Xstrong_n tia_out started_n vcmd vss sg13_hv_nmos w=20u l=0.6u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u
 * same as xstrong_n
-Xstrong_p tia_out started vcmd vdda sg13_hv_pmos w=50u l=0.5u ng=10 ad=9.5p as=10.7p pd=54.58u ps=64.08u
+Xstrong_p tia_out started vcmd vdda sg13_hv_pmos w=100u l=0.5u ng=20 ad=19p as=20.5p pd=107.6u ps=118.2u
+* takes the first microsecond of a1's start, and opens with bias_ok
+Xextra_n tia_out early_n vcmd vss sg13_hv_nmos w=40u l=0.6u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u
+* carries the upper end of the vcmd range
+Xextra_p tia_out early vcmd vdda sg13_hv_pmos w=100u l=0.5u ng=20 ad=19p as=20.5p pd=107.6u ps=118.2u
+
+* extra hold
+* early is low while park is high and ok low, rated lengths
+Xok_p ok_n ok vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* rated length
+Xok_n ok_n ok vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* rated length
+Xearly_pa early_drive park vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* parallel with xearly_pa
+Xearly_pb early_drive ok_n vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* rated length
+Xearly_na early_drive park early_mid vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* series with xearly_na
+Xearly_nb early_mid ok_n vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* inverter, rated lengths
+Xearly_invert_p early_drive_n early_drive vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* rated length
+Xearly_invert_n early_drive_n early_drive vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* about 1 mohm into each gate line, so that xextra opens over a few tenths of a microsecond. opened at once,
+* its channel charge kicked the electrode by 28 to 33 mV
+Xearly_r early_drive early vss rhigh w=0.5u l=309u
+* same as xearly_r
+Xearly_n_r early_drive_n early_n vss rhigh w=0.5u l=309u
 
 * start over
-* started rises about 5 us after bias_ok (2.8 mohm and 2.5 pf into an inverter), and falls with park
-Xlate ok ok_late vss rhigh w=0.5u l=860u
+* started rises about 8 us after bias_ok (4.5 mohm and 2.5 pf into an inverter), and falls with park. at
+* 5 us a1 was still settling against xstrong at slow_hot_low_passives when it opened
+Xlate ok ok_late vss rhigh w=0.5u l=1400u
 * 2.5 pf
 Xlate_cap ok_late vss cap_cmim w=40.8u l=40.8u
 * inverter, rated lengths
@@ -44,6 +74,13 @@ Xinvert_n started_n started vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=
 XMN2 clamp park vcmd vss sg13_hv_nmos w=1u l=0.6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * same as XMP1
 XMP2 clamp park_n vcmd vdda sg13_hv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+
+* clamp to vcmd while the bias starts
+* ten times xmn2 and xmp2. a1's input pair couples the rise of its tail into clamp, and with clamp held
+* a1 settles faster and its start leaves the vcmd port sooner. opens with started, when a3 takes clamp
+Xclamp_strong_n clamp started_n vcmd vss sg13_hv_nmos w=10u l=0.6u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
+* same as xclamp_strong_n
+Xclamp_strong_p clamp started vcmd vdda sg13_hv_pmos w=50u l=0.5u ng=10 ad=9.5p as=11p pd=53.8u ps=64.4u
 
 * imon to vref
 * same as XMN1
@@ -81,4 +118,6 @@ Xcw_park park vss cparasitic c=5f
 Xcw_park_n park_n vss cparasitic c=5f
 Xcw_started started vss cparasitic c=5f
 Xcw_started_n started_n vss cparasitic c=5f
+Xcw_early early vss cparasitic c=5f
+Xcw_early_n early_n vss cparasitic c=5f
 .ends
