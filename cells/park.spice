@@ -10,17 +10,18 @@ XMP1 tia_out park_n vcmd vdda sg13_hv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=1
 
 * tia_out to vcmd while the bias starts
 * a1's output pmos sources its full current for about a microsecond when the bias lines rise, before its
-* first stage lifts the second-stage gate, and a1 settles over a few microseconds more. the hold is graded,
-* because a stiffer hold also slows a1's settling, which it feeds into the vcmd port and the command filter.
-* xstrong is twice, and xstrong with xextra six times, the width that held it before (Design notes, Electrode
-* kick at the crossings)
-* opens with started, while xmn1 and xmp1 still hold tia_out, so its charge leaves through them
+* first stage lifts the second-stage gate, and a1 settles over a few microseconds more. the hold is in two
+* steps because a1 settles against it through its own drop, so a stiffer hold settles slower and keeps
+* a1's current in the vcmd port for longer (Design notes, Electrode kick at the crossings)
+* twice the old hold (10 um and 50 um), against which a1 still settles before started at
+* slow_hot_low_passives. it opens with started, while xmn1 and xmp1 still hold tia_out, so its charge
+* leaves through them
 Xstrong_n tia_out started_n vcmd vss sg13_hv_nmos w=20u l=0.6u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u
 * same as xstrong_n
 Xstrong_p tia_out started vcmd vdda sg13_hv_pmos w=100u l=0.5u ng=20 ad=19p as=20.5p pd=107.6u ps=118.2u
-* takes the first microsecond of a1's start, and opens with bias_ok
+* with xstrong six times the old hold, for the first microsecond of a1's start. opens when ok rises
 Xextra_n tia_out early_n vcmd vss sg13_hv_nmos w=40u l=0.6u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u
-* carries the upper end of the vcmd range
+* with xstrong four times the old hold, for the upper end of the vcmd range
 Xextra_p tia_out early vcmd vdda sg13_hv_pmos w=100u l=0.5u ng=20 ad=19p as=20.5p pd=107.6u ps=118.2u
 
 * extra hold
@@ -47,9 +48,10 @@ Xearly_r early_drive early vss rhigh w=0.5u l=309u
 Xearly_n_r early_drive_n early_n vss rhigh w=0.5u l=309u
 
 * start over
-* started rises about 8 us after bias_ok (4.5 mohm and 2.5 pf into an inverter), and falls with park. at
-* 5 us a1 was still settling against xstrong at slow_hot_low_passives when it opened
-Xlate ok ok_late vss rhigh w=0.5u l=1400u
+* started rises about 7 us after bias_ok (3.9 mohm and 2.5 pf into an inverter), and falls with park. at
+* 5 us a1 still moved the vcmd port when xstrong opened at slow_hot_low_passives, and at 8 us started
+* came with cp_code at fast_cold_high_passives
+Xlate ok ok_late vss rhigh w=0.5u l=1200u
 * 2.5 pf
 Xlate_cap ok_late vss cap_cmim w=40.8u l=40.8u
 * inverter, rated lengths
