@@ -919,3 +919,156 @@ step's record ends 1 ms after the step in place of 1.5 ms, in the compensation a
 pipette step. The tests run signoff with six simulations at once in place of eight (SIGNOFF_JOBS in the Makefile),
 because the same runs took more CPU time with more of them sharing the machine in the earlier runs (Design notes,
 CI over its CPU budget, again).
+
+Electrode kick at the crossings
+-------------------------------
+With the wide switch of Electrode kick at bias start, the wake bench gave 33.9 mV at slow_hot_low_passives and
+22.8 mV at fast_hot_low_supply against the project's 20 mV (records/crossings.toml, extracted core, tree of commit
+b3f4d54). Both peaks come in the first wake-up (vcmd at 1.2 V), 3.6 us after pd falls, and the second wake-up gives
+19.4 and 15.4 mV. Copies of the bench's deck with `in`, tia_out, clamp, vinj, started, bias_ok, park_n and the vcmd
+port written out give the bench's own figures (33.88 mV at slow_hot_low_passives in both) and show two parts at
+slow_hot_low_passives. For about 0.15 us the vcmd port jumps by 70 mV and A1's pair comes up, and `in` rises up
+to 12.8 mV above tia_out across the closed reset switch. Under it lies the drop of A1's start current across the
+wide switch, 22 mV at that width, which lasts about a microsecond.
+
+A stiffer hold lowers that drop, but A1 settles against the hold through the same drop, since its first stage moves
+the second-stage gate in proportion to it. The drop times its duration therefore stays near 25 to 30 mV us at
+slow_hot_low_passives, for example 23 mV for about 1.2 us at the old width and 6.4 mV for about 4 us at four times
+that width. While the drop lasts, A1's current flows into the vcmd port, which the bench's 1 kohm source lets rise
+by about 45 mV, and the command filter, tied to the port while the channel is parked, follows it. When started
+rose, A1 either still sourced current, which then went through the 7 kohm park switch, or A3 took clamp to the
+filter's raised level and A1 followed it, 20 to 25 mV above vcmd for a few microseconds. A gate ramp on the switch
+made no difference, so its channel charge was not the cause.
+
+The park cell now holds tia_out in two steps. Xstrong, at twice its old width (20 um NMOS, 100 um PMOS), opens with
+started as before. Xextra (40 um NMOS, 100 um PMOS) beside it makes the hold six times the old width on the NMOS
+side, which carries the low end of the vcmd range at vdda 3.0 V, and four times on the PMOS side. Xextra opens when
+the bias cell's ok rises, after the first microsecond of A1's start, through about 1 Mohm of rhigh into each gate
+line, because opened at once its channel charge kicked the electrode by 28 to 33 mV. A1 then settles against
+Xstrong with a drop of about 12.5 mV at slow_hot_low_passives. A switch ten times the park switch's width (10 um
+NMOS, 50 um PMOS) holds clamp until started. While A1's pair comes up, clamp then moves by 20 mV in place of 187
+mV, and it is back within 1 mV of vcmd a microsecond later, so A1 settles faster. started rises about 7 us after
+bias_ok in place of 5 us (3.9 Mohm in place of 2.8 Mohm ahead of the 2.5 pF), so that the vcmd port and the command
+filter have settled when A3 takes clamp. At 8 us it came 4.0 us before the release at fast_cold_high_passives,
+which is when the sequencer applies cp_code, so A5 would have reached vinj together with the code's first step in
+place of before it. At 7 us it comes 5.5 us before the release there (deck copy, commit 0c30c0f).
+
+Every attempt, on the deck copies (wake bench, both wake-ups, extracted core, tree of commit b3f4d54 with the
+change in cells/park.spice). Widths are given as multiples of the old Xstrong (10 um NMOS, 50 um PMOS).
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - slow_hot_low_passives
+     - fast_hot_low_supply
+     - what it showed
+   * - none
+     - 33.9 mV
+     - 22.8 mV
+     - 10.9 and 17.5 mV after started rises, in the first and second wake-up at slow_hot_low_passives
+   * - Xstrong three times as wide
+     - 41.1 mV
+     -
+     - 20.9 mV at the bias start, but 41.1 mV when Xstrong opened, with A1 still sourcing current
+   * - the same, gates through 1 Mohm and 1 pF (NMOS) or 0.6 pF (PMOS)
+     - 40.5 mV
+     -
+     - no change, so the kick at the opening is not channel charge
+   * - Xstrong four times as wide, the same gate ramp
+     - 55.4 mV
+     -
+     - 19.2 mV at the bias start, more at the opening
+   * - Xstrong twice as wide
+     - 25.9 mV
+     -
+     - 24.3 mV at the bias start, 21.1 and 25.9 mV at the opening
+   * - a switch on clamp ten times the park switch's width, opened with started, Xstrong as before
+     - 33.9 mV
+     -
+     - the bias start as before, but 8.9 and 7.5 mV after started, and A1 settled about 1 us sooner
+   * - the clamp switch and Xstrong four times as wide
+     - 28.2 mV
+     -
+     - 19.4 mV at the bias start. A1 was still settling when started rose, and A3 then took clamp to the
+       filter's raised level
+   * - the clamp switch, Xstrong six times as wide (NMOS) and three times (PMOS)
+     - 52.6 mV
+     -
+     - 17.7 mV at the bias start, 52.6 mV at the opening
+   * - the clamp switch, Xstrong four times as wide, started 8 us after bias_ok
+     - 19.4 mV
+     - 31.6 mV without the later started
+     - met at slow_hot_low_passives with 0.6 mV to spare, all of it at the bias start
+   * - the clamp switch, Xstrong six and three times as wide, started 8 us after bias_ok
+     - 22.5 mV
+     - 21.8 mV
+     - 17.7 and 12.6 mV at the bias start, but A1 still settling at the opening
+   * - Xstrong twice as wide, Xextra opened at once when ok rises, the clamp switch, started 8 us after bias_ok
+     - 28.4 mV
+     - 33.4 mV
+     - the peak moves to the opening of Xextra, a spike of its channel charge
+   * - the same, with about 1 Mohm into each of Xextra's gate lines (commit 8d41a96)
+     - 17.7 mV
+     - 12.5 mV
+     - 12.6 and 8.0 mV between ok and started, 5.9 and 4.5 mV between started and the release. Met at all seven
+       corners (11.5, 9.3, 13.9, 14.5 and 16.6 mV at typical, slow_cold, fast_hot, slow_cold_high_supply and
+       fast_cold_high_passives), but started came with cp_code at fast_cold_high_passives
+   * - the same, started 7 us after bias_ok (kept)
+     - 17.7 mV
+     - 12.5 mV
+     - the peaks as before, at the bias start, and 14.9 and 17.0 mV at the two cold crossings
+
+The kept change, whole wake bench on the extracted core (commit 0c30c0f), against the tree before it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - excursion
+     - wake-up
+     - before
+   * - typical
+     - 11.6 mV
+     - 62.6 us
+     - 13.6 mV, 62.7 us
+   * - slow_cold
+     - 9.4 mV
+     - 74.5 us
+     - 14.4 mV, 74.5 us
+   * - fast_hot
+     - 13.9 mV
+     - 61.0 us
+     - 17.2 mV, 61.0 us
+   * - slow_hot_low_passives
+     - 17.7 mV
+     - 61.5 us
+     - 33.9 mV, 61.5 us
+   * - fast_hot_low_supply
+     - 12.5 mV
+     - 61.5 us
+     - 22.8 mV, 61.4 us
+   * - slow_cold_high_supply
+     - 14.9 mV
+     - 74.1 us
+     - 15.6 mV
+   * - fast_cold_high_passives
+     - 17.0 mV
+     - 74.0 us
+     - 18.0 mV
+
+The sign-off corners come from signoff/coepac.toml and the crossings from records/crossings.toml. The figures
+before the change are those of the tree of commit b3f4d54 (the deck copies for the two cold crossings), except at
+typical, slow_cold and fast_hot, where the excursion is that of commit 6b0acda (Electrode kick at bias start) and
+the wake-up that of the datasheet (CI run of commit 09c9cfe). At the three sign-off corners and the two cold
+crossings the peak now comes when the park switches open, 22 us after pd falls, and at the two hot crossings at the
+bias start. The power-down bench at fast_hot gives 0.099 uA at 70 C (commit 0c30c0f), as in the datasheet (CI run
+of commit 09c9cfe).
+
+What is left at slow_hot_low_passives is the spike at the bias start, and up to 12.8 mV of it is `in` above tia_out
+across the closed reset switch, out of the park cell's reach. A1's own start, softened inside the tia, would
+lower both parts.
+
+The supply events (make supply-events), the benches that apply cp_code at wake-up (compensation_pipette and the
+pipette records), and the stability and bandwidth benches, which see about 0.1 pF more of switch capacitance at
+tia_out and 0.04 pF more at clamp (hand estimate), have not been run on this change.
