@@ -1069,6 +1069,10 @@ What is left at slow_hot_low_passives is the spike at the bias start, and up to 
 across the closed reset switch, out of the park cell's reach. A1's own start, softened inside the tia, would
 lower both parts.
 
-The supply events (make supply-events), the benches that apply cp_code at wake-up (compensation_pipette and the
-pipette records), and the stability and bandwidth benches, which see about 0.1 pF more of switch capacitance at
-tia_out and 0.04 pF more at clamp (hand estimate), have not been run on this change.
+The bandwidth bench at fast_hot gives 60.9 kHz with 2.67 dB of peaking and 287.6 uA (extracted core, commit
+0c30c0f), as in the datasheet, although the wider switches add about 0.1 pF at tia_out and 0.04 pF at clamp (hand
+estimate). The supply_events bench at typical gives 94.4 mV in the dip, 26.7 mV at the wake-up after it and 84.6 mV
+under the ripple, with ready again at 475.4 us (commit 0c30c0f), against 94.2, 27.5 and 84.7 mV and 475.4 us with
+the park cell before the change (a copy of the same deck). Neither was run at another corner. The benches that
+apply cp_code at wake-up (compensation_pipette and the pipette records) and the stability bench have not been run
+on this change.
