@@ -51,7 +51,7 @@ Xhold over_clamp over_range code0 code1 code2 code3 code4 code5 code6 code7 code
 Xmonitor vref mon_en mon_en_n good vdda vss vdda_monitor
 
 * power-down holds
-Xpark tia_out clamp imon vinj cp_out vcmd vref park park_open ok started started_n vdda vss park
+Xpark tia_out clamp imon vinj cp_out vcmd vref park park_open ok started started_n good vdda vss park
 
 * wire loads between blocks
 * in is kept short because every fF there is read as electrode current by the compensation loop

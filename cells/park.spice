@@ -1,4 +1,4 @@
-.subckt park tia_out clamp imon vinj cp_out vcmd vref park park_n ok started started_n vdda vss
+.subckt park tia_out clamp imon vinj cp_out vcmd vref park park_n ok started started_n good vdda vss
 
 * tia_out to vcmd
 * about 7 kohm worst case at ss near 1.9 V, small for low port capacitance
@@ -105,9 +105,24 @@ XMP4 inj_park park_n vcmd vdda sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p p
 * pushed vinj, and through the injection capacitor the electrode, by 41 mV at slow_cold (Design notes, Electrode
 * kick from A5's start). a5 settles as a follower on its own feedback, taken before this switch, and reaches vinj
 * when started rises. about 1 kohm, so the pole with the injection capacitor lies far above the loops'
-Xinj_connect_n cp_out started vinj vss sg13_hv_nmos w=4u l=0.6u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xinj_connect_n cp_out connect vinj vss sg13_hv_nmos w=4u l=0.6u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * complement for the upper end of the vinj range
-Xinj_connect_p cp_out started_n vinj vdda sg13_hv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+Xinj_connect_p cp_out connect_n vinj vdda sg13_hv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+
+* a5 off vinj as soon as the vdda monitor trips
+* started falls only with park, about 9 us into a dip, and a5 losing its bias dragged vinj and so the electrode
+* (Design notes, Supply dip excursion after the pipette compensation). connect is started and good, rated lengths
+Xconnect_pa connect_n started vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* parallel with xconnect_pa
+Xconnect_pb connect_n good vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* rated length
+Xconnect_na connect_n started connect_mid vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* series with xconnect_na
+Xconnect_nb connect_mid good vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* inverter, rated lengths
+Xconnect_ip connect connect_n vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* rated length
+Xconnect_in connect connect_n vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 Xcw_tia_out tia_out vss cparasitic c=2f
 Xcw_clamp clamp vss cparasitic c=2f
@@ -120,6 +135,8 @@ Xcw_park park vss cparasitic c=5f
 Xcw_park_n park_n vss cparasitic c=5f
 Xcw_started started vss cparasitic c=5f
 Xcw_started_n started_n vss cparasitic c=5f
+Xcw_connect connect vss cparasitic c=5f
+Xcw_connect_n connect_n vss cparasitic c=5f
 Xcw_early early vss cparasitic c=5f
 Xcw_early_n early_n vss cparasitic c=5f
 .ends
