@@ -329,8 +329,8 @@ Review of pipette-capacitance compensation
      - At a supply fault, zeroing cp_code and parking vinj through a park-sized switch kicks `in` by about 78 mV.
      - medium
      - The channel's analog hold leaves cp_code alone, vinj is parked through about 400 kohm, and A5 reaches vinj
-       through a switch that opens with started, which falls with park, so vinj then moves only through the
-       400 kohm. A5's second-stage gate has the same slow hold as A1's.
+       through a switch that opens with started, which falls with park, and at once when the vdda monitor trips,
+       so vinj then moves only through the 400 kohm. A5's second-stage gate has the same slow hold as A1's.
      - the sequencer bench's supply-fault cases; make supply-events and make overload with cp_code set (Recorded
        runs, Supply events with the pipette compensation)
    * - R17
