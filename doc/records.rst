@@ -4,9 +4,9 @@ Recorded runs
 These runs sit outside CI because no row of the specification reads them. They are run by make targets, and their
 results are kept here, failures too. Every channel figure comes from the tia core's extracted layout (capacitance
 only) with the other blocks as schematics. The gm/ID tables and the pair's gm/ID come from the kit's models and the
-schematic of A1. Each section names its tree. The damping limit, the model records and make pipette were run on
-this release's cells, with a third of Rf's wells on clamp; the supply events, the overload runs, the crossings and
-the gm/ID tables come from earlier trees, as their sections say.
+schematic of A1. Each section names its tree. The damping limit, the model records, make pipette and the crossings were run on
+this release's cells, with a third of Rf's wells on clamp; the supply events, the overload runs and the gm/ID tables
+come from the trees that their sections name.
 
 Supply events (make supply-events)
 ----------------------------------
@@ -578,9 +578,11 @@ leakage are highest. The channel holds no HBT, and hbt is set with the transisto
 70 C, so its bench runs at 70 C at every crossing.
 
 Every figure below is from the tia core's extracted layout (capacitance only) with the other blocks as
-schematics, except startup, which simulates the bias cell alone. Run on the tree of commit f1da90d (make
-crossings, 21 December 2026), where every bench assembled by a command runs at the crossing's own supply
-(Design notes, Command benches at 3.3 V at every corner).
+schematics, except startup, which simulates the bias cell alone. The wake bench was run on the tree of commit
+2366a5b, with the holds of Design notes, Electrode kick at the crossings (make crossings with CROSSING_BENCHES=wake,
+22 December 2026), and every other bench on the tree of commit 41b9b9c, with the same cells but the park cell
+before those holds (make crossings without the wake bench, CROSSING_JOBS=2, 22 December 2026). Both trees have a
+third of Rf's wells on clamp and bias_ok after the bias lines.
 
 .. list-table::
    :header-rows: 1
@@ -594,107 +596,109 @@ crossings, 21 December 2026), where every bench assembled by a command runs at t
      - limit
    * - startup
      - bias start-up to 2 %
-     - 3.64 us
-     - 3.06 us
-     - 3.44 us
-     - 10.00 us (missed)
+     - 3.82 us
+     - 3.13 us
+     - 3.54 us
+     - 3.77 us
      - at most 10 us
+   * - startup
+     - bias_ok after the lines
+     - 0.79 us
+     - 0.75 us
+     - 1.17 us
+     - 0.95 us
+     - at least 0 us (project row)
    * - bandwidth
      - -3 dB bandwidth
-     - 30.3 kHz
-     - 69.2 kHz
-     - 69.1 kHz
-     - 30.3 kHz
+     - 19.7 kHz
+     - 50.1 kHz
+     - 50.1 kHz
+     - 19.7 kHz
      - at least 10 kHz
    * - bandwidth
      - peaking
-     - 0 dB
-     - 1.31 dB
-     - 1.33 dB
-     - 0 dB
-     - none
+     - 0.00 dB
+     - 0.00 dB
+     - 0.00 dB
+     - 0.00 dB
+     - at most 0.5 dB (project row)
    * - noise
      - input noise, 10 Hz to 10 kHz, 10 pF
-     - 3.88 pA
-     - 4.80 pA
-     - 4.82 pA
-     - 3.86 pA
+     - 4.62 pA
+     - 5.28 pA
+     - 5.29 pA
+     - 4.57 pA
      - at most 8 pA (stretch 5)
    * - linearity
      - nonlinearity over +-20 nA
-     - 0.085 % FS
-     - 0.017 % FS
-     - 0.017 % FS
-     - 0.084 % FS
+     - 0.145 % FS
+     - 0.002 % FS
+     - 0.002 % FS
+     - 0.151 % FS
      - at most 0.2 % FS (stretch)
    * - linearity
      - transimpedance
-     - 33.24 Mohm
+     - 33.20 Mohm
      - 16.98 Mohm
      - 16.98 Mohm
-     - 33.24 Mohm
+     - 33.20 Mohm
      - 23.75 to 26.25 Mohm at typical only
    * - linearity
      - active supply current
-     - 167.5 uA
-     - 251.1 uA
-     - 261.9 uA
-     - 161.5 uA
+     - 189.9 uA
+     - 284.4 uA
+     - 296.4 uA
+     - 183.3 uA
      - at most 230 uA at typical only
    * - powerdown
      - power-down current at 70 C
-     - 0.0023 uA
-     - 0.052 uA
-     - 0.0020 uA
-     - 0.059 uA
+     - 0.00386 uA
+     - 0.0885 uA
+     - 0.00343 uA
+     - 0.0994 uA
      - at most 2 uA
    * - wake
      - wake-up to 1 %, 10 nA
-     - 53.3 us
-     - 42.6 us
-     - 42.7 us
-     - 53.8 us
+     - 50.1 us
+     - 39.2 us
+     - 39.3 us
+     - 51.0 us
      - at most 100 us
    * - wake
      - electrode excursion while the bias starts
+     - 15.0 mV
      - 12.4 mV
-     - 22.6 mV (missed)
-     - 34.0 mV (missed)
-     - 14.4 mV
+     - 17.4 mV
+     - 17.1 mV
      - at most 20 mV (project row)
    * - stability
      - worst phase margin
-     - 60.4 deg (tia_reset)
-     - 53.6 deg (diffamp)
-     - 53.8 deg (diffamp)
-     - 59.3 deg (tia_reset)
+     - 60.7 deg (diffamp)
+     - 52.8 deg (summer)
+     - 51.4 deg (summer)
+     - 60.2 deg (diffamp)
      - at least 45 deg
+   * - stability
+     - pipette loop gain margin
+     - -0.52 dB
+     - -3.37 dB
+     - -1.96 dB
+     - -0.48 dB
+     - at least 6 dB (project row, pending)
 
-Every block works at every crossing, and the noise, bandwidth, linearity, power-down and stability rows hold with
-margin. The transimpedance and the bandwidth follow the rhigh corner of Rf, not the transistors.
 
-The wake-up holds at every crossing with at least 46 us to spare, since the command filter's hold lets go after
-the park switches open (Design notes, Wake-up tail from the command filter). The crossing where it came closest,
-fast_cold_high_passives (100.55 us on the tree of commit c9b157a), is kept in CI by signoff/wake_crossing.toml,
-with a row at the specification's 100 us and one at 90 us.
+Every block works at every crossing, and every row of the specification holds. The transimpedance and the
+bandwidth follow the rhigh corner of Rf, not the transistors, and the transimpedance peaks at none of them. The
+electrode kick at wake-up meets the project's 20 mV at every crossing, closest at slow_hot_low_passives, where
+what is left is a spike of about 0.15 us at the bias start from A1's own start inside the drawn core (Design
+notes, Electrode kick at the crossings). The wake-up holds with at least 49 us to spare. The crossing that once
+came closest, fast_cold_high_passives (100.55 us on the tree of commit c9b157a), is kept in CI by
+signoff/wake_crossing.toml, with a row at the specification's 100 us and one at 90 us.
 
-The electrode excursion while the bias starts meets the project's 20 mV at two crossings and misses it at
-fast_hot_low_supply and slow_hot_low_passives, both hot with bcs passives and vdda at 3.0 V, where the peak comes
-3.5 to 4 us after pd falls, at A1's own start inside the drawn core. signoff/pending lists them.
-
-The bias start-up misses its 10 us at fast_cold_high_passives in the ramped run (10.0001 us), where the enable
-follows vdda over its 20 us ramp and the bias lines carry about 2 % more than their final current until the ramp
-ends. The step runs start within 3.7 us. slow_cold_high_supply, which missed in the same way before the bias
-core went to 2 uA, starts in 3.64 us (Design notes, Bias start on a rising supply). A later run of the startup
-bench alone at fast_cold_high_passives, on the cell with the seventh line and the 165 kohm soft start, started in
-2.95 us in the ramped run and 3.71 us in the step runs (Design notes, A seventh bias line). The crossings were not
-run again on the channel with pipette-capacitance compensation, so the other figures above are the earlier tree's.
-
-The active current reaches 262 uA at slow_hot_low_passives and 251 uA at fast_hot_low_supply. The specification
-sets its 230 uA at typical only.
-
-The figures come from one call of make crossings with CROSSING_JOBS=4, beside the runs of make overload and make
-supply-events on the same tree, 12 minutes in all on 8 cores.
+The pipette loop's gain margin misses its 6 dB at every crossing as at the sign-off corners (signoff/pending). The
+noise misses its stretch figure of 5 pA at the two hot crossings (5.28 and 5.29 pA), as at fast_hot. The active
+current reaches 296 uA at slow_hot_low_passives and 284 uA at fast_hot_low_supply, and the specification sets its
+230 uA at typical only.
 
 Pipette-capacitance compensation (make pipette)
 -----------------------------------------------
