@@ -687,7 +687,7 @@ Open items
 ----------
 
 Every row of the specification is met at the three corners, and every project row but the pipette loop's gain
-margin (-4.05 dB at fast_hot against 6 dB), which signoff/pending lists with its attempts. It also lists the
-electrode kick at wake-up at two crossings of the specification's ranges (make crossings, on the channel before
-pipette-capacitance compensation), the early bias_ok, the peaking and ringing of the transimpedance with Cinj at in
-(2.67 dB at fast_hot), and the model's agreement on the pipette case, which the model bench does not compute.
+margin (-3.65 dB at fast_hot against 6 dB), which signoff/pending lists with its six recorded attempts (Design
+notes, Gain margin of the pipette loop). The specification's crossings of its ranges, the damping limit, the
+model's records and agreement behind the pipette, and the pipette compensation beyond CI were run on this
+release's cells and are in the reference manual's Recorded runs.
