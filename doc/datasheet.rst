@@ -570,7 +570,7 @@ clamp peaks at most 0.6 V from vref (row overload_clamp_peak) and the electrode 
 for the test cell with 10 pF more at in and the code for 70 %, which drives A1 to its rail (make overload,
 Recorded runs). A command step large enough to drive A1 to its rail while a code is applied (a 0.4 V step into
 10 pF at slow_cold) also removes the code. The monitor acts without the clock: while vdda is low its output holds the level shifters of
-the code, park, reset and bias enable at their power-down state, and the sequencer, through its synchroniser,
+the code, park, reset and bias enable at their power-down state and takes A5 off vinj, and the sequencer, through its synchroniser,
 goes to OFF and waits for 128 good cycles before it wakes again (make supply-events, Recorded runs).
 
 Choosing the code
