@@ -109,16 +109,21 @@ Xinj_connect_n cp_out connect vinj vss sg13_hv_nmos w=4u l=0.6u ng=1 ad=1.36p as
 * complement for the upper end of the vinj range
 Xinj_connect_p cp_out connect_n vinj vdda sg13_hv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
-* a5 off vinj as soon as the vdda monitor trips
-* started falls only with park, about 9 us into a dip, and a5 losing its bias dragged vinj and so the electrode
-* (Design notes, Supply dip excursion after the pipette compensation). connect is started and good, rated lengths
+* a5 off vinj as soon as the vdda monitor trips or bias_ok falls
+* started follows bias_ok down only through xlate's 10 us, so in a dip a5 stayed on vinj while it lost its bias
+* and dragged vinj and so the electrode, and on vdda's return a5 reached vinj again while still unbiased (Design
+* notes, Supply dip excursion after the pipette compensation). connect is started, good and ok, rated lengths
 Xconnect_pa connect_n started vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * parallel with xconnect_pa
 Xconnect_pb connect_n good vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* parallel with xconnect_pa
+Xconnect_pc connect_n ok vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * rated length
 Xconnect_na connect_n started connect_mid vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * series with xconnect_na
-Xconnect_nb connect_mid good vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+Xconnect_nb connect_mid good connect_low vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* series with xconnect_na
+Xconnect_nc connect_low ok vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * inverter, rated lengths
 Xconnect_ip connect connect_n vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * rated length
