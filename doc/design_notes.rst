@@ -1152,6 +1152,15 @@ reset switch pulls it toward tia_out, which still stands 73 mV below vcmd from s
 keep vinj still against the falling vdda before the monitor trips. The change was not run at fast_hot, nor with
 the wake, overload or compensation benches, and the cells are unchanged.
 
+The channel keeps the change, on top of the holds of Electrode kick at the crossings, with bias_ok as a third
+input of the gate (cells/park.spice). With started and good alone, supply_events at slow_cold moved the electrode
+by 255.3 mV (tree of commit 2366a5b): started follows bias_ok down only through the 10 us of its delay, so it was
+still high when vdda came back at 261 us, and when good rose A5 reached vinj while still unbiased, pulling vinj
+385 mV below vcmd and the electrode with it through Cinj for about 0.2 us (node records of a copy of the deck
+stopped at 264 us). With bias_ok in the gate, A5 also leaves vinj at a normal power-down as soon as bias_ok falls.
+On the cells of commit 8e1b542 supply_events gave 71.2 and 80.1 mV in the dip at typical and slow_cold, and
+supply_events_pipette 29.1 and 33.5 mV (Recorded runs, Supply events).
+
 Electrode kick at the crossings
 -------------------------------
 With the wide switch of Electrode kick at bias start, the wake bench gave 33.9 mV at slow_hot_low_passives and

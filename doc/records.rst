@@ -56,6 +56,42 @@ in where the wake bench has 10 pF, and its re-wake was not traced further.
 Under the ripple the bias enable stays low (at most 1.7 mV) and ready does not rise again until the ripple has
 ended, so the channel is not re-woken every 94 us; the electrode, parked, moves by up to 59 mV with the supply.
 
+On this release's cells, with A5 taken off vinj when the monitor trips or bias_ok falls (Design notes, Supply dip
+excursion after the pipette compensation), the same bench gave (cells of commit 8e1b542, run from a scratch copy of
+the tree, 22 December 2026):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ready rises
+     - ready falls in the dip
+     - ready again
+     - at rest before the dip, 230 to 249 us
+     - in the dip, 249 to 300 us
+     - wake-up after the dip, 300 to 590 us
+     - ripple, 600 to 910 us
+   * - typical
+     - 91.3 us
+     - 253.3 us
+     - 475.4 us
+     - 0.10 mV
+     - 71.2 mV
+     - 26.6 mV
+     - 60.7 mV
+   * - slow_cold
+     - 92.4 us
+     - 252.3 us
+     - 475.3 us
+     - 0.82 mV
+     - 80.1 mV
+     - 25.5 mV
+     - 76.7 mV
+
+The dip moves the electrode further than in the release before A5 and Cinj (47.5 and 62.4 mV): vdda's fall moves
+A5's output, and through Cinj the tia, before the monitor trips (Design notes, Supply dip excursion after the
+pipette compensation). Under the ripple the bias enable stays below 3.4 mV and ready rises again only after it.
+
 The bench vdda_late powers vddd from the start and releases pd at 5 us, ramps vdda from 0 at 200 us to its level
 at 220 us, and dips it to 2.0 V from 450 us to 460 us while ready, with the same code, cell and netlist:
 
@@ -187,6 +223,13 @@ The first run of the deck started the membrane at vref. At typical the cell stil
 applied at ready, the overload flag rose, ready fell at 106.3 us with the electrode 255 mV from vcmd, and the dip
 found the channel in the hold (57.2 mV in the dip). The wake-up after the dip tripped the same way, with the
 electrode 249 mV from vcmd. The deck now starts the membrane at vcmd.
+
+With A5 taken off vinj when the monitor trips or bias_ok falls, supply_events_pipette gave on the cells of
+commit 8e1b542 (scratch copy of the tree, typical and slow_cold, 22 December 2026) 0.18 and 1.71 mV at rest,
+29.1 and 33.5 mV in the dip, 8.4 and 6.9 mV at the wake-up after it and 19.7 and 27.8 mV under the ripple, with
+cp_code 153 and 139 at ready, 0 in the dip and back after the wake-up, vinj 238 and 220 mV from vcmd at rest and
+at most 262 and 230 mV from it in the dip, and the overload flag low at the end. fast_hot was not run on these
+cells.
 
 Codes beyond the damping limit (make overload)
 ----------------------------------------------
