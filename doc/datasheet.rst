@@ -457,9 +457,8 @@ Main curves
 -----------
 
 Each plot is drawn by ``make datasheet`` (coepac/datasheet.py) from the files that the benches wrote in the CI
-run named above, and from the recorded runs of make damping, make model-records and make pipette. The damping plot
-is that of an earlier release's cells and records, which were not run again on this release's cells (no Cinj, no
-summer lag).
+run named above, and from the recorded runs of make damping, make model-records and make pipette on this release's
+cells (Recorded runs, each with its tree).
 
 .. image:: datasheet_transimpedance.png
 
@@ -488,7 +487,8 @@ tau_z from the model's fit and tau_a = 1 ms.
 
 .. image:: tia_layout.png
 
-The drawn tia core (layout/tia.py), 153.1 um by 364.4 um, with Cinj at the top above the Rf string.
+The drawn tia core (layout/tia.py), 162.2 um by 364.4 um, with Cinj at the top above the Rf string, whose lower row of
+50 units lies over the clamp well and upper row of 100 units over the output well.
 
 .. image:: datasheet_pipette_trim.png
 
