@@ -1325,6 +1325,6 @@ until the detector trips. Its 160 us record had held the trip, the flag and the 
 of commit 8e1b542 clamp grew from 0.3 mV at ready (91.3 us) with a time constant of about 9 us at fast_hot and
 tripped the detector only at 157.4 us, so the flag rose after the record ended and the rows overload_clamp_peak
 and overload_hold_stretch had no value there (clamp itself peaked at the limiter's 550 mV). At typical and
-slow_cold the trip came at 145.2 and 146.2 us. The ready state sits later than in the release the bench was written
-for (bias_ok now waits for the bias lines), and with a third of Rf's wells on clamp the runaway is slower. The
-record now runs to 220 us, and its end-of-run figures are read from 210 to 220 us.
+slow_cold the trip came at 145.2 and 146.2 us. Ready rises about 4 us later than when the bench was written
+(bias_ok now waits for the bias lines), and the runaway takes longer; which change of this release slowed it was
+not traced. The record now runs to 220 us, and its end-of-run figures are read from 210 to 220 us.
