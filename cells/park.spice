@@ -48,10 +48,10 @@ Xearly_r early_drive early vss rhigh w=0.5u l=309u
 Xearly_n_r early_drive_n early_n vss rhigh w=0.5u l=309u
 
 * start over
-* started rises about 7 us after bias_ok (3.9 mohm and 2.5 pf into an inverter), and falls with park. at
-* 5 us a1 still moved the vcmd port when xstrong opened at slow_hot_low_passives, and at 8 us started
-* came with cp_code at fast_cold_high_passives
-Xlate ok ok_late vss rhigh w=0.5u l=1200u
+* started rises about 5 us after bias_ok (2.8 mohm and 2.5 pf into an inverter). with bias_ok after the bias
+* lines, 5 us holds the kick at slow_hot_low_passives, and at 3.9 mohm the ready-state start at fast_hot
+* stopped at its first tolerance and crawled through its second (Design notes, Electrode kick at the crossings)
+Xlate ok ok_late vss rhigh w=0.5u l=860u
 * 2.5 pf
 Xlate_cap ok_late vss cap_cmim w=40.8u l=40.8u
 * inverter, rated lengths
@@ -110,7 +110,7 @@ Xinj_connect_n cp_out connect vinj vss sg13_hv_nmos w=4u l=0.6u ng=1 ad=1.36p as
 Xinj_connect_p cp_out connect_n vinj vdda sg13_hv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
 * a5 off vinj as soon as the vdda monitor trips or bias_ok falls
-* started follows bias_ok down only through xlate's 10 us, so in a dip a5 stayed on vinj while it lost its bias
+* started follows bias_ok down only through xlate's delay, so in a dip a5 stayed on vinj while it lost its bias
 * and dragged vinj and so the electrode, and on vdda's return a5 reached vinj again while still unbiased (Design
 * notes, Supply dip excursion after the pipette compensation). connect is started, good and ok, rated lengths
 Xconnect_pa connect_n started vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
