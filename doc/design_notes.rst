@@ -1328,3 +1328,12 @@ and overload_hold_stretch had no value there (clamp itself peaked at the limiter
 slow_cold the trip came at 145.2 and 146.2 us. Ready rises about 4 us later than when the bench was written
 (bias_ok now waits for the bias lines), and the runaway takes longer; which change of this release slowed it was
 not traced. The record now runs to 220 us, and its end-of-run figures are read from 210 to 220 us.
+
+With bias_ok waiting for the bias lines (bias_ok ahead of the bias lines) and A5's switch gated by bias_ok as well,
+the 3.9 Mohm of Xlate made the ready-state start at fast_hot stop at its first tolerance ("timestep too small" at
+1.85 us, trouble with node vref) and crawl through its second: the bandwidth bench at fast_hot took 43.4 CPU
+seconds against 23.3 with 2.8 Mohm and 24.6 on the tree of commit b3f4d54, run side by side, while typical and
+slow_cold started at the first tolerance either way. The CI run of commit 8e1b542 took 141 CPU minutes. Xlate is
+back at 2.8 Mohm, started about 5 us after bias_ok, and with bias_ok after the lines that holds the kick: 17.4 mV
+at slow_hot_low_passives, 13.1 mV at fast_hot_low_supply and 17.3 mV at fast_hot (wake bench, extracted core,
+cells of commit 4e8ed4b run from a scratch copy of the tree).
