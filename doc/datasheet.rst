@@ -162,7 +162,7 @@ CI run named under the table. In the channel benches the tia core is its extract
 only) and every other block is a schematic with junction areas and estimated wire loads; the transient benches
 run the whole channel with the sequencer in d_cosim. The corners are typical (tt, 3.3 V, 27 C), slow_cold
 (ss, 3.0 V, 0 C, wcs passives) and fast_hot (ff, 3.6 V, 70 C, bcs passives); the minimum and maximum columns
-are the extremes over these three. The run is the clean-clone CI run of commit 09c9cfe on 2026-12-21, in which
+are the extremes over these three. The run is the clean-clone CI run of commit 4e8ed4b on 2026-12-22, in which
 signoff/tia.toml and signoff/wake_crossing.toml ended SIGNOFF PASS and signoff/coepac.toml SIGNOFF OPEN, with the
 pipette loop's gain margin as its one open row.
 
@@ -177,45 +177,45 @@ pipette loop's gain margin as its one open row.
      - limit
      - bench, source
    * - transimpedance Z
-     - 16.99 Mohm
+     - 16.98 Mohm
      - 25.00 Mohm
      - 33.20 Mohm
      - 23.75 to 26.25 Mohm at typical
      - transfer, extracted core
    * - full-scale error at +-20 nA, vcmd at both ends
      -
-     - 0.0048 %
-     - 0.1 %
+     - 0.002 %
+     - 0.13 %
      - at most 1 %
      - transfer, extracted core
    * - nonlinearity over +-20 nA, best-fit line
-     - 0.055 % FS
-     - 0.23 % FS
-     - 0.32 % FS
+     - 0.0013 % FS
+     - 0.0013 % FS
+     - 0.14 % FS
      - at most 0.2 % FS (stretch)
      - linearity, extracted core
    * - input noise, 10 Hz to 10 kHz, 10 pF at in
      - 4.63 pA rms
      - 4.79 pA rms
-     - 5.29 pA rms
+     - 5.30 pA rms
      - at most 8 pA (stretch 5 pA)
      - noise (.noise estimate), extracted core
    * - -3 dB bandwidth, 10 pF at in
-     - 29.5 kHz
-     - 41.2 kHz
-     - 60.9 kHz
+     - 19.8 kHz
+     - 30.1 kHz
+     - 50.2 kHz
      - at least 10 kHz
      - bandwidth, extracted core
    * - peaking of the transimpedance
-     - 0.61 dB
-     - 1.37 dB
-     - 2.67 dB
+     - 0.00 dB
+     - 0.00 dB
+     - 0.00 dB
      -
      - bandwidth, extracted core
    * - compensated membrane time constant, code for 70 % of 10 Mohm
-     - 315.1 us
-     - 325.6 us
-     - 334.0 us
+     - 315.4 us
+     - 326.2 us
+     - 335.8 us
      - at most 400 us
      - compensation, extracted core
    * - membrane overshoot in the same run
@@ -231,57 +231,57 @@ pipette loop's gain margin as its one open row.
      -
      - offset, extracted core, typical
    * - wake-up, pd falling to within 1 % of the final output, 10 nA
-     - 61.0 us
-     - 62.7 us
-     - 74.5 us
+     - 38.8 us
+     - 44.4 us
+     - 48.2 us
      - at most 100 us
      - wake, extracted core, sequencer
    * - wake-up at ff, 3.6 V, 0 C with wcs passives
      -
-     - 73.7 us
+     - 53.2 us
      -
      - at most 100 us, and 90 us (project row)
      - wake, extracted core, signoff/wake_crossing.toml
    * - electrode excursion at wake-up
-     - 14.0 mV
-     - 14.0 mV
-     - 18.0 mV
+     - 9.7 mV
+     - 13.9 mV
+     - 17.3 mV
      - at most 20 mV (project row)
      - wake, extracted core
    * - active supply current, vdda and vddd
-     - 186.9 uA
-     - 225.7 uA
-     - 287.9 uA
+     - 187.2 uA
+     - 226.1 uA
+     - 288.3 uA
      - at most 230 uA at typical
      - transfer, extracted core
    * - power-down supply current at 70 C
-     - 0.0033 uA
+     - 0.0034 uA
      - 0.019 uA
-     - 0.099 uA
+     - 0.1 uA
      - at most 2 uA
      - powerdown, extracted core
    * - bias cell's own current with bias_en low
-     - 0.0001 nA
-     - 0.0019 nA
-     - 0.094 nA
+     - 0.00012 nA
+     - 0.0022 nA
+     - 0.11 nA
      - at most 10 nA (project row)
      - startup, schematic bias cell
    * - worst phase margin of the feedback loops
-     - 50.4 deg
+     - 53.4 deg
      - 57.1 deg
-     - 60.5 deg
+     - 60.4 deg
      - at least 45 deg
      - stability, extracted core
    * - bias start-up to within 2 %
-     - 2.97 us
-     - 2.99 us
-     - 3.71 us
+     - 2.89 us
+     - 2.93 us
+     - 3.77 us
      - at most 10 us
      - startup, schematic bias cell
    * - bias start-up, slow_cold at 3.6 V
      -
      -
-     - 3.76 us
+     - 3.82 us
      - at most 10 us (project row)
      - startup, schematic bias cell
    * - clamp offset, mismatch (mean +- 3 sigma, 10 samples)
@@ -297,19 +297,19 @@ pipette loop's gain margin as its one open row.
      - reported
      - diffamp_error, extracted core, typical
    * - model against transistors, membrane time constant
-     - 0.017 %
-     - 0.067 %
-     - 0.067 %
+     - 0.054 %
+     - 0.16 %
+     - 0.32 %
      - at most 10 %
      - model, model against extracted core
    * - model's membrane time constant
-     - 315.1 us
-     - 325.4 us
-     - 333.8 us
+     - 315.2 us
+     - 325.7 us
+     - 334.8 us
      - at most 400 us (project row)
      - model
    * - model's integrated input noise (transistors beside it)
-     - 4.63 pA (4.63)
+     - 4.64 pA (4.63)
      - 4.79 pA (4.79)
      - 5.30 pA (5.30)
      -
@@ -327,9 +327,9 @@ pipette loop's gain margin as its one open row.
      - 0 (project row)
      - transfer, extracted core
    * - clamp - vref after code 511 from ready, until the hold removes the code
-     - 534.2 mV
-     - 543.4 mV
-     - 558.4 mV
+     - 528.4 mV
+     - 536.6 mV
+     - 550.0 mV
      - at most 600 mV (project row)
      - overload_recovery, extracted core, sequencer
    * - overload hold after its trip ends
@@ -339,15 +339,15 @@ pipette loop's gain margin as its one open row.
      - at least 5 us (project row)
      - overload_recovery, extracted core, sequencer
    * - trim residual charge, 10 pF and 1 Gohm seal, share of the uncompensated charge
-     - 0.0076 %
-     - 0.0076 %
-     - 0.38 %
+     - 0.0035 %
+     - 0.039 %
+     - 0.42 %
      - at most 5 % (project row)
      - compensation_pipette, extracted core
    * - trimmed cp_code against the capacitance at in over the corner's step
-     - 0.40
-     - 0.40
-     - 0.65
+     - 0.50
+     - 0.50
+     - 0.76
      - at most 2 steps (project row)
      - compensation_pipette, extracted core
    * - trimmed cp_code for 10 pF
@@ -357,9 +357,9 @@ pipette loop's gain margin as its one open row.
      -
      - compensation_pipette, extracted core
    * - membrane time constant behind 10 pF, trimmed cp_code, code for 70 %
-     - 315.3 us
-     - 326.0 us
-     - 334.5 us
+     - 315.6 us
+     - 326.8 us
+     - 336.6 us
      - at most 400 us (project row)
      - compensation_pipette, extracted core
    * - membrane overshoot in the same run
@@ -370,14 +370,14 @@ pipette loop's gain margin as its one open row.
      - compensation_pipette, extracted core
    * - the same with the 2 us filter, membrane time constant
      -
-     - 307.2 us
+     - 308.1 us
      -
      - at most 400 us (project row)
      - compensation_pipette, extracted core, typical
    * - gain margin of the pipette loop, 15 pF, cp_code 255, code for 70 %
-     - -4.05 dB
-     - -0.26 dB
-     - -0.16 dB
+     - -3.65 dB
+     - -0.64 dB
+     - -0.48 dB
      - at least 6 dB (project row, open)
      - stability, extracted core
    * - A5 gain-bandwidth over A1's
@@ -546,8 +546,8 @@ over a few tenths of a microsecond. About 7 us after bias_ok the rest let go, an
 switch, having started on its own feedback. All of them close again with the park switches. About 4 us after the park
 switches open, the command filter's hold lets go of the filter capacitor, which has followed the vcmd port until
 then. The wake-up to within 1 % of the final output is therefore about 22 cycles of counting plus the settling of
-the headstage after the reset switch opens: 62.7, 74.5 and 61.0 us at typical, slow_cold and fast_hot (wake bench,
-CI run of commit 09c9cfe).
+the headstage after the reset switch opens: 44.4, 48.2 and 38.8 us at typical, slow_cold and fast_hot (wake bench,
+CI run of commit 4e8ed4b).
 
 Overload and supply faults
 --------------------------
@@ -580,8 +580,8 @@ Measure the transimpedance Z from the slope of imon against a known input curren
 estimate the access resistance Rs. The code for a compensated fraction alpha is
 round(512 alpha Rs / Z): 143, 108 and 211 for 70 % of 10 Mohm at typical, slow_cold and fast_hot. The membrane
 response stays overdamped up to alpha_max = 1 - 2 sqrt(tau_z/tau_a), with tau_z the transimpedance's time
-constant (3.6, 5.3 and 2.3 us, 1/(2 pi f3db)) and tau_a = Rs Cm; for 10 Mohm and 100 pF that is 0.88, 0.86 and
-0.90. Codes above alpha = 1 (205, 154 and 301 for 10 Mohm) make the loop unstable.
+constant (5.3, 8.0 and 3.2 us, 1/(2 pi f3db)) and tau_a = Rs Cm; for 10 Mohm and 100 pF that is 0.85, 0.82 and
+0.89. Codes above alpha = 1 (205, 154 and 301 for 10 Mohm) make the loop unstable.
 
 Compensation needs the access resistance in the path. With the electrode's own capacitance uncompensated the
 loop's gain at high frequency is (code/512) Z C / tau_z, which passes 1 from about code 8 with 10 pF, so the
@@ -633,7 +633,7 @@ imon, vcmd, vref, code and cp_code (voltages whose values are the codes), filter
 run) and pd. It carries the transimpedance and its pole tau_z, the mDAC gain, the command filter's two poles, the
 summer's limiter, the pipette-capacitance injection cp_step cp_code d(clamp)/dt into in, Rf's current noise and
 A1's input voltage noise (white and flicker) between clamp and in, and a continuous wake-up ramp after pd falls.
-It leaves out the summer's 0.5 us lag and the tia's resonance with Cinj at in. The model bench
+It leaves out the summer's 0.5 us lag and the second-order shape of the tia's own loop. The model bench
 fits its card at each corner from short simulations of the transistors and compares the model's compensated
 membrane time constant with the transistors' in the same run.
 
@@ -651,16 +651,16 @@ The fitted cards of the CI run named under the electrical characteristics:
      - 33.23 Mohm
      - 16.98 Mohm
    * - tau_z (pole at the transistors' -3 dB point)
-     - 3.563 us
-     - 5.258 us
-     - 2.294 us
+     - 5.288 us
+     - 8.042 us
+     - 3.173 us
    * - mDAC gain g_dac
-     - 0.99973
-     - 0.99994
-     - 0.99956
+     - 0.99944
+     - 0.99954
+     - 0.99929
    * - command filter pole tau_cmd, and tau_cmd_fast with filter_fast
-     - 22.01 us, 3.94 us
-     - 31.78 us, 5.41 us
+     - 22.02 us, 3.94 us
+     - 31.79 us, 5.41 us
      - 13.89 us, 2.74 us
    * - injection per step of cp_code, cp_step
      - 65.66 fF
@@ -671,13 +671,13 @@ The fitted cards of the CI run named under the electrical characteristics:
      - 21.2 fA/rtHz
      - 33.3 fA/rtHz
    * - A1 and clamp voltage noise, white and flicker corner
-     - 74.2 nV/rtHz, 3.8 kHz
-     - 73.7 nV/rtHz, 3.5 kHz
-     - 74.4 nV/rtHz, 4.5 kHz
+     - 93.6 nV/rtHz, 2.8 kHz
+     - 97.3 nV/rtHz, 2.4 kHz
+     - 89.2 nV/rtHz, 4.0 kHz
    * - wake-up delay and time constant
-     - 18.5 us, 5.05 us
-     - 18.5 us, 7.11 us
-     - 18.5 us, 5.24 us
+     - 18.5 us, 4.29 us
+     - 18.5 us, 6.76 us
+     - 18.5 us, 3.52 us
 
 The model's wake-up leaves out the electrode kick while the bias starts, and after pd rises it uses the same
 delay as at wake-up, while the sequencer removes the code at once. The long records that use the model (membrane

@@ -35,7 +35,7 @@ is drawn by `layout/tia.py`, and every channel bench simulates its extraction.
 ## Results
 
 The figures below were printed by `signoff run` on signoff/coepac.toml, signoff/tia.toml and
-signoff/wake_crossing.toml in the clean-clone CI run of commit 09c9cfe on 2026-12-21, which ended SIGNOFF PASS on
+signoff/wake_crossing.toml in the clean-clone CI run of commit 4e8ed4b on 2026-12-22, which ended SIGNOFF PASS on
 signoff/tia.toml and signoff/wake_crossing.toml and SIGNOFF OPEN on signoff/coepac.toml: every row is met but the
 pipette loop's gain margin, which signoff/pending lists. In every channel bench the tia core is its Magic
 extraction (capacitance only) and the other blocks are schematics with junction areas and estimated wire loads.
@@ -48,32 +48,35 @@ CORNER` repeats one bench.
 
 | row | limit | typical | slow_cold | fast_hot | bench | source |
 |---|---|---|---|---|---|---|
-| transimpedance | 23.75 to 26.25 Mohm | 25.00 | (33.20) | (16.99) | transfer | extracted core |
-| full-scale error at +-20 nA, vcmd at both ends | at most 1 % | 0.0048 | 0.1 | 0.013 | transfer | extracted core |
-| active supply current, vdda and vddd | at most 230 uA | 225.7 | (186.9) | (287.9) | transfer | extracted core |
-| input noise, 10 Hz to 10 kHz, 10 pF (.noise estimate) | at most 8 pA (stretch 5) | 4.79 | 4.63 | 5.29 | noise | extracted core |
-| -3 dB bandwidth | at least 10 kHz | 41.2 | 29.5 | 60.9 | bandwidth | extracted core |
-| membrane time constant, code for 70 % | at most 400 us | 325.6 | 334.0 | 315.1 | compensation | extracted core |
+| transimpedance | 23.75 to 26.25 Mohm | 25.00 | (33.20) | (16.98) | transfer | extracted core |
+| full-scale error at +-20 nA, vcmd at both ends | at most 1 % | 0.002 | 0.13 | 0.0024 | transfer | extracted core |
+| active supply current, vdda and vddd | at most 230 uA | 226.1 | (187.2) | (288.3) | transfer | extracted core |
+| input noise, 10 Hz to 10 kHz, 10 pF (.noise estimate) | at most 8 pA (stretch 5) | 4.79 | 4.63 | 5.30 | noise | extracted core |
+| -3 dB bandwidth | at least 10 kHz | 30.1 | 19.8 | 50.2 | bandwidth | extracted core |
+| membrane time constant, code for 70 % | at most 400 us | 326.2 | 335.8 | 315.4 | compensation | extracted core |
 | membrane overshoot | at most 5 % | 0 | 0 | 0 | compensation | extracted core |
-| wake-up to 1 %, 10 nA, vcmd at both ends | at most 100 us | 62.7 | 74.5 | 61.0 | wake | extracted core |
-| power-down current at 70 C | at most 2 uA | 0.019 | 0.0033 | 0.099 | powerdown | extracted core |
-| worst phase margin | at least 45 deg | 57.1 | 60.5 | 50.4 | stability | extracted core |
-| bias start-up to 2 % | at most 10 us | 2.99 | 3.71 | 2.97 | startup | schematic (bias cell) |
-| nonlinearity over +-20 nA (stretch) | at most 0.2 % FS | 0.23 | 0.32 | 0.055 | linearity | extracted core |
-| model against transistors, membrane time constant | at most 10 % | 0.067 | 0.053 | 0.017 | model | model against extracted core |
-| electrode kick at wake-up (project row) | at most 20 mV | 14.0 | 14.5 | 18.0 | wake | extracted core |
-| model's membrane time constant (project row) | at most 400 us | 325.4 | 333.8 | 315.1 | model | model |
-| clamp - vref after code 511 from ready (project row) | at most 600 mV | 543.4 | 534.2 | 558.4 | overload_recovery | extracted core |
+| wake-up to 1 %, 10 nA, vcmd at both ends | at most 100 us | 44.4 | 48.2 | 38.8 | wake | extracted core |
+| power-down current at 70 C | at most 2 uA | 0.019 | 0.0034 | 0.10 | powerdown | extracted core |
+| worst phase margin | at least 45 deg | 57.1 | 60.4 | 53.4 | stability | extracted core |
+| bias start-up to 2 % | at most 10 us | 2.93 | 3.77 | 2.89 | startup | schematic (bias cell) |
+| nonlinearity over +-20 nA (stretch) | at most 0.2 % FS | 0.0013 | 0.14 | 0.0019 | linearity | extracted core |
+| model against transistors, membrane time constant | at most 10 % | 0.16 | 0.32 | 0.054 | model | model against extracted core |
+| electrode kick at wake-up (project row) | at most 20 mV | 13.9 | 9.7 | 17.3 | wake | extracted core |
+| peaking of the transimpedance (project row) | at most 0.5 dB | 0.00 | 0.00 | 0.00 | bandwidth | extracted core |
+| bias_ok after every bias line within 2 % (project row) | at least 0 us | 0.51 | 0.78 | 0.93 | startup | schematic (bias cell) |
+| mDAC gain against the model's one fitted gain (project row) | at most 1 % at typical | 0.022 | (0.079) | (0.0084) | model | model fit, extracted core |
+| model's membrane time constant (project row) | at most 400 us | 325.7 | 334.8 | 315.2 | model | model |
+| clamp - vref after code 511 from ready (project row) | at most 600 mV | 536.6 | 528.4 | 550.0 | overload_recovery | extracted core |
 | overload hold after the trip ends (project row) | at least 5 us | 9.7 | 11.6 | 7.6 | overload_recovery | extracted core |
 | overload detector trip, clamp - vref, high side (project row) | 340 to 550 mV | 425.1 | 424.1 | 427.1 | overload_detector | schematic (cell alone) |
 | overload detector trip, low side (project row) | -550 to -340 mV | -425.2 | -424.4 | -426.3 | overload_detector | schematic (cell alone) |
-| trim residual charge, 10 pF and 1 Gohm seal (project row) | at most 5 % | 0.0076 | 0.016 | 0.38 | compensation_pipette | extracted core |
-| trimmed cp_code against the capacitance at in (project row) | at most 2 steps | 0.40 | 0.50 | 0.65 | compensation_pipette | extracted core |
+| trim residual charge, 10 pF and 1 Gohm seal (project row) | at most 5 % | 0.039 | 0.0035 | 0.42 | compensation_pipette | extracted core |
+| trimmed cp_code against the capacitance at in (project row) | at most 2 steps | 0.50 | 0.58 | 0.76 | compensation_pipette | extracted core |
 | trimmed cp_code |  | 153 | 139 | 171 | compensation_pipette | extracted core |
-| membrane time constant behind 10 pF, trimmed cp_code, code for 70 % (project row) | at most 400 us | 326.0 | 334.5 | 315.3 | compensation_pipette | extracted core |
+| membrane time constant behind 10 pF, trimmed cp_code, code for 70 % (project row) | at most 400 us | 326.8 | 336.6 | 315.6 | compensation_pipette | extracted core |
 | membrane overshoot behind 10 pF (project row) | at most 5 % | 0 | 0 | 0 | compensation_pipette | extracted core |
-| the same with the 2 us filter (project rows) | at most 400 us, 5 % | 307.2 |  |  | compensation_pipette | extracted core |
-| pipette loop gain margin, 15 pF, cp_code 255 (project row, pending) | at least 6 dB | -0.26 | -0.16 | -4.05 | stability | extracted core |
+| the same with the 2 us filter (project rows) | at most 400 us, 5 % | 308.1 |  |  | compensation_pipette | extracted core |
+| pipette loop gain margin, 15 pF, cp_code 255 (project row, pending) | at least 6 dB | -0.64 | -0.48 | -3.65 | stability | extracted core |
 | A5 gain-bandwidth over A1's (project row) | at least 1.5 | 1.67 | 1.71 | 1.62 | cpamp | schematic (A5, A1) |
 | A5 white input noise (project row) | at most 15 nV/rtHz | 12.3 | 11.4 | 14.0 | cpamp | schematic (A5) |
 | A5 noise at 1 kHz over white (project row) | at most 1.41 | 1.379 | 1.389 | 1.382 | cpamp | schematic (A5) |
@@ -82,41 +85,38 @@ CORNER` repeats one bench.
 | command path current (project row) | at most 40 uA at typical | 38.1 | (38.0) | (38.1) | cmdamp | schematic (cmdamp) |
 | clamp step at a filter mode change (project row) | at most 1 mV | 0.08 | 0.06 | 0.10 | cmdamp | schematic (cmdamp, summer) |
 | clamp 63 % time, 20 us filter |  | 21.8 | 31.0 | 13.9 | cmdamp | schematic (cmdamp, summer) |
+| clamp 63 % time, 2 us filter |  | 3.92 | 5.09 | 3.02 | cmdamp | schematic (cmdamp, summer) |
 | sequencer bench failures and unknown outputs | 0 and 0 | 0 and 0 | | | sequencer | Icarus (RTL) |
 | sequencer routing violations, worst setup and hold slack | 0, at least 0, at least 0 | 0, 19.67 ns, 0.062 ns | | | flow | stock OpenROAD flow, slow and fast Liberty, 5 % derate |
-| wake-up at ff, 3.6 V, 0 C with wcs passives (wake_crossing.toml) | at most 100 us, and 90 us (project row) | 73.7 | | | wake | extracted core |
-| bias start-up, slow_cold at 3.6 V (project row) | at most 10 us | | 3.76 | | startup | schematic (bias cell) |
+| wake-up at ff, 3.6 V, 0 C with wcs passives (wake_crossing.toml) | at most 100 us, and 90 us (project row) | 53.2 | | | wake | extracted core |
+| bias start-up, slow_cold at 3.6 V (project row) | at most 10 us | | 3.82 | | startup | schematic (bias cell) |
 
 Figures in parentheses are printed beside rows that the specification sets at typical only. Every row of the
-specification is met. The pipette loop's gain margin misses its 6 dB at every corner, worst -4.05 dB at fast_hot,
-and stays open in signoff/pending with five recorded attempts (Design notes, Gain margin of the pipette loop). The
-nonlinearity's stretch row (0.2 % FS, which gates nothing) reads 0.23 and 0.32 % at typical and slow_cold, and
-the noise's stretch row (5 pA) 5.29 pA at fast_hot: Cinj adds 8.4 pF at `in`, where the transimpedance now rings
-near 50 kHz and the linearity bench's levels read the ringing (Design notes, Ringing of the tia with Cinj at in).
-The datasheet, doc/datasheet.rst, gives the same figures with their minimum and maximum over the corners.
+specification is met. The pipette loop's gain margin misses its 6 dB at every corner, worst -3.65 dB at fast_hot,
+and stays open in signoff/pending with six recorded attempts (Design notes, Gain margin of the pipette loop). The
+noise's stretch row (5 pA, which gates nothing) reads 5.30 pA at fast_hot. The datasheet, doc/datasheet.rst, gives
+the same figures with their minimum and maximum over the corners.
 
 ### Other figures that the benches print
 
 | figure | typical | slow_cold | fast_hot | bench | source |
 |---|---|---|---|---|---|
-| gm/ID of A1's input pair | 13.6 /V | 15.3 /V | 11.6 /V | gmid | schematic opamp_ln |
+| gm/ID of A1's input pair | 13.7 /V | 15.3 /V | 11.6 /V | gmid | schematic opamp_ln |
 | drain current of each pair device | 8.28 uA | 6.82 uA | 10.58 uA | gmid | schematic opamp_ln |
-| TIA loop, reset loop and loop with the test cell, phase margin | 77.3, 59.6, 102.4 deg | 83.8, 62.7, 106.0 deg | 65.4, 56.6, 97.0 deg | stability | extracted core |
-| compensation loop's peak gain at 70 % | 0.696 | 0.698 | 0.699 | stability | extracted core |
-| clamp against vcmd at both ends of its range | 0.26 mV | 0.44 mV | 0.31 mV | transfer | extracted core |
+| TIA loop, reset loop and loop with the test cell, phase margin | 64.6, 70.7, 92.1 deg | 68.2, 74.3, 91.9 deg | 59.6, 65.7, 88.6 deg | stability | extracted core |
+| compensation loop's peak gain at 70 % | 0.695 | 0.696 | 0.698 | stability | extracted core |
+| clamp against vcmd at both ends of its range | 0.22 mV | 0.43 mV | 0.27 mV | transfer | extracted core |
 | A2 load at +20 nA, the larger of the two vcmd ends (estimated from node voltages) | 13.0 uA | 17.1 uA | 9.0 uA | transfer | extracted core |
-| bias block's own power-down current at 70 C | 0.016 nA | 0.0051 nA | 0.093 nA | powerdown | extracted core |
-| clamp offset, 10 mismatch samples (mean +- 3 sigma) | -1.57 to +1.40 mV | | | offset | extracted core |
-| compensated share of 10 Mohm at the code for 70 %, 10 mismatch samples (mean +- 3 sigma) | 67.7 to 72.1 % | | | offset | extracted core |
-| imon at no input as input current, vcmd at vref - 0.2 V and + 0.2 V, 10 mismatch samples (mean +- 3 sigma) | -53 to +48 pA, -71 to +79 pA | | | diffamp_error | extracted core |
+| bias block's own power-down current at 70 C | 0.019 nA | 0.0057 nA | 0.11 nA | powerdown | extracted core |
+| clamp offset, 10 mismatch samples (mean +- 3 sigma) | -2.06 to +1.96 mV | | | offset | extracted core |
+| compensated share of 10 Mohm at the code for 70 %, 10 mismatch samples (mean +- 3 sigma) | 67.3 to 71.7 % | | | offset | extracted core |
+| imon at no input as input current, vcmd at vref - 0.2 V and + 0.2 V, 10 mismatch samples (mean +- 3 sigma) | -71 to +69 pA, -65 to +68 pA | | | diffamp_error | extracted core |
 
-The figures of this table that are not from the CI run of commit 09c9cfe (gm/ID, the TIA loops' margins, the
-compensation loop's peak gain, clamp against vcmd, A2's load and the bias block's own current) are the last
-release's and were not read again from this run. The gm/ID of the pair is
-about 55 % of the 4 um PMOS's weak-inversion value at each corner (Recorded runs, gm/ID), so the pair sits in
-moderate inversion, with an inversion coefficient near 1.6. The runs kept outside CI (supply events, codes beyond
-the damping limit, the damping limit at three corners, the crossings and the gm/ID tables) are in the reference
-manual's Recorded runs, failures too.
+Every figure of this table is from the CI run of commit 4e8ed4b. The gm/ID of the pair is about 55 % of the 4 um
+PMOS's weak-inversion value at each corner (Recorded runs, gm/ID), so the pair sits in moderate inversion, with an
+inversion coefficient near 1.6. The runs kept outside CI (supply events, codes beyond the damping limit, the
+damping limit at three corners, the model's records, the pipette compensation beyond CI, the crossings and the
+gm/ID tables) are in the reference manual's Recorded runs, failures too.
 
 ## Running
 
@@ -185,14 +185,17 @@ overload_flag, and toward the channel bias_ok, overload and vdda_ok in and monit
 
 ## Run time
 
-The clean-clone CI run of commit 09c9cfe, with an empty HOME, took 1544 s (26 minutes) on 8 cores and 99.4 CPU
-minutes (98.2 minutes of user time and 1.2 of system time, printed by `.ci/run`), with signoff running six
-simulations at once (SIGNOFF_JOBS in the Makefile). For its last 9 minutes, the planted faults and the wake
-crossing, a run of make pipette with four simulations shared the machine. The margin to the 100 CPU minutes that CI
-may take is under one minute. The runs of commits fec88a8 and 3dea29b, with eight simulations at once and a 1.5 ms
-record after the compensation step, took 103.6 and 107.5 CPU minutes in 1199 and 1233 s (Design notes, CPU time of
-the pipette benches). The benches that took the most time in the run of 09c9cfe, read from the times of the files
-in their run folders (each run is one ngspice thread, so its wall time stands for its CPU time), were diffamp_error,
-the pipette bench (trim, slow-filter step at three corners and fast-filter step at typical), the model bench, the
-transfer bench and the wake bench; the planted faults rerun the model bench at three corners for mdac_bit3_short.
-From the CPU time, 2 cores would need about 50 minutes; that was not run.
+The clean-clone CI run of commit 4e8ed4b, alone on the machine with an empty HOME, took 1639 s (27 minutes) on 8
+cores and 123.7 CPU minutes (122.4 minutes of user time and 1.4 of system time, printed by `.ci/run`), with
+signoff running six simulations at once (SIGNOFF_JOBS in the Makefile). That is over the 100 CPU minutes that CI
+may take, and signoff/pending lists it (ci_cpu_time). The run of commit 09c9cfe took 99.4 CPU minutes in 1544 s.
+Read from the times of the files in their run folders (each run is one ngspice thread, so its wall time stands for
+its CPU time), every bench took longer than in the run of commit b3f4d54 on the same machine: diffamp_error 14.0
+against 11.9 minutes, the pipette bench 12.2 against 9.4, the model bench 10.7 against 8.4, the wake bench 10.0
+against 7.4 and the offset bench 8.8 against 6.5, with about as many ready-state starts stopped at their first
+tolerance in the mismatch benches (20 against 21). The overload recovery bench takes 6.6 minutes with its longer
+record (4.7 before), and the planted faults 6.3 minutes against 9.8, because mdac_bit3_short now reruns the model
+bench at one corner. The bandwidth bench at typical took 27.3 CPU seconds on this release's cells and 29.5 on
+those of b3f4d54, run side by side, so the rest was not traced to a cell. The run of commit 8e1b542, whose ready
+starts at fast_hot stopped at their first tolerance, took 141 CPU minutes (Design notes, Electrode kick at the
+crossings). From the CPU time, 2 cores would need about 62 minutes; that was not run.
