@@ -621,11 +621,12 @@ leakage are highest. The channel holds no HBT, and hbt is set with the transisto
 70 C, so its bench runs at 70 C at every crossing.
 
 Every figure below is from the tia core's extracted layout (capacitance only) with the other blocks as
-schematics, except startup, which simulates the bias cell alone. The wake bench was run on the tree of commit
-2366a5b, with the holds of Design notes, Electrode kick at the crossings (make crossings with CROSSING_BENCHES=wake,
-22 December 2026), and every other bench on the tree of commit 41b9b9c, with the same cells but the park cell
-before those holds (make crossings without the wake bench, CROSSING_JOBS=2, 22 December 2026). Both trees have a
-third of Rf's wells on clamp and bias_ok after the bias lines.
+schematics, except startup, which simulates the bias cell alone. The wake bench was run on the cells of commit
+4e8ed4b (the cold crossings with signoff sim on records/crossings.toml on the tree of commit 2d07f43, whose cells
+are the same, the hot ones from a scratch copy of the same cells, 22 December 2026), and every other bench on the tree of commit 41b9b9c, with the same
+cells but the park cell before the holds of Design notes, Electrode kick at the crossings (make crossings without
+the wake bench, CROSSING_JOBS=2, 22 December 2026). Both have a third of Rf's wells on clamp and bias_ok after the
+bias lines.
 
 .. list-table::
    :header-rows: 1
@@ -702,17 +703,17 @@ third of Rf's wells on clamp and bias_ok after the bias lines.
      - at most 2 uA
    * - wake
      - wake-up to 1 %, 10 nA
-     - 50.1 us
+     - 52.0 us
      - 39.2 us
-     - 39.3 us
-     - 51.0 us
+     - 39.2 us
+     - 53.2 us
      - at most 100 us
    * - wake
      - electrode excursion while the bias starts
-     - 15.0 mV
-     - 12.4 mV
+     - 17.6 mV
+     - 13.1 mV
      - 17.4 mV
-     - 17.1 mV
+     - 17.4 mV
      - at most 20 mV (project row)
    * - stability
      - worst phase margin
@@ -729,12 +730,11 @@ third of Rf's wells on clamp and bias_ok after the bias lines.
      - -0.48 dB
      - at least 6 dB (project row, pending)
 
-
 Every block works at every crossing, and every row of the specification holds. The transimpedance and the
 bandwidth follow the rhigh corner of Rf, not the transistors, and the transimpedance peaks at none of them. The
-electrode kick at wake-up meets the project's 20 mV at every crossing, closest at slow_hot_low_passives, where
-what is left is a spike of about 0.15 us at the bias start from A1's own start inside the drawn core (Design
-notes, Electrode kick at the crossings). The wake-up holds with at least 49 us to spare. The crossing that once
+electrode kick at wake-up meets the project's 20 mV at every crossing, with 17.4 to 17.6 mV at three of them.
+At slow_hot_low_passives what is left is a spike of about 0.15 us at the bias start from A1's own start inside the
+drawn core (Design notes, Electrode kick at the crossings). The wake-up holds with at least 46 us to spare. The crossing that once
 came closest, fast_cold_high_passives (100.55 us on the tree of commit c9b157a), is kept in CI by
 signoff/wake_crossing.toml, with a row at the specification's 100 us and one at 90 us.
 
