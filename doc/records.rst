@@ -57,8 +57,8 @@ Under the ripple the bias enable stays low (at most 1.7 mV) and ready does not r
 ended, so the channel is not re-woken every 94 us; the electrode, parked, moves by up to 59 mV with the supply.
 
 On this release's cells, with A5 taken off vinj when the monitor trips or bias_ok falls (Design notes, Supply dip
-excursion after the pipette compensation), the same bench gave (cells of commit 8e1b542, run from a scratch copy of
-the tree, 22 December 2026):
+excursion after the pipette compensation), the same bench gave (tree of commit 2d07f43, whose cells are those of
+the CI run of commit 4e8ed4b, 22 December 2026):
 
 .. list-table::
    :header-rows: 1
@@ -75,18 +75,18 @@ the tree, 22 December 2026):
      - 91.3 us
      - 253.3 us
      - 475.4 us
-     - 0.10 mV
-     - 71.2 mV
-     - 26.6 mV
+     - 0.06 mV
+     - 71.3 mV
+     - 26.7 mV
      - 60.7 mV
    * - slow_cold
      - 92.4 us
      - 252.3 us
      - 475.3 us
-     - 0.82 mV
+     - 0.69 mV
      - 80.1 mV
-     - 25.5 mV
-     - 76.7 mV
+     - 25.9 mV
+     - 76.8 mV
 
 The dip moves the electrode further than in the release before A5 and Cinj (47.5 and 62.4 mV): vdda's fall moves
 A5's output, and through Cinj the tia, before the monitor trips (Design notes, Supply dip excursion after the
@@ -125,6 +125,11 @@ not kept) showed the overload path at work: the test cell's membrane, left charg
 drew about 26 nA when the code applied at ready, imon stood 0.89 V below vref, beyond the imon window's 0.85 V, and
 the hold removed the code at 312 us, after which the sequencer raised the flag and dropped ready. On the previous
 release's cells, without the imon window, ready fell only in the dip.
+
+On the tree of commit 2d07f43 (the cells of the CI run of commit 4e8ed4b, 22 December 2026) vdda_late gave: at
+typical, ready at 299.3 us, falling in the dip at 453.3 us and rising again at 675.4 us, with 216 mV before 440 us
+and 178 mV from 440 to 750 us; at slow_cold, ready at 303.3 us, falling at 330.3 us, before the dip, as above, and
+rising again at 675.4 us, with 259 and 261 mV. Which part of the slow_cold run the 261 mV comes from was not traced.
 
 Supply events with the pipette compensation (make supply-events)
 ----------------------------------------------------------------
@@ -224,9 +229,9 @@ applied at ready, the overload flag rose, ready fell at 106.3 us with the electr
 found the channel in the hold (57.2 mV in the dip). The wake-up after the dip tripped the same way, with the
 electrode 249 mV from vcmd. The deck now starts the membrane at vcmd.
 
-With A5 taken off vinj when the monitor trips or bias_ok falls, supply_events_pipette gave on the cells of
-commit 8e1b542 (scratch copy of the tree, typical and slow_cold, 22 December 2026) 0.18 and 1.71 mV at rest,
-29.1 and 33.5 mV in the dip, 8.4 and 6.9 mV at the wake-up after it and 19.7 and 27.8 mV under the ripple, with
+With A5 taken off vinj when the monitor trips or bias_ok falls, supply_events_pipette gave on the tree of commit
+2d07f43 (the cells of the CI run of commit 4e8ed4b, typical and slow_cold, 22 December 2026) 0.13 and 1.54 mV at
+rest, 29.1 and 33.6 mV in the dip, 8.9 and 7.8 mV at the wake-up after it and 19.8 and 27.8 mV under the ripple, with
 cp_code 153 and 139 at ready, 0 in the dip and back after the wake-up, vinj 238 and 220 mV from vcmd at rest and
 at most 262 and 230 mV from it in the dip, and the overload flag low at the end. fast_hot was not run on these
 cells.
