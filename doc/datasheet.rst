@@ -536,13 +536,13 @@ cp_code (0 to 255) and filter_fast are the sequencer's inputs for pipette-capaci
 applies cp_code while the reset switch is still closed and honours filter_fast only while the applied cp_code is
 not 0. A new cp_code while ready is taken with the code removed: ready falls, the applied cp_code glides one step a
 cycle to the new value, and the code and ready return on the cycle after. Power-down and a loss of bias_ok take
-cp_code to 0 in one step with the switches closed, without a glide. In the channel A5 reaches vinj about 7 us after bias_ok,
+cp_code to 0 in one step with the switches closed, without a glide. In the channel A5 reaches vinj about 5 us after bias_ok,
 before cp_code is applied, so the first step's charge flows through the closed reset switch, and leaves vinj as
 soon as the vdda monitor trips.
 
 Two steps of the wake-up follow the bias without the clock. While the bias starts, switches beside the park
 switches hold tia_out, through A1's own start, and clamp. When bias_ok rises, the widest of them lets go of tia_out
-over a few tenths of a microsecond. About 7 us after bias_ok the rest let go, and A3 reaches clamp through its
+over a few tenths of a microsecond. About 5 us after bias_ok the rest let go, and A3 reaches clamp through its
 switch, having started on its own feedback. All of them close again with the park switches. About 4 us after the park
 switches open, the command filter's hold lets go of the filter capacitor, which has followed the vcmd port until
 then. The wake-up to within 1 % of the final output is therefore about 22 cycles of counting plus the settling of
