@@ -22,6 +22,7 @@ CARD_NAME = "coepac_fit"
 CLOCK_HZ = 1e6
 VREF = ready_deck.VREF
 ELECTRODE_F = 10e-12
+PIPETTE_LINE = f"Cpipette in 0 {ELECTRODE_F:g}"
 ACCESS_OHM = compensation.ACCESS_OHM
 MEMBRANE_F = 100e-12
 TAU_A = ACCESS_OHM * MEMBRANE_F
@@ -508,9 +509,7 @@ def agreement(bench, root, clock, corner):
         compile_model(root, folder)
         write_card(folder, corner, card)
         model = model_step(folder, figures["code"])
-        # the test cell behind 10 pF, with the cp_code that stands for the capacitance at in
-        cp_code = min(pipette.CP_CODES - 1, round(figures["capacitance_pf"] * 1e-12 / card["cp_step"]))
-        pipette_case = model_step(folder, figures["code"], "model_pipette", cp_code, [f"Cpipette in 0 {ELECTRODE_F:g}"])
+        cp_code, pipette_case = model_pipette_step(folder, card, figures)
         frequency, density = model_noise(folder)
         model_wake_us = model_wake(folder, _vddd())
     with clock.part("transistor_step"):
@@ -532,18 +531,23 @@ def agreement(bench, root, clock, corner):
     }
 
 
+def model_pipette_step(folder, card, figures):
+    """The model's step into the test cell behind 10 pF, with the cp_code that stands for the capacitance at in."""
+    cp_code = min(pipette.CP_CODES - 1, round(figures["capacitance_pf"] * 1e-12 / card["cp_step"]))
+    return cp_code, model_step(folder, figures["code"], "model_pipette", cp_code, [PIPETTE_LINE])
+
+
 def pipette_agreement(bench, root, clock, corner):
     """The model against the transistors on the test cell behind 10 pF, both at the model's cp_code."""
     card, figures, ready, _ = fit(bench, root, clock)
     folder = bench.folder
-    cp_code = min(pipette.CP_CODES - 1, round(figures["capacitance_pf"] * 1e-12 / card["cp_step"]))
     with clock.part("model"):
         compile_model(root, folder)
         write_card(folder, corner, card)
-        model = model_step(folder, figures["code"], "model_pipette", cp_code, [f"Cpipette in 0 {ELECTRODE_F:g}"])
+        cp_code, model = model_pipette_step(folder, card, figures)
     with clock.part("transistor_step"):
-        cell = types.SimpleNamespace(pipette=f"Cpipette in 0 {ELECTRODE_F:g}", ready=ready)
-        transistors = pipette.step(bench, cell, figures["code"], cp_code, 0, "pipette_step")
+        transistors = pipette.step(bench, types.SimpleNamespace(pipette=PIPETTE_LINE, ready=ready), figures["code"],
+                                   cp_code, 0, "pipette_step")
 
     tau, measured = model["tau_membrane_us"], transistors["tau_membrane_us"]
     return {
