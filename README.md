@@ -198,4 +198,4 @@ record (4.7 before), and the planted faults 6.3 minutes against 9.8, because mda
 bench at one corner. The bandwidth bench at typical took 27.3 CPU seconds on this release's cells and 29.5 on
 those of b3f4d54, run side by side, so the rest was not traced to a cell. The run of commit 8e1b542, whose ready
 starts at fast_hot stopped at their first tolerance, took 141 CPU minutes (Design notes, Electrode kick at the
-crossings). From the CPU time, 2 cores would need about 62 minutes; that was not run.
+crossings). A second clean-clone run, of commit 17cf2ec (the model bench's pipette step in one function, the same figures at typical), passed in 1704 s (28 minutes) with 128.8 CPU minutes (127.5 user, 1.4 system). From the CPU time, 2 cores would need about 65 minutes; that was not run.
