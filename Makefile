@@ -2,7 +2,7 @@ PYTHON ?= python3
 SEQUENCER_VVP = build/sequencer/sequencer.vvp
 SEQUENCER_TB_VVP = build/sequencer/sequencer_tb.vvp
 
-.PHONY: all rtl sequencer test typical supply-events overload damping model-records pipette crossings gmid layout flow sequencer-picture datasheet clean
+.PHONY: all rtl sequencer logic-netlist pytest test typical powerdown-range supply-events overload damping model-records pipette crossings gmid layout flow sequencer-picture datasheet clean
 
 all: rtl
 
@@ -19,7 +19,7 @@ $(SEQUENCER_TB_VVP): rtl/sequencer.sv benches/sequencer/channel_model.sv benches
 sequencer: $(SEQUENCER_TB_VVP)
 	vvp -n $(SEQUENCER_TB_VVP)
 
-typical: rtl layout
+typical: rtl layout logic-netlist
 	signoff sim signoff/coepac.toml transfer --corner typical
 
 # recorded runs of the review findings R6 and R7; failures are recorded too
@@ -31,6 +31,10 @@ overload: rtl layout
 	-signoff sim signoff/coepac.toml overload_recovery overload --corner fast_hot,typical,slow_cold -j 2 --out build/signoff/overload
 	-signoff sim signoff/coepac.toml overload_pipette --corner fast_hot,typical,slow_cold -j 2 --out build/signoff/overload_pipette
 	-signoff sim signoff/coepac.toml overload_code_511 overload_alpha_95 --corner typical,slow_cold,fast_hot -j 2 --out build/signoff/overload_open
+
+# the power-down current at 70 C, sequencer included, at both ends of the vdda and vddd ranges at each corner
+powerdown-range: rtl layout logic-netlist
+	-signoff sim signoff/coepac.toml powerdown --corner typical,slow_cold,fast_hot --at temp=70 --at vdd=3.0,3.6 --at vddd=1.08,1.32 -j 4 --out build/signoff/powerdown_range
 
 # the damping limit at each corner: overshoot appears once alpha passes alpha_max
 damping: layout
@@ -74,6 +78,14 @@ flow:
 $(FLOW_GDS): rtl/sequencer.sv flow/config.mk flow/constraint.sdc flow/post_cts.tcl flow/make_tracks.tcl flow/fastroute.tcl flow/corner_report.tcl flow/run.sh
 	flow/run.sh
 
+# the routed sequencer on the kit's cell netlists, for the benches that count its supply current
+LOGIC_NETLIST = build/sequencer/sequencer_routed.spice
+
+$(LOGIC_NETLIST): $(FLOW_GDS) coepac/logic_netlist.py
+	$(PYTHON) -m coepac.logic_netlist
+
+logic-netlist: $(LOGIC_NETLIST)
+
 # doc/sequencer_routed.png from the routed sequencer
 sequencer-picture: $(FLOW_GDS)
 	$${PYTHON_EXE:-python3} flow/picture.py $(FLOW_GDS) doc/sequencer_routed.png
@@ -87,11 +99,15 @@ datasheet:
 # commits fec88a8 and 3dea29b took 103.6 and 107.5 CPU minutes (Design notes, CPU time of the pipette benches)
 SIGNOFF_JOBS ?= 6
 
-test: rtl layout
-	$(PYTHON) -m pytest -q tests
+# the builds and pytest side by side, then signoff on what they built
+test:
+	$(MAKE) -j 4 rtl layout logic-netlist pytest
 	signoff run -j $(SIGNOFF_JOBS) signoff/tia.toml
 	signoff run -j $(SIGNOFF_JOBS) signoff/coepac.toml
 	signoff run -j $(SIGNOFF_JOBS) signoff/wake_crossing.toml
+
+pytest:
+	$(PYTHON) -m pytest -q tests
 
 clean:
 	rm -rf build

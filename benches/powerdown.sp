@@ -35,7 +35,7 @@ Xload6 ib6 ib6 vdda_bias vdda_bias sg13_hv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8
 Xload7 ib7 ib7 vdda_bias vdda_bias sg13_hv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 Cok_alone bias_ok_alone 0 20f
 
-.save ready i(Vdda) i(Vddd) i(Vdda_bias)
+.save ready pd bias_ok vdda_ok overload i(Vdda) i(Vddd) i(Vdda_bias)
 .tran 0.2u 190u uic
 
 .control
@@ -45,9 +45,15 @@ meas tran ready_off when v(ready)=0.6 fall=1
 meas tran idda avg i(Vdda) from=180u to=190u
 meas tran iddd avg i(Vddd) from=180u to=190u
 meas tran ibias avg i(Vdda_bias) from=180u to=190u
-let idd_ua = -(idda + iddd) * 1e6
+let channel_idd_ua = -(idda + iddd) * 1e6
 let idd_vddd_na = -iddd * 1e9
 let bias_own_na = -ibias * 1e9
-print idd_ua idd_vddd_na bias_own_na
+print channel_idd_ua idd_vddd_na bias_own_na
+
+* the sequencer's inputs from the channel, for its own supply current on transistors (coepac/logic_current.py)
+meas tran logic_pd_v avg v(pd) from=180u to=190u
+meas tran logic_bias_ok_v avg v(bias_ok) from=180u to=190u
+meas tran logic_vdda_ok_v avg v(vdda_ok) from=180u to=190u
+meas tran logic_overload_v avg v(overload) from=180u to=190u
 .endc
 .end

@@ -30,15 +30,21 @@ Itest 0 in pwl(0 0 150u 0
 + 720.1u 2n 800u 2n 800.1u -2n 880u -2n 880.1u 20n 960u 20n 960.1u -20n 1040u -20n)
 
 .option method=gear reltol=1e-4
-.save imon xdut.clamp vcmd vref ready overload overload_flag xdut.xdiffamp.negative i(Vdda) i(Vddd)
+.save imon xdut.clamp vcmd vref ready pd bias_ok vdda_ok overload overload_flag xdut.xdiffamp.negative i(Vdda) i(Vddd)
 .tran 0.2u 1040u uic
 
 .control
 run
 meas tran idd_total avg i(Vdda) from=110u to=150u
 meas tran iddd_total avg i(Vddd) from=110u to=150u
-let idd_ua = -(idd_total + iddd_total) * 1e6
-print idd_ua
+let channel_idd_ua = -(idd_total + iddd_total) * 1e6
+print channel_idd_ua
+
+* the sequencer's inputs from the channel, for its own supply current on transistors (coepac/logic_current.py)
+meas tran logic_pd_v avg v(pd) from=110u to=150u
+meas tran logic_bias_ok_v avg v(bias_ok) from=110u to=150u
+meas tran logic_vdda_ok_v avg v(vdda_ok) from=110u to=150u
+meas tran logic_overload_v avg v(overload) from=110u to=150u
 
 meas tran ready_at when v(ready)=0.6 rise=1
 meas tran clamp_low avg v(xdut.clamp) from=110u to=150u
