@@ -16,7 +16,8 @@ export NUM_CORES = 1
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
-export HOLD_SLACK_MARGIN = 0.05
+# hold buffers leak in power-down, so repair stops 20 ps past the constraints' own 50 ps hold uncertainty
+export HOLD_SLACK_MARGIN = 0.02
 
 # floorplan
 export CORE_UTILIZATION = 35
@@ -24,9 +25,15 @@ export PLACE_DENSITY = 0.60
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
-# clock tree: the Liberty fanout limit of 8 binds the tree too
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+# the ports meet the channel's own level shifters inside the macro, so they take no buffers, which would
+# leak in power-down
+export DONT_BUFFER_PORTS = 1
+
+# clock tree on the gated clock alone, of the smallest buffer that holds the Liberty fanout limit of 8. clk
+# itself drives the gate, the pd synchroniser and sleep with no buffer, because it is the clock that runs in
+# power-down
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers 100 -sink_clustering_size 8 \
+  -buf_list sg13g2_buf_2 -clk_nets gated_clk
 
 # repair after the tree, with the port constraints read again against it
 export SKIP_CTS_REPAIR_TIMING = 1

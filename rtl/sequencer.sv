@@ -45,9 +45,8 @@ module sequencer (
     } state_t;
 
     state_t state, state_next;
-    logic [6:0] count, count_next;
+    logic [7:0] count, count_next;
     logic [3:0] ok_run;
-    logic [7:0] good_run;
     logic supply_fault, supply_fault_next;
     logic [SYNC_STAGES-1:0] pd_sync, ok_sync, overload_sync, good_sync;
     logic pd_s, ok_s, overload_s, good_s;
@@ -57,9 +56,12 @@ module sequencer (
     logic pd_last;
     logic [1:0] reset_sync;
     logic rst_n_s;
+    logic sleep;
+    logic gated_clk;
 
-    // reset synchroniser: rst_n acts at once and is released on the clock
-    always_ff @(posedge clk or negedge rst_n) begin
+    // reset synchroniser: rst_n acts at once and is released on the clock. Its reset also clears sleep, so
+    // the gated clock runs for the release.
+    always_ff @(posedge gated_clk or negedge rst_n) begin
         if (!rst_n)
             reset_sync <= '0;
         else
@@ -70,13 +72,19 @@ module sequencer (
 
     // synchronisers; each rests at the power-down side
     always_ff @(posedge clk or negedge rst_n_s) begin
-        if (!rst_n_s) begin
+        if (!rst_n_s)
             pd_sync <= '1;
+        else
+            pd_sync <= {pd_sync[SYNC_STAGES-2:0], pd};
+    end
+
+    // these hold while asleep and are stale for two cycles after a wake, which the 16-cycle BIAS state covers
+    always_ff @(posedge gated_clk or negedge rst_n_s) begin
+        if (!rst_n_s) begin
             ok_sync <= '0;
             overload_sync <= '0;
             good_sync <= '0;
         end else begin
-            pd_sync <= {pd_sync[SYNC_STAGES-2:0], pd};
             ok_sync <= {ok_sync[SYNC_STAGES-2:0], bias_ok};
             overload_sync <= {overload_sync[SYNC_STAGES-2:0], overload};
             good_sync <= {good_sync[SYNC_STAGES-2:0], vdda_ok};
@@ -84,12 +92,24 @@ module sequencer (
     end
 
     assign pd_s = pd_sync[SYNC_STAGES-1];
+
+    // clock gate: asleep in OFF with pd high, where only the pd synchroniser and this flop see the clock.
+    // sleep changes just after a rising edge, while clk is high, so the OR gate passes no partial pulse. It is
+    // computed from the pd value of the next edge, so a wake leaves on the same edge as without the gate.
+    always_ff @(posedge clk or negedge rst_n_s) begin
+        if (!rst_n_s)
+            sleep <= 1'b0;
+        else
+            sleep <= state == OFF && pd_s && pd_sync[SYNC_STAGES-2];
+    end
+
+    assign gated_clk = clk | sleep;
     assign ok_s = ok_sync[SYNC_STAGES-1];
     assign overload_s = overload_sync[SYNC_STAGES-1];
     assign good_s = good_sync[SYNC_STAGES-1];
 
     // consecutive bias_ok cycles, saturating
-    always_ff @(posedge clk or negedge rst_n_s) begin
+    always_ff @(posedge gated_clk or negedge rst_n_s) begin
         if (!rst_n_s)
             ok_run <= '0;
         else if (state != BIAS || !ok_s)
@@ -98,40 +118,35 @@ module sequencer (
             ok_run <= ok_run + 4'd1;
     end
 
-    // consecutive vdda_ok cycles, saturating
-    always_ff @(posedge clk or negedge rst_n_s) begin
-        if (!rst_n_s)
-            good_run <= '0;
-        else if (!good_s)
-            good_run <= '0;
-        else if (!good_long)
-            good_run <= good_run + 8'd1;
-    end
-
-    assign good_long = good_run == 8'(GOOD_CYCLES);
+    // after a supply fault, count holds the consecutive vdda_ok cycles in OFF
+    assign good_long = count == 8'(GOOD_CYCLES);
 
     // sequence
     always_comb begin
         state_next = state;
-        count_next = count + 7'd1;
+        count_next = count + 8'd1;
         supply_fault_next = supply_fault;
         case (state)
             OFF: begin
-                count_next = '0;
+                if (!supply_fault || pd_s || !good_s)
+                    count_next = '0;
+                else if (good_long)
+                    count_next = count;
                 if (pd_s)
                     supply_fault_next = 1'b0;
                 else if (!supply_fault || good_long) begin
                     state_next = BIAS;
+                    count_next = '0;
                     supply_fault_next = 1'b0;
                 end
             end
             BIAS: begin
-                if (count == 7'(BIAS_MIN_CYCLES))
+                if (count == 8'(BIAS_MIN_CYCLES))
                     count_next = count;
                 if (pd_s) begin
                     state_next = CLOSE;
                     count_next = '0;
-                end else if (count >= 7'(BIAS_MIN_CYCLES - 1) && ok_run == BIAS_OK_CYCLES[3:0] && good_s) begin
+                end else if (count >= 8'(BIAS_MIN_CYCLES - 1) && ok_run == BIAS_OK_CYCLES[3:0] && good_s) begin
                     state_next = APPLY;
                     count_next = '0;
                 end
@@ -141,7 +156,7 @@ module sequencer (
                 if (pd_s || !ok_s) begin
                     state_next = CLOSE;
                     count_next = '0;
-                end else if (count == 7'(APPLY_CYCLES - 1)) begin
+                end else if (count == 8'(APPLY_CYCLES - 1)) begin
                     state_next = SETTLE;
                     count_next = '0;
                 end
@@ -150,7 +165,7 @@ module sequencer (
                 if (pd_s || !ok_s) begin
                     state_next = DROP;
                     count_next = '0;
-                end else if (count == 7'(SETTLE_CYCLES - 1)) begin
+                end else if (count == 8'(SETTLE_CYCLES - 1)) begin
                     if (cp_code == cp_code_out)
                         state_next = READY;
                     else
@@ -185,7 +200,7 @@ module sequencer (
                     state_next = DROP;
             end
             DROP: begin
-                if (count == 7'(DROP_CYCLES - 1)) begin
+                if (count == 8'(DROP_CYCLES - 1)) begin
                     state_next = CLOSE;
                     count_next = '0;
                 end
@@ -213,7 +228,7 @@ module sequencer (
         end
     end
 
-    always_ff @(posedge clk or negedge rst_n_s) begin
+    always_ff @(posedge gated_clk or negedge rst_n_s) begin
         if (!rst_n_s) begin
             state <= OFF;
             count <= '0;
@@ -240,14 +255,14 @@ module sequencer (
     end
 
     // overload flag, read in READY, GLIDE and DROP, kept until pd next rises
-    always_ff @(posedge clk or negedge rst_n_s) begin
+    always_ff @(posedge gated_clk or negedge rst_n_s) begin
         if (!rst_n_s)
             pd_last <= 1'b1;
         else
             pd_last <= pd_s;
     end
 
-    always_ff @(posedge clk or negedge rst_n_s) begin
+    always_ff @(posedge gated_clk or negedge rst_n_s) begin
         if (!rst_n_s)
             overload_flag <= 1'b0;
         else if (pd_s && !pd_last)
@@ -257,13 +272,12 @@ module sequencer (
     end
 
     // registered outputs, all low in power-down
-    always_ff @(posedge clk or negedge rst_n_s) begin
+    always_ff @(posedge gated_clk or negedge rst_n_s) begin
         if (!rst_n_s) begin
             monitor_en <= 1'b0;
             bias_en <= 1'b0;
             reset_n <= 1'b0;
             park_n <= 1'b0;
-            code_out <= '0;
             cp_code_out <= '0;
             filter_fast_out <= 1'b0;
             ready <= 1'b0;
@@ -272,11 +286,14 @@ module sequencer (
             bias_en <= state_next != OFF;
             reset_n <= open_next;
             park_n <= open_next;
-            code_out <= state_next == READY && !overload_s ? code : '0;
             cp_code_out <= cp_next;
             filter_fast_out <= filter_fast && cp_next != 0;
             ready <= state_next == READY && !overload_s;
         end
     end
+
+    // the code follows its synchronous input while ready, so it is applied on the edge that the chip's own
+    // register gives it, with no second register here
+    assign code_out = ready ? code : '0;
 
 endmodule
