@@ -58,7 +58,7 @@ CROSSINGS = slow_cold_high_supply,fast_hot_low_supply,slow_hot_low_passives,fast
 CROSSING_BENCHES = startup bandwidth noise linearity powerdown wake stability
 CROSSING_JOBS ?= 2
 
-crossings: rtl layout
+crossings: rtl layout logic-netlist
 	-signoff sim records/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j $(CROSSING_JOBS) --out build/signoff/crossings
 
 # sg13_hv gm/ID tables under build/gmid/ and the figure doc/gmid.png

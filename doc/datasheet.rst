@@ -69,7 +69,7 @@ Ports
    * - clk
      - 1.2 V logic in
      - 1 MHz
-     - sequencer clock
+     - sequencer clock; it must run in power-down too, where it reaches only the pd synchroniser
    * - rst_n
      - 1.2 V logic in
      -
@@ -81,7 +81,8 @@ Ports
    * - code[8:0]
      - 1.2 V logic in
      - 0 to 511
-     - compensation code, applied on one clock edge while ready
+     - compensation code, passed to the mDAC while ready with no register of its own, so it must come from a
+       register on clk
    * - cp_code[7:0]
      - 1.2 V logic in
      - 0 to 255

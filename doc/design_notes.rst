@@ -1337,3 +1337,57 @@ slow_cold started at the first tolerance either way. The CI run of commit 8e1b54
 back at 2.8 Mohm, started about 5 us after bias_ok, and with bias_ok after the lines that holds the kick: 17.4 mV
 at slow_hot_low_passives, 13.1 mV at fast_hot_low_supply and 17.3 mV at fast_hot (wake bench, extracted core,
 cells of commit 4e8ed4b run from a scratch copy of the tree).
+
+Power-down current of the sequencer
+-----------------------------------
+The power-down and transfer benches ran the sequencer in d_cosim, which draws nothing from vddd, so their
+figures were the analog channel alone (0.10 uA at fast_hot). The architecture's budget had taken about 0.1 uA of
+logic leakage from the Liberty corners, none of which is ff at 70 C, and the flow's power report had been printed
+but added to neither supply row. With the routed sequencer on the kit's cell netlists added (coepac/logic_current.py:
+the flow's netlist with its clock tree and SPEF wire capacitance, in the state of the bench's window, with the
+1 MHz clock running), the channel drew 4.75 uA at fast_hot and 2.32 uA at typical in power-down against 2 uA, the
+sequencer 4.65 and 2.31 uA of it (powerdown bench at 70 C, commit 01704c8). At fast_hot the same netlist leaked 2.39 uA
+with the clock held after eight cycles, and the clock added 2.3 uA because it reached all 58 flops through 17 sg13g2_buf_4.
+
+The clock is now gated in OFF with pd high, so that only pd's synchroniser and the sleep flop see it, and the
+sequencer's cycle counts are unchanged in every case of its bench. Gating alone was not enough, because the
+routed block then leaked 2.25 uA at fast_hot: the flow had added a buffer on each port, a hold buffer
+(sg13g2_dlygate4sd3_1, 8.6 nA each at fast_hot) on each synchronous input path and a clock tree balanced across
+both clocks. The sequencer alone in OFF at ff, 70 C and 1.32 V, through coepac/logic_current.py on flow runs of the
+working tree with the settings named:
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - cells
+     - sequencer current
+   * - none (commit 01704c8)
+     - 487
+     - 4.65 uA
+   * - clock gated, good-supply count kept in the state counter, no port buffers, tree of sg13g2_buf_2
+     - 419
+     - 2.40 uA (2.25 uA with the clock held)
+   * - and code_out without its own register, hold repaired with no margin
+     - 392
+     - 2.14 uA
+   * - code_out without its register, tree on the gated clock alone, hold margin 50 ps
+     - 387
+     - 1.89 uA (1.70 uA with the clock held)
+   * - and the reset synchroniser on the gated clock
+     - 385
+     - 1.83 uA
+   * - and hold margin 20 ps (as built)
+     - 380
+     - 1.79 uA (1.65 uA with the clock held)
+   * - as built, with pd_last folded into the pd synchroniser
+     - 375
+     - 1.84 uA
+
+The last row was not kept: it maps to more hold buffers and cells that leak more, for one flop less. The
+code_out register went because the chip already registers the code on the same clock, and its nine flops with
+their hold buffers leaked 0.18 uA (2.07 against 1.89 uA with the same flow settings). The power-down current is now 0.356, 0.110 and 1.888 uA at typical, slow_cold and
+fast_hot (powerdown bench at 70 C, commit 642b777), and 0.110 to 1.888 uA over the three corners with vdda at 3.0
+and 3.6 V and vddd at 1.08 and 1.32 V (make powerdown-range, Recorded runs). The row holds by 5.6 % at fast_hot,
+where the block's leakage alone is 1.65 uA, so logic added to the sequencer must first be paid for here. The
+active current at typical is 227.38 uA, 1.30 uA of it the sequencer in READY (transfer bench, commit 642b777).

@@ -295,6 +295,11 @@ Review of the release with the detectors
      - low
      - The README and the datasheet take every figure from the clean-clone CI run that they name.
      - the README's results and the datasheet's characteristics
+   * - 9
+     - Power-down counted no sequencer current: with it, 4.75 uA at fast_hot.
+     - high
+     - Clock gated in OFF, leaner routed block (Design notes, Power-down current of the sequencer).
+     - rows powerdown_current and active_current, sequencer included; make powerdown-range
 
 Review of pipette-capacitance compensation
 ------------------------------------------

@@ -1028,3 +1028,37 @@ codes. Run on the tree of commit 41b9b9c (make model-records, 22 December 2026):
      - 0.07 %
 
 Neither shows an overshoot. The specification's 10 % for the model's agreement holds on the pipette case too.
+
+Power-down current over the supply ranges (make powerdown-range)
+----------------------------------------------------------------
+The powerdown bench at 70 C at each corner's process and passives with vdda at 3.0 and 3.6 V and vddd at 1.08
+and 1.32 V, the routed sequencer's own vddd current included (coepac/logic_current.py, in OFF with the 1 MHz clock
+running). Run on the tree of commit 642b777, 22 December 2026; the figure is vdda and vddd together, and the
+sequencer's part is given after it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 3.0 V, 1.08 V
+     - 3.0 V, 1.32 V
+     - 3.6 V, 1.08 V
+     - 3.6 V, 1.32 V
+   * - typical (tt)
+     - 0.309 (0.291) uA
+     - 0.416 (0.396) uA
+     - 0.309 (0.291) uA
+     - 0.416 (0.396) uA
+   * - slow_cold (ss, wcs)
+     - 0.110 (0.106) uA
+     - 0.148 (0.144) uA
+     - 0.110 (0.106) uA
+     - 0.148 (0.144) uA
+   * - fast_hot (ff, bcs)
+     - 1.481 (1.392) uA
+     - 1.886 (1.787) uA
+     - 1.482 (1.392) uA
+     - 1.888 (1.787) uA
+
+Every case holds the 2 uA of the specification; the worst is ff with vddd at 1.32 V, where the sequencer's leakage
+sets the figure and vdda moves it by 2 nA.

@@ -133,13 +133,16 @@ transfer bench):
 
     make typical
 
-The tests (pytest, then `signoff run` whole on signoff/tia.toml, on signoff/coepac.toml, every bench at every
+The tests (the sequencer through the stock OpenROAD flow and its routed netlist onto the kit's cell netlists, beside
+pytest, then `signoff run` whole on signoff/tia.toml, on signoff/coepac.toml, every bench at every
 corner, and on signoff/wake_crossing.toml, the wake bench at the crossing where it came closest to its limit):
 
     make test
 
 The recorded runs are `make supply-events`, `make overload`, `make damping`, `make model-records`, `make
-pipette`, `make crossings` and `make gmid`. `make flow` runs the sequencer through the stock OpenROAD flow on its own, `make
+pipette`, `make crossings`, `make powerdown-range` and `make gmid`. `make logic-netlist` writes the routed sequencer as a subcircuit of the kit's cells (build/sequencer/), which
+the power-down and transfer benches simulate for the sequencer's own supply current; `make flow` runs the
+sequencer through the stock OpenROAD flow on its own, `make
 sequencer-picture` draws doc/sequencer_routed.png from its result, and `make datasheet` draws the datasheet's
 plots from the last `make test` and the damping and model records.
 
@@ -153,7 +156,7 @@ plots from the last `make test` and the damping and model records.
 | model/coepac.va | Verilog-A model of the channel, fitted at each corner by the model bench (coepac/model.py) |
 | flow/ | the stock OpenROAD flow's configuration, constraints and hooks for the sequencer, and the picture script |
 | benches/ | ngspice decks; channel.inc holds the channel with the sequencer in d_cosim, ready.inc the channel held in its ready state for DC and AC decks, core.sp the tia core alone; sequencer/ holds the Icarus testbench and the behavioural channel model |
-| coepac/ | measurement code run after the decks (post.py, measure.py), the compensation, pipette (trim and pipette step), stability, model, flow, gm/ID and body-count command benches, ready.py (the start of every bench about the ready state), ready_deck.py (the ready-state deck of the stability, compensation and model benches), the datasheet's plot generator, and deck handling |
+| coepac/ | measurement code run after the decks (post.py, measure.py), the routed sequencer's netlist writer (logic_netlist.py) and its supply current on the kit's cells (logic_current.py, run after the power-down and transfer decks), the compensation, pipette (trim and pipette step), stability, model, flow, gm/ID and body-count command benches, ready.py (the start of every bench about the ready state), ready_deck.py (the ready-state deck of the stability, compensation and model benches), the datasheet's plot generator, and deck handling |
 | tests/ | pytest tests of the measurement code; faults/ holds the planted faults |
 | signoff/ | coepac.toml (benches, cells, faults, the project's rows), tia.toml (the drawn core), wake_crossing.toml (the wake bench at ff, 3.6 V, 0 C with wcs passives), the locked limits files, and pending |
 | records/ | crossings.toml, the crossing corners for make crossings, kept out of signoff/ so that CI does not run them |
