@@ -2,7 +2,7 @@ PYTHON ?= python3
 SEQUENCER_VVP = build/sequencer/sequencer.vvp
 SEQUENCER_TB_VVP = build/sequencer/sequencer_tb.vvp
 
-.PHONY: all rtl sequencer logic-netlist pytest test typical powerdown-range supply-events overload damping model-records pipette crossings gmid layout flow sequencer-picture datasheet clean
+.PHONY: all rtl sequencer logic-netlist pytest test typical powerdown-range vref-range supply-events overload damping model-records pipette crossings gmid layout flow sequencer-picture datasheet clean
 
 all: rtl
 
@@ -35,6 +35,11 @@ overload: rtl layout
 # the power-down current at 70 C, sequencer included, at both ends of the vdda and vddd ranges at each corner
 powerdown-range: rtl layout logic-netlist
 	-signoff sim signoff/coepac.toml powerdown --corner typical,slow_cold,fast_hot --at temp=70 --at vdd=3.0,3.6 --at vddd=1.08,1.32 -j 4 --out build/signoff/powerdown_range
+
+# the supply monitor's trips against vref, with mismatch, for vref's allowed range; vdda ramps from 3.6 V so that
+# a rising trip above 3.0 V is still seen
+vref-range:
+	-signoff sim signoff/coepac.toml vdda_monitor --corner typical,slow_cold,fast_hot --samples 10 --at vdd=3.6 --at vref_level=1.36,1.38,1.40,1.41,1.42,1.43 -j 7 --out build/signoff/vref_range
 
 # the damping limit at each corner: overshoot appears once alpha passes alpha_max
 damping: layout

@@ -134,11 +134,14 @@ Operating conditions
      - 70 C
      -
    * - vref
-     -
+     - 1.36 V
      - 1.4 V
-     -
-     - each channel sinks or sources up to 15 uA through vref, so the source resistance must stay below
-       67 ohm divided by the number of channels to hold the bath within 1 mV
+     - 1.42 V
+     - the supply monitor's trips follow vref, about 2.1 V for each volt, so vref must come from a reference
+       that does not follow vdda. Over this range the rising trip stays below 3.0 V and the falling trip above
+       2.75 V at every corner with mismatch (make vref-range); the other benches run at 1.40 V. Each channel
+       sinks or sources up to 15 uA through vref, so the source resistance must stay below 67 ohm divided by
+       the number of channels to hold the bath within 1 mV
    * - vcmd
      - vref - 0.2 V
      -

@@ -1062,3 +1062,53 @@ sequencer's part is given after it:
 
 Every case holds the 2 uA of the specification; the worst is ff with vddd at 1.32 V, where the sequencer's leakage
 sets the figure and vdda moves it by 2 nA.
+
+Supply monitor against vref (make vref-range)
+---------------------------------------------
+The vdda_monitor bench (the cell alone, vref through 50 ohm) with vref from 1.36 to 1.43 V at each corner, nominal
+and 10 fixed-seed mismatch samples, vdda ramped from 3.6 V down to 2.7 V and back so that a rising trip above
+3.0 V is still seen. Run on the tree of commit 642b777, 22 December 2026; trips in V, the range over the nominal
+run and the samples:
+
+.. list-table::
+   :header-rows: 1
+
+   * - vref
+     - rising, typical
+     - rising, slow_cold
+     - rising, fast_hot
+     - falling, lowest over the corners
+   * - 1.36 V
+     - 2.837 to 2.859
+     - 2.836 to 2.859
+     - 2.838 to 2.859
+     - 2.787
+   * - 1.38 V
+     - 2.879 to 2.900
+     - 2.878 to 2.901
+     - 2.879 to 2.901
+     - 2.828
+   * - 1.40 V
+     - 2.920 to 2.942
+     - 2.920 to 2.942
+     - 2.921 to 2.942
+     - 2.869
+   * - 1.41 V
+     - 2.941 to 2.963
+     - 2.941 to 2.963
+     - 2.942 to 2.963
+     - 2.889
+   * - 1.42 V
+     - 2.962 to 2.984
+     - 2.962 to 2.984
+     - 2.963 to 2.984
+     - 2.910
+   * - 1.43 V
+     - 2.983 to 3.005 (sample 5 missing)
+     - 2.982 to 3.005
+     - 2.984 to 3.005
+     - 2.931
+
+At 1.43 V the highest samples rise above 3.0 V, so a channel powered at 3.0 V would never leave OFF; 1.42 V is
+the datasheet's maximum. Sample 5 at typical and 1.43 V stopped with "timestep too small" on vdda at 326.5 us,
+on the rising ramp; that was not traced.

@@ -140,7 +140,7 @@ corner, and on signoff/wake_crossing.toml, the wake bench at the crossing where 
     make test
 
 The recorded runs are `make supply-events`, `make overload`, `make damping`, `make model-records`, `make
-pipette`, `make crossings`, `make powerdown-range` and `make gmid`. `make logic-netlist` writes the routed sequencer as a subcircuit of the kit's cells (build/sequencer/), which
+pipette`, `make crossings`, `make powerdown-range`, `make vref-range` and `make gmid`. `make logic-netlist` writes the routed sequencer as a subcircuit of the kit's cells (build/sequencer/), which
 the power-down and transfer benches simulate for the sequencer's own supply current; `make flow` runs the
 sequencer through the stock OpenROAD flow on its own, `make
 sequencer-picture` draws doc/sequencer_routed.png from its result, and `make datasheet` draws the datasheet's
@@ -169,7 +169,7 @@ plots from the last `make test` and the damping and model records.
 | in | analog | clamp +- 1 mV | electrode node |
 | imon | analog out | vref +- 0.7 V | current monitor, vref + Rf I_in, vref in power-down; drives a 10 pF ADC load |
 | vcmd | analog in | vref +- 0.2 V | command potential, loaded by a 200 kohm filter into a buffer's gate; with the 2 us filter also by about 22 kohm into the filter's 90 pF reserve, which follows vcmd |
-| vref | analog in | 1.4 V | bath potential, shared by all wells. Each channel sinks or sources up to 15 uA through it (the mDAC's unused branches at imon = vref +- 0.7 V, and A2's reference leg), so its source resistance must stay below 67 ohm divided by the number of channels to keep the bath within 1 mV |
+| vref | analog in | 1.36 to 1.42 V, 1.4 V typical | bath potential, shared by all wells, from a reference that does not follow vdda, because the supply monitor's trips follow vref (make vref-range). Each channel sinks or sources up to 15 uA through it (the mDAC's unused branches at imon = vref +- 0.7 V, and A2's reference leg), so its source resistance must stay below 67 ohm divided by the number of channels to keep the bath within 1 mV |
 | bias_en, reset_n, park_n | 1.2 V logic in | | from the sequencer; all low in power-down |
 | code0 to code8 | 1.2 V logic in | | gated compensation code from the sequencer |
 | cp0 to cp7 | 1.2 V logic in | | pipette-capacitance code from the sequencer, G = 1 + cp_code/128 |
