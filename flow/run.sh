@@ -15,4 +15,5 @@ fi
 
 mkdir -p "$work"
 cd "$work"
-make --no-print-directory -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" "$@"
+# the flow's own Makefile breaks under parallel jobs, so a caller's make -j does not reach it
+env -u MAKEFLAGS -u MFLAGS make --no-print-directory -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" "$@"
