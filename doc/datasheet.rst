@@ -166,7 +166,7 @@ CI run named under the table. In the channel benches the tia core is its extract
 only) and every other block is a schematic with junction areas and estimated wire loads; the transient benches
 run the whole channel with the sequencer in d_cosim. The corners are typical (tt, 3.3 V, 27 C), slow_cold
 (ss, 3.0 V, 0 C, wcs passives) and fast_hot (ff, 3.6 V, 70 C, bcs passives); the minimum and maximum columns
-are the extremes over these three. The run is the clean-clone CI run of commit 4e8ed4b on 2026-12-22, in which
+are the extremes over these three. The run is the clean-clone CI run of commit 5b72e8a on 2026-12-22, in which
 signoff/tia.toml and signoff/wake_crossing.toml ended SIGNOFF PASS and signoff/coepac.toml SIGNOFF OPEN, with the
 pipette loop's gain margin as its one open row.
 
@@ -252,18 +252,20 @@ pipette loop's gain margin as its one open row.
      - 17.3 mV
      - at most 20 mV (project row)
      - wake, extracted core
-   * - active supply current, vdda and vddd
+   * - active supply current, vdda and vddd, sequencer included
      - 187.2 uA
-     - 226.1 uA
+     - 227.4 uA
      - 288.3 uA
      - at most 230 uA at typical
-     - transfer, extracted core
-   * - power-down supply current at 70 C
-     - 0.0034 uA
-     - 0.019 uA
-     - 0.1 uA
+     - transfer, extracted core; the sequencer's own 1.30 uA (routed netlist on the kit's cells, READY) is
+       simulated at typical, where the limit applies, so the minimum and maximum are the channel alone
+   * - power-down supply current at 70 C, sequencer included
+     - 0.11 uA
+     - 0.36 uA
+     - 1.89 uA
      - at most 2 uA
-     - powerdown, extracted core
+     - powerdown, extracted core; the sequencer on its routed netlist and the kit's cells in OFF, with the 1 MHz
+       clock running
    * - bias cell's own current with bias_en low
      - 0.00012 nA
      - 0.0022 nA
@@ -446,16 +448,16 @@ pipette loop's gain margin as its one open row.
      - sequencer (Icarus, RTL)
    * - sequencer routing violations, worst setup and hold slack
      -
-     - 0, 19.67 ns, 0.062 ns
+     - 0, 19.78 ns, 0.043 ns
      -
      - 0, at least 0, at least 0
      - flow (stock OpenROAD flow, slow and fast Liberty, 5 % derate)
-   * - sequencer power at 1 MHz
+   * - sequencer's own vddd current at 1 MHz, in READY and in OFF (included in the two supply rows)
+     - 0.11 uA (OFF)
+     - 1.30 uA (READY), 0.34 uA (OFF at 70 C)
+     - 1.79 uA (OFF)
      -
-     - 6.9 uW
-     -
-     -
-     - flow (power report, worse of the two Liberty corners)
+     - transfer and powerdown, routed netlist with its wire capacitance on the kit's cells
 
 Main curves
 -----------
@@ -551,7 +553,7 @@ switch, having started on its own feedback. All of them close again with the par
 switches open, the command filter's hold lets go of the filter capacitor, which has followed the vcmd port until
 then. The wake-up to within 1 % of the final output is therefore about 22 cycles of counting plus the settling of
 the headstage after the reset switch opens: 44.4, 48.2 and 38.8 us at typical, slow_cold and fast_hot (wake bench,
-CI run of commit 4e8ed4b).
+CI run of commit 5b72e8a).
 
 Overload and supply faults
 --------------------------
@@ -623,7 +625,7 @@ Area
      - 59,111 um2 (162.2 um by 364.4 um)
      - drawn, layout/tia.py, signoff/tia.toml
    * - sequencer
-     - 16,841 um2 of core, 487 cells
+     - 13,949 um2 of core, 380 cells
      - stock OpenROAD flow (flow bench)
    * - the other blocks
      - not drawn

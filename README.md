@@ -35,14 +35,17 @@ is drawn by `layout/tia.py`, and every channel bench simulates its extraction.
 ## Results
 
 The figures below were printed by `signoff run` on signoff/coepac.toml, signoff/tia.toml and
-signoff/wake_crossing.toml in the clean-clone CI run of commit 4e8ed4b on 2026-12-22, which ended SIGNOFF PASS on
+signoff/wake_crossing.toml in the clean-clone CI run of commit 5b72e8a on 2026-12-22, which ended SIGNOFF PASS on
 signoff/tia.toml and signoff/wake_crossing.toml and SIGNOFF OPEN on signoff/coepac.toml: every row is met but the
 pipette loop's gain margin, which signoff/pending lists. In every channel bench the tia core is its Magic
 extraction (capacitance only) and the other blocks are schematics with junction areas and estimated wire loads.
 signoff's own lines call every row of this kind-models configuration "on the schematic", but each run's netlist
 holds the extracted core. The transient benches run the whole channel from a supply ramp with the sequencer in
 d_cosim under Icarus, and the small-signal decks hold the channel in its ready state (benches/ready.inc), reached
-by a plain transient from zero whose end state they take as nodesets (coepac/ready.py). The model rows compare the
+by a plain transient from zero whose end state they take as nodesets (coepac/ready.py). The supply-current rows add
+the sequencer's own vddd current, simulated after the deck on the routed netlist with its wire capacitance and the
+kit's cell netlists, started in the state of the bench's window and run for four cycles of the 1 MHz clock
+(coepac/logic_current.py). The model rows compare the
 Verilog-A model, fitted in the same run, with the transistors. `signoff sim signoff/coepac.toml BENCH --corner
 CORNER` repeats one bench.
 
@@ -50,13 +53,13 @@ CORNER` repeats one bench.
 |---|---|---|---|---|---|---|
 | transimpedance | 23.75 to 26.25 Mohm | 25.00 | (33.20) | (16.98) | transfer | extracted core |
 | full-scale error at +-20 nA, vcmd at both ends | at most 1 % | 0.002 | 0.13 | 0.0024 | transfer | extracted core |
-| active supply current, vdda and vddd | at most 230 uA | 226.1 | (187.2) | (288.3) | transfer | extracted core |
+| active supply current, vdda and vddd, sequencer included | at most 230 uA | 227.38 | (187.2, channel alone) | (288.3, channel alone) | transfer | extracted core, sequencer routed on the kit's cells |
 | input noise, 10 Hz to 10 kHz, 10 pF (.noise estimate) | at most 8 pA (stretch 5) | 4.79 | 4.63 | 5.30 | noise | extracted core |
 | -3 dB bandwidth | at least 10 kHz | 30.1 | 19.8 | 50.2 | bandwidth | extracted core |
 | membrane time constant, code for 70 % | at most 400 us | 326.2 | 335.8 | 315.4 | compensation | extracted core |
 | membrane overshoot | at most 5 % | 0 | 0 | 0 | compensation | extracted core |
 | wake-up to 1 %, 10 nA, vcmd at both ends | at most 100 us | 44.4 | 48.2 | 38.8 | wake | extracted core |
-| power-down current at 70 C | at most 2 uA | 0.019 | 0.0034 | 0.10 | powerdown | extracted core |
+| power-down current at 70 C, sequencer included, clock running | at most 2 uA | 0.356 | 0.110 | 1.888 | powerdown | extracted core, sequencer routed on the kit's cells |
 | worst phase margin | at least 45 deg | 57.1 | 60.4 | 53.4 | stability | extracted core |
 | bias start-up to 2 % | at most 10 us | 2.93 | 3.77 | 2.89 | startup | schematic (bias cell) |
 | nonlinearity over +-20 nA (stretch) | at most 0.2 % FS | 0.0013 | 0.14 | 0.0019 | linearity | extracted core |
@@ -87,11 +90,12 @@ CORNER` repeats one bench.
 | clamp 63 % time, 20 us filter |  | 21.8 | 31.0 | 13.9 | cmdamp | schematic (cmdamp, summer) |
 | clamp 63 % time, 2 us filter |  | 3.92 | 5.09 | 3.02 | cmdamp | schematic (cmdamp, summer) |
 | sequencer bench failures and unknown outputs | 0 and 0 | 0 and 0 | | | sequencer | Icarus (RTL) |
-| sequencer routing violations, worst setup and hold slack | 0, at least 0, at least 0 | 0, 19.67 ns, 0.062 ns | | | flow | stock OpenROAD flow, slow and fast Liberty, 5 % derate |
+| sequencer routing violations, worst setup and hold slack | 0, at least 0, at least 0 | 0, 19.78 ns, 0.043 ns | | | flow | stock OpenROAD flow, slow and fast Liberty, 5 % derate |
 | wake-up at ff, 3.6 V, 0 C with wcs passives (wake_crossing.toml) | at most 100 us, and 90 us (project row) | 53.2 | | | wake | extracted core |
 | bias start-up, slow_cold at 3.6 V (project row) | at most 10 us | | 3.82 | | startup | schematic (bias cell) |
 
-Figures in parentheses are printed beside rows that the specification sets at typical only. Every row of the
+Figures in parentheses are printed beside rows that the specification sets at typical only; the active row's
+bench simulates the sequencer only at typical, so those are the channel alone. Every row of the
 specification is met. The pipette loop's gain margin misses its 6 dB at every corner, worst -3.65 dB at fast_hot,
 and stays open in signoff/pending with six recorded attempts (Design notes, Gain margin of the pipette loop). The
 noise's stretch row (5 pA, which gates nothing) reads 5.30 pA at fast_hot. The datasheet, doc/datasheet.rst, gives
@@ -108,11 +112,14 @@ the same figures with their minimum and maximum over the corners.
 | clamp against vcmd at both ends of its range | 0.22 mV | 0.43 mV | 0.27 mV | transfer | extracted core |
 | A2 load at +20 nA, the larger of the two vcmd ends (estimated from node voltages) | 13.0 uA | 17.1 uA | 9.0 uA | transfer | extracted core |
 | bias block's own power-down current at 70 C | 0.019 nA | 0.0057 nA | 0.11 nA | powerdown | extracted core |
+| sequencer's own vddd current in OFF at 70 C, 1 MHz clock running | 0.336 uA | 0.106 uA | 1.787 uA | powerdown | routed netlist on the kit's cells |
+| sequencer's own vddd current in READY, 1 MHz clock | 1.30 uA | | | transfer | routed netlist on the kit's cells |
+| sequencer cells and core area | 380 cells, 13,949 um2 | | | flow | stock OpenROAD flow |
 | clamp offset, 10 mismatch samples (mean +- 3 sigma) | -2.06 to +1.96 mV | | | offset | extracted core |
 | compensated share of 10 Mohm at the code for 70 %, 10 mismatch samples (mean +- 3 sigma) | 67.3 to 71.7 % | | | offset | extracted core |
 | imon at no input as input current, vcmd at vref - 0.2 V and + 0.2 V, 10 mismatch samples (mean +- 3 sigma) | -71 to +69 pA, -65 to +68 pA | | | diffamp_error | extracted core |
 
-Every figure of this table is from the CI run of commit 4e8ed4b. The gm/ID of the pair is about 55 % of the 4 um
+Every figure of this table is from the CI run of commit 5b72e8a. The gm/ID of the pair is about 55 % of the 4 um
 PMOS's weak-inversion value at each corner (Recorded runs, gm/ID), so the pair sits in moderate inversion, with an
 inversion coefficient near 1.6. The runs kept outside CI (supply events, codes beyond the damping limit, the
 damping limit at three corners, the model's records, the pipette compensation beyond CI, the crossings and the
@@ -128,8 +135,8 @@ in `$PYTHON_EXE` with the klayout module (gdstk is installed into it by `.ci/run
 signed off; `SIGNOFF OPEN` means that all that failed is on the pending list. `make gmid` and `make datasheet`
 also need matplotlib for their figures.
 
-The main job, the whole channel at the typical corner (sequencer and tia layout built from source, then the
-transfer bench):
+The main job, the whole channel at the typical corner (sequencer, its routed netlist and the tia layout built from
+source, then the transfer bench):
 
     make typical
 
@@ -140,10 +147,10 @@ corner, and on signoff/wake_crossing.toml, the wake bench at the crossing where 
     make test
 
 The recorded runs are `make supply-events`, `make overload`, `make damping`, `make model-records`, `make
-pipette`, `make crossings`, `make powerdown-range`, `make vref-range` and `make gmid`. `make logic-netlist` writes the routed sequencer as a subcircuit of the kit's cells (build/sequencer/), which
-the power-down and transfer benches simulate for the sequencer's own supply current; `make flow` runs the
-sequencer through the stock OpenROAD flow on its own, `make
-sequencer-picture` draws doc/sequencer_routed.png from its result, and `make datasheet` draws the datasheet's
+pipette`, `make crossings`, `make powerdown-range`, `make vref-range` and `make gmid`. `make logic-netlist`
+writes the routed sequencer as a subcircuit of the kit's cells (build/sequencer/), which the power-down and
+transfer benches simulate for the sequencer's own supply current; `make flow` runs the sequencer through the stock
+OpenROAD flow on its own, `make sequencer-picture` draws doc/sequencer_routed.png from its result, and `make datasheet` draws the datasheet's
 plots from the last `make test` and the damping and model records.
 
 ## Files
@@ -188,17 +195,19 @@ overload_flag, and toward the channel bias_ok, overload and vdda_ok in and monit
 
 ## Run time
 
-The clean-clone CI run of commit 4e8ed4b, alone on the machine with an empty HOME, took 1639 s (27 minutes) on 8
-cores and 123.7 CPU minutes (122.4 minutes of user time and 1.4 of system time, printed by `.ci/run`), with
+The clean-clone CI run of commit 5b72e8a, alone on the machine with an empty HOME, took 1631 s (27 minutes) on 8
+cores and 119.4 CPU minutes (118.1 minutes of user time and 1.3 of system time, printed by `.ci/run`), with
 signoff running six simulations at once (SIGNOFF_JOBS in the Makefile). That is over the 100 CPU minutes that CI
-may take, and signoff/pending lists it (ci_cpu_time). The run of commit 09c9cfe took 99.4 CPU minutes in 1544 s.
-Read from the times of the files in their run folders (each run is one ngspice thread, so its wall time stands for
-its CPU time), every bench took longer than in the run of commit b3f4d54 on the same machine: diffamp_error 14.0
-against 11.9 minutes, the pipette bench 12.2 against 9.4, the model bench 10.7 against 8.4, the wake bench 10.0
-against 7.4 and the offset bench 8.8 against 6.5, with about as many ready-state starts stopped at their first
-tolerance in the mismatch benches (20 against 21). The overload recovery bench takes 6.6 minutes with its longer
-record (4.7 before), and the planted faults 6.3 minutes against 9.8, because mdac_bit3_short now reruns the model
-bench at one corner. The bandwidth bench at typical took 27.3 CPU seconds on this release's cells and 29.5 on
-those of b3f4d54, run side by side, so the rest was not traced to a cell. The run of commit 8e1b542, whose ready
-starts at fast_hot stopped at their first tolerance, took 141 CPU minutes (Design notes, Electrode kick at the
-crossings). A second clean-clone run, of commit 17cf2ec (the model bench's pipette step in one function, the same figures at typical), passed in 1704 s (28 minutes) with 128.8 CPU minutes (127.5 user, 1.4 system). From the CPU time, 2 cores would need about 65 minutes; that was not run.
+may take, and signoff/pending lists it (ci_cpu_time). The sequencer's transistor runs after the power-down and
+transfer decks took 5.7 CPU minutes (72 to 77 s at each corner in OFF, 117 s in READY at typical), and the flow now
+runs once, before signoff, in about 2 minutes beside pytest and the layout, where the flow bench ran it inside
+signoff before. The runs of commits 4e8ed4b and 17cf2ec took 123.7 and 128.8 CPU minutes in 1639 and 1704 s, and
+the run of commit 09c9cfe 99.4 CPU minutes in 1544 s. Read from the times of the files in their run folders (each
+run is one ngspice thread, so its wall time stands for its CPU time), every bench of the run of commit 4e8ed4b took
+longer than in the run of commit b3f4d54 on the same machine: diffamp_error 14.0 against 11.9 minutes, the pipette
+bench 12.2 against 9.4, the model bench 10.7 against 8.4, the wake bench 10.0 against 7.4 and the offset bench 8.8
+against 6.5, with about as many ready-state starts stopped at their first tolerance in the mismatch benches (20
+against 21). The bandwidth bench at typical took 27.3 CPU seconds on the cells of 4e8ed4b and 29.5 on those of
+b3f4d54, run side by side, so the rise was not traced to a cell. The run of commit 8e1b542, whose ready starts at
+fast_hot stopped at their first tolerance, took 141 CPU minutes (Design notes, Electrode kick at the crossings).
+From the CPU time, 2 cores would need about 60 minutes; that was not run.
