@@ -229,9 +229,9 @@ pipette loop's gain margin as its one open row.
      - at most 5 %
      - compensation, extracted core
    * - compensated fraction at the code for 70 %, mismatch (mean +- 3 sigma, 10 samples)
-     - 67.66 %
-     - 69.89 %
-     - 72.11 %
+     - 67.34 %
+     - 69.54 %
+     - 71.75 %
      -
      - offset, extracted core, typical
    * - wake-up, pd falling to within 1 % of the final output, 10 nA
@@ -291,15 +291,16 @@ pipette loop's gain margin as its one open row.
      - at most 10 us (project row)
      - startup, schematic bias cell
    * - clamp offset, mismatch (mean +- 3 sigma, 10 samples)
-     - -1.57 mV
-     - -0.09 mV
-     - +1.40 mV
+     - -2.06 mV
+     - -0.05 mV
+     - +1.96 mV
      - reported, no trim
      - offset, extracted core, typical
-   * - imon at no input as input current, vcmd at vref - 0.2 V and + 0.2 V, mismatch (3 sigma range)
-     - -71 pA
+   * - imon at no input as input current, vcmd at vref - 0.2 V and + 0.2 V, mismatch (mean +- 3 sigma, 10
+       samples)
+     - -71 / -65 pA
      -
-     - +79 pA
+     - +69 / +68 pA
      - reported
      - diffamp_error, extracted core, typical
    * - model against transistors, membrane time constant
