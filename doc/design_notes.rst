@@ -1391,3 +1391,10 @@ fast_hot (powerdown bench at 70 C, commit 642b777), and 0.110 to 1.888 uA over t
 and 3.6 V and vddd at 1.08 and 1.32 V (make powerdown-range, Recorded runs). The row holds by 5.6 % at fast_hot,
 where the block's leakage alone is 1.65 uA, so logic added to the sequencer must first be paid for here. The
 active current at typical is 227.38 uA, 1.30 uA of it the sequencer in READY (transfer bench, commit 642b777).
+
+The stock flow under make -j
+----------------------------
+make test builds the layout, the routed sequencer and pytest side by side with make -j 4. In the first clean-clone
+run the stock flow's own Makefile, reached through make's jobserver, stopped at once on a missing
+2_1_floorplan.sdc, so the build failed before signoff. flow/run.sh now clears MAKEFLAGS for the flow, which runs
+its stages one after another as before (clean-clone CI run of commit 5b72e8a).
